@@ -1,0 +1,57 @@
+# megro: build, sign-off and tests. Everything generated goes to build/.
+#   make gds BLOCK=megro      the library cells (blocks/megro.tcl)
+#   make lvs                  signoff: drc and lvs of CONFIG
+#   make pex                  signoff extract of CONFIG
+#   make signoff BLOCK=megro  the whole sign-off of signoff/BLOCK.toml
+#   make test                 Tcl tests, cells, sign-off runs, Python tests
+
+BLOCK  ?= megro
+CONFIG ?= $(BLOCK)
+PYTHON ?= python3
+
+# Magic finds megro through the project's .magicrc in this folder, and through
+# TCLLIBPATH from anywhere else.
+export TCLLIBPATH := $(CURDIR)/megro
+MAGIC := magic -dnull -noconsole
+
+# The cells each block script makes.
+CELLS_megro := pair_n pair_p
+
+.PHONY: gds lvs pex signoff test test-tcl test-py signoff-megro signoff-dtcomp clean
+
+# Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
+gds:
+	@test -f blocks/$(BLOCK).tcl || { echo "make gds: no blocks/$(BLOCK).tcl"; exit 1; }
+	rm -f $(foreach c,$(CELLS_$(BLOCK)),build/mag/$(c).mag build/mag/$(c).json build/spice/$(c).spice build/gds/$(c).gds)
+	MEGRO_SCRIPT=blocks/$(BLOCK).tcl $(MAGIC) megro/run.tcl </dev/null
+
+lvs:
+	signoff run signoff/$(CONFIG).toml --only drc,lvs
+
+pex:
+	signoff extract signoff/$(CONFIG).toml
+
+signoff:
+	signoff run signoff/$(BLOCK).toml
+
+# Fails on SIGNOFF FAIL or ERROR (non-zero exit); OPEN and PASS both exit 0 and are printed.
+signoff-megro:
+	signoff run signoff/megro.toml
+
+signoff-dtcomp:
+	signoff run signoff/dtcomp.toml
+
+test-tcl:
+	$(MAGIC) tests/tcl/all.tcl </dev/null
+
+test-py:
+	$(PYTHON) -m pytest -q tests/py
+
+test: test-tcl
+	$(MAKE) gds BLOCK=megro
+	$(MAKE) signoff-megro
+	$(MAKE) signoff-dtcomp
+	$(MAKE) test-py
+
+clean:
+	rm -rf build

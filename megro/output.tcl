@@ -1,0 +1,127 @@
+# megro: a cell's life in Magic and on disk. Each command starts a fresh cell, draws it,
+# then writes $megro::build/mag/NAME.mag, $megro::build/spice/NAME.spice and the
+# manifest $megro::build/mag/NAME.json. Nothing is written before the drawing is done.
+
+package require json
+package require json::write
+
+namespace eval megro::output {
+    variable manifests   ;# cell name -> manifest dict, for the cells of this session
+    array set manifests {}
+    variable bytes_max 51200 ;# each written .mag and .spice stays under 50 KB
+}
+
+# Is cell NAME in Magic's memory? (cellname list exists gives the name or 0)
+proc megro::output::exists {name} {
+    return [expr {[cellname list exists $name] ni {0 {}}}]
+}
+
+# A number for a manifest: rounded to the grid, without trailing zeros.
+proc megro::output::number {value} {
+    set text [format %.3f [expr {round($value / $::megro::rules::grid) * $::megro::rules::grid}]]
+    set text [string trimright [string trimright $text 0] .]
+    return [expr {$text in {"" "-" "-0"} ? 0 : $text}]
+}
+
+proc megro::output::numbers {values} {
+    return [lmap value $values {number $value}]
+}
+
+# Start drawing cell NAME from empty, as the edit cell.
+proc megro::output::begin {name} {
+    if {[exists $name]} {
+        cellname create megro_scratch
+        load megro_scratch
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    if {[exists megro_scratch]} {
+        cellname delete megro_scratch
+    }
+    megro::draw::reset
+}
+
+# Make NAME the edit cell, from this session or from its files on disk; returns its manifest.
+proc megro::output::open_cell {command name} {
+    variable manifests
+    if {[info exists manifests($name)] && [exists $name]} {
+        load $name
+        return $manifests($name)
+    }
+    set mag [file join $megro::build mag $name.mag]
+    set manifest [file join $megro::build mag $name.json]
+    if {![file exists $mag] || ![file exists $manifest]} {
+        error "$command: no cell '$name': it was not made in this session and $mag with its manifest does not exist"
+    }
+    set chan [open $manifest]
+    set text [read $chan]
+    close $chan
+    if {[catch {json::json2dict $text} data]} {
+        error "$command: the manifest of '$name' does not parse: $data"
+    }
+    set old [pwd]
+    cd [file dirname $mag]
+    set failed [catch {load $name} why]
+    cd $old
+    if {$failed} {
+        error "$command: cell '$name' does not load: $why"
+    }
+    set manifests($name) $data
+    return $data
+}
+
+proc megro::output::write_text {path text} {
+    file mkdir [file dirname $path]
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+# Write the edit cell NAME, its SPICE text and its manifest (JSON text, kept in memory as
+# the dict it parses to); refuse a file over the bound.
+proc megro::output::finish {command name spice manifest} {
+    variable manifests
+    variable bytes_max
+    set magdir [file join $megro::build mag]
+    set spicefile [file join $megro::build spice $name.spice]
+    if {[string length $spice] >= $bytes_max} {
+        error "$command: the SPICE of '$name' would be [string length $spice] bytes, over the $bytes_max byte bound"
+    }
+    file mkdir $magdir
+    set old [pwd]
+    cd $magdir
+    # Magic writes the "magscale 1 2" header, without which a reader takes the
+    # 5 nm internal units for 10 nm lambda, only when snap is internal.
+    set snap [snap list]
+    set units [units list]
+    units internal
+    snap internal
+    set failed [catch {save $name} why]
+    snap $snap
+    units {*}$units
+    cd $old
+    if {$failed} {
+        error "$command: saving '$name' failed: $why"
+    }
+    set magfile [file join $magdir $name.mag]
+    if {[file size $magfile] >= $bytes_max} {
+        file delete $magfile
+        error "$command: the layout of '$name' is [file size $magfile] bytes, over the $bytes_max byte bound"
+    }
+    write_text $spicefile $spice
+    write_text [file join $magdir $name.json] "$manifest\n"
+    set manifests($name) [json::json2dict $manifest]
+}
+
+# Write cell NAME as GDS to $megro::build/gds/NAME.gds (a view for KLayout and the
+# layout check; signoff judges the .mag, written as GDS by Magic in the same way).
+proc megro::gds {name} {
+    set command megro::gds
+    megro::check_name $command $name
+    megro::output::open_cell $command $name
+    set dir [file join $megro::build gds]
+    file mkdir $dir
+    ::magic::gds write [file join $dir $name.gds]
+    return [file join $dir $name.gds]
+}

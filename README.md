@@ -1,0 +1,94 @@
+# megro: Matched Element Generators for Read-Out
+
+A Magic Tcl library of matched SKY130 layout primitives (pairs, mirrors, latches, guard rings),
+drawn by megro itself on the sky130A kit under `$PDK_ROOT`, and the blocks built from them. The
+first block is `dtcomp`, the tail-limited double-tail dynamic comparator of *A low-power dynamic
+comparator for low-offset applications*, for the read-out of compute-in-memory columns at 1.2 V.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+failing item stands on `signoff/pending`, the one list of what is not built or not met yet.
+
+## What is where
+
+| what | where | state |
+|---|---|---|
+| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `guardring`, `gds` built; `mirror`, `xlatch`, `block` not yet |
+| library cells `pair_n`, `pair_p` | `blocks/megro.tcl` | signed off: `signoff run signoff/megro.toml` |
+| benches | `benches/pair.sp` | input-referred offset of both pairs |
+| sizing study | `sizing/` | Avt of a device pair; the rest not yet |
+| `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
+| review table | `docs/review.md` | each finding of the design review and what covers it |
+| figures of the library cells | `docs/megro.md` | each with the run that made it |
+
+## Set-up on a fresh machine
+
+The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and `signoff`.
+
+    make gds BLOCK=megro     # the main job: draws pair_n and pair_p into build/
+    bash .ci/run             # the tests: installs what they use (tcllib, a venv with pytest), then make test
+
+`make test` runs the Tcl tests, builds the cells, runs `signoff run` on `signoff/megro.toml` and
+`signoff/dtcomp.toml`, then the Python tests.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (Magic and KLayout), LVS (netgen), extraction, the specification's rows over corners and mismatch. Only `SIGNOFF PASS` is signed off. |
+| Magic 8.3 with the sky130A technology | drawing (`megro`), GDS |
+| ngspice | benches and the sizing study |
+| tcllib | JSON manifests, tcltest |
+| Python 3 with pytest | the sizing study's tests |
+
+## Using megro
+
+In the project's root (its `.magicrc` loads the kit and puts `megro/` on `auto_path`; `make` also
+sets `TCLLIBPATH`, so megro is found from any folder; with `-rcfile` Magic reads no `./.magicrc`):
+
+    magic -dnull -noconsole
+    package require megro
+    megro::pair inpair -dev nfet_01v8_lvt -w 4 -l 0.5 -pattern ABBA -dummies 1
+    megro::guardring inpair -type ptap -width 0.5
+
+Each command writes `build/mag/NAME.mag`, `build/spice/NAME.spice` (the subcircuit, one line per
+drawn finger) and the manifest `build/mag/NAME.json`; `$MEGRO_BUILD` moves `build/`. A bad option
+is an error naming the problem, and no file is written.
+
+### megro::pair NAME -dev DEV -w W -l L -pattern P -dummies N
+
+| option | meaning | default | limits |
+|---|---|---|---|
+| `-dev` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`, `pfet_01v8_hvt` | required | |
+| `-w` | one finger's width, um | required | 5 nm grid; >= the kit's least model bin: 0.42 (lvt, `pfet_01v8`), 0.36 (`nfet_01v8`, `pfet_01v8_hvt`) |
+| `-l` | gate length, um | required | 5 nm grid; >= 0.15 (poly.1a), 0.35 for `pfet_01v8_lvt` (poly.1b) |
+| `-pattern` | letters A and B, rows split by `/`; a letter is a unit of two fingers around its drain | `ABBA` | equal rows, equal counts, A and B on one centroid |
+| `-dummies` | dummy fingers at each row end, gate and both diffusions on the source | 1 | whole number >= 0 |
+
+A device's width is 2 w times its letter count. Ports `DA DB GA GB S B`. Every row begins and ends
+on the common source, so each device's drains are interior and equal in number. A units join their
+gates below the row and B units above; drains rise to the DA bus and fall to the DB bus; the S
+buses are joined on the centre line, and on two or more rows each net is joined by metal 3 tracks
+in mirror pairs about the centre line. B is labelled by `megro::guardring`.
+
+### megro::guardring NAME -type ptap|ntap -width W
+
+A closed ring of tap (`ptap`, or `ntap` in an n-well) around all of cell NAME, with contacts, li,
+mcon and metal 1 along all four sides, labelled as port B. `-width` defaults to 0.5 um, least
+0.29 um (a contact with its enclosure). The cell must have been made in this session or be on disk
+with its manifest.
+
+### megro::gds NAME
+
+Writes `build/gds/NAME.gds`.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make gds BLOCK=megro` | deletes the block's cells, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error |
+| `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
+| `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
+| `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
+| `make test` | the project's tests, as CI runs them |
+
+`make cace`, `make mc` and `make sizing` are not built yet (see `signoff/pending`).
