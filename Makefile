@@ -15,7 +15,7 @@ export TCLLIBPATH := $(CURDIR)/megro
 MAGIC := magic -dnull -noconsole
 
 # The cells each block script makes.
-CELLS_megro := pair_n pair_p
+CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min
 
 .PHONY: gds lvs pex signoff test test-tcl test-py signoff-megro signoff-dtcomp clean
 

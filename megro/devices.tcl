@@ -3,7 +3,8 @@
 
 namespace eval megro::devices {
     # name -> polarity, diffusion, gate type, diffusion contact, model,
-    #         least L (the rule in rules.tcl), least W (um, the kit's smallest model bin)
+    #         least L (the rule in rules.tcl), least W (um, the kit's smallest model bin;
+    #         get raises it to the transistor width rule where that is larger)
     variable table {
         nfet_01v8     {pol n diff ndiff gate nfet    contact ndc model sky130_fd_pr__nfet_01v8     lmin poly_1a wmin 0.36}
         nfet_01v8_lvt {pol n diff ndiff gate nfetlvt contact ndc model sky130_fd_pr__nfet_01v8_lvt lmin poly_1a wmin 0.42}
@@ -22,5 +23,8 @@ proc megro::devices::get {command name} {
     set entry [dict get $table $name]
     dict set entry rule_lmin [dict get $entry lmin]
     dict set entry lmin [set ::megro::rules::[dict get $entry lmin]]
+    set bin [dict get $entry wmin]
+    dict set entry wmin [expr {max($bin, $::megro::rules::difftap_2)}]
+    dict set entry why_wmin [expr {$bin >= $::megro::rules::difftap_2 ? "the smallest model bin of $name" : "rule difftap.2"}]
     return $entry
 }

@@ -41,7 +41,7 @@ proc megro::guardring {name args} {
 # Draw the ring around BOX (x1 y1 x2 y2); returns its inner and outer edges.
 proc megro::ringgeom::draw {type width box} {
     namespace upvar ::megro::rules difftap_3 difftap_3 li_3 li_3 m1_2 m1_2 licon_1 licon_1 \
-        licon_7 licon_7 ct_1 ct_1 m1_5 m1_5 difftap_10 difftap_10
+        licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 difftap_10 difftap_10
     # keep the drawn box of the cell: draw's own record was lost with the session for a cell
     # read from disk, so start it from the manifest's box
     megro::draw::reset
@@ -62,13 +62,20 @@ proc megro::ringgeom::draw {type width box} {
             megro::draw::rect $layer {*}$side
         }
     }
-    # contact and mcon strips down the middle of each side, inset at the ends
+    # contact and mcon strips down the middle of each side: the top and bottom ones run
+    # the ring's length, inset by licon.7 at their ends; the side ones stop a contact
+    # spacing short of them, so no corner leaves a notch or a thin enclosure
     set mid_lo [expr {($width - $licon_1) / 2.0}]
+    set gap [expr {max($licon_2, $ct_2)}]
+    set xa [expr {$ox0 + $licon_7}]
+    set xb [expr {$ox1 - $licon_7}]
+    set ya [expr {$oy0 + $mid_lo + $licon_1 + $gap}]
+    set yb [expr {$oy1 - $mid_lo - $licon_1 - $gap}]
     set strips [list \
-        [list [expr {$ox0 + $licon_7}] [expr {$iy1 + $mid_lo}] [expr {$ox1 - $licon_7}] [expr {$iy1 + $mid_lo + $licon_1}]] \
-        [list [expr {$ox0 + $licon_7}] [expr {$oy0 + $mid_lo}] [expr {$ox1 - $licon_7}] [expr {$oy0 + $mid_lo + $licon_1}]] \
-        [list [expr {$ox0 + $mid_lo}] [expr {$oy0 + $licon_7}] [expr {$ox0 + $mid_lo + $licon_1}] [expr {$oy1 - $licon_7}]] \
-        [list [expr {$ix1 + $mid_lo}] [expr {$oy0 + $licon_7}] [expr {$ix1 + $mid_lo + $licon_1}] [expr {$oy1 - $licon_7}]]]
+        [list $xa [expr {$iy1 + $mid_lo}] $xb [expr {$iy1 + $mid_lo + $licon_1}]] \
+        [list $xa [expr {$oy0 + $mid_lo}] $xb [expr {$oy0 + $mid_lo + $licon_1}]] \
+        [list [expr {$ox0 + $mid_lo}] $ya [expr {$ox0 + $mid_lo + $licon_1}] $yb] \
+        [list [expr {$ix1 + $mid_lo}] $ya [expr {$ix1 + $mid_lo + $licon_1}] $yb]]
     foreach strip $strips {
         megro::draw::rect $cont {*}$strip
         megro::draw::rect mcon {*}$strip

@@ -72,7 +72,7 @@ proc megro::pair {name args} {
     set dev [devices::get $command [dict get $o dev]]
     set w [dict get $o w]
     set l [dict get $o l]
-    check_length $command w $w [dict get $dev wmin] "the smallest model bin of [dict get $o dev]"
+    check_length $command w $w [dict get $dev wmin] [dict get $dev why_wmin]
     check_length $command l $l [dict get $dev lmin] "rule [string map {_ .} [dict get $dev rule_lmin]] for [dict get $o dev]"
     set rows [pairgeom::rows $command [dict get $o pattern]]
     set dummies [dict get $o dummies]
@@ -91,7 +91,7 @@ proc megro::pair {name args} {
 # Draw the rows; returns a dict with the bounding box and the body stubs.
 proc megro::pairgeom::draw {dev w l rows dummies} {
     namespace upvar ::megro::rules \
-        sd_width sd licon_1 pc licon_14 licon_14 licon_9_psdm_5a licon_9_psdm_5a licon_8 licon_8 licon_5c licon_5c li_5 li_5 \
+        sd_width sd licon_1 pc licon_14 licon_14 licon_9_psdm_5a licon_9_psdm_5a licon_8 licon_8 licon_8a licon_8a licon_5c licon_5c li_5 li_5 \
         v1_size v1 v2_size v2 m2_2 m2_2 m1_2 m1_2 m1_5 m1_5 poly_8 poly_8 grid grid \
         m3_1 m3_1 m3_2 m3_2 m1_6 m1_6 difftap_8 difftap_8 \
         v1_m1_extra v1_m1_extra v2_m2_extra v2_m2_extra v2_m3_encl v2_m3_encl
@@ -196,10 +196,17 @@ proc megro::pairgeom::draw {dev w l rows dummies} {
                     set fx0 [expr {$fx1 - ($dummies - 1) * $pitch - $l}]
                     set xs [expr {$width - $sd / 2.0}]
                 }
+                # the bar holds its contact with licon.8a across; it grows outward only,
+                # so its inner edge keeps the fingers' spacing to the first unit
+                set least [expr {$pc + 2 * $licon_8a}]
+                if {$side eq "left"} {
+                    set fx0 [expr {min($fx0, $fx1 - $least)}]
+                } else {
+                    set fx1 [expr {max($fx1, $fx0 + $least)}]
+                }
                 set xc [expr {($fx0 + $fx1) / 2.0}]
                 set yc [expr {$y1 + $g_c}]
-                set half [expr {max(($fx1 - $fx0) / 2.0, $pc / 2.0 + $licon_8)}]
-                megro::draw::rect poly [expr {$xc - $half}] [expr {$y1 + $bar_in}] [expr {$xc + $half}] [expr {$y1 + $bar_out}]
+                megro::draw::rect poly $fx0 [expr {$y1 + $bar_in}] $fx1 [expr {$y1 + $bar_out}]
                 megro::draw::square pc $xc $yc $pc
                 set lx [expr {$side eq "left" ? $xc + $lipad_w / 2.0 : $xc - $lipad_w / 2.0}]
                 megro::draw::rect li [expr {$xs - $pc / 2.0}] [expr {$yc - $pc / 2.0}] $lx [expr {$yc + $pc / 2.0}]

@@ -7,6 +7,7 @@ namespace eval megro::rules {
 
     # diffusion and tap
     variable difftap_1   0.15  ;# diffusion width (difftap.1)
+    variable difftap_2   0.42  ;# transistor width (difftap.2)
     variable difftap_3   0.27  ;# diffusion to diffusion spacing (difftap.3)
     variable difftap_8   0.18  ;# n-well overlap of p-diffusion (difftap.8)
     variable difftap_9   0.34  ;# n-diffusion to n-well spacing (difftap.9)
