@@ -17,22 +17,25 @@ source [file join $megro::here output.tcl]
 source [file join $megro::here pair.tcl]
 source [file join $megro::here guardring.tcl]
 
-# Parse "-key value" pairs against a dict of defaults; a key whose default is
-# the empty string is required. Returns the dict of values.
+# Parse "-key value" pairs against a dict of defaults; a key whose default is the
+# empty string is required (it must be given; a given value is checked by the command).
+# Returns the dict of values.
 proc megro::options {command defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$command: options come in pairs (-name value): $arguments"
     }
     set values $defaults
+    set given {}
     foreach {key value} $arguments {
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
             error "$command: unknown option '$key'; options are -[join [dict keys $defaults] {, -}]"
         }
         dict set values $name $value
+        lappend given $name
     }
-    dict for {name value} $values {
-        if {$value eq ""} {
+    dict for {name value} $defaults {
+        if {$value eq "" && $name ni $given} {
             error "$command: option -$name is required"
         }
     }

@@ -88,9 +88,12 @@ proc megro::output::finish {command name spice manifest} {
     if {[string length $spice] >= $bytes_max} {
         error "$command: the SPICE of '$name' would be [string length $spice] bytes, over the $bytes_max byte bound"
     }
-    file mkdir $magdir
+    # save into a folder of its own first, so that a refused layout leaves the old files
+    set staging [file join $magdir .staging]
+    file delete -force $staging
+    file mkdir $staging
     set old [pwd]
-    cd $magdir
+    cd $staging
     # Magic writes the "magscale 1 2" header, without which a reader takes the
     # 5 nm internal units for 10 nm lambda, only when snap is internal.
     set snap [snap list]
@@ -101,14 +104,19 @@ proc megro::output::finish {command name spice manifest} {
     snap $snap
     units {*}$units
     cd $old
-    if {$failed} {
+    set staged [file join $staging $name.mag]
+    if {$failed || ![file exists $staged]} {
+        file delete -force $staging
         error "$command: saving '$name' failed: $why"
     }
-    set magfile [file join $magdir $name.mag]
-    if {[file size $magfile] >= $bytes_max} {
-        file delete $magfile
-        error "$command: the layout of '$name' is [file size $magfile] bytes, over the $bytes_max byte bound"
+    set size [file size $staged]
+    if {$size >= $bytes_max} {
+        file delete -force $staging
+        error "$command: the layout of '$name' would be $size bytes, over the $bytes_max byte bound"
     }
+    file rename -force $staged [file join $magdir $name.mag]
+    file delete -force $staging
+    catch {cellname filepath $name $magdir}
     write_text $spicefile $spice
     write_text [file join $magdir $name.json] "$manifest\n"
     set manifests($name) [json::json2dict $manifest]
