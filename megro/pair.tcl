@@ -11,8 +11,8 @@
 #   below: GA bar (m2), DB bus (m2), S bus (m2)      A units' gates join below;
 # A drains rise to DA, B drains fall to DB, sources reach both S buses, on metal 1
 # strips over each source/drain. Rows stack so that neighbours share an S bus; the
-# pieces of a net on several buses are joined by metal 3 tracks placed in mirror pairs
-# about the pair's centre line (S on the centre line itself).
+# pieces of a net on several buses are joined by metal 3 tracks in mirror pairs about the
+# pair's centre line, placed so that A's and B's drains see them alike (track_places).
 # Ports: DA DB GA GB S, and B once megro::guardring has drawn the ring.
 
 namespace eval megro::pairgeom {}
@@ -88,7 +88,54 @@ proc megro::pair {name args} {
     return $name
 }
 
-# Draw the rows; returns a dict with the bounding box and the body stubs.
+# Where the metal 3 tracks go: net -> list of x, mirror images about the centre line.
+# Every track runs the whole height of the buses, so it crosses every row and every bus.
+# S maps onto itself when A and B swap, so its pair goes over the rows: over the source
+# columns nearest the centre whose drain neighbours, counted over all rows, are as many A
+# as B (the centre line alone when it is such a column), so that both drains see it alike;
+# beyond the row ends when there is none. The vertical flip that swaps A and B maps a
+# track onto itself, so no place over the rows is alike for DA and DB (or GA and GB): on
+# two rows or more their tracks go beyond the row ends, from the row outward GA DA DB GB,
+# DA and DB each beside one gate track. This costs each drain some fF of crossings and the
+# cell some width, and balances the drains.
+proc megro::pairgeom::track_places {rows dummies width pitch sd m3_pitch} {
+    set regions_of {}
+    foreach row $rows {
+        lappend regions_of [lindex [row_items $row $dummies] 1]
+    }
+    set count [llength [lindex $regions_of 0]]
+    set places {}
+    for {set i [expr {($count - 1) / 2}]} {$i > 0 && $places eq {}} {incr i -1} {
+        set a 0; set b 0; set all_s 1
+        foreach regions $regions_of {
+            if {[lindex $regions $i] ne "S"} {set all_s 0}
+            foreach side {-1 1} {
+                switch -- [lindex $regions [expr {$i + $side}]] {
+                    DA {incr a}
+                    DB {incr b}
+                }
+            }
+        }
+        if {$all_s && $a == $b && $a > 0} {
+            set x [expr {$i * $pitch + $sd / 2.0}]
+            dict set places S [expr {2 * $i + 1 == $count ? [list $x] : [list $x [expr {$width - $x}]]}]
+        }
+    }
+    set k 0
+    if {$places eq {}} {
+        incr k
+        dict set places S [list [expr {-$k * $m3_pitch}] [expr {$width + $k * $m3_pitch}]]
+    }
+    if {[llength $rows] > 1} {
+        foreach net {GA DA DB GB} {
+            incr k
+            dict set places $net [list [expr {-$k * $m3_pitch}] [expr {$width + $k * $m3_pitch}]]
+        }
+    }
+    return $places
+}
+
+# Draw the rows; returns a dict with the bounding box.
 proc megro::pairgeom::draw {dev w l rows dummies} {
     namespace upvar ::megro::rules \
         sd_width sd licon_1 pc licon_14 licon_14 licon_9_psdm_5a licon_9_psdm_5a licon_8 licon_8 licon_8a licon_8a licon_5c licon_5c li_5 li_5 \
@@ -128,15 +175,7 @@ proc megro::pairgeom::draw {dev w l rows dummies} {
     set row_pitch [expr {$w + 2 * $s_c}]
     set nrows [llength $rows]
 
-    # metal 3 tracks: S on the centre line; the other nets in mirror pairs when rows > 1
-    set tracks [dict create S [list $cx]]
-    if {$nrows > 1} {
-        set k 1
-        foreach net {DA DB GA GB} {
-            dict set tracks $net [list [expr {$cx - $k * $m3_pitch}] [expr {$cx + $k * $m3_pitch}]]
-            incr k
-        }
-    }
+    set tracks [track_places $rows $dummies $width $pitch $sd $m3_pitch]
     set xs [list [expr {$sd / 2.0}] [expr {$width - $sd / 2.0}]]
     dict for {net list} $tracks {lappend xs {*}$list}
     set X0 [expr {[tcl::mathfunc::min {*}$xs] - $bus_end}]
@@ -249,15 +288,16 @@ proc megro::pairgeom::draw {dev w l rows dummies} {
             }
         }
     }
-    # metal 3 tracks joining each net's buses
+    # metal 3 tracks, each over the whole height of the buses, so that every track crosses
+    # every row and every bus; vias only on its own net's buses
+    set allys {}
+    dict for {net ys} $buses {lappend allys {*}$ys}
+    set ylo [expr {[tcl::mathfunc::min {*}$allys] - $v2 / 2.0 - $v2_m3_encl}]
+    set yhi [expr {[tcl::mathfunc::max {*}$allys] + $v2 / 2.0 + $v2_m3_encl}]
     dict for {net list} $tracks {
-        set ys [dict get $buses $net]
-        if {[llength $ys] < 2} continue
-        set ylo [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2.0 - $v2_m3_encl}]
-        set yhi [expr {[tcl::mathfunc::max {*}$ys] + $v2 / 2.0 + $v2_m3_encl}]
         foreach xt $list {
             megro::draw::rect m3 [expr {$xt - $m3_w / 2.0}] $ylo [expr {$xt + $m3_w / 2.0}] $yhi
-            foreach yv $ys {
+            foreach yv [dict get $buses $net] {
                 megro::draw::square v2 $xt $yv $v2
             }
         }
