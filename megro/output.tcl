@@ -100,6 +100,12 @@ proc megro::output::finish {command name spice manifest} {
     set units [units list]
     units internal
     snap internal
+    # a cell saved before and drawn on since (a ring added) takes the next timestamp
+    # itself; left to Magic's batch mode it is written stale, with an error message
+    set stamp [cellname timestamp $name]
+    if {$stamp > 0} {
+        cellname timestamp $name [expr {$stamp + 1}]
+    }
     set failed [catch {save $name} why]
     snap $snap
     units {*}$units

@@ -14,7 +14,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `guardring`, `gds` built; `mirror`, `xlatch`, `block` not yet |
 | library cells `pair_n`, `pair_p` | `blocks/megro.tcl` | signed off: `signoff run signoff/megro.toml` |
-| benches | `benches/pair.sp` | input-referred offset of both pairs |
+| benches | `benches/pair.sp`, `benches/pair_cap.sp` | input-referred offset, drain capacitances of both pairs |
 | sizing study | `sizing/` | Avt of a device pair; the rest not yet |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
 | review table | `docs/review.md` | each finding of the design review and what covers it |
@@ -66,9 +66,12 @@ is an error naming the problem, and no file is written.
 
 A device's width is 2 w times its letter count. Ports `DA DB GA GB S B`. Every row begins and ends
 on the common source, so each device's drains are interior and equal in number. A units join their
-gates below the row and B units above; drains rise to the DA bus and fall to the DB bus; the S
-buses are joined on the centre line, and on two or more rows each net is joined by metal 3 tracks
-in mirror pairs about the centre line. B is labelled by `megro::guardring`.
+gates below the row and B units above; drains rise to the DA bus and fall to the DB bus, on metal 2;
+the pieces of a net on several buses are joined by full-height metal 3 tracks in mirror pairs about
+the centre line, placed so that both drains see them alike: S over source columns whose drain
+neighbours are as many A as B, and on two rows or more GA, DA, DB, GB beyond the row ends, which
+costs width and some fF on each drain and balances the drains (see `docs/megro.md`). Ports are
+labelled on the centre line. B is labelled by `megro::guardring`.
 
 ### megro::guardring NAME -type ptap|ntap -width W
 
