@@ -1,0 +1,85 @@
+# megro library cells: figures
+
+The library cells `pair_n` and `pair_p` of `blocks/megro.tcl`, and the generator-coverage cells
+beside them. Limits are the project's own (`signoff/megro.toml`); the sigma rows are stretch rows
+until the sizing study sets them.
+
+Runs named below:
+- **R1**: `signoff run signoff/megro.toml` on commit 17789f8, 2026-12-25, 8 cores, 40 s:
+  `SIGNOFF PASS megro`. Per-corner values from its `build/signoff/megro/spec/values.csv`.
+- **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
+  the same with `--dev pfet_01v8_lvt --w 2`, on the same commit (seeds 1 to 40; the Pelgrom
+  test `tests/py/test_pelgrom.py` runs both and compares).
+- **R3**: `signoff sim signoff/megro.toml pair_cap --samples 0` on the layout of commit 377b361,
+  whose metal 3 tracks lay over the rows (the placement before the one signed off in R1).
+
+## The cells
+
+| cell | device | finger W x L, um | pattern | dummies a row end | ring | area, um2 (R1) | wiring, fF (R1) |
+|---|---|---|---|---|---|---|---|
+| `pair_n` | nfet_01v8_lvt | 4 x 0.5 | ABBA | 1 | ptap 0.5 | 84.0 | 18.8 |
+| `pair_p` | pfet_01v8_lvt | 2 x 0.5 (provisional) | ABBA/BAAB | 1 | ntap 0.5 | 168.5 | 68.6 |
+| `pair_nfet_min` | nfet_01v8 | 0.42 x 0.15 | ABBA/BAAB | 2 | ptap 0.29 | 86.5 | 32.2 |
+| `pair_pfet_min` | pfet_01v8 | 0.42 x 0.15 | ABBAABBA | 0 | ntap 0.29 | 41.7 | 21.5 |
+| `pair_phvt_3row` | pfet_01v8_hvt | 1 x 0.15 | ABBA/BAAB/ABBA | 1 | ntap 0.5 | 146.3 | 71.5 |
+| `pair_nlvt_3dum` | nfet_01v8_lvt | 0.42 x 0.15 | ABBA | 3 | ptap 1 | 53.8 | 11.9 |
+| `pair_plvt_min` | pfet_01v8_lvt | 0.42 x 0.35 | ABBA/BAAB | 1 | ntap 0.29 | 99.0 | 48.4 |
+
+All seven pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R1. Area is
+the bounding box with the ring. The bench rows below are on `pair_n` and `pair_p`, extracted with
+wire resistance (`parasitics = "rc"`).
+
+## Offset of the layout with no mismatch (rows `pair_n_sys`, `pair_p_sys`, limit +-0.1 mV)
+
+Bench `pair`: each device at 10 uA, drains at vdd/2; V(GA) - V(GB) that balances them.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| `pair_n`, mV (R1) | -0.0350 | -0.0350 | -0.0349 |
+| `pair_p`, mV (R1) | -0.00017 | -0.00017 | -0.00017 |
+
+With capacitance alone the extracted pairs read 0: a DC bench sees the layout only through wire
+resistance. On `pair_n`'s one row the A and B fingers stand at different places (A at the row
+ends, B at the centre), so the wire resistance from the ports to them differs, and 10 uA across
+it gives -35 uV; on `pair_p` the second row, with A and B swapped, brings it under a uV.
+
+## Drain capacitance balance (rows `pair_n_dcd`, `pair_p_dcd`, limit +-0.03 fF)
+
+Bench `pair_cap`: a 1 MHz AC source on one drain at a time, every other node held; C(DA) - C(DB).
+The limit: the design review of the plan (finding O4) measured 3 to 4 fF more on one pre-amp
+output as 4 to 9 mV of offset, at most 3 mV a fF; held to the 0.1 mV of the row above, the
+difference may be 0.033 fF.
+
+| cell | C(DA), fF, tt | tt | ss | ff |
+|---|---|---|---|---|
+| `pair_n`, C(DA) - C(DB), fF (R1) | 13.2 | -0.0145 | -0.0147 | -0.0141 |
+| `pair_p`, C(DA) - C(DB), fF (R1) | 20.1 | 0.0106 | 0.0101 | 0.0102 |
+
+The placement of the metal 3 tracks that join a net's buses sets this balance. In R3 (tracks
+over the rows: S on the centre line, the other nets in mirror pairs next to it) `pair_n` read
+-0.031 fF and `pair_p` -0.059 fF, with C(DA) 13.1 and 14.9 fF: the S track on `pair_n`'s centre
+line lay between the two B units, and on `pair_p` the DA and DB tracks lay over different
+columns. A track crosses every row, and the vertical flip that swaps A and B maps a track onto
+itself, so on two rows no place over the rows is alike for DA and DB. The signed-off placement
+(R1) puts S over source columns whose drain neighbours are as many A as B, and on two rows or
+more GA, DA, DB, GB beyond the row ends. It costs `pair_p` 5.2 fF on each drain and 55 um2 of
+area against R3, and balances the drains about six times better.
+
+## Mismatch (stretch rows `pair_n_sigma`, `pair_p_sigma`, bound 3 mV for now)
+
+| cell | W x L of one device, um | sigma of 40 samples, tt, mV (R1) | Avt of one device pair, mV um (R2) | Pelgrom Avt / sqrt(W L), mV | ratio |
+|---|---|---|---|---|---|
+| `pair_n` | 16 x 0.5 | 2.78 | 9.06 | 3.20 | 0.87 |
+| `pair_p` | 16 x 0.5 | 4.42 (over the bound) | 16.09 | 5.69 | 0.78 |
+
+R2 draws one finger pair (4 x 0.5 and 2 x 0.5) 40 times. A 40-sample sigma has a relative
+standard error of about 11 %, so two such estimates agree within about 16 % (one standard
+deviation of their ratio); both ratios lie low, within two of those. `tests/py/test_pelgrom.py`
+holds each ratio to 0.7 .. 1.4, which a factor of 2 either way leaves. `pair_p` at its provisional size misses the
+3 mV bound; the sizing study sets its W and L (`brief:sizing:offset` on `signoff/pending`).
+
+One W = 4 instance with `m=4` gives a sigma twice that of four separate W = 4 instances:
+6.28 mV against 3.14 mV (**R4**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5
+--samples 10 --m 4`, and the same with `--fingers 4` in place of `--m 4`, seeds 1 to 10, commit
+17789f8). The kit's mismatch does not shrink with m, so the generator writes one line per drawn
+finger.
