@@ -75,13 +75,18 @@ def ngspice(folder, text):
     return log
 
 
-def run_bench(case, cells):
-    title, body = DECK.read_text().split("\n", 1)
+def run_deck(deck, runs, case, cells):
+    """A bench deck on stand-in cells at tt, in its own folder runs/case; its log."""
+    title, body = deck.read_text().split("\n", 1)
     assert title.startswith("*"), "the deck's first line must be its title"
-    head = (f"* pair bench, case {case}\n"
+    head = (f"* {deck.stem} bench, case {case}\n"
             f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".param vdd={VDD}\n.temp 27\n")
-    return ngspice(RUNS / case, head + cells + body)
+    return ngspice(runs / case, head + cells + body)
+
+
+def run_bench(case, cells):
+    return run_deck(DECK, RUNS, case, cells)
 
 
 CASES = {

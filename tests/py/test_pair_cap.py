@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sizing.avt import read_figure  # noqa: E402
-from test_pair_bench import VDD, ngspice, pair_n, pair_p, pdk_root  # noqa: E402
+from test_pair_bench import pair_n, pair_p, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "pair_cap.sp"
 RUNS = ROOT / "build" / "tests" / "pair_cap"
@@ -26,12 +26,7 @@ def with_cap(cell, drain, farads):
 
 
 def run(case, cells):
-    title, body = DECK.read_text().split("\n", 1)
-    assert title.startswith("*"), "the deck's first line must be its title"
-    head = (f"* pair_cap bench, case {case}\n"
-            f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".param vdd={VDD}\n.temp 27\n")
-    log = ngspice(RUNS / case, head + cells + body)
+    log = run_deck(DECK, RUNS, case, cells)
     return {name: read_figure(log, name) for name in
             ("cda_n_ff", "cdb_n_ff", "dcd_n_ff", "cda_p_ff", "cdb_p_ff", "dcd_p_ff")}
 
