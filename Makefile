@@ -7,7 +7,9 @@
 
 BLOCK  ?= megro
 CONFIG ?= $(BLOCK)
-PYTHON ?= python3
+# The Python tests run in a venv of their own, which make builds with pytest.
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
 
 # Magic finds megro through the project's .magicrc in this folder, and through
 # TCLLIBPATH from anywhere else.
@@ -17,7 +19,7 @@ MAGIC := magic -dnull -noconsole
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min
 
-.PHONY: gds lvs pex signoff test test-tcl test-py signoff-megro signoff-dtcomp clean
+.PHONY: gds lvs pex signoff test test-tcl test-py signoff-megro signoff-dtcomp venv clean
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -44,7 +46,13 @@ signoff-dtcomp:
 test-tcl:
 	$(MAGIC) tests/tcl/all.tcl </dev/null
 
-test-py:
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+test-py: venv
 	$(PYTHON) -m pytest -q tests/py
 
 test: test-tcl

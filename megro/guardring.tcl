@@ -20,6 +20,15 @@ proc megro::guardring {name args} {
     if {[dict get $manifest ring] ne "null" && [dict get $manifest ring] ne ""} {
         error "$command: cell '$name' has a ring already"
     }
+    # the ring taps the devices' body: ptap the substrate of n devices, ntap the n-well of
+    # p devices (an ntap ring's well around n devices would put them in the well)
+    dict for {letter device} [dict get $manifest devices] {
+        set model [dict get $device model]
+        set want [expr {[dict get [devices::get $command $model] pol] eq "n" ? "ptap" : "ntap"}]
+        if {$type ne $want} {
+            error "$command: cell '$name' holds $model devices, whose body takes a $want ring, not $type"
+        }
+    }
     set ring [ringgeom::draw $type $width [dict get $manifest box]]
 
     # the manifest again, with the ring and the new box

@@ -239,6 +239,26 @@ test ring-width-off-grid {a ring width off the 5 nm grid is refused} -setup {
         {{^megro::guardring: } {0\.5025} grid}
 } -result ok
 
+test ring-type-against-device-n {an ntap ring around n devices is refused} -setup {
+    megrotest::ring_base
+} -body {
+    megrotest::refused {megro::guardring ring_base -type ntap -width 0.5} \
+        {{^megro::guardring: } ring_base nfet_01v8_lvt ptap}
+} -result ok
+
+test ring-type-against-device-p {a ptap ring around p devices is refused} -body {
+    megrotest::accepted {megro::pair ring_base_p -dev pfet_01v8_lvt -w 1 -l 0.35} ring_base_p
+    megrotest::refused {megro::guardring ring_base_p -type ptap -width 0.5} \
+        {{^megro::guardring: } ring_base_p pfet_01v8_lvt ntap}
+} -result ok
+
+test ring-second {a second ring on a cell is refused} -body {
+    megrotest::accepted {megro::pair ring_twice -dev nfet_01v8_lvt -w 1 -l 0.5} ring_twice
+    megro::guardring ring_twice -type ptap -width 0.5
+    megrotest::refused {megro::guardring ring_twice -type ptap -width 0.5} \
+        {{^megro::guardring: } ring_twice {ring already}}
+} -result ok
+
 # Makes the pair NAME, then runs the ring SCRIPT on it, which must succeed and rewrite all three
 # outputs (their times are first set to an old fixed value).
 proc megrotest::ring_accepted {pairScript script name} {

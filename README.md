@@ -24,11 +24,13 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 
 The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and `signoff`.
 
-    make gds BLOCK=megro     # the main job: draws pair_n and pair_p into build/
-    bash .ci/run             # the tests: installs what they use (tcllib, a venv with pytest), then make test
+    make gds BLOCK=megro     # the main job: draws the library cells into build/
+    make test                # the tests
 
 `make test` runs the Tcl tests, builds the cells, runs `signoff run` on `signoff/megro.toml` and
-`signoff/dtcomp.toml`, then the Python tests.
+`signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
+`.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
+`signoff/pending`.
 
 ## Tools the project needs
 
@@ -38,7 +40,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
 | Magic 8.3 with the sky130A technology | drawing (`megro`), GDS |
 | ngspice | benches and the sizing study |
 | tcllib | JSON manifests, tcltest |
-| Python 3 with pytest | the sizing study's tests |
+| Python 3 (pytest comes in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
 
 ## Using megro
 
@@ -76,9 +78,10 @@ labelled on the centre line. B is labelled by `megro::guardring`.
 ### megro::guardring NAME -type ptap|ntap -width W
 
 A closed ring of tap (`ptap`, or `ntap` in an n-well) around all of cell NAME, with contacts, li,
-mcon and metal 1 along all four sides, labelled as port B. `-width` defaults to 0.5 um, least
-0.29 um (a contact with its enclosure). The cell must have been made in this session or be on disk
-with its manifest.
+mcon and metal 1 along all four sides, labelled as port B. The type follows the devices' body:
+`ptap` around n devices, `ntap` around p devices. `-width` defaults to 0.5 um, least 0.29 um (a
+contact with its enclosure). The cell must have been made in this session or be on disk with its
+manifest, and have no ring yet.
 
 ### megro::gds NAME
 
