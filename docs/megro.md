@@ -83,3 +83,12 @@ One W = 4 instance with `m=4` gives a sigma twice that of four separate W = 4 in
 --samples 10 --m 4`, and the same with `--fingers 4` in place of `--m 4`, seeds 1 to 10, commit
 17789f8). The kit's mismatch does not shrink with m, so the generator writes one line per drawn
 finger.
+
+## Times
+
+| run | cores | time |
+|---|---|---|
+| `.ci/run` on a clean clone, empty HOME, commit 6ddc857 | 8 | 249 s |
+| the same, under `taskset -c 0,1` | 2 | 327 s |
+| of which `signoff run signoff/megro.toml`, spec group (40 mismatch samples at tt and 12 corner runs) | 2 | 125 s |
+| of which the Python tests (two 40-sample Avt runs, two ngspice runs at a time) | 2 | 192 s |
