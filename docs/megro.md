@@ -90,5 +90,5 @@ finger.
 |---|---|---|
 | `.ci/run` on a clean clone, empty HOME, commit 6ddc857 | 8 | 249 s |
 | the same, under `taskset -c 0,1` | 2 | 327 s |
-| of which `signoff run signoff/megro.toml`, spec group (40 mismatch samples at tt and 12 corner runs) | 2 | 125 s |
+| of which `signoff run signoff/megro.toml`, spec group (40 mismatch samples at tt, and both benches at three corners) | 2 | 125 s |
 | of which the Python tests (two 40-sample Avt runs, two ngspice runs at a time) | 2 | 192 s |
