@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min
 
-.PHONY: gds lvs pex signoff test test-tcl test-py signoff-megro signoff-dtcomp venv clean
+.PHONY: gds lvs pex signoff test test-tcl test-py venv clean
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -33,15 +33,9 @@ lvs:
 pex:
 	signoff extract signoff/$(CONFIG).toml
 
+# Fails on SIGNOFF FAIL or ERROR (non-zero exit); OPEN and PASS both exit 0 and are printed.
 signoff:
 	signoff run signoff/$(BLOCK).toml
-
-# Fails on SIGNOFF FAIL or ERROR (non-zero exit); OPEN and PASS both exit 0 and are printed.
-signoff-megro:
-	signoff run signoff/megro.toml
-
-signoff-dtcomp:
-	signoff run signoff/dtcomp.toml
 
 test-tcl:
 	$(MAGIC) tests/tcl/all.tcl </dev/null
@@ -57,8 +51,8 @@ test-py: venv
 
 test: test-tcl
 	$(MAKE) gds BLOCK=megro
-	$(MAKE) signoff-megro
-	$(MAKE) signoff-dtcomp
+	$(MAKE) signoff BLOCK=megro
+	$(MAKE) signoff BLOCK=dtcomp
 	$(MAKE) test-py
 
 clean:

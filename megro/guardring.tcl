@@ -51,8 +51,8 @@ proc megro::guardring {name args} {
 proc megro::ringgeom::draw {type width box} {
     namespace upvar ::megro::rules difftap_3 difftap_3 li_3 li_3 m1_2 m1_2 licon_1 licon_1 \
         licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 difftap_10 difftap_10
-    # keep the drawn box of the cell: draw's own record was lost with the session for a cell
-    # read from disk, so start it from the manifest's box
+    # the box record starts from the manifest's box, which also holds for a cell read
+    # from disk, whose shapes megro::draw did not record in this session
     megro::draw::reset
     lassign $box bx0 by0 bx1 by1
     dict set ::megro::draw::bbox cell $box
