@@ -24,3 +24,20 @@ megro::pair pair_nlvt_3dum -dev nfet_01v8_lvt -w 0.42 -l 0.15 -pattern ABBA -dum
 megro::guardring pair_nlvt_3dum -type ptap -width 1
 megro::pair pair_plvt_min -dev pfet_01v8_lvt -w 0.42 -l 0.35 -pattern ABBA/BAAB -dummies 1
 megro::guardring pair_plvt_min -type ntap -width 0.29
+
+# Odd counts of the 5 nm grid in W, L and ring width, on n and p devices, one row and two:
+# a dummy bar or a ring side of an odd count has its middle between two grid points.
+megro::pair pair_nlvt_odd_l -dev nfet_01v8_lvt -w 0.42 -l 1.005 -pattern ABBA -dummies 1
+megro::guardring pair_nlvt_odd_l -type ptap -width 0.4
+megro::pair pair_nfet_odd_2row -dev nfet_01v8 -w 0.425 -l 0.155 -pattern ABBA/BAAB -dummies 3
+megro::guardring pair_nfet_odd_2row -type ptap -width 0.295
+megro::pair pair_plvt_odd_2row -dev pfet_01v8_lvt -w 1.005 -l 0.355 -pattern ABBA/BAAB -dummies 1
+megro::guardring pair_plvt_odd_2row -type ntap -width 0.295
+megro::pair pair_phvt_odd_1row -dev pfet_01v8_hvt -w 0.555 -l 0.505 -pattern ABBA -dummies 1
+megro::guardring pair_phvt_odd_1row -type ntap -width 0.405
+
+# The largest W and the largest L that both of the kit's model sets hold
+megro::pair pair_nlvt_max_w -dev nfet_01v8_lvt -w 100 -l 0.15 -pattern ABBA -dummies 1
+megro::guardring pair_nlvt_max_w -type ptap -width 0.5
+megro::pair pair_plvt_max_l -dev pfet_01v8_lvt -w 1 -l 20.2 -pattern ABBA/BAAB -dummies 1
+megro::guardring pair_plvt_max_l -type ntap -width 0.5

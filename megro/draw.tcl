@@ -1,16 +1,14 @@
-# megro: drawing in um on the current edit cell. Every shape megro draws goes through
-# megro::draw::rect, which also keeps the cell's bounding box by layer.
+# megro drawing
 
 namespace eval megro::draw {
-    variable bbox {}   ;# layer -> {x1 y1 x2 y2}
+    variable bbox {}
 }
 
 proc megro::draw::um {value} {
     return [format %.3fum $value]
 }
 
-# Set the box to a rectangle in um, quietly; each value rounded to the 5 nm grid and
-# given with its unit, since the units of bare numbers follow Magic's settings.
+# Give every value with its unit, since Magic reads bare numbers in its current units.
 proc megro::draw::setbox {x1 y1 x2 y2} {
     box values [um [grid $x1]] [um [grid $y1]] [um [grid $x2]] [um [grid $y2]]
 }
@@ -24,7 +22,7 @@ proc megro::draw::reset {} {
     set bbox {}
 }
 
-# Paint LAYER over the rectangle (x1, y1)-(x2, y2), in um, in either corner order.
+# Paint LAYER over a rectangle in um, in either corner order, and keep the layer's extent.
 proc megro::draw::rect {layer x1 y1 x2 y2} {
     variable bbox
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
@@ -41,6 +39,14 @@ proc megro::draw::rect {layer x1 y1 x2 y2} {
 
 # A square contact or via of SIZE centred on (x, y).
 proc megro::draw::square {layer x y size} {
+    # Refuse a centre off the grid: its edges would round inward and the cut would be
+    # written one grid step narrow, which Magic's GDS output leaves without a cut.
+    foreach value [list $x $y] {
+        set steps [expr {$value / $::megro::rules::grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "megro::draw::square: $layer centred at $x, $y, off the $::megro::rules::grid um grid"
+        }
+    }
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }

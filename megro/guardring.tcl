@@ -1,8 +1,4 @@
-# megro::guardring NAME -type ptap|ntap -width W
-#
-# A closed ring of tap around all that cell NAME holds, on its body net B: tap (with an
-# n-well for ntap), contacts along all four sides, li, mcon and metal 1 over the whole ring.
-# B is labelled as a port on the ring's metal 1 (the pair itself has no B label).
+# megro::guardring
 
 namespace eval megro::ringgeom {}
 
@@ -20,8 +16,7 @@ proc megro::guardring {name args} {
     if {[dict get $manifest ring] ne "null" && [dict get $manifest ring] ne ""} {
         error "$command: cell '$name' has a ring already"
     }
-    # the ring taps the devices' body: ptap the substrate of n devices, ntap the n-well of
-    # p devices (an ntap ring's well around n devices would put them in the well)
+    # match the ring to the devices' body
     dict for {letter device} [dict get $manifest devices] {
         set model [dict get $device model]
         set want [expr {[dict get [devices::get $command $model] pol] eq "n" ? "ptap" : "ntap"}]
@@ -29,9 +24,13 @@ proc megro::guardring {name args} {
             error "$command: cell '$name' holds $model devices, whose body takes a $want ring, not $type"
         }
     }
+    if {![dict exists $manifest diffusion]} {
+        error "$command: the manifest of '$name' lists no diffusion; make the cell again with this megro"
+    }
+    ringgeom::reach_check $command $name [dict get $manifest diffusion] [dict get $manifest box] $width $type
     set ring [ringgeom::draw $type $width [dict get $manifest box]]
 
-    # the manifest again, with the ring and the new box
+    # rewrite the manifest with the ring and the new box
     set text [file join $megro::build mag $name.json]
     set chan [open $text]; set json [read $chan]; close $chan
     set box [json::write array {*}[output::numbers [megro::draw::extent]]]
@@ -47,16 +46,45 @@ proc megro::guardring {name args} {
     return $name
 }
 
+# Where a ring side's contact strip starts, from the side's inner edge or its outer edge,
+# whichever is nearer: the strip is centred, rounded down onto the grid.
+proc megro::ringgeom::contact_margin {width} {
+    set grid $::megro::rules::grid
+    return [expr {floor(($width - $::megro::rules::licon_1) / 2.0 / $grid + 1e-9) * $grid}]
+}
+
+# Refuse a ring of WIDTH around BOX whose tap contacts would not reach every rectangle of
+# DIFFUSION (rules LU.2, LU.3). A point inside the ring is reached from the contact strip
+# straight across from it, so each rectangle is judged by its point farthest from them.
+proc megro::ringgeom::reach_check {command name diffusion box width type} {
+    set reach $::megro::rules::lu_2
+    set inset [expr {$::megro::rules::ring_gap + $width - $::megro::rules::licon_1 - [contact_margin $width]}]
+    lassign $box bx0 by0 bx1 by1
+    set cx0 [expr {$bx0 - $inset}]; set cx1 [expr {$bx1 + $inset}]
+    set cy0 [expr {$by0 - $inset}]; set cy1 [expr {$by1 + $inset}]
+    foreach rect $diffusion {
+        lassign $rect x0 y0 x1 y1
+        set xm [expr {min(max(($cx0 + $cx1) / 2.0, $x0), $x1)}]
+        set ym [expr {min(max(($cy0 + $cy1) / 2.0, $y0), $y1)}]
+        set far [expr {min($xm - $cx0, $cx1 - $xm, $ym - $cy0, $cy1 - $ym)}]
+        if {$far > $reach + 1e-9} {
+            set rule [expr {$type eq "ptap" ? "LU.2" : "LU.3"}]
+            error [format "%s: diffusion of '%s' at (%.3f, %.3f) would lie %.4f um from the contacts of a %g um %s ring, over the %g um of rule %s; narrow the fingers, or shorten the rows" \
+                       $command $name $xm $ym $far $width $type $reach $rule]
+        }
+    }
+}
+
 # Draw the ring around BOX (x1 y1 x2 y2); returns its inner and outer edges.
 proc megro::ringgeom::draw {type width box} {
-    namespace upvar ::megro::rules difftap_3 difftap_3 li_3 li_3 m1_2 m1_2 licon_1 licon_1 \
-        licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 difftap_10 difftap_10
-    # the box record starts from the manifest's box, which also holds for a cell read
-    # from disk, whose shapes megro::draw did not record in this session
+    namespace upvar ::megro::rules licon_1 licon_1 licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 \
+        difftap_10 difftap_10
+    # Start the extent from the manifest's box: a cell read from disk has no shapes
+    # recorded in this session.
     megro::draw::reset
     lassign $box bx0 by0 bx1 by1
     dict set ::megro::draw::bbox cell $box
-    set gap [expr {max($difftap_3, $li_3, $m1_2)}]
+    set gap $::megro::rules::ring_gap
     set ix0 [expr {$bx0 - $gap}]; set iy0 [expr {$by0 - $gap}]
     set ix1 [expr {$bx1 + $gap}]; set iy1 [expr {$by1 + $gap}]
     set ox0 [expr {$ix0 - $width}]; set oy0 [expr {$iy0 - $width}]
@@ -71,15 +99,14 @@ proc megro::ringgeom::draw {type width box} {
             megro::draw::rect $layer {*}$side
         }
     }
-    # contact and mcon strips down the middle of each side: the top and bottom ones run
-    # the ring's length, inset by licon.7 at their ends; the side ones stop a contact
-    # spacing short of them, so no corner leaves a notch or a thin enclosure
-    set mid_lo [expr {($width - $licon_1) / 2.0}]
+    # Run the top and bottom contact strips the ring's length, inset by licon.7, and stop
+    # the side strips a contact spacing short of them, so no corner leaves a notch.
+    set mid_lo [contact_margin $width]
     set gap [expr {max($licon_2, $ct_2)}]
     set xa [expr {$ox0 + $licon_7}]
     set xb [expr {$ox1 - $licon_7}]
     set ya [expr {$oy0 + $mid_lo + $licon_1 + $gap}]
-    set yb [expr {$oy1 - $mid_lo - $licon_1 - $gap}]
+    set yb [expr {$iy1 + $mid_lo - $gap}]
     set strips [list \
         [list $xa [expr {$iy1 + $mid_lo}] $xb [expr {$iy1 + $mid_lo + $licon_1}]] \
         [list $xa [expr {$oy0 + $mid_lo}] $xb [expr {$oy0 + $mid_lo + $licon_1}]] \

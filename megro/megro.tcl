@@ -1,10 +1,7 @@
-# megro: Matched Element Generators for Read-Out.
-# Magic Tcl package of matched SKY130 layout primitives. Each command parses its
-# options into a dict, checks them (a clear error and no file on a bad one), then draws.
+# megro package
 
 namespace eval megro {
     variable here [file dirname [file normalize [info script]]]
-    # Output root: build/ under the folder Magic was started in, or $MEGRO_BUILD.
     variable build [expr {[info exists ::env(MEGRO_BUILD)] && $::env(MEGRO_BUILD) ne ""
                           ? [file normalize $::env(MEGRO_BUILD)] : [file join [pwd] build]}]
     namespace export pair guardring gds
@@ -14,12 +11,12 @@ source [file join $megro::here rules.tcl]
 source [file join $megro::here devices.tcl]
 source [file join $megro::here draw.tcl]
 source [file join $megro::here output.tcl]
+source [file join $megro::here rows.tcl]
 source [file join $megro::here pair.tcl]
 source [file join $megro::here guardring.tcl]
 
-# Parse "-key value" pairs against a dict of defaults; a key whose default is the
-# empty string is required (it must be given; a given value is checked by the command).
-# Returns the dict of values.
+# Parse "-key value" pairs against a dict of defaults. A key whose default is the empty
+# string must be given; its value is checked by the command.
 proc megro::options {command defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$command: options come in pairs (-name value): $arguments"
@@ -42,15 +39,14 @@ proc megro::options {command defaults arguments} {
     return $values
 }
 
-# A cell name Magic, SPICE and the file system all accept.
 proc megro::check_name {command name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "$command: cell name '$name' must be a letter followed by letters, digits or _"
     }
 }
 
-# A length in um: a number, on the 5 nm grid, not under a least value.
-proc megro::check_length {command option value least why} {
+# A length in um: a number on the 5 nm grid, from LEAST up to MOST when MOST is given.
+proc megro::check_length {command option value least why {most {}} {why_most {}}} {
     if {![string is double -strict $value]} {
         error "$command: -$option '$value' is not a number"
     }
@@ -60,6 +56,9 @@ proc megro::check_length {command option value least why} {
     }
     if {$value < $least - 1e-9} {
         error "$command: -$option $value is under the least $least um ($why)"
+    }
+    if {$most ne {} && $value > $most + 1e-9} {
+        error "$command: -$option $value is over the greatest $most um ($why_most)"
     }
 }
 

@@ -1,17 +1,15 @@
-# megro: a cell's life in Magic and on disk. Each command starts a fresh cell, draws it,
-# then writes $megro::build/mag/NAME.mag, $megro::build/spice/NAME.spice and the
-# manifest $megro::build/mag/NAME.json. Nothing is written before the drawing is done.
+# megro cell output
 
 package require json
 package require json::write
 
 namespace eval megro::output {
-    variable manifests   ;# cell name -> manifest dict, for the cells of this session
+    variable manifests
     array set manifests {}
-    variable bytes_max 51200 ;# each written .mag and .spice stays under 50 KB
+    variable bytes_max 51200
 }
 
-# Is cell NAME in Magic's memory? (cellname list exists gives the name or 0)
+# cellname list exists gives the name or 0
 proc megro::output::exists {name} {
     return [expr {[cellname list exists $name] ni {0 {}}}]
 }
@@ -30,7 +28,7 @@ proc megro::output::numbers {values} {
 # Start drawing cell NAME from empty, as the edit cell.
 proc megro::output::begin {name} {
     if {[exists $name]} {
-        cellname create megro_scratch
+        if {![exists megro_scratch]} {cellname create megro_scratch}
         load megro_scratch
         cellname delete $name
     }
@@ -40,6 +38,17 @@ proc megro::output::begin {name} {
         cellname delete megro_scratch
     }
     megro::draw::reset
+}
+
+# Drop a cell drawn in this session that will not be written.
+proc megro::output::abandon {name} {
+    variable manifests
+    unset -nocomplain manifests($name)
+    if {[exists $name]} {
+        if {![exists megro_scratch]} {cellname create megro_scratch}
+        load megro_scratch
+        cellname delete $name
+    }
 }
 
 # Make NAME the edit cell, from this session or from its files on disk; returns its manifest.

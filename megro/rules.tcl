@@ -1,6 +1,4 @@
-# megro: the SKY130 numbers that megro draws by, in um, each under its rule's name
-# (SKY130 periphery design rules, as coded in the kit's Magic technology file).
-# No other file of megro types a design-rule number.
+# megro design rules, um
 
 namespace eval megro::rules {
     variable grid        0.005 ;# manufacturing grid (x.1)
@@ -67,6 +65,9 @@ namespace eval megro::rules {
 
     # n-well
     variable nwell_1     0.84  ;# n-well width (nwell.1)
+
+    # latch-up: diffusion to tap, as the kit's Magic rules grow it from the tap contacts
+    variable lu_2        14.915 ;# n-diffusion to p-tap (LU.2), p-diffusion to n-tap (LU.3)
 }
 
 # Quantities derived from the rules above, named by what they are.
@@ -85,4 +86,6 @@ namespace eval megro::rules {
     variable v2_m3_encl [expr {$m3_4 - $via2_4}]
     # least guard-ring width: a tap contact with its one-direction enclosure on both sides
     variable ring_min   [expr {$licon_1 + 2 * $licon_5c}]
+    # a guard ring's inner edge past the box of what it surrounds
+    variable ring_gap   [expr {max($difftap_3, $li_3, $m1_2)}]
 }

@@ -1,7 +1,6 @@
-# megro: the Magic entry point for make and the tests.
-#   MEGRO_SCRIPT=file.tcl magic -dnull -noconsole megro/run.tcl </dev/null
-# Sources the file inside catch and exits 1 on any error (Magic itself exits 0 after
-# a Tcl error and goes on reading standard input), 0 after success.
+# megro entry point for Magic
+
+# Exit 1 on any error: Magic itself exits 0 after a Tcl error and goes on reading stdin.
 if {[catch {
     if {![info exists ::env(MEGRO_SCRIPT)] || $::env(MEGRO_SCRIPT) eq ""} {
         error "megro/run.tcl: set MEGRO_SCRIPT to the Tcl file to run"

@@ -102,6 +102,28 @@ proc megrotest::accepted {script name} {
     return [outputs_made $::megro::build $name]
 }
 
+# Makes the pair NAME, then runs the ring SCRIPT on it, which must succeed and rewrite all three
+# outputs (their times are first set to an old fixed value).
+proc megrotest::ring_accepted {pairScript script name} {
+    set made [accepted $pairScript $name]
+    if {$made ne "ok"} {return "pair not made: $made"}
+    set old 1000000000
+    foreach path [outputs $::megro::build $name] {file mtime $path $old}
+    if {[catch {uplevel #0 $script} message options]} {
+        return "refused: $message\n[error_trace $options]"
+    }
+    set problems {}
+    foreach path [outputs $::megro::build $name] {
+        if {![file isfile $path]} {
+            lappend problems "[file tail $path] gone"
+        } elseif {[file mtime $path] == $old} {
+            lappend problems "[file tail $path] not rewritten by the ring"
+        }
+    }
+    if {[llength $problems]} {return [join $problems "; "]}
+    return ok
+}
+
 # Runs magic -dnull -noconsole ARGS as a child process in the project's root, with the
 # environment changed by SETENV (name value ...) and UNSETENV (names), and INPUT on its standard
 # input (/dev/null when empty). Returns {exit-code output}; a child killed by a signal gives

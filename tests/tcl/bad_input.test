@@ -259,28 +259,6 @@ test ring-second {a second ring on a cell is refused} -body {
         {{^megro::guardring: } ring_twice {ring already}}
 } -result ok
 
-# Makes the pair NAME, then runs the ring SCRIPT on it, which must succeed and rewrite all three
-# outputs (their times are first set to an old fixed value).
-proc megrotest::ring_accepted {pairScript script name} {
-    set made [accepted $pairScript $name]
-    if {$made ne "ok"} {return "pair not made: $made"}
-    set old 1000000000
-    foreach path [outputs $::megro::build $name] {file mtime $path $old}
-    if {[catch {uplevel #0 $script} message options]} {
-        return "refused: $message\n[error_trace $options]"
-    }
-    set problems {}
-    foreach path [outputs $::megro::build $name] {
-        if {![file isfile $path]} {
-            lappend problems "[file tail $path] gone"
-        } elseif {[file mtime $path] == $old} {
-            lappend problems "[file tail $path] not rewritten by the ring"
-        }
-    }
-    if {[llength $problems]} {return [join $problems "; "]}
-    return ok
-}
-
 test ring-width-0.29 {a ring width at the least is accepted} -body {
     megrotest::ring_accepted {megro::pair ok_ring_least -dev nfet_01v8_lvt -w 1 -l 0.5} \
         {megro::guardring ok_ring_least -type ptap -width 0.29} ok_ring_least

@@ -91,12 +91,12 @@ foreach megrotest_cell {pair_n pair_p pair_large} {
 }
 unset megrotest_cell
 
-# Just past the bound: six rows of 24 letters, w 4, two dummies, come to about 86 KB of
+# Past the bound: six rows of 24 letters, w 1, two dummies, come to about 86 KB of
 # layout; the pair is refused with a message, and no file is left.
 test size-over-bound {a pair whose layout would pass 50 KB is refused} -body {
     set rows {}
     foreach i {1 2 3} {lappend rows ABBAABBAABBAABBAABBAABBA BAABBAABBAABBAABBAABBAAB}
-    megrotest::refused [list megro::pair too_big -dev nfet_01v8_lvt -w 4 -l 0.5 \
+    megrotest::refused [list megro::pair too_big -dev nfet_01v8_lvt -w 1 -l 0.5 \
                             -pattern [join $rows /] -dummies 2] \
         {{^megro::pair: } {too_big} {over the 51200 byte bound}}
 } -result ok

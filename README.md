@@ -17,8 +17,8 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | benches | `benches/pair.sp`, `benches/pair_cap.sp` | input-referred offset, drain capacitances of both pairs |
 | sizing study | `sizing/` | Avt of a device pair; the rest not yet |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
-| review table | `docs/review.md` | each finding of the design review and what covers it |
-| figures of the library cells | `docs/megro.md` | each with the run that made it |
+| review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
+| figures of the library cells | `doc/megro.md` | each with the run that made it |
 
 ## Set-up on a fresh machine
 
@@ -61,18 +61,22 @@ is an error naming the problem, and no file is written.
 | option | meaning | default | limits |
 |---|---|---|---|
 | `-dev` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`, `pfet_01v8_hvt` | required | |
-| `-w` | one finger's width, um | required | 5 nm grid; >= the kit's least model bin: 0.42 (lvt, `pfet_01v8`), 0.36 (`nfet_01v8`, `pfet_01v8_hvt`) |
-| `-l` | gate length, um | required | 5 nm grid; >= 0.15 (poly.1a), 0.35 for `pfet_01v8_lvt` (poly.1b) |
+| `-w` | one finger's width, um | required | 5 nm grid; 0.42 (difftap.2 and the least model bin) to 100 (the largest bin of the per-corner model files) |
+| `-l` | gate length, um | required | 5 nm grid; 0.15 (poly.1a), 0.35 for `pfet_01v8_lvt` (poly.1b), to 20.2 (the largest bin of the combined library) |
 | `-pattern` | letters A and B, rows split by `/`; a letter is a unit of two fingers around its drain | `ABBA` | equal rows, equal counts, A and B on one centroid |
 | `-dummies` | dummy fingers at each row end, gate and both diffusions on the source | 1 | whole number >= 0 |
 
-A device's width is 2 w times its letter count. Ports `DA DB GA GB S B`. Every row begins and ends
+A device's width is 2 w times its letter count. The limits of W and L stand in
+`megro/devices.tcl` with the model files they come from. Every diffusion must lie within
+14.915 um of a tap contact (rules LU.2 and LU.3, as Magic grows them), and the ring is the
+only tap, so a pair whose fingers are both long and wide, or whose middle row lies far from
+the ring, is refused with the point that the ring would not reach. Ports `DA DB GA GB S B`. Every row begins and ends
 on the common source, so each device's drains are interior and equal in number. A units join their
 gates below the row and B units above; drains rise to the DA bus and fall to the DB bus, on metal 2;
 the pieces of a net on several buses are joined by full-height metal 3 tracks in mirror pairs about
 the centre line, placed so that both drains see them alike: S over source columns whose drain
 neighbours are as many A as B, and on two rows or more GA, DA, DB, GB beyond the row ends, which
-costs width and some fF on each drain and balances the drains (see `docs/megro.md`). Ports are
+costs width and some fF on each drain and balances the drains (see `doc/megro.md`). Ports are
 labelled on the centre line. B is labelled by `megro::guardring`.
 
 ### megro::guardring NAME -type ptap|ntap -width W
@@ -81,7 +85,8 @@ A closed ring of tap (`ptap`, or `ntap` in an n-well) around all of cell NAME, w
 mcon and metal 1 along all four sides, labelled as port B. The type follows the devices' body:
 `ptap` around n devices, `ntap` around p devices. `-width` defaults to 0.5 um, least 0.29 um (a
 contact with its enclosure). The cell must have been made in this session or be on disk with its
-manifest, and have no ring yet.
+manifest, and have no ring yet. A ring whose contacts would not reach every diffusion of the
+cell (LU.2, LU.3) is refused.
 
 ### megro::gds NAME
 
