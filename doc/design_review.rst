@@ -12,7 +12,7 @@ and low where only the user's way in is at stake.
 
 Runs named here:
 
-- **R5**: ``signoff run signoff/megro.toml`` on the commit that adds this table, 8 cores,
+- **R5**: ``signoff run signoff/megro.toml`` on commit ed78574, 8 cores,
   ``SIGNOFF PASS megro`` with thirteen cells.
 - **T2**: ``make test-tcl`` on the same commit, 86 passed, 0 failed.
 

@@ -7,6 +7,8 @@ until the sizing study sets them.
 Runs named below:
 - **R1**: `signoff run signoff/megro.toml` on commit 17789f8, 2026-12-25, 8 cores, 40 s:
   `SIGNOFF PASS megro`. Per-corner values from its `build/signoff/megro/spec/values.csv`.
+- **R5**: the same on commit ed78574, with the thirteen cells below, 8 cores:
+  `SIGNOFF PASS megro`. The seven cells of R1 are drawn alike and give the same figures.
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
   the same with `--dev pfet_01v8_lvt --w 2`, on the same commit (seeds 1 to 40; the Pelgrom
   test `tests/py/test_pelgrom.py` runs both and compares).
@@ -15,7 +17,7 @@ Runs named below:
 
 ## The cells
 
-| cell | device | finger W x L, um | pattern | dummies a row end | ring | area, um2 (R1) | wiring, fF (R1) |
+| cell | device | finger W x L, um | pattern | dummies a row end | ring | area, um2 (R5) | wiring, fF (R5) |
 |---|---|---|---|---|---|---|---|
 | `pair_n` | nfet_01v8_lvt | 4 x 0.5 | ABBA | 1 | ptap 0.5 | 84.0 | 18.8 |
 | `pair_p` | pfet_01v8_lvt | 2 x 0.5 (provisional) | ABBA/BAAB | 1 | ntap 0.5 | 168.5 | 68.6 |
@@ -24,9 +26,20 @@ Runs named below:
 | `pair_phvt_3row` | pfet_01v8_hvt | 1 x 0.15 | ABBA/BAAB/ABBA | 1 | ntap 0.5 | 146.3 | 71.5 |
 | `pair_nlvt_3dum` | nfet_01v8_lvt | 0.42 x 0.15 | ABBA | 3 | ptap 1 | 53.8 | 11.9 |
 | `pair_plvt_min` | pfet_01v8_lvt | 0.42 x 0.35 | ABBA/BAAB | 1 | ntap 0.29 | 99.0 | 48.4 |
+| `pair_nlvt_odd_l` | nfet_01v8_lvt | 0.42 x 1.005 | ABBA | 1 | ptap 0.4 | 68.1 | 17.3 |
+| `pair_nfet_odd_2row` | nfet_01v8 | 0.425 x 0.155 | ABBA/BAAB | 3 | ptap 0.295 | 93.4 | 34.5 |
+| `pair_plvt_odd_2row` | pfet_01v8_lvt | 1.005 x 0.355 | ABBA/BAAB | 1 | ntap 0.295 | 115.5 | 53.6 |
+| `pair_phvt_odd_1row` | pfet_01v8_hvt | 0.555 x 0.505 | ABBA | 1 | ntap 0.405 | 50.7 | 21.0 |
+| `pair_nlvt_max_w` | nfet_01v8_lvt | 100 x 0.15 | ABBA | 1 | ptap 0.5 | 684.5 | 205.0 |
+| `pair_plvt_max_l` | pfet_01v8_lvt | 1 x 20.2 | ABBA/BAAB | 1 | ntap 0.5 | 1884.9 | 612.9 |
 
-All seven pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R1. Area is
-the bounding box with the ring. The bench rows below are on `pair_n` and `pair_p`, extracted with
+All thirteen pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R5, the
+first seven in R1 too. Area is the bounding box with the ring. The four cells with odd counts
+of the 5 nm grid hold dummy bars and ring sides whose middle falls between two grid points;
+before their contacts were put on the grid, `pair_nlvt_odd_l` and `pair_nfet_odd_2row` failed
+lvs with a floating dummy gate (`signoff run signoff/megro.toml --only drc,lvs` on commit
+e7b33c6 with these cells added). The last two hold the largest W and the largest L of the
+model bins. The bench rows below are on `pair_n` and `pair_p`, extracted with
 wire resistance (`parasitics = "rc"`).
 
 ## Offset of the layout with no mismatch (rows `pair_n_sys`, `pair_p_sys`, limit +-0.1 mV)
