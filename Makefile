@@ -3,13 +3,15 @@
 #   make lvs                  signoff: drc and lvs of CONFIG
 #   make pex                  signoff extract of CONFIG
 #   make signoff BLOCK=megro  the whole sign-off of signoff/BLOCK.toml
-#   make test                 Tcl tests, cells, sign-off runs, Python tests
+#   make sizing               the sizing study: build/sizing.json, tables of doc/study.md
+#   make test                 Tcl tests, sizing, cells, sign-off runs, Python tests
 
 BLOCK  ?= megro
 CONFIG ?= $(BLOCK)
 # The Python tests run in a venv of their own, which make builds with pytest.
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
 
 # Magic finds megro through the project's .magicrc in this folder, and through
 # TCLLIBPATH from anywhere else.
@@ -21,7 +23,7 @@ CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlv
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
                pair_nlvt_max_w pair_plvt_max_l
 
-.PHONY: gds lvs pex signoff test test-tcl test-py venv clean
+.PHONY: gds lvs pex signoff sizing test test-tcl test-py venv clean
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -48,10 +50,16 @@ $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest
 
+# The study's ngspice runs go JOBS at a time, one thread each.
+sizing: venv
+	rm -f build/sizing.json
+	$(PYTHON) -m sizing.study --jobs $(JOBS)
+
 test-py: venv
 	$(PYTHON) -m pytest -q tests/py
 
 test: test-tcl
+	$(MAKE) sizing
 	$(MAKE) gds BLOCK=megro
 	$(MAKE) signoff BLOCK=megro
 	$(MAKE) signoff BLOCK=dtcomp

@@ -1,12 +1,20 @@
-# The megro library cells, built by `make gds BLOCK=megro`.
+# megro library cells
 
 # pair_n: the user's example of architecture section 1, an NMOS pair in a ptap ring.
 megro::pair pair_n -dev nfet_01v8_lvt -w 4 -l 0.5 -pattern ABBA -dummies 1
 megro::guardring pair_n -type ptap -width 0.5
 
-# pair_p: a PMOS pre-amp pair on two rows in an ntap ring, at a provisional size
-# (W = 2, L = 0.5) that the sizing study will replace.
-megro::pair pair_p -dev pfet_01v8_lvt -w 2 -l 0.5 -pattern ABBA/BAAB -dummies 1
+# pair_p: the pre-amp's input pair at the sizing study's size, from build/sizing.json where
+# make sizing has written it; the typed size is the study's, and a test holds the two equal.
+set pair_p {dev pfet_01v8_lvt w 7.04 l 0.35 pattern ABBAABBA/BAABBAAB dummies 1}
+set study [file join $megro::build sizing.json]
+if {[file exists $study]} {
+    set chan [open $study]
+    set pair_p [dict get [json::json2dict [read $chan]] pair_p]
+    close $chan
+}
+megro::pair pair_p -dev [dict get $pair_p dev] -w [dict get $pair_p w] -l [dict get $pair_p l] \
+    -pattern [dict get $pair_p pattern] -dummies [dict get $pair_p dummies]
 megro::guardring pair_p -type ntap -width 0.5
 
 megro::gds pair_n

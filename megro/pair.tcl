@@ -165,7 +165,9 @@ proc megro::pairgeom::draw {dev w l rows dummies} {
     # tracks, well and ports
     megro::rows::tracks $geo $tracks $buses
     megro::rows::well $dev
-    megro::rows::ports $geo {DA DB GA GB S} $buses [expr {$width / 2.0}]
+    # Label each net where the flip that swaps A and B puts its partner's label, so that
+    # the wiring's resistance from the ports reaches both devices alike.
+    megro::rows::ports $geo {DA first DB last GA last GB first S middle} $buses [expr {$width / 2.0}]
     return [dict create box [megro::draw::extent] width $width row_pitch $row_pitch diffusion $diffusion]
 }
 

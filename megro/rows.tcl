@@ -194,13 +194,18 @@ proc megro::rows::well {dev} {
     megro::draw::rect nwell [expr {$a - $edge}] [expr {$b - $edge}] [expr {$c + $edge}] [expr {$d + $edge}]
 }
 
-# Label each net of NETS on metal 2 at x = CX, on the first bus of that net in BUSES,
-# numbering the ports from 1.
+# Label each net of NETS (net -> first, last or middle) on metal 2 at x = CX, on that bus of
+# the net in BUSES, numbering the ports from 1.
 proc megro::rows::ports {geo nets buses cx} {
     dict with geo {}
     set index 1
-    foreach net $nets {
-        set yc [lindex [dict get $buses $net] 0]
+    dict for {net which} $nets {
+        set ys [dict get $buses $net]
+        switch $which {
+            first {set yc [lindex $ys 0]}
+            last {set yc [lindex $ys end]}
+            middle {set yc [lindex $ys [expr {([llength $ys] - 1) / 2}]]}
+        }
         megro::draw::port $net m2 $index [expr {$cx - $bus_h / 2.0}] [expr {$yc - $bus_h / 2.0}] \
             [expr {$cx + $bus_h / 2.0}] [expr {$yc + $bus_h / 2.0}]
         incr index

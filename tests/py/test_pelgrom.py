@@ -1,16 +1,4 @@
-"""Pelgrom's law on the pair cells: the offset sigma that `signoff run signoff/megro.toml`
-reports (stretch rows pair_n_sigma and pair_p_sigma, 40 samples at tt) against
-Avt / sqrt(W L), W the whole device (fingers x finger width), Avt from sizing.avt at tt
-(one finger a device, 40 samples, the bench's current density).
-
-Band 0.7 .. 1.4 on measured / predicted. A sigma from 40 normal samples has a relative
-spread of 1 / sqrt(2 x 39) = 11 %, so the ratio of two such estimates has a log spread of
-0.16: the band is about -2.2 .. +2.1 of those (97 % of independent seed sets fall inside it
-when the law holds), and a factor of 2 either way lies 4.3 away (caught in 98 % of them).
-The seeds are fixed, so the outcome does not change from run to run.
-
-A missing report, row or figure fails; so does a report made from another deck.
-"""
+"""Pelgrom's law on the pair cells."""
 
 import hashlib
 import json
@@ -30,12 +18,23 @@ REPORT = ROOT / "build" / "signoff" / "megro" / "report.json"
 DECK = "benches/pair.sp"
 CACHE = ROOT / "build" / "tests" / "pelgrom"
 SAMPLES = 40
+
+# A 40-sample sigma spreads by 11 %, so the ratio of two such estimates by 0.16 in its log:
+# this band holds about 97 % of seed sets when the law holds and leaves out a factor of 2.
 LOW, HIGH = 0.7, 1.4
 
-PAIRS = {
-    "pair_n": {"row": "pair_n_sigma", "dev": "nfet_01v8_lvt", "w": 4.0, "l": 0.5, "fingers": 4},
-    "pair_p": {"row": "pair_p_sigma", "dev": "pfet_01v8_lvt", "w": 2.0, "l": 0.5, "fingers": 8},
-}
+MANIFESTS = ROOT / "build" / "mag"
+ROWS = {"pair_n": "pair_n_sigma", "pair_p": "pair_p_sigma"}
+
+
+def pair_size(cell, folder=MANIFESTS):
+    """Device, finger W, L and fingers of one device, from the cell's manifest."""
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise ReportError(f"no manifest {path}: run `make gds BLOCK=megro` first")
+    device = json.loads(path.read_text())["devices"]["A"]
+    return {"dev": device["model"], "w": float(device["w"]), "l": float(device["l"]),
+            "fingers": int(device["fingers"])}
 
 
 class ReportError(RuntimeError):
@@ -145,10 +144,10 @@ def avt_at_tt():
     return get
 
 
-@pytest.mark.parametrize("cell", sorted(PAIRS))
+@pytest.mark.parametrize("cell", sorted(ROWS))
 def test_pair_sigma_follows_pelgrom(cell, avt_at_tt):
-    pair = PAIRS[cell]
-    measured, key = report_sigma(REPORT, pair["row"], deck=DECK)
+    pair = pair_size(cell)
+    measured, key = report_sigma(REPORT, ROWS[cell], deck=DECK)
     result = avt_at_tt(pair["dev"], pair["w"], pair["l"])
     w_device = pair["fingers"] * pair["w"]
     predicted = pelgrom_sigma_mv(result["avt_mv_um"], w_device, pair["l"])
@@ -189,6 +188,14 @@ def test_ratio_in_both_orders(a, b, inside):
 def test_ratio_refuses_bad_sigmas(measured, predicted):
     with pytest.raises(ValueError):
         pelgrom_ratio(measured, predicted)
+
+
+def test_pair_size_from_a_manifest(tmp_path):
+    (tmp_path / "p.json").write_text(json.dumps({"devices": {"A": {"model": "pfet_01v8_lvt", "w": 7.04,
+                                                                    "l": 0.35, "fingers": 16}}}))
+    assert pair_size("p", tmp_path) == {"dev": "pfet_01v8_lvt", "w": 7.04, "l": 0.35, "fingers": 16}
+    with pytest.raises(ReportError, match="no manifest"):
+        pair_size("missing", tmp_path)
 
 
 def test_pelgrom_sigma_of_a_device():

@@ -1,0 +1,178 @@
+"""Tables of the sizing study for doc/study.md."""
+
+from pathlib import Path
+
+from sizing import spice
+
+BEGIN = "<!-- tables written by make sizing (sizing/study.py): begin -->"
+END = "<!-- tables written by make sizing (sizing/study.py): end -->"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def f(value, digits=3):
+    return f"{value:.{digits}f}"
+
+
+def device_tables(result):
+    vth = result["devices"]["vth"]
+    corners = list(spice.ALL_CORNERS)
+    parts = []
+    for device, by_corner in vth.items():
+        lengths = list(next(iter(by_corner.values())))
+        rows = [[l] + [f"{f(by_corner[c][l]['cc'])} / {f(by_corner[c][l]['bsim'])}" for c in corners]
+                for l in lengths]
+        parts.append(f"`{device}`, |Vth| in V, constant current / BSIM:\n\n" + table(["L, um"] + corners, rows))
+    avt = result["devices"]["avt"]
+    rows = [[d, l, f(e["sigma_mv"]), f(e["avt_mv_um"])] for d, by in avt.items() for l, e in by.items()]
+    parts.append("Avt of a device pair, W = 2 um, tt, 40 samples:\n\n"
+                 + table(["device", "L, um", "sigma, mV", "Avt, mV um"], rows))
+    return parts
+
+
+def offset_table(result):
+    o, p, s = result["offset"], result["pair_p"], result["sizes"]
+    rows = [
+        ["offset sigma row", f"{result['specification']['offset_sigma_mv']} mV"],
+        ["latch share of the variance", f"{result['choices']['latch_share']:.0%}"],
+        ["input pair's limit (row `pair_p_sigma`)", f"{f(o['pair_sigma_limit_mv'])} mV"],
+        ["sized for, one standard error of 40 samples below", f"{f(o['pair_sigma_design_mv'])} mV"],
+        ["Avt of `pfet_01v8_lvt` at L = 0.35 um", f"{f(o['avt_input_mv_um'])} mV um"],
+        ["W L of one input device", f"{f(o['pair_area_um2'], 2)} um2"],
+        ["input pair", f"`{p['dev']}`, {p['pattern']}, 16 fingers of {p['w']} x {p['l']} um a device"],
+        ["least pre-amp gain at the latch, first tail (run `gain_*`)",
+         ", ".join(f"{c} {f(g, 2)}" for c, g in o["gain_first"].items())],
+        ["latch inputs' limit (row `pair_n_sigma`)", f"{f(o['latch_sigma_limit_mv'])} mV"],
+        ["W L of one latch input", f"{f(o['latch_area_um2'], 2)} um2, least W {o['latch_least_w_um']} um"],
+        ["latch inputs", f"`nfet_01v8_lvt`, {s['lin_w']} x {s['lin_l']} um"],
+        ["gain at the chosen size, measured (runs `gain_chosen_*`)",
+         ", ".join(f"{c} {f(g, 2)}" for c, g in o["gain_final"].items())],
+        ["gain at the chosen size, delay model",
+         ", ".join(f"{c} {f(g, 2)}" for c, g in o["gain_delay_model"].items())],
+        ["predicted sigma: pair with the latch inputs over the measured gain",
+         ", ".join(f"{c} {f(v)} mV" for c, v in o["predicted_sigma_mv"].items())],
+    ]
+    return table(["step", "value"], rows)
+
+
+def floor_tables(result):
+    floor = result["floor"]
+    corners = list(spice.ALL_CORNERS)
+    lim = result["choices"]["limiter_l"]
+    lin = result["sizes"]["lin_l"]
+    lengths = sorted({float(key.split()[2]) for key in floor})
+
+    def cell(corner, a, b):
+        entry = floor[f"{corner} {a:g} {b:g}"]
+        return f"{f(entry['vdd_min'])} ({entry['margin_pct']:+.0f} %)"
+
+    by_latch = [[l] + [cell(c, lim, l) for c in corners] for l in lengths]
+    by_limiter = [[l] + [cell(c, l, lin) for c in corners] for l in lengths]
+    head = ["corner: " + ", ".join(f"{c} {spice.corner(c)[1]:g} V {spice.corner(c)[2]:g} C" for c in corners)]
+    return [
+        f"VDD_min in V and its margin to the corner's VDD, limiter L = {lim:g} um, by latch input L:\n\n"
+        + table(["latch input L, um"] + corners, by_latch),
+        f"The same with the latch input L = {lin:g} um, by limiter L:\n\n"
+        + table(["limiter L, um"] + corners, by_limiter),
+        head[0],
+    ]
+
+
+def corner_tables(result):
+    spec = result["specification"]
+    corners = list(result["corners"])
+    rows = []
+    for c in corners:
+        t = result["corners"][c]["tran"]
+        p = t["parts_fj"]
+        rows.append([c, f(t["delay_ns"]), f(t["delay_conv_ns"]), f(t["energy_fj"], 1), f(t["energy_conv_fj"], 1),
+                     f(t["saving_pct"], 1), f(p["vpre"], 1), f(p["vclk"], 1), f(p["vlat"], 1), f(p["vout"], 1),
+                     f(result["headroom_v"][c])])
+    bench = table(["corner", "delay, ns", "conv., ns", "energy, fJ", "conv., fJ", "saving, %", "pre-amp, fJ",
+                   "clock, fJ", "latch, fJ", "outputs, fJ", "headroom, V"], rows)
+    rows = []
+    for c in corners:
+        e = result["corners"][c]["energy"]
+        rows.append([c, f(e["vthp"]), f(e["c_single_ff"], 1), f(e["c_removed_ff"], 1), f(e["eq5_fj"], 1),
+                     f(e["eq6_fj"], 1), f(e["eq7_pct"], 1), f(e["pre_lim_fj"], 1), f(e["pre_conv_fj"], 1),
+                     f(e["predicted_saving_pct"], 1), f(e["saving_pct"], 1), f(e["model_ratio"], 3),
+                     f(e["model_ratio_single_c"], 2), f(e["vdd"] - result["corners"][c]["tran"]["o1_end_v"])])
+    energy = table(["corner", "abs(Vthp), V", "C at 0 V, fF", "C removed, fF", "eq. 5, fJ", "eq. 6, fJ",
+                    "eq. 7, %", "pre-amp, fJ", "conv. pre-amp, fJ", "predicted saving, %", "saving, %",
+                    "model_ratio", "with C at 0 V", "VDD - O1 at the end, V"], rows)
+    rows = []
+    for c in corners:
+        d = result["corners"][c]["delay_model"]
+        bench_ns = result["corners"][c]["tran"]["delay_ns"]
+        rows.append([c] + [f(d[k] * 1e9) for k in ("t_clock", "t_charge", "t_fall", "t_latch", "t_out", "total")]
+                    + [f(bench_ns), f"{100 * (d['total'] * 1e9 / bench_ns - 1):+.0f} %"])
+    delay = table(["corner", "t_clock", "t_charge", "t_fall", "t_latch", "t_out", "model, ns", "bench, ns",
+                   "model - bench"], rows)
+    limits = (f"Limits of the specification: delay {spec['delay_ns']} ns, energy {spec['energy_fj']} fJ, "
+              f"saving {spec['saving_pct']} %, model_ratio {spec['model_ratio'][0]} .. {spec['model_ratio'][1]}.")
+    return [limits, bench, energy, delay]
+
+
+def tail_table(result):
+    rows = []
+    for x, by in result["tail"]["sweep"].items():
+        m = result["tail"]["margins"][x]
+        rows.append([x, f(by["ss"]["delay_ns"]), f"{100 * m['delay']:+.0f} %", f(by["ff"]["energy_fj"], 1),
+                     f"{100 * m['energy']:+.0f} %", f(by["ff"]["saving_pct"], 1)])
+    return table(["X, um", "delay at ss, ns", "margin", "energy at ff, fJ", "margin", "saving at ff, %"], rows)
+
+
+def attempt_table(result):
+    rows = []
+    for name, a in result["attempts"].items():
+        rows.append([name, a["about"], f(a["ss"]["delay_ns"]), f(a["ff"]["energy_fj"], 1),
+                     f(a["ff"]["saving_pct"], 1)])
+    if not rows:
+        return "Every row was met by a tail width, so no attempt was run."
+    return table(["attempt", "change from the chosen size", "delay at ss, ns", "energy at ff, fJ",
+                  "saving at ff, %"], rows)
+
+
+def size_table(result):
+    s = result["sizes"]
+    rows = [
+        ["M3, M4 input pair", "pfet_01v8_lvt", f"{s['in_fingers']} x {s['in_w']}", s["in_l"]],
+        ["M5 clocked tail", "pfet_01v8_lvt", f"{2 * s['tail_x']:g} (conventional: {s['tail_x']:g})", s["tail_l"]],
+        ["M14, M15 limiters", "pfet_01v8_lvt", f"{s['tail_x']:g} each", s["lim_l"]],
+        ["M6, M7 O1 resets", "nfet_01v8", s["rst_w"], s["rst_l"]],
+        ["latch inputs", "nfet_01v8_lvt", s["lin_w"], s["lin_l"]],
+        ["latch NMOS", "nfet_01v8_lvt", s["xn_w"], s["xn_l"]],
+        ["latch PMOS", "pfet_01v8_lvt", s["xp_w"], s["xp_l"]],
+        ["latch resets", "pfet_01v8", s["lrst_w"], s["lrst_l"]],
+        ["output inverters", "nfet_01v8 / pfet_01v8", f"{s['inv_n_w']} / {s['inv_p_w']}", s["inv_l"]],
+        ["clock inverters", "nfet_01v8 / pfet_01v8", f"{s['clk_n_w']} / {s['clk_p_w']}", s["inv_l"]],
+    ]
+    return table(["device", "flavour", "W, um", "L, um"], rows)
+
+
+def tables(result):
+    parts = [f"Made by `make sizing` on commit {result['commit']} in {result['seconds']} s; the ngspice runs "
+             f"are under `build/sizing/`, the figures in `build/sizing.json`.",
+             "### Sizes", size_table(result),
+             "### Offset to W/L", offset_table(result),
+             "### Supply floor", *floor_tables(result),
+             "### Tail width", tail_table(result),
+             "### The chosen size at the three corners", *corner_tables(result),
+             "### Attempts on the unmet rows", attempt_table(result),
+             "### Device table", *device_tables(result)]
+    return "\n\n".join(parts)
+
+
+def write(result, path):
+    """Put the tables between the markers of PATH, which must hold them once each."""
+    path = Path(path)
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise spice.SpiceError(f"{path}: the table markers are missing or out of order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(head + BEGIN + "\n\n" + tables(result) + "\n\n" + END + tail)

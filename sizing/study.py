@@ -1,0 +1,327 @@
+"""The sizing study of dtcomp."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sizing import avt, core, devices, models, report, spice
+
+ROOT = spice.ROOT
+SPEC = ROOT / "signoff" / "dtcomp.limits.toml"
+RESULT = ROOT / "build" / "sizing.json"
+DOC = ROOT / "doc" / "study.md"
+RUNS = spice.RUNS / "study"
+
+# choices of the study, each argued in doc/study.md
+LATCH_SHARE = 0.10
+INPUT_L = 0.35
+INPUT_PATTERN = "ABBAABBA/BAABBAAB"
+INPUT_FINGERS = 16
+LIMITER_L = 0.35
+FLOOR_MARGIN = 0.10
+TAIL_XS = (2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0)
+FIRST_X = 4.0
+LATCH_INPUT_WS = (2.0, 3.0, 4.0, 6.0)
+MARGIN_AIM = 0.15
+LATCH_LENGTHS = (0.35, 0.5, 0.75, 1.0)
+VID_MV = 1.0
+
+
+def say(text):
+    print(f"sizing: {text}", file=sys.stderr, flush=True)
+
+
+def specification(path=SPEC):
+    """The limits of the rows the study sizes for, from the locked specification."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    try:
+        return {"offset_sigma_mv": rows["offset_sigma"]["max"], "offset_samples": rows["offset_sigma"]["samples"],
+                "delay_ns": rows["delay"]["max"], "energy_fj": rows["energy"]["max"],
+                "saving_pct": rows["saving"]["min"],
+                "model_ratio": (rows["energy_model"]["min"], rows["energy_model"]["max"])}
+    except KeyError as missing:
+        raise spice.SpiceError(f"{path}: the specification has no {missing}") from None
+
+
+def vth(table, device, corner, l):
+    return table[device][corner][l]["cc"]
+
+
+def floor_table(vths, corners):
+    """Supply floor per corner, limiter L and latch input L."""
+    rows = {}
+    for corner in corners:
+        vdd = spice.corner(corner)[1]
+        for l_lim in LATCH_LENGTHS:
+            for l_lin in LATCH_LENGTHS:
+                entry = models.supply_floor(vth(vths, "pfet_01v8_lvt", corner, l_lim),
+                                            vth(vths, "nfet_01v8_lvt", corner, l_lin), vdd)
+                rows[corner, l_lim, l_lin] = entry
+    return rows
+
+
+def pick_latch_length(floors, corners):
+    """The shortest latch input L whose floor margin, with the study's limiter, is
+    FLOOR_MARGIN of VDD or more at every corner of the specification."""
+    for l_lin in LATCH_LENGTHS:
+        if all(floors[corner, LIMITER_L, l_lin]["margin_pct"] >= 100 * FLOOR_MARGIN for corner in corners):
+            return l_lin
+    raise spice.SpiceError(f"no latch input L of {LATCH_LENGTHS} leaves {FLOOR_MARGIN:.0%} of VDD at every corner")
+
+
+def pool_map(function, arguments, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *argument) for argument in arguments]
+        return [future.result() for future in futures]
+
+
+def delay_model(sizes, corner, vths, curve, bias):
+    vdd = spice.corner(corner)[1]
+    vthn = vth(vths, "nfet_01v8_lvt", corner, sizes["lin_l"])
+    return models.delay(
+        c_o1=core.charge_equivalent(curve, 0.0, vthn) * 1e-15, c_latch=bias["c_latch_ff"] * 1e-15,
+        i_tail=bias["itail_a"], gm_in=bias["gm_in_s"], vthn=vthn, i_latch=bias["ilatch_a"],
+        gm_lin=bias["gm_lin_s"], gm_latch=bias["gm_latch_s"],
+        vthp_latch=vth(vths, "pfet_01v8_lvt", corner, sizes["xp_l"]), vdd=vdd, vid=VID_MV * 1e-3,
+        c_clock=bias["c_clkb_ff"] * 1e-15, i_clock=bias["iclk_a"],
+        c_out=core.LOAD_F + bias["c_out_self_ff"] * 1e-15, i_out=bias["iout_a"])
+
+
+def o1_latch(sizes, corner, vths):
+    """O1 while the latch falls: 1.5 Vthn, the paper's level of a strong latch, or the
+    limiter's stop if that comes first."""
+    vdd = spice.corner(corner)[1]
+    return min(1.5 * vth(vths, "nfet_01v8_lvt", corner, sizes["lin_l"]),
+               vdd - vth(vths, "pfet_01v8_lvt", corner, sizes["lim_l"]))
+
+
+def characterise(sizes, corners, vths, folder, jobs, trans=None):
+    """tran, C(v) and bias of SIZES at CORNERS; TRANS holds tran results already run."""
+    trans = dict(trans or {})
+    missing = [corner for corner in corners if corner not in trans]
+    arguments = ([("tran", corner) for corner in missing] + [("cv", corner) for corner in corners]
+                 + [("bias", corner) for corner in corners])
+
+    def one(kind, corner):
+        path = Path(folder) / f"{kind}_{corner}"
+        if kind == "tran":
+            return core.tran(sizes, corner, path, VID_MV)
+        if kind == "cv":
+            return core.cv(sizes, corner, path)
+        return core.bias(sizes, corner, path, o1_latch(sizes, corner, vths),
+                         vth(vths, "pfet_01v8_lvt", corner, sizes["xp_l"]))
+
+    results = pool_map(one, arguments, jobs)
+    out = {corner: {"tran": trans.get(corner)} for corner in corners}
+    for (kind, corner), result in zip(arguments, results):
+        out[corner][kind] = result
+    return out
+
+
+def energy_rows(sizes, figures, vths):
+    rows = {}
+    for corner, entry in figures.items():
+        vdd = spice.corner(corner)[1]
+        vthp = vth(vths, "pfet_01v8_lvt", corner, sizes["lim_l"])
+        curve, tran = entry["cv"], entry["tran"]
+        c_removed = core.charge_equivalent(curve, vdd - vthp, vdd)
+        c_lim = core.charge_equivalent(curve, 0.0, vdd - vthp)
+        c_all = core.charge_equivalent(curve, 0.0, vdd)
+        e5 = models.eq5(c_lim, vdd, vthp)
+        e6 = models.eq6(c_all, vdd)
+        conv_parts = tran["parts_conv_fj"]
+        other = tran["energy_conv_fj"] - conv_parts["vpre"]
+        rows[corner] = {
+            "vdd": vdd, "vthp": vthp, "c_removed_ff": c_removed, "c_single_ff": curve[0][1],
+            "eq5_fj": e5, "eq6_fj": e6, "eq7_pct": models.eq7(vthp, vdd),
+            "pre_lim_fj": tran["parts_fj"]["vpre"], "pre_conv_fj": conv_parts["vpre"],
+            "other_conv_fj": other,
+            "predicted_saving_pct": models.predicted_saving(e5, e6, other),
+            "saving_pct": tran["saving_pct"],
+            "model_ratio": models.model_ratio(tran["energy_conv_fj"], tran["energy_fj"], c_removed, vdd, vthp),
+            "model_ratio_single_c": models.model_ratio(tran["energy_conv_fj"], tran["energy_fj"], curve[0][1],
+                                                       vdd, vthp),
+        }
+    return rows
+
+
+def attempt_variants(sizes, avt_in, pair_limit):
+    """One change each from the chosen size, for a row that no tail width meets."""
+    exact_area = models.gate_area(avt_in, pair_limit)
+    return {
+        "least_latch": {"about": "latch, resets and clock inverters at their least widths",
+                        "sizes": dict(sizes, lin_w=2.0, xn_w=0.42, xp_w=0.42, lrst_w=0.42, rst_w=0.42,
+                                      clk_n_w=0.42, clk_p_w=0.84)},
+        "limiter_0.5": {"about": "limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower",
+                        "sizes": dict(sizes, lim_l=0.5)},
+        "limiter_1": {"about": "limiter L 1 um", "sizes": dict(sizes, lim_l=1.0)},
+        "pair_at_limit": {"about": "input pair sized to the pair's limit with no sampling margin",
+                          "sizes": dict(sizes, in_w=models.finger_width(exact_area, INPUT_L, INPUT_FINGERS))},
+        "input_l_0.5": {"about": "input pair L 0.5 um at the same W L",
+                        "sizes": dict(sizes, in_l=0.5, in_w=models.finger_width(
+                            sizes["in_w"] * INPUT_FINGERS * INPUT_L, 0.5, INPUT_FINGERS))},
+    }
+
+
+def study(jobs=2, reuse_devices=False):
+    started = time.time()
+    spec = specification()
+    corners = list(spice.CORNERS)
+
+    # device table
+    if reuse_devices and devices.TABLE.exists():
+        say(f"device table from {devices.TABLE}")
+        saved = json.loads(devices.TABLE.read_text())
+        vths = {d: {c: {float(l): v for l, v in by.items()} for c, by in cs.items()} for d, cs in saved["vth"].items()}
+        avts = {d: {float(l): v for l, v in by.items()} for d, by in saved["avt"].items()}
+    else:
+        say("device table: threshold voltages")
+        vths = devices.vth_table(jobs=jobs)
+        say("device table: Avt")
+        avts = devices.avt_table(jobs=jobs)
+        devices.TABLE.parent.mkdir(parents=True, exist_ok=True)
+        devices.TABLE.write_text(json.dumps({"vth": devices.keyed_by_text(vths),
+                                             "avt": devices.keyed_by_text(avts)}, indent=1))
+
+    # offset to W/L
+    avt_in = avts["pfet_01v8_lvt"][INPUT_L]["avt_mv_um"]
+    pair_limit = models.pair_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE)
+    pair_design = models.design_sigma(pair_limit, spec["offset_samples"])
+    pair_area = models.gate_area(avt_in, pair_design)
+    in_w = models.finger_width(pair_area, INPUT_L, INPUT_FINGERS)
+    say(f"input pair: {INPUT_FINGERS} x {in_w} x {INPUT_L} um for {pair_design:.3f} mV")
+
+    # supply floor and the latch input L
+    floors = floor_table(vths, list(spice.ALL_CORNERS))
+    lin_l = pick_latch_length(floors, corners)
+    sizes = dict(core.DEFAULT_SIZES, in_w=in_w, in_fingers=INPUT_FINGERS, in_l=INPUT_L,
+                 lim_l=LIMITER_L, lin_l=lin_l)
+
+    # latch input W: the least from its offset share, at the gain of a first tail
+    first_sizes = dict(sizes, tail_x=FIRST_X)
+    measured = pool_map(lambda c: core.latch_gain(first_sizes, c, RUNS / f"gain_{c}"), [(c,) for c in corners], jobs)
+    gains = {c: m["gain"] for c, m in zip(corners, measured)}
+    gain_corner, gain = models.worst({c: {"gain": g} for c, g in gains.items()}, "gain", highest=False)
+    latch_limit = models.latch_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE, gain)
+    avt_lin = avts["nfet_01v8_lvt"][lin_l if lin_l in avts["nfet_01v8_lvt"] else 0.5]["avt_mv_um"]
+    lin_area = models.gate_area(avt_lin, models.design_sigma(latch_limit, spec["offset_samples"]))
+    lin_least = models.finger_width(lin_area, lin_l, 1)
+
+    # then the fastest at ss of the widths above it
+    widths = [w for w in LATCH_INPUT_WS if w >= lin_least] or [lin_least]
+    latch_runs = pool_map(lambda w: core.tran(dict(sizes, tail_x=FIRST_X, lin_w=w), "ss",
+                                              RUNS / f"latch_{w:g}_ss", VID_MV), [(w,) for w in widths], jobs)
+    latch_sweep = {w: r for w, r in zip(widths, latch_runs)}
+    lin_w, _ = models.worst({w: {"delay": r["delay_ns"]} for w, r in latch_sweep.items()}, "delay", highest=False)
+    sizes["lin_w"] = lin_w
+    say(f"latch inputs: {lin_w} x {lin_l} um (least {lin_least}, gain {gain:.1f} at {gain_corner})")
+
+    # tail width: delay at ss, energy at ff
+    sweep_args = [(x, corner) for x in TAIL_XS for corner in ("ss", "ff")]
+    sweep_results = pool_map(lambda x, corner: core.tran(dict(sizes, tail_x=x), corner,
+                                                         RUNS / f"tail_{x:g}_{corner}", VID_MV),
+                             sweep_args, jobs)
+    sweep = {}
+    for (x, corner), result in zip(sweep_args, sweep_results):
+        sweep.setdefault(x, {})[corner] = result
+    candidates = {x: models.margins(r["ss"]["delay_ns"], spec["delay_ns"], r["ff"]["energy_fj"], spec["energy_fj"])
+                  for x, r in sweep.items()}
+    tail_x, picked_for, met = models.pick_tail(candidates, MARGIN_AIM)
+    sizes["tail_x"] = tail_x
+    say(f"tail X = {tail_x} um, picked for {', '.join(picked_for)} ({'aim met' if met else 'aim not met'})")
+
+    # the chosen size at every corner
+    figures = characterise(sizes, corners, vths, RUNS / "chosen", jobs,
+                           trans={c: sweep[tail_x][c] for c in ("ss", "ff")})
+    energy = energy_rows(sizes, figures, vths)
+    delays = {c: delay_model(sizes, c, vths, figures[c]["cv"], figures[c]["bias"]) for c in corners}
+    heads = {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, INPUT_L),
+                                spice.corner(c)[1] - figures[c]["bias"]["cs_v"]) for c in corners}
+    final_gains = pool_map(lambda c: core.latch_gain(sizes, c, RUNS / f"gain_chosen_{c}"), [(c,) for c in corners], jobs)
+    final_gain_corner, final_gain = models.worst({c: {"gain": g["gain"]} for c, g in zip(corners, final_gains)},
+                                                 "gain", highest=False)
+
+    # attempts on a row that no tail width meets: each changes one choice, at ss and ff
+    attempts = {}
+    unmet = [row for row in ("delay", "energy") if row not in picked_for]
+    if unmet:
+        variants = attempt_variants(sizes, avt_in, pair_limit)
+        arguments = [(name, corner) for name in variants for corner in ("ss", "ff")]
+        runs = pool_map(lambda name, corner: core.tran(variants[name]["sizes"], corner,
+                                                       RUNS / f"attempt_{name}_{corner}", VID_MV), arguments, jobs)
+        for (name, corner), run in zip(arguments, runs):
+            attempts.setdefault(name, {"about": variants[name]["about"], "sizes": variants[name]["sizes"]})[corner] = {
+                k: run[k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
+
+    result = {
+        "made_by": "make sizing (sizing/study.py)", "commit": commit(), "seconds": round(time.time() - started),
+        "specification": spec,
+        "choices": {"latch_share": LATCH_SHARE, "input_l": INPUT_L, "input_pattern": INPUT_PATTERN,
+                    "limiter_l": LIMITER_L, "floor_margin": FLOOR_MARGIN, "margin_aim": MARGIN_AIM,
+                    "tail_xs": TAIL_XS},
+        "offset": {"avt_input_mv_um": avt_in, "pair_sigma_limit_mv": pair_limit,
+                   "pair_sigma_design_mv": pair_design, "pair_area_um2": pair_area,
+                   "gain_first": gains, "latch_sigma_limit_mv": latch_limit, "avt_latch_mv_um": avt_lin,
+                   "latch_area_um2": lin_area, "latch_least_w_um": lin_least,
+                   "gain_final": {c: g["gain"] for c, g in zip(corners, final_gains)},
+                   "gain_final_least": [final_gain_corner, final_gain],
+                   "gain_delay_model": {c: d["gain"] for c, d in delays.items()},
+                   "latch_sigma_mv": models.pelgrom_sigma(avt_lin, sizes["lin_w"] * lin_l),
+                   "pair_sigma_mv": models.pelgrom_sigma(avt_in, in_w * INPUT_FINGERS * INPUT_L),
+                   "predicted_sigma_mv": {c: (models.pelgrom_sigma(avt_in, in_w * INPUT_FINGERS * INPUT_L) ** 2 + (
+                       models.pelgrom_sigma(avt_lin, sizes["lin_w"] * lin_l) / g["gain"]) ** 2) ** 0.5
+                       for c, g in zip(corners, final_gains)}},
+        "pair_p": {"dev": "pfet_01v8_lvt", "w": in_w, "l": INPUT_L, "pattern": INPUT_PATTERN, "dummies": 1},
+        "sizes": sizes,
+        "latch_sweep": {f"{w:g}": {k: r[k] for k in ("delay_ns", "energy_fj")} for w, r in latch_sweep.items()},
+        "attempts": attempts, "unmet": unmet,
+        "tail": {"picked": tail_x, "picked_for": picked_for, "aim_met": met,
+                 "sweep": {f"{x:g}": {c: {k: r[c][k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
+                                      for c in r} for x, r in sweep.items()},
+                 "margins": {f"{x:g}": m for x, m in candidates.items()}},
+        "floor": {f"{c} {a:g} {b:g}": v for (c, a, b), v in floors.items()},
+        "headroom_v": heads,
+        "corners": {c: {"tran": figures[c]["tran"], "bias": figures[c]["bias"], "cv": figures[c]["cv"],
+                        "energy": energy[c], "delay_model": delays[c]} for c in corners},
+        "devices": {"vth": devices.keyed_by_text(vths), "avt": devices.keyed_by_text(avts),
+                    "vth_current_a_per_square": devices.VTH_CURRENT_A_PER_SQUARE, "vth_width_um": devices.WIDTH_UM},
+    }
+    RESULT.parent.mkdir(parents=True, exist_ok=True)
+    RESULT.write_text(json.dumps(result, indent=1) + "\n")
+    say(f"wrote {RESULT.relative_to(ROOT)} in {result['seconds']} s")
+    return result
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.study", description=__doc__.strip())
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--reuse-devices", action="store_true", help="take the device table of an earlier run")
+    args = parser.parse_args(argv)
+    try:
+        result = study(args.jobs, args.reuse_devices)
+        report.write(result, DOC)
+        say(f"wrote the tables of {DOC.relative_to(ROOT)}")
+    except (spice.SpiceError, models.ModelError, avt.AvtError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

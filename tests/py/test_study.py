@@ -1,0 +1,170 @@
+"""The sizing study's output and its use."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from sizing import models, report, spice, study  # noqa: E402
+
+RESULT = ROOT / "build" / "sizing.json"
+SPEC_ROWS = """
+[[spec]]
+name = "offset_sigma"
+max = 3
+samples = 40
+[[spec]]
+name = "delay"
+max = 3
+[[spec]]
+name = "energy"
+max = 200
+[[spec]]
+name = "saving"
+min = 15
+[[spec]]
+name = "energy_model"
+min = 0.7
+max = 1.4
+"""
+
+
+@pytest.fixture(scope="module")
+def result():
+    if not RESULT.is_file():
+        pytest.fail(f"no {RESULT}: run `make sizing` first")
+    return json.loads(RESULT.read_text())
+
+
+def typed_pair_p():
+    text = (ROOT / "blocks" / "megro.tcl").read_text()
+    found = re.search(r"^set pair_p \{([^}]*)\}", text, re.MULTILINE)
+    assert found, "blocks/megro.tcl types no pair_p size"
+    words = found.group(1).split()
+    return dict(zip(words[::2], words[1::2]))
+
+
+# the specification
+
+def test_reads_the_limits_it_sizes_for(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(SPEC_ROWS)
+    spec = study.specification(path)
+    assert spec["offset_sigma_mv"] == 3 and spec["delay_ns"] == 3 and spec["energy_fj"] == 200
+    assert spec["model_ratio"] == (0.7, 1.4)
+
+
+def test_the_locked_specification_reads():
+    assert study.specification()["energy_fj"] == 200
+
+
+def test_a_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(SPEC_ROWS.replace('name = "delay"', 'name = "late"'))
+    with pytest.raises(spice.SpiceError, match="delay"):
+        study.specification(path)
+
+
+# the floor pick
+
+def floors(margins):
+    return {(corner, study.LIMITER_L, l): {"margin_pct": m} for (corner, l), m in margins.items()}
+
+
+def test_latch_length_is_the_shortest_with_the_margin_everywhere():
+    corners = ["tt", "ss", "ff"]
+    margins = {(c, l): 20.0 for c in corners for l in study.LATCH_LENGTHS}
+    margins["ss", 0.35] = 8.0
+    assert study.pick_latch_length(floors(margins), corners) == 0.5
+    margins["ss", 0.35] = 10.0
+    assert study.pick_latch_length(floors(margins), corners) == 0.35
+
+
+def test_no_latch_length_with_the_margin_fails():
+    corners = ["tt", "ss"]
+    margins = {(c, l): (5.0 if c == "ss" else 20.0) for c in corners for l in study.LATCH_LENGTHS}
+    with pytest.raises(spice.SpiceError, match="no latch input L"):
+        study.pick_latch_length(floors(margins), corners)
+
+
+# the report's markers
+
+def test_tables_go_between_the_markers(tmp_path, result):
+    path = tmp_path / "study.md"
+    path.write_text(f"# Study\n\nabove\n\n{report.BEGIN}\nstale table text\n{report.END}\n\nbelow\n")
+    report.write(result, path)
+    text = path.read_text()
+    assert "stale table text" not in text and "above" in text and "below" in text and "### Tail width" in text
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{report.END}\n{report.BEGIN}\n",
+                                  f"{report.BEGIN}\n{report.BEGIN}\n{report.END}\n"])
+def test_bad_markers_fail(tmp_path, result, text):
+    path = tmp_path / "study.md"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match="markers"):
+        report.write(result, path)
+
+
+# the study's output, as make sizing wrote it
+
+def test_typed_pair_p_is_the_studys(result):
+    typed = typed_pair_p()
+    assert typed["dev"] == result["pair_p"]["dev"]
+    assert float(typed["w"]) == pytest.approx(result["pair_p"]["w"])
+    assert float(typed["l"]) == pytest.approx(result["pair_p"]["l"])
+    assert typed["pattern"] == result["pair_p"]["pattern"]
+    assert int(typed["dummies"]) == result["pair_p"]["dummies"]
+
+
+def test_sigma_limits_of_megro_are_the_derived_ones(result):
+    text = (ROOT / "signoff" / "megro.toml").read_text()
+    for row, derived in (("pair_p_sigma", result["offset"]["pair_sigma_limit_mv"]),
+                         ("pair_n_sigma", result["offset"]["latch_sigma_limit_mv"])):
+        block = text[text.index(f'name = "{row}"'):]
+        limit = float(re.search(r"^max = ([0-9.]+)", block, re.MULTILINE).group(1))
+        assert derived - 0.01 <= limit <= derived, f"{row}: limit {limit} against the derived {derived:.4f}"
+        assert "stretch" not in block.split("[[spec]]")[0]
+
+
+def test_input_pair_holds_the_derived_area(result):
+    pair = result["pair_p"]
+    fingers = len(pair["pattern"].replace("/", ""))
+    assert pair["w"] * pair["l"] * fingers >= result["offset"]["pair_area_um2"]
+
+
+def test_floor_figures_are_the_formula(result):
+    vth = result["devices"]["vth"]
+    entry = result["floor"]["ss 0.35 0.5"]
+    expected = vth["pfet_01v8_lvt"]["ss"]["0.35"]["cc"] + 1.5 * vth["nfet_01v8_lvt"]["ss"]["0.5"]["cc"]
+    assert entry["vdd_min"] == pytest.approx(expected)
+
+
+def test_model_gain_and_measured_gain_agree_within_2(result):
+    for corner, measured in result["offset"]["gain_final"].items():
+        model = result["offset"]["gain_delay_model"][corner]
+        assert 0.5 < model / measured < 2, f"{corner}: gain {model:.2f} by the model, {measured:.2f} measured"
+
+
+def test_delay_model_within_2_of_the_bench(result):
+    for corner, entry in result["corners"].items():
+        ratio = entry["delay_model"]["total"] * 1e9 / entry["tran"]["delay_ns"]
+        assert 0.5 < ratio < 2, f"{corner}: delay model over bench {ratio:.2f}"
+
+
+def test_predicted_saving_within_2_of_the_bench(result):
+    for corner, entry in result["corners"].items():
+        ratio = entry["energy"]["predicted_saving_pct"] / entry["tran"]["saving_pct"]
+        assert 0.5 < ratio < 2, f"{corner}: predicted saving over simulated {ratio:.2f}"
+
+
+def test_tail_pick_follows_the_margins(result):
+    margins = {float(x): m for x, m in result["tail"]["margins"].items()}
+    picked, rows, _ = models.pick_tail(margins, result["choices"]["margin_aim"])
+    assert picked == result["tail"]["picked"] == result["sizes"]["tail_x"]
+    assert rows == result["tail"]["picked_for"]

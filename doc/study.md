@@ -1,0 +1,171 @@
+# Sizing study
+
+<!-- tables written by make sizing (sizing/study.py): begin -->
+
+Made by `make sizing` on commit a8bb035 with changes in 476 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+
+### Sizes
+
+| device | flavour | W, um | L, um |
+|---|---|---|---|
+| M3, M4 input pair | pfet_01v8_lvt | 16 x 7.04 | 0.35 |
+| M5 clocked tail | pfet_01v8_lvt | 14 (conventional: 7) | 0.35 |
+| M14, M15 limiters | pfet_01v8_lvt | 7 each | 0.35 |
+| M6, M7 O1 resets | nfet_01v8 | 1.0 | 0.15 |
+| latch inputs | nfet_01v8_lvt | 6.0 | 0.5 |
+| latch NMOS | nfet_01v8_lvt | 1.0 | 0.15 |
+| latch PMOS | pfet_01v8_lvt | 0.42 | 0.35 |
+| latch resets | pfet_01v8 | 0.42 | 0.15 |
+| output inverters | nfet_01v8 / pfet_01v8 | 0.42 / 0.84 | 0.15 |
+| clock inverters | nfet_01v8 / pfet_01v8 | 1.0 / 2.0 | 0.15 |
+
+### Offset to W/L
+
+| step | value |
+|---|---|
+| offset sigma row | 3 mV |
+| latch share of the variance | 10% |
+| input pair's limit (row `pair_p_sigma`) | 2.846 mV |
+| sized for, one standard error of 40 samples below | 2.557 mV |
+| Avt of `pfet_01v8_lvt` at L = 0.35 um | 16.048 mV um |
+| W L of one input device | 39.40 um2 |
+| input pair | `pfet_01v8_lvt`, ABBAABBA/BAABBAAB, 16 fingers of 7.04 x 0.35 um a device |
+| least pre-amp gain at the latch, first tail (run `gain_*`) | tt 6.64, ss 6.31, ff 7.41 |
+| latch inputs' limit (row `pair_n_sigma`) | 5.990 mV |
+| W L of one latch input | 2.84 um2, least W 5.68 um |
+| latch inputs | `nfet_01v8_lvt`, 6.0 x 0.5 um |
+| gain at the chosen size, measured (runs `gain_chosen_*`) | tt 6.41, ss 6.15, ff 7.21 |
+| gain at the chosen size, delay model | tt 8.56, ss 9.02, ff 9.33 |
+| predicted sigma: pair with the latch inputs over the measured gain | tt 2.683 mV, ss 2.694 mV, ff 2.657 mV |
+
+### Supply floor
+
+VDD_min in V and its margin to the corner's VDD, limiter L = 0.35 um, by latch input L:
+
+| latch input L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.35 | 1.001 (+17 %) | 0.992 (+8 %) | 1.050 (+20 %) | 1.372 (-27 %) | 0.680 (+37 %) |
+| 0.5 | 0.976 (+19 %) | 0.962 (+11 %) | 1.029 (+22 %) | 1.342 (-24 %) | 0.659 (+39 %) |
+| 0.75 | 0.942 (+21 %) | 0.924 (+14 %) | 1.001 (+24 %) | 1.308 (-21 %) | 0.627 (+42 %) |
+| 1.0 | 0.925 (+23 %) | 0.904 (+16 %) | 0.985 (+25 %) | 1.289 (-19 %) | 0.610 (+44 %) |
+
+The same with the latch input L = 0.5 um, by limiter L:
+
+| limiter L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.35 | 0.976 (+19 %) | 0.962 (+11 %) | 1.029 (+22 %) | 1.342 (-24 %) | 0.659 (+39 %) |
+| 0.5 | 1.072 (+11 %) | 1.043 (+3 %) | 1.141 (+14 %) | 1.427 (-32 %) | 0.764 (+29 %) |
+| 0.75 | 1.122 (+7 %) | 1.088 (-1 %) | 1.195 (+9 %) | 1.467 (-36 %) | 0.821 (+24 %) |
+| 1.0 | 1.140 (+5 %) | 1.104 (-2 %) | 1.215 (+8 %) | 1.480 (-37 %) | 0.842 (+22 %) |
+
+corner: tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V -40 C, ss_cold 1.08 V -40 C, ff_hot 1.08 V 85 C
+
+### Tail width
+
+| X, um | delay at ss, ns | margin | energy at ff, fJ | margin | saving at ff, % |
+|---|---|---|---|---|---|
+| 2 | 4.286 | -43 % | 225.6 | -13 % | 49.0 |
+| 3 | 3.451 | -15 % | 247.5 | -24 % | 48.3 |
+| 4 | 2.994 | +0 % | 263.6 | -32 % | 46.7 |
+| 5 | 2.735 | +9 % | 279.2 | -40 % | 44.5 |
+| 6 | 2.565 | +15 % | 296.0 | -48 % | 41.9 |
+| 7 | 2.451 | +18 % | 312.6 | -56 % | 39.3 |
+| 8 | 2.378 | +21 % | 329.9 | -65 % | 36.5 |
+
+### The chosen size at the three corners
+
+Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio 0.7 .. 1.4.
+
+| corner | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % | pre-amp, fJ | clock, fJ | latch, fJ | outputs, fJ | headroom, V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.339 | 1.003 | 260.9 | 388.3 | 32.8 | 177.9 | 42.0 | 24.7 | 15.7 | 0.123 |
+| ss | 2.451 | 1.820 | 207.5 | 282.5 | 26.5 | 141.1 | 33.4 | 19.8 | 12.7 | 0.058 |
+| ff | 0.799 | 0.604 | 312.6 | 514.7 | 39.3 | 211.6 | 52.0 | 29.6 | 18.9 | 0.171 |
+
+| corner | abs(Vthp), V | C at 0 V, fF | C removed, fF | eq. 5, fJ | eq. 6, fJ | eq. 7, % | pre-amp, fJ | conv. pre-amp, fJ | predicted saving, % | saving, % | model_ratio | with C at 0 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.268 | 50.7 | 283.6 | 124.1 | 306.4 | 22.3 | 177.9 | 302.4 | 46.5 | 32.8 | 0.70 | 3.91 |
+| ss | 0.275 | 53.6 | 215.6 | 90.4 | 218.3 | 25.4 | 141.1 | 215.0 | 44.7 | 26.5 | 0.59 | 2.36 |
+| ff | 0.286 | 47.9 | 349.7 | 154.6 | 418.7 | 21.7 | 211.6 | 408.7 | 50.3 | 39.3 | 0.77 | 5.58 |
+
+| corner | t_clock | t_charge | t_fall | t_latch | t_out | model, ns | bench, ns | model - bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.103 | 0.267 | 0.098 | 0.299 | 0.192 | 0.958 | 1.339 | -28 % |
+| ss | 0.156 | 0.546 | 0.224 | 0.862 | 0.269 | 2.057 | 2.451 | -16 % |
+| ff | 0.061 | 0.144 | 0.054 | 0.081 | 0.147 | 0.486 | 0.799 | -39 % |
+
+### Attempts on the unmet rows
+
+| attempt | change from the chosen size | delay at ss, ns | energy at ff, fJ | saving at ff, % |
+|---|---|---|---|---|
+| least_latch | latch, resets and clock inverters at their least widths | 2.915 | 265.9 | 42.5 |
+| limiter_0.5 | limiter L 0.5 um, a larger |Vthp| that stops O1 lower | 3.017 | 289.5 | 43.8 |
+| limiter_1 | limiter L 1 um | 4.833 | 312.4 | 39.3 |
+| pair_at_limit | input pair sized to the pair's limit with no sampling margin | 2.351 | 296.9 | 34.7 |
+| input_l_0.5 | input pair L 0.5 um at the same W L | 3.042 | 289.2 | 27.9 |
+
+### Device table
+
+`nfet_01v8`, |Vth| in V, constant current / BSIM:
+
+| L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.15 | 0.624 / 0.740 | 0.616 / 0.719 | 0.640 / 0.767 | 0.714 / 0.820 | 0.551 / 0.667 |
+| 0.35 | 0.594 / 0.649 | 0.572 / 0.618 | 0.626 / 0.688 | 0.669 / 0.727 | 0.529 / 0.581 |
+| 0.5 | 0.580 / 0.634 | 0.556 / 0.599 | 0.616 / 0.677 | 0.655 / 0.713 | 0.516 / 0.562 |
+| 0.75 | 0.554 / 0.615 | 0.530 / 0.582 | 0.590 / 0.655 | 0.629 / 0.690 | 0.492 / 0.546 |
+| 1 | 0.542 / 0.605 | 0.518 / 0.573 | 0.578 / 0.645 | 0.616 / 0.679 | 0.481 / 0.540 |
+
+`nfet_01v8_lvt`, |Vth| in V, constant current / BSIM:
+
+| L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.15 | 0.546 / 0.572 | 0.556 / 0.570 | 0.537 / 0.574 | 0.663 / 0.703 | 0.430 / 0.437 |
+| 0.35 | 0.489 / 0.541 | 0.478 / 0.518 | 0.510 / 0.572 | 0.571 / 0.627 | 0.418 / 0.462 |
+| 0.5 | 0.472 / 0.521 | 0.458 / 0.497 | 0.495 / 0.553 | 0.551 / 0.605 | 0.404 / 0.446 |
+| 0.75 | 0.450 / 0.500 | 0.433 / 0.473 | 0.476 / 0.535 | 0.528 / 0.583 | 0.382 / 0.426 |
+| 1 | 0.438 / 0.489 | 0.420 / 0.461 | 0.466 / 0.525 | 0.516 / 0.570 | 0.371 / 0.415 |
+
+`pfet_01v8`, |Vth| in V, constant current / BSIM:
+
+| L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.15 | 0.687 / 0.699 | 0.624 / 0.646 | 0.767 / 0.769 | 0.923 / 0.919 | 0.461 / 0.486 |
+| 0.35 | 0.910 / 0.933 | 0.818 / 0.853 | 1.020 / 1.028 | 1.065 / 1.066 | 0.771 / 0.814 |
+| 0.5 | 0.937 / 0.956 | 0.844 / 0.876 | 1.049 / 1.053 | 1.085 / 1.085 | 0.805 / 0.843 |
+| 0.75 | 0.962 / 0.981 | 0.870 / 0.902 | 1.070 / 1.074 | 1.100 / 1.100 | 0.839 / 0.876 |
+| 1 | 0.971 / 0.990 | 0.881 / 0.913 | 1.077 / 1.080 | 1.105 / 1.106 | 0.853 / 0.889 |
+
+`pfet_01v8_lvt`, |Vth| in V, constant current / BSIM:
+
+| L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.35 | 0.268 / 0.291 | 0.275 / 0.284 | 0.286 / 0.316 | 0.515 / 0.550 | 0.053 / 0.050 |
+| 0.5 | 0.364 / 0.374 | 0.355 / 0.353 | 0.399 / 0.414 | 0.600 / 0.622 | 0.158 / 0.144 |
+| 0.75 | 0.414 / 0.413 | 0.400 / 0.391 | 0.453 / 0.454 | 0.640 / 0.650 | 0.216 / 0.194 |
+| 1 | 0.431 / 0.424 | 0.416 / 0.401 | 0.472 / 0.466 | 0.654 / 0.656 | 0.237 / 0.210 |
+
+`pfet_01v8_hvt`, |Vth| in V, constant current / BSIM:
+
+| L, um | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.15 | 0.843 / 0.872 | 0.801 / 0.834 | 0.915 / 0.935 | 1.058 / 1.068 | 0.652 / 0.675 |
+| 0.35 | 0.990 / 1.015 | 0.929 / 0.954 | 1.075 / 1.090 | 1.152 / 1.161 | 0.850 / 0.884 |
+| 0.5 | 1.009 / 1.029 | 0.945 / 0.964 | 1.095 / 1.110 | 1.161 / 1.171 | 0.880 / 0.902 |
+| 0.75 | 1.030 / 1.051 | 0.960 / 0.985 | 1.121 / 1.131 | 1.178 / 1.184 | 0.903 / 0.932 |
+| 1 | 1.041 / 1.060 | 0.969 / 0.994 | 1.133 / 1.140 | 1.185 / 1.189 | 0.915 / 0.944 |
+
+Avt of a device pair, W = 2 um, tt, 40 samples:
+
+| device | L, um | sigma, mV | Avt, mV um |
+|---|---|---|---|
+| pfet_01v8_lvt | 0.35 | 19.181 | 16.048 |
+| pfet_01v8_lvt | 0.5 | 16.091 | 16.091 |
+| pfet_01v8_lvt | 1 | 11.227 | 15.877 |
+| nfet_01v8_lvt | 0.5 | 9.065 | 9.065 |
+| nfet_01v8_lvt | 1 | 6.409 | 9.063 |
+| nfet_01v8 | 0.5 | 7.358 | 7.358 |
+| pfet_01v8 | 0.5 | 10.066 | 10.066 |
+| pfet_01v8_hvt | 0.5 | 9.117 | 9.117 |
+
+<!-- tables written by make sizing (sizing/study.py): end -->
