@@ -15,6 +15,10 @@ Runs named here:
 - **R5**: ``signoff run signoff/megro.toml`` on commit ed78574, 8 cores,
   ``SIGNOFF PASS megro`` with thirteen cells.
 - **T2**: ``make test-tcl`` on the same commit, 86 passed, 0 failed.
+- **S1**: ``make sizing`` on commit 45c25d9, 8 cores, the run whose tables stand in
+  *Sizing study*.
+- **R6**: ``signoff run signoff/megro.toml`` on commit 45c25d9, ``SIGNOFF PASS megro`` with
+  ``pair_p`` at the study's size and binding sigma rows.
 
 Design review of the plan
 -------------------------
@@ -56,8 +60,10 @@ Design review of the plan
      - high
      - C is the charge-equivalent capacitance over the swing the limiter removes, from a C(v)
        sweep on O1
-     - row ``energy_model`` (``tran.model_ratio``), on the schematic at tt, ss and ff
-     - open: issue 3 (study), issue 10 (row)
+     - row ``energy_model`` (``tran.model_ratio``); on the study's core schematic at tt, ss
+       and ff, where the single-bias C gives 2.4 to 5.6 and the charge-equivalent C 0.699,
+       0.592 and 0.762
+     - schematic check run: S1, under 0.7 at tt and ss; the row on the bench open: issue 10
    * - O4: one-finger ABBA puts both row ends and both dummies on A's drain, 3 to 4 fF more
        on one output and 4 to 9 mV of offset
      - high
@@ -78,8 +84,9 @@ Design review of the plan
      - The knobs are the lvt limiter's L, the latch inputs' L and the tail width; the
        study tabulates the floor per corner and at two crossings as information. Partly
        accepted: the crossings are not rows of the specification
-     - the sizing study's floor and headroom table, with its test against a hand calculation
-     - open: issue 3
+     - the sizing study's floor and headroom tables at five corners, and
+       ``tests/py/test_models.py``, ``tests/py/test_study.py`` against hand calculations
+     - done: S1 (the floor fails at ss, -40 C, 1.08 V for every L, as information)
    * - L5, B1: a 150-period ramp and the serial halved-W fault reach 80 to 125 min on 2 cores
      - medium
      - One offset sample within 15 s (a 20-period ramp), noise cycles capped by count, CI
@@ -91,8 +98,10 @@ Design review of the plan
      - high
      - Headroom per corner, the tail sized for about 15 % margin on both rows, t0 re-derived
        from C_O1 and the limited tail current
-     - the study's delay model and headroom check against the ``tran`` bench
-     - open: issue 3 (study), issue 9 (bench)
+     - the study's delay model (t0 re-derived), headroom check and tail sweep on the core
+       schematic; the ``tran`` bench of issue 9 for the rows
+     - study done: S1, delay at ss met with 18 % at X = 7 um, energy at ff met by no X and
+       recorded out of reach beside the offset row; bench open: issue 9
    * - B5: O1-gated latch inputs in parallel with the cross-coupled NMOS fight the PMOS after
        the decision, about twice the energy
      - high
@@ -179,6 +188,14 @@ Repairs of megro::pair
      - ``pair-reach-*`` and ``ring-reach-*`` in ``tests/tcl/limits.test``; coverage cells
        ``pair_nlvt_max_w`` (W = 100 um) and ``pair_plvt_max_l`` (L = 20.2 um)
      - done: R5, T2
+   * - At the study's 7.04 um fingers, ``pair_p`` read C(DA) - C(DB) = 0.116 fF, over the
+       0.03 fF of row ``pair_p_dcd``: DA was labelled on the top bus and DB on the bus
+       between the rows, so the extracted wiring resistance from the ports reached the two
+       devices differently
+     - medium
+     - Each net is labelled where the flip that swaps A and B puts its partner's label
+     - row ``pair_p_dcd`` of ``signoff/megro.toml``
+     - done: R6, 0.018 fF
    * - The review table was kept in ``docs/review.md`` without severity and fix columns
      - low
      - This table, with ``docs/`` moved to ``doc/``

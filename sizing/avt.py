@@ -1,30 +1,13 @@
-"""Avt of a device pair from fixed-seed mismatch samples.
-
-One pair of equal devices, the balance of the pair bench (benches/pair.sp): each
-device carries iref into a drain held at vdd/2, source and body at the rail, one DC
-sweep moves both gates, and the offset is V(GA) - V(GB) where each device's current
-crosses iref. Sample N is one ngspice run with `.option seed=N` on the kit's
-mismatch section (CORNER_mm of the combined sky130 library), as signoff draws it.
-
-    sigma    sample standard deviation of the offset, mV
-    Avt      sigma * sqrt(W L), mV um, W and L of one device (fingers x m x w, l)
-
-m= multiplies an instance's current but not the kit's mismatch draw (the model divides
-by its own `mult`, not by m), so a pair with m > 1 reads one instance's sigma: its Avt
-comes out sqrt(m) too large. Separate instances (fingers) draw one value each.
-
-    python3 -m sizing.avt --dev pfet_01v8_lvt --w 2 --l 0.5 --samples 40 --corner tt
-"""
+"""Avt of a device pair."""
 
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from sizing import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "sizing" / "avt"
@@ -38,6 +21,10 @@ IREF_PER_UM = 10e-6 / 16.0
 MAX_JOBS = 2
 SWEEP_STEP_V = 2.5e-4
 RUN_TIMEOUT_S = 300
+
+# Sample N is one run with `.option seed=N` on the combined library's CORNER_mm section, as
+# signoff draws it. m= multiplies an instance's current but not the kit's mismatch draw, so
+# a pair with m > 1 reads one instance's sigma; separate fingers draw one value each.
 FIGURE = "vos_mv"
 
 
@@ -47,19 +34,10 @@ class AvtError(RuntimeError):
 
 def read_figure(text, name):
     """The number printed as 'name = number' exactly once in ngspice's output."""
-    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(.*?)\s*$", re.MULTILINE)
-    found = pattern.findall(text)
-    if not found:
-        raise AvtError(f"no '{name} = ...' line in the output")
-    if len(found) > 1:
-        raise AvtError(f"'{name}' printed {len(found)} times")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise AvtError(f"'{name} = {found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise AvtError(f"'{name} = {found[0]}' is not finite")
-    return value
+        return spice.figure(text, name)
+    except spice.SpiceError as error:
+        raise AvtError(str(error)) from None
 
 
 def sigma(values):
@@ -125,26 +103,10 @@ def pair_deck(dev, w, l, corner, seed, pdk_root, fingers=1, m=1):
 
 def run_sample(folder, deck):
     """Runs one deck in its own folder and returns its offset in mV."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError:
-        raise AvtError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise AvtError(f"{folder}: ngspice ran past {RUN_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise AvtError(f"{folder}: ngspice exited {done.returncode}")
-    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
-    if errors:
-        raise AvtError(f"{folder}: {errors[0].strip()}")
+        log = spice.run(folder, deck, RUN_TIMEOUT_S)
+    except spice.SpiceError as error:
+        raise AvtError(str(error)) from None
     try:
         return read_figure(log, FIGURE)
     except AvtError as error:

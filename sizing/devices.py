@@ -24,9 +24,11 @@ JOBS = 2
 # wants, not a failed run. The table marks those.
 SWEEP_TOP_V = 1.8
 
+# Avt at the lengths the design uses: the input pair's and the latch inputs' L, and 0.5 um
+# for the flavours that take no matched pair in dtcomp.
 AVT_LENGTHS_UM = {
-    "pfet_01v8_lvt": (0.35, 0.5, 1.0),
-    "nfet_01v8_lvt": (0.5, 1.0),
+    "pfet_01v8_lvt": (0.35,),
+    "nfet_01v8_lvt": (0.5,),
     "nfet_01v8": (0.5,),
     "pfet_01v8": (0.5,),
     "pfet_01v8_hvt": (0.5,),

@@ -52,6 +52,14 @@ def vth(table, device, corner, l):
     return table[device][corner][l]["cc"]
 
 
+def avt_at(avts, device, l):
+    try:
+        return avts[device][l]["avt_mv_um"]
+    except KeyError:
+        raise spice.SpiceError(f"the device table has no Avt of {device} at L = {l:g} um; "
+                               f"add it to AVT_LENGTHS_UM in sizing/devices.py") from None
+
+
 def floor_table(vths, corners):
     """Supply floor per corner, limiter L and latch input L."""
     rows = {}
@@ -189,7 +197,7 @@ def study(jobs=2, reuse_devices=False):
                                              "avt": devices.keyed_by_text(avts)}, indent=1))
 
     # offset to W/L
-    avt_in = avts["pfet_01v8_lvt"][INPUT_L]["avt_mv_um"]
+    avt_in = avt_at(avts, "pfet_01v8_lvt", INPUT_L)
     pair_limit = models.pair_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE)
     pair_design = models.design_sigma(pair_limit, spec["offset_samples"])
     pair_area = models.gate_area(avt_in, pair_design)
@@ -208,7 +216,7 @@ def study(jobs=2, reuse_devices=False):
     gains = {c: m["gain"] for c, m in zip(corners, measured)}
     gain_corner, gain = models.worst({c: {"gain": g} for c, g in gains.items()}, "gain", highest=False)
     latch_limit = models.latch_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE, gain)
-    avt_lin = avts["nfet_01v8_lvt"][lin_l if lin_l in avts["nfet_01v8_lvt"] else 0.5]["avt_mv_um"]
+    avt_lin = avt_at(avts, "nfet_01v8_lvt", lin_l)
     lin_area = models.gate_area(avt_lin, models.design_sigma(latch_limit, spec["offset_samples"]))
     lin_least = models.finger_width(lin_area, lin_l, 1)
 

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sizing import avt  # noqa: E402
+from sizing import avt, spice  # noqa: E402
 
 
 # read_figure
@@ -84,7 +84,7 @@ def test_bad_deck_inputs_fail(dev, corner, seed):
 def fake_ngspice(monkeypatch, stdout, returncode=0, stderr=""):
     def run(*args, **kwargs):
         return subprocess.CompletedProcess(args[0], returncode, stdout, stderr)
-    monkeypatch.setattr(avt.subprocess, "run", run)
+    monkeypatch.setattr(spice.subprocess, "run", run)
 
 
 def test_run_sample_reads_its_figure(monkeypatch, tmp_path):

@@ -13,9 +13,9 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | what | where | state |
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `guardring`, `gds` built; `mirror`, `xlatch`, `block` not yet |
-| library cells `pair_n`, `pair_p` | `blocks/megro.tcl` | signed off: `signoff run signoff/megro.toml` |
+| library cells `pair_n`, `pair_p` | `blocks/megro.tcl` (`pair_p` at the sizing study's size) | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/pair.sp`, `benches/pair_cap.sp` | input-referred offset, drain capacitances of both pairs |
-| sizing study | `sizing/` | Avt of a device pair; the rest not yet |
+| sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
 | figures of the library cells | `doc/megro.md` | each with the run that made it |
@@ -27,7 +27,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make gds BLOCK=megro     # the main job: draws the library cells into build/
     make test                # the tests
 
-`make test` runs the Tcl tests, builds the cells, runs `signoff run` on `signoff/megro.toml` and
+`make test` runs the Tcl tests, the sizing study (`make sizing`, about 8 minutes on 8 cores), builds the cells, runs `signoff run` on `signoff/megro.toml` and
 `signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
 `.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
 `signoff/pending`.
@@ -40,7 +40,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
 | Magic 8.3 with the sky130A technology | drawing (`megro`), GDS |
 | ngspice | benches and the sizing study |
 | tcllib | JSON manifests, tcltest |
-| Python 3 (pytest comes in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
+| Python 3.11 or newer (pytest comes in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
 
 ## Using megro
 
@@ -77,7 +77,10 @@ the pieces of a net on several buses are joined by full-height metal 3 tracks in
 the centre line, placed so that both drains see them alike: S over source columns whose drain
 neighbours are as many A as B, and on two rows or more GA, DA, DB, GB beyond the row ends, which
 costs width and some fF on each drain and balances the drains (see `doc/megro.md`). Ports are
-labelled on the centre line. B is labelled by `megro::guardring`.
+labelled on the centre line, each net on the bus where the flip that swaps A and B puts its
+partner's label (DA and GB on their top bus, DB and GA on their bottom bus, S on its middle one),
+so that the wiring resistance from a port reaches both devices alike. B is labelled by
+`megro::guardring`.
 
 ### megro::guardring NAME -type ptap|ntap -width W
 
@@ -100,6 +103,7 @@ Writes `build/gds/NAME.gds`.
 | `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
+| `make sizing` | the sizing study: `build/sizing.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
 | `make test` | the project's tests, as CI runs them |
 
-`make cace`, `make mc` and `make sizing` are not built yet (see `signoff/pending`).
+`make cace` and `make mc` are not built yet (see `signoff/pending`).

@@ -9,6 +9,11 @@ Runs named below:
   `SIGNOFF PASS megro`. Per-corner values from its `build/signoff/megro/spec/values.csv`.
 - **R5**: the same on commit ed78574, with the thirteen cells below, 8 cores:
   `SIGNOFF PASS megro`. The seven cells of R1 are drawn alike and give the same figures.
+- **R6**: the same on commit 45c25d9, with `pair_p` at the sizing study's size and the
+  sigma rows binding, 8 cores: `SIGNOFF PASS megro`. `pair_n` is drawn as in R1 and R5 and
+  gives the same figures.
+- **R7**: `tests/py/test_pelgrom.py` on commit 45c25d9 (`sizing.avt` on one 7.04 x 0.35 um
+  finger pair of `pfet_01v8_lvt`, seeds 1 to 40).
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
   the same with `--dev pfet_01v8_lvt --w 2`, on the same commit (seeds 1 to 40; the Pelgrom
   test `tests/py/test_pelgrom.py` runs both and compares).
@@ -20,7 +25,7 @@ Runs named below:
 | cell | device | finger W x L, um | pattern | dummies a row end | ring | area, um2 (R5) | wiring, fF (R5) |
 |---|---|---|---|---|---|---|---|
 | `pair_n` | nfet_01v8_lvt | 4 x 0.5 | ABBA | 1 | ptap 0.5 | 84.0 | 18.8 |
-| `pair_p` | pfet_01v8_lvt | 2 x 0.5 (provisional) | ABBA/BAAB | 1 | ntap 0.5 | 168.5 | 68.6 |
+| `pair_p` | pfet_01v8_lvt | 7.04 x 0.35 (R6) | ABBAABBA/BAABBAAB | 1 | ntap 0.5 | 400.6 (R6) | 155.6 (R6) |
 | `pair_nfet_min` | nfet_01v8 | 0.42 x 0.15 | ABBA/BAAB | 2 | ptap 0.29 | 86.5 | 32.2 |
 | `pair_pfet_min` | pfet_01v8 | 0.42 x 0.15 | ABBAABBA | 0 | ntap 0.29 | 41.7 | 21.5 |
 | `pair_phvt_3row` | pfet_01v8_hvt | 1 x 0.15 | ABBA/BAAB/ABBA | 1 | ntap 0.5 | 146.3 | 71.5 |
@@ -49,7 +54,7 @@ Bench `pair`: each device at 10 uA, drains at vdd/2; V(GA) - V(GB) that balances
 | cell | tt | ss | ff |
 |---|---|---|---|
 | `pair_n`, mV (R1) | -0.0350 | -0.0350 | -0.0349 |
-| `pair_p`, mV (R1) | -0.00017 | -0.00017 | -0.00017 |
+| `pair_p`, mV (R6) | 0.000048 | 0.000053 | 0.000044 |
 
 With capacitance alone the extracted pairs read 0: a DC bench sees the layout only through wire
 resistance. On `pair_n`'s one row the A and B fingers stand at different places (A at the row
@@ -66,7 +71,7 @@ difference may be 0.033 fF.
 | cell | C(DA), fF, tt | tt | ss | ff |
 |---|---|---|---|---|
 | `pair_n`, C(DA) - C(DB), fF (R1) | 13.2 | -0.0145 | -0.0147 | -0.0141 |
-| `pair_p`, C(DA) - C(DB), fF (R1) | 20.1 | 0.0106 | 0.0101 | 0.0102 |
+| `pair_p`, C(DA) - C(DB), fF (R6) | 71.3 | 0.0175 | 0.0159 | 0.0180 |
 
 The placement of the metal 3 tracks that join a net's buses sets this balance. In R3 (tracks
 over the rows: S on the centre line, the other nets in mirror pairs next to it) `pair_n` read
@@ -75,10 +80,28 @@ line lay between the two B units, and on `pair_p` the DA and DB tracks lay over 
 columns. A track crosses every row, and the vertical flip that swaps A and B maps a track onto
 itself, so on two rows no place over the rows is alike for DA and DB. The signed-off placement
 (R1) puts S over source columns whose drain neighbours are as many A as B, and on two rows or
-more GA, DA, DB, GB beyond the row ends. It costs `pair_p` 5.2 fF on each drain and 55 um2 of
-area against R3, and balances the drains about six times better.
+more GA, DA, DB, GB beyond the row ends. It costs the two-row pair of R1 (2 x 0.5 um fingers,
+ABBA/BAAB) 5.2 fF on each drain and 55 um2 of area against R3, and balances the drains about six
+times better.
 
-## Mismatch (stretch rows `pair_n_sigma`, `pair_p_sigma`, bound 3 mV for now)
+The port labels matter too, once the fingers are long. With each net labelled on its first bus,
+DA sat on the top bus and DB on the bus between the rows, so the wiring's resistance from the
+ports reached the two devices differently. At the study's size `pair_p` read 0.116 fF (tt), and a
+trial pair of 7.04 x 0.35 um fingers in ABBA/BAAB read 0.244 fF with resistance extracted and
+0.006 fF with capacitance alone (`signoff sim signoff/megro.toml pair_cap --samples 0`, and the
+same on a copy with `parasitics = "c"`, on the tree before commit 45c25d9 moved the labels).
+Each net is now labelled where the flip that swaps A and B puts its partner's label: the trial
+pair then read 0.037 fF, and R6 reads 0.018 fF for `pair_p`.
+
+## Mismatch (rows `pair_n_sigma`, `pair_p_sigma`)
+
+Both rows are binding. Their limits are the shares of dtcomp's 3 mV offset sigma that the sizing
+study leaves to each pair (*Sizing study*, offset to W/L): 2.84 mV for the input pair and 5.98 mV
+for an `nfet_01v8_lvt` latch input pair. R6 reads 2.378 mV for `pair_p` and 2.782 mV for
+`pair_n`. Against Pelgrom's law, `pair_p` reads 0.917 of Avt / sqrt(W L): Avt 16.28 mV um (R7)
+over sqrt(16 x 7.04 x 0.35 um2) gives 2.592 mV.
+
+The table below is of R1 and R2, at `pair_p`'s earlier 2 x 0.5 um size.
 
 | cell | W x L of one device, um | sigma of 40 samples, tt, mV (R1) | Avt of one device pair, mV um (R2) | Pelgrom Avt / sqrt(W L), mV | ratio |
 |---|---|---|---|---|---|
@@ -88,8 +111,8 @@ area against R3, and balances the drains about six times better.
 R2 draws one finger pair (4 x 0.5 and 2 x 0.5) 40 times. A 40-sample sigma has a relative
 standard error of about 11 %, so two such estimates agree within about 16 % (one standard
 deviation of their ratio); both ratios lie low, within two of those. `tests/py/test_pelgrom.py`
-holds each ratio to 0.7 .. 1.4, which a factor of 2 either way leaves. `pair_p` at its provisional size misses the
-3 mV bound; the sizing study sets its W and L (`brief:sizing:offset` on `signoff/pending`).
+holds each ratio to 0.7 .. 1.4, which a factor of 2 either way leaves. At that size `pair_p` missed 3 mV, which the
+study's size now meets.
 
 One W = 4 instance with `m=4` gives a sigma twice that of four separate W = 4 instances:
 6.28 mV against 3.14 mV (**R4**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5

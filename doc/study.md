@@ -1,8 +1,152 @@
 # Sizing study
 
+Every size of `dtcomp` follows from the specification through a model in `sizing/`, and each
+model is held against a simulation of the comparator's core. The core is a plain SPICE
+schematic written by `sizing/core.py`: the PMOS input pair on a clocked tail, with the two
+limiters in series for `dtcomp` or the tail alone for `dtcomp_conv`, the O1 resets, the latch
+with its O1-gated inputs in series below the cross-coupled NMOS, the latch resets, the output
+inverters and the clock inverter pair. Each part draws from its own supply pin, so that the
+energy splits into pre-amp, clock, latch and outputs.
+
+You run the study with `make sizing`. It takes about 8 minutes on 8 cores, writes
+`build/sizing.json`, and rewrites the tables at the end of this page. Every figure in the tables
+comes from the run named in their first line, called S1 below. `blocks/megro.tcl` draws `pair_p`
+from `build/sizing.json`, and a test holds its typed fallback equal to the study's size.
+
+## What the study found
+
+The input pair that the offset row asks for cannot meet the energy row. With 10 % of the offset
+variance left to the latch and one standard error of a 40-sample sigma as margin, each input
+device needs 39.4 um2 of gate. The pre-amp then spends 141 to 212 fJ a comparison, and the whole
+core 208 to 313 fJ, against 200 fJ. No tail width meets the energy at ff (S1, tail width), and
+none of five attempts does either, the pair sized to its limit with no margin included (S1,
+attempts). The energy row is recorded out of reach on `signoff/pending` with those figures.
+The study sizes the tail for the delay row instead.
+
+The pre-amp's energy grows with its gate area, because near VDD the pair is in triode and its
+channel charge joins O1, while the offset sigma falls with the square root of that area.
+Halving the energy at ff would take about a quarter of the gate, which doubles the sigma.
+
+All other rows that the schematic can judge are met at the chosen size, except the energy model
+at tt and ss (below): delay 1.34 to 2.45 ns against 3 ns, saving 26.5 to 39.3 % against 15 %,
+and a predicted offset sigma of 2.66 to 2.69 mV against 3 mV (S1).
+
+## Device table
+
+Thresholds come from the constant-current method, |Id| = 100 nA x W / L at |Vds| = VDD/2 with
+W = 2 um, beside BSIM's own `vth` at the same bias. The two agree within 0.05 V except for
+`nfet_01v8` at L = 0.15 um, where BSIM reads 0.10 to 0.13 V higher. The study uses the
+constant-current values. Note that the corners' temperatures move the thresholds more than
+their process does: ff at -40 C has higher thresholds than tt, and ss at 85 C lower ones.
+
+Avt comes from 40 fixed-seed samples of a pair of single 2 um fingers at tt, with the pair
+bench's current density (`sizing/avt.py`). `pfet_01v8_lvt` reads about 16 mV um at every L,
+against 7 to 10 mV um for the other devices.
+
+## Offset to W/L
+
+The input pair takes the specification's 3 mV less the latch's share of the variance:
+3 sqrt(0.9) = 2.846 mV. That is the limit of row `pair_p_sigma` in `signoff/megro.toml`,
+rounded down to 2.84 mV. The pair is sized for one standard error of a 40-sample sigma below it,
+2.846 / 1.113 = 2.557 mV, so W L = (Avt / 2.557 mV)^2.
+
+The latch's share is 10 %. Both the pair and the latch inputs load O1 with their gates, so the
+study splits the variance to spend the least gate area on O1. For Avt of 16 mV um at the pair,
+9.1 mV um at the latch inputs and a pre-amp gain of about 6.5 at the latch, the least area falls
+at a latch share of 8 to 11 %.
+
+The gain at the latch is measured, not assumed. An offset of 20 mV is put in series with one
+latch input, and the input that balances it is found by bisection over one clock period a step
+(`core.latch_gain`). The gain is 6.2 to 7.2 at the chosen size, and the delay model's gain of
+8.6 to 9.3 stands beside it as the second estimate. Such a low gain is the price of a latch
+that fires as soon as O1 passes Vthn. The latch inputs' own sigma may then be 6.3 x 3 sqrt(0.1)
+= 5.99 mV. That is the limit of row `pair_n_sigma`, rounded down to 5.98 mV, and it makes the
+latch inputs 5.68 um wide at L = 0.5 um, 6.0 um after the speed sweep.
+
+The input pair's L is 0.35 um, the least for `pfet_01v8_lvt`. Its Avt does not fall with L, and
+its |Vth| rises with L, which eats the pre-amp's headroom at ss (attempt `input_l_0.5`). The
+pair is drawn as ABBAABBA/BAABBAAB, 16 fingers of 7.04 um a device. `pair_p` at this size reads
+2.378 mV in `signoff run signoff/megro.toml` (*megro library cells*, run R6).
+
+## Supply floor and headroom
+
+The floor is the paper's VDD_min = |Vthp| + 1.5 Vthn, with the limiter on `pfet_01v8_lvt` and
+the latch inputs on `nfet_01v8_lvt`. The limiter stays at the least L of 0.35 um: with the latch inputs at
+0.5 um it leaves ss 11 % of its VDD, and 0.5 um would leave only 3 % (S1, supply floor). The latch input L is the shortest
+whose margin is 10 % of VDD or more at tt, ss and ff, which is 0.5 um.
+
+As information beyond the specification, the floor fails by 19 to 37 % at ss, -40 C, 1.08 V
+for every L in the table, since the lvt thresholds rise by about 0.1 V in the cold. The
+comparator will not decide there. At ff, 85 C, 1.08 V it holds with 22 to 44 %.
+
+The headroom is the input pair's overdrive at the start of evaluation, V(cs) - Vcm - |Vthp,in|,
+from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S1).
+
+## Tail width
+
+The conventional tail of width X becomes M5 of 2X in series with the limiters of X each. The
+study sweeps X at ss for the delay and at ff for the energy, and takes the least X that leaves
+15 % on every row that some X meets. The energy is met by no X, so X follows from the delay:
+7 um, with 18 % of margin at ss. Each micron of X costs about 17 fJ at ff, through the clock
+inverter that drives M5's gate and the larger tail current.
+
+## Energy model
+
+The paper's eq. 5 and eq. 6 take one capacitance C on each pre-amp output. The study uses the
+charge-equivalent capacitance over a swing, the integral of C(v) dv over the swing divided by
+its width, where C(v) is the small-signal capacitance on O1+ with both outputs held at v and the
+block in evaluation. Both outputs take the AC source, because they rise together: with O1-
+held, the pair's common source would stand still and half of the pair's gate charge would go
+uncounted. A slow common-mode ramp of both outputs, integrating the charge, agrees with the
+sweep within 10 % (`tests/py/test_core.py`).
+
+C is about 50 fF with O1 at 0 and rises to about 410 fF at VDD at tt, where the pair is deep in
+triode. A single C at 0 V puts `model_ratio` at 2.4 to 5.6, and the charge-equivalent C over the
+removed swing VDD - |Vthp| .. VDD puts it at 0.699, 0.592 and 0.762 at tt, ss and ff (S1),
+under the row's 0.7 at tt and ss.
+
+The limited pre-amp does stop where eq. 5 says: O1 ends 0.293, 0.284 and 0.325 V under VDD at
+tt, ss and ff, a little more than |Vthp| (last column of the energy-model table). The term the
+circuit does not follow is eq. 6's C over the top of the swing. Integrated from where the
+limited O1 ends up to VDD, C(v) predicts 191, 129 and 281 fJ more pre-amp energy for the
+conventional block, and the bench gives 125, 74 and 197 fJ, 0.65, 0.58 and 0.70 of it (S1). The
+sweep holds both outputs at each voltage until the pair and its common source settle there; in
+the bench the last part of the swing is charged while the tail current falls away, and less
+charge follows than the settled C(v) says. The project has not yet shown which of the pair's
+charges makes the difference. Note too that `dtcomp`'s clock inverter drives an M5 twice as
+wide, so its clock takes 6 to 8 fJ more, while its latch takes 7 to 13 fJ less, and both enter
+the simulated saving.
+
+Eq. 7's 22 to 25 % counts the pre-amp alone. With the latch, clock and outputs counted as the
+conventional block spends them, eq. 5 and 6 predict a saving of 44.5 to 50.5 %, against 26.5 to
+39.3 % simulated. The row stays open on `signoff/pending` with these figures.
+
+## Delay model
+
+The double-tail analysis puts t0 = 2 Vthn C_Lout / I_tail2, for a latch with its own clocked
+tail. Here the latch has no tail: its inputs sit in series below the cross-coupled NMOS, gated
+by O1. So the study re-derives the delay as five parts:
+
+| part | model |
+|---|---|
+| t_clock | the clock inverter pulls M5's gate half way: C_clkb (VDD/2) / I_clk |
+| t_charge | O1 rises to Vthn on half the tail current: Vthn C_O1 / (I_tail / 2) |
+| t_fall | O1 goes on rising at that rate, and the latch inputs take the latch nodes down by the cross-coupled PMOS's abs(Vth), with a current that grows with the square of the time |
+| t_latch | (C_L / gm_eff) ln((VDD/2) / dV0), dV0 the imbalance that the O1 difference has set up by then |
+| t_out | the output inverter takes its 10 fF half way up |
+
+C_O1 is the charge-equivalent capacitance from 0 to Vthn, and the currents, gm and the other
+capacitances come from operating points of the core (`core.bias`). The model reads 16 to 39 %
+under the bench (S1), against the project's aim of 20 %. The largest gap is t_charge: the tail
+current does not start at its full value, because M5's gate takes the clock inverter's fall
+time to come down. In a probe run of the tran deck at ff with crossing measures added, O1
+reached Vthn 0.38 ns after the clock edge, against 0.21 ns for t_clock and t_charge together.
+
+## Tables
+
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit a8bb035 with changes in 476 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+Made by `make sizing` on commit 45c25d9 with changes in 915 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
 
 ### Sizes
 
@@ -82,11 +226,11 @@ Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio
 | ss | 2.451 | 1.820 | 207.5 | 282.5 | 26.5 | 141.1 | 33.4 | 19.8 | 12.7 | 0.058 |
 | ff | 0.799 | 0.604 | 312.6 | 514.7 | 39.3 | 211.6 | 52.0 | 29.6 | 18.9 | 0.171 |
 
-| corner | abs(Vthp), V | C at 0 V, fF | C removed, fF | eq. 5, fJ | eq. 6, fJ | eq. 7, % | pre-amp, fJ | conv. pre-amp, fJ | predicted saving, % | saving, % | model_ratio | with C at 0 V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.268 | 50.7 | 283.6 | 124.1 | 306.4 | 22.3 | 177.9 | 302.4 | 46.5 | 32.8 | 0.70 | 3.91 |
-| ss | 0.275 | 53.6 | 215.6 | 90.4 | 218.3 | 25.4 | 141.1 | 215.0 | 44.7 | 26.5 | 0.59 | 2.36 |
-| ff | 0.286 | 47.9 | 349.7 | 154.6 | 418.7 | 21.7 | 211.6 | 408.7 | 50.3 | 39.3 | 0.77 | 5.58 |
+| corner | abs(Vthp), V | C at 0 V, fF | C removed, fF | eq. 5, fJ | eq. 6, fJ | eq. 7, % | pre-amp, fJ | conv. pre-amp, fJ | predicted saving, % | saving, % | model_ratio | with C at 0 V | VDD - O1 at the end, V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.268 | 50.7 | 283.6 | 124.1 | 306.4 | 22.3 | 177.9 | 302.4 | 46.5 | 32.8 | 0.699 | 3.91 | 0.293 |
+| ss | 0.275 | 53.6 | 213.7 | 90.4 | 217.1 | 25.4 | 141.1 | 215.0 | 44.5 | 26.5 | 0.592 | 2.36 | 0.284 |
+| ff | 0.286 | 47.9 | 351.3 | 154.6 | 419.8 | 21.7 | 211.6 | 408.7 | 50.5 | 39.3 | 0.762 | 5.58 | 0.325 |
 
 | corner | t_clock | t_charge | t_fall | t_latch | t_out | model, ns | bench, ns | model - bench |
 |---|---|---|---|---|---|---|---|---|
@@ -99,8 +243,8 @@ Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio
 | attempt | change from the chosen size | delay at ss, ns | energy at ff, fJ | saving at ff, % |
 |---|---|---|---|---|
 | least_latch | latch, resets and clock inverters at their least widths | 2.915 | 265.9 | 42.5 |
-| limiter_0.5 | limiter L 0.5 um, a larger |Vthp| that stops O1 lower | 3.017 | 289.5 | 43.8 |
-| limiter_1 | limiter L 1 um | 4.833 | 312.4 | 39.3 |
+| limiter_0.5 | limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower | 3.017 | 289.5 | 43.8 |
+| limiter_1 | limiter L 1 um | 4.832 | 312.4 | 39.3 |
 | pair_at_limit | input pair sized to the pair's limit with no sampling margin | 2.351 | 296.9 | 34.7 |
 | input_l_0.5 | input pair L 0.5 um at the same W L | 3.042 | 289.2 | 27.9 |
 
