@@ -1,10 +1,4 @@
-# megro: build, sign-off and tests. Everything generated goes to build/.
-#   make gds BLOCK=megro      the library cells (blocks/megro.tcl)
-#   make lvs                  signoff: drc and lvs of CONFIG
-#   make pex                  signoff extract of CONFIG
-#   make signoff BLOCK=megro  the whole sign-off of signoff/BLOCK.toml
-#   make sizing               the sizing study: build/sizing.json, tables of doc/study.md
-#   make test                 Tcl tests, sizing, cells, sign-off runs, Python tests
+# megro build, sign-off and tests
 
 BLOCK  ?= megro
 CONFIG ?= $(BLOCK)

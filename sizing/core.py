@@ -1,8 +1,5 @@
 """Plain schematic of the comparator core."""
 
-import math
-from pathlib import Path
-
 from sizing import spice
 
 PERIOD_NS = 10.0

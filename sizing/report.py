@@ -73,12 +73,16 @@ def floor_tables(result):
     by_latch = [[l] + [cell(c, lim, l) for c in corners] for l in lengths]
     by_limiter = [[l] + [cell(c, l, lin) for c in corners] for l in lengths]
     head = ["corner: " + ", ".join(f"{c} {spice.corner(c)[1]:g} V {spice.corner(c)[2]:g} C" for c in corners)]
+    rest = table(["figure"] + corners,
+                 [["headroom of the input pair, V"] + [f(result["headroom_v"][c]) for c in corners],
+                  [f"eq. 7, limiter L = {lim:g} um, %"] + [f(result["eq7_pct"][c], 1) for c in corners]])
     return [
         f"VDD_min in V and its margin to the corner's VDD, limiter L = {lim:g} um, by latch input L:\n\n"
         + table(["latch input L, um"] + corners, by_latch),
         f"The same with the latch input L = {lin:g} um, by limiter L:\n\n"
         + table(["limiter L, um"] + corners, by_limiter),
         head[0],
+        "Headroom at the chosen size and eq. 7's reduction, abs(Vthp) / VDD of the limiter:\n\n" + rest,
     ]
 
 

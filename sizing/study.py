@@ -248,8 +248,15 @@ def study(jobs=2, reuse_devices=False):
                            trans={c: sweep[tail_x][c] for c in ("ss", "ff")})
     energy = energy_rows(sizes, figures, vths)
     delays = {c: delay_model(sizes, c, vths, figures[c]["cv"], figures[c]["bias"]) for c in corners}
+    crossings = list(spice.CROSSINGS)
+    crossing_bias = pool_map(lambda c: core.bias(sizes, c, RUNS / f"chosen/bias_{c}", o1_latch(sizes, c, vths),
+                                                 vth(vths, "pfet_01v8_lvt", c, sizes["xp_l"])),
+                             [(c,) for c in crossings], jobs)
+    biases = {**{c: figures[c]["bias"] for c in corners}, **dict(zip(crossings, crossing_bias))}
     heads = {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, INPUT_L),
-                                spice.corner(c)[1] - figures[c]["bias"]["cs_v"]) for c in corners}
+                                spice.corner(c)[1] - b["cs_v"]) for c, b in biases.items()}
+    reductions = {c: models.eq7(vth(vths, "pfet_01v8_lvt", c, LIMITER_L), spice.corner(c)[1])
+                  for c in spice.ALL_CORNERS}
     final_gains = pool_map(lambda c: core.latch_gain(sizes, c, RUNS / f"gain_chosen_{c}"), [(c,) for c in corners], jobs)
     final_gain_corner, final_gain = models.worst({c: {"gain": g["gain"]} for c, g in zip(corners, final_gains)},
                                                  "gain", highest=False)
@@ -293,7 +300,7 @@ def study(jobs=2, reuse_devices=False):
                                       for c in r} for x, r in sweep.items()},
                  "margins": {f"{x:g}": m for x, m in candidates.items()}},
         "floor": {f"{c} {a:g} {b:g}": v for (c, a, b), v in floors.items()},
-        "headroom_v": heads,
+        "headroom_v": heads, "eq7_pct": reductions,
         "corners": {c: {"tran": figures[c]["tran"], "bias": figures[c]["bias"], "cv": figures[c]["cv"],
                         "energy": energy[c], "delay_model": delays[c]} for c in corners},
         "devices": {"vth": devices.keyed_by_text(vths), "avt": devices.keyed_by_text(avts),

@@ -211,7 +211,7 @@ def test_good_log_reads_back(tran_log):
 
 
 def test_saving_is_one_minus_the_energy_ratio(tran_log):
-    # 131.1265 / 236.7195 = 0.553931... by hand
+    # 131.1265 / 236.7195 = 0.553931
     result = core.read_tran(tran_log(energies=(262.253e-15, 473.439e-15)), "tt", periods=2)
     assert result["energy_fj"] == pytest.approx(131.1265)
     assert result["saving_pct"] == pytest.approx(44.6068, abs=1e-3)

@@ -1,11 +1,7 @@
-# megro: runner of the Tcl unit tests.
-# Run from the project's root:
-#     magic -dnull -noconsole tests/tcl/all.tcl </dev/null
-# Sources every tests/tcl/*.test into this Magic with tcltest, each inside catch, writing all
-# output under build/tcltest/ (emptied first), prints the tcltest summary and a closing line
-# "N passed, N failed", and exits 0 only when tests ran and every one passed. Magic exits 0
-# after a Tcl error, so every step here runs inside catch and the exit code is set explicitly.
+# megro Tcl test runner
 
+# Magic exits 0 after a Tcl error, so every step runs inside catch and the exit code is set
+# here: 0 only when tests ran and every one passed.
 namespace eval megrotest {
     variable scratch ""        ;# build/tcltest under the project's root
     variable fileErrors {}     ;# test files whose sourcing stopped on an error

@@ -27,7 +27,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make gds BLOCK=megro     # the main job: draws the library cells into build/
     make test                # the tests
 
-`make test` runs the Tcl tests, the sizing study (`make sizing`, about 8 minutes on 8 cores), builds the cells, runs `signoff run` on `signoff/megro.toml` and
+`make test` runs the Tcl tests, the sizing study (`make sizing`, about 15 minutes on 8 cores), builds the cells, runs `signoff run` on `signoff/megro.toml` and
 `signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
 `.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
 `signoff/pending`.

@@ -8,7 +8,7 @@ with its O1-gated inputs in series below the cross-coupled NMOS, the latch reset
 inverters and the clock inverter pair. Each part draws from its own supply pin, so that the
 energy splits into pre-amp, clock, latch and outputs.
 
-You run the study with `make sizing`. It takes about 8 minutes on 8 cores, writes
+You run the study with `make sizing`. It takes about 15 minutes on 8 cores, writes
 `build/sizing.json`, and rewrites the tables at the end of this page. Every figure in the tables
 comes from the run named in their first line, called S1 below. `blocks/megro.tcl` draws `pair_p`
 from `build/sizing.json`, and a test holds its typed fallback equal to the study's size.
@@ -80,7 +80,8 @@ for every L in the table, since the lvt thresholds rise by about 0.1 V in the co
 comparator will not decide there. At ff, 85 C, 1.08 V it holds with 22 to 44 %.
 
 The headroom is the input pair's overdrive at the start of evaluation, V(cs) - Vcm - |Vthp,in|,
-from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S1).
+from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S1). The table
+gives it at the two crossings too, beside eq. 7's reduction at all five corners.
 
 ## Tail width
 
