@@ -15,7 +15,7 @@ Runs named here:
 - **R5**: ``signoff run signoff/megro.toml`` on commit ed78574, 8 cores,
   ``SIGNOFF PASS megro`` with thirteen cells.
 - **T2**: ``make test-tcl`` on the same commit, 86 passed, 0 failed.
-- **S1**: ``make sizing`` on commit 45c25d9, 8 cores, the run whose tables stand in
+- **S1**: ``make sizing`` on commit 0b7441c, 6 cores, the run whose tables stand in
   *Sizing study*.
 - **R6**: ``signoff run signoff/megro.toml`` on commit 45c25d9, ``SIGNOFF PASS megro`` with
   ``pair_p`` at the study's size and binding sigma rows.

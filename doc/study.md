@@ -81,7 +81,9 @@ comparator will not decide there. At ff, 85 C, 1.08 V it holds with 22 to 44 %.
 
 The headroom is the input pair's overdrive at the start of evaluation, V(cs) - Vcm - |Vthp,in|,
 from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S1). The table
-gives it at the two crossings too, beside eq. 7's reduction at all five corners.
+gives it at the two crossings too, beside eq. 7's reduction at all five corners. At ss, -40 C the
+headroom is -0.06 V, so the pair barely conducts as evaluation starts. At ff, 85 C the limiter's
+|Vthp| is only 0.05 V, and eq. 7 promises a saving of 5 % there (S1).
 
 ## Tail width
 
@@ -147,7 +149,7 @@ reached Vthn 0.38 ns after the clock edge, against 0.21 ns for t_clock and t_cha
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 45c25d9 with changes in 915 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+Made by `make sizing` on commit 0b7441c in 733 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
 
 ### Sizes
 
@@ -204,6 +206,13 @@ The same with the latch input L = 0.5 um, by limiter L:
 | 1.0 | 1.140 (+5 %) | 1.104 (-2 %) | 1.215 (+8 %) | 1.480 (-37 %) | 0.842 (+22 %) |
 
 corner: tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V -40 C, ss_cold 1.08 V -40 C, ff_hot 1.08 V 85 C
+
+Headroom at the chosen size and eq. 7's reduction, abs(Vthp) / VDD of the limiter:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| headroom of the input pair, V | 0.123 | 0.058 | 0.171 | -0.058 | 0.157 |
+| eq. 7, limiter L = 0.35 um, % | 22.3 | 25.4 | 21.7 | 47.7 | 4.9 |
 
 ### Tail width
 
@@ -305,10 +314,7 @@ Avt of a device pair, W = 2 um, tt, 40 samples:
 | device | L, um | sigma, mV | Avt, mV um |
 |---|---|---|---|
 | pfet_01v8_lvt | 0.35 | 19.181 | 16.048 |
-| pfet_01v8_lvt | 0.5 | 16.091 | 16.091 |
-| pfet_01v8_lvt | 1 | 11.227 | 15.877 |
 | nfet_01v8_lvt | 0.5 | 9.065 | 9.065 |
-| nfet_01v8_lvt | 1 | 6.409 | 9.063 |
 | nfet_01v8 | 0.5 | 7.358 | 7.358 |
 | pfet_01v8 | 0.5 | 10.066 | 10.066 |
 | pfet_01v8_hvt | 0.5 | 9.117 | 9.117 |
