@@ -49,3 +49,9 @@ megro::pair pair_nlvt_max_w -dev nfet_01v8_lvt -w 100 -l 0.15 -pattern ABBA -dum
 megro::guardring pair_nlvt_max_w -type ptap -width 0.5
 megro::pair pair_plvt_max_l -dev pfet_01v8_lvt -w 1 -l 20.2 -pattern ABBA/BAAB -dummies 1
 megro::guardring pair_plvt_max_l -type ntap -width 0.5
+
+# tailm: the user's example mirror of architecture section 1, and an n mirror of an even ratio
+megro::mirror tailm -dev pfet_01v8_lvt -l 0.35 -ratio 1:4 -pattern common-centroid
+megro::guardring tailm -type ntap -width 0.5
+megro::mirror mirror_nlvt_2to6 -dev nfet_01v8_lvt -w 2 -l 0.5 -ratio 2:6 -pattern common-centroid -dummies 2
+megro::guardring mirror_nlvt_2to6 -type ptap -width 0.5

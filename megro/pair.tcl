@@ -36,20 +36,6 @@ proc megro::pairgeom::rows {command pattern} {
     return $rows
 }
 
-# The gates and source/drain regions of one row, left to right:
-# gates: list of A, B or D (dummy); regions: list of S, DA or DB (one more than gates).
-proc megro::pairgeom::row_items {row dummies} {
-    set gates {}
-    set regions {S}
-    for {set i 0} {$i < $dummies} {incr i} {lappend gates D; lappend regions S}
-    foreach letter [split $row ""] {
-        lappend gates $letter $letter
-        lappend regions D$letter S
-    }
-    for {set i 0} {$i < $dummies} {incr i} {lappend gates D; lappend regions S}
-    return [list $gates $regions]
-}
-
 proc megro::pair {name args} {
     set command megro::pair
     check_name $command $name
@@ -90,7 +76,7 @@ proc megro::pair {name args} {
 proc megro::pairgeom::track_places {rows dummies width pitch sd m3_pitch} {
     set regions_of {}
     foreach row $rows {
-        lappend regions_of [lindex [row_items $row $dummies] 1]
+        lappend regions_of [lindex [megro::rows::items $row $dummies] 1]
     }
     set count [llength [lindex $regions_of 0]]
     set places {}
@@ -147,7 +133,7 @@ proc megro::pairgeom::draw {dev w l rows dummies} {
     foreach row $rows {
         set y0 [expr {-$r * $row_pitch}]
         set y1 [expr {$y0 + $w}]
-        lassign [row_items $row $dummies] gates regions
+        lassign [megro::rows::items $row $dummies] gates regions
         megro::draw::rect [dict get $dev diff] 0 $y0 $width $y1
         lappend diffusion [list 0 $y0 $width $y1]
         megro::rows::fingers $geo $dev $y0 $y1 $gates $sides

@@ -2,6 +2,20 @@
 
 namespace eval megro::rows {}
 
+# The gates and source/drain regions of one row of unit letters, left to right: gates are
+# the letters twice each and D for a dummy, regions S or D and the letter (one more).
+proc megro::rows::items {row dummies} {
+    set gates {}
+    set regions {S}
+    for {set i 0} {$i < $dummies} {incr i} {lappend gates D; lappend regions S}
+    foreach letter [split $row ""] {
+        lappend gates $letter $letter
+        lappend regions D$letter S
+    }
+    for {set i 0} {$i < $dummies} {incr i} {lappend gates D; lappend regions S}
+    return [list $gates $regions]
+}
+
 # Dimensions of a row of DEV fingers, W wide and L long, measured from the diffusion edge.
 proc megro::rows::geometry {dev w l} {
     namespace upvar ::megro::rules \

@@ -12,8 +12,8 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 
 | what | where | state |
 |---|---|---|
-| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `guardring`, `gds` built; `mirror`, `xlatch`, `block` not yet |
-| library cells `pair_n`, `pair_p` | `blocks/megro.tcl` (`pair_p` at the sizing study's size) | signed off: `signoff run signoff/megro.toml` |
+| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `guardring`, `gds` built; `xlatch`, `block` not yet |
+| library cells `pair_n`, `pair_p`, `tailm` | `blocks/megro.tcl` (`pair_p` at the sizing study's size) | signed off: `signoff run signoff/megro.toml`; `tailm` in drc and lvs, its bench not yet |
 | benches | `benches/pair.sp`, `benches/pair_cap.sp` | input-referred offset, drain capacitances of both pairs |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
@@ -81,6 +81,25 @@ labelled on the centre line, each net on the bus where the flip that swaps A and
 partner's label (DA and GB on their top bus, DB and GA on their bottom bus, S on its middle one),
 so that the wiring resistance from a port reaches both devices alike. B is labelled by
 `megro::guardring`.
+
+### megro::mirror NAME -dev DEV -l L -ratio R1:R2 -pattern common-centroid [-w W] [-dummies N]
+
+A current mirror of R1 reference units and R2 output units, each unit two fingers around its
+drain as in the pair, on common source and common gate, with the reference diode-connected.
+The units stand in one row as a palindrome, so that both devices' centroids fall on the row's
+middle. That needs at most one of R1 and R2 to be odd; a ratio of two odd counts (such as 1:1 or
+3:5) cannot be centred and is refused with the doubled ratio to use instead.
+
+| option | meaning | default |
+|---|---|---|
+| `-dev`, `-l` | as for the pair | required |
+| `-ratio` | R1:R2, whole numbers of 1 or more | required |
+| `-pattern` | `common-centroid`, the one pattern drawn | `common-centroid` |
+| `-w` | one finger's width, um | 1 |
+| `-dummies` | dummy fingers at each row end | 1 |
+
+Ports `DREF DOUT S B`. The reference's drain bus and every gate bar are one net, DREF, joined by
+a pair of metal 3 tracks beyond the row ends.
 
 ### megro::guardring NAME -type ptap|ntap -width W
 
