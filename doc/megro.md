@@ -12,6 +12,8 @@ Runs named below:
 - **R6**: the same on commit 45c25d9, with `pair_p` at the sizing study's size and the
   sigma rows binding, 8 cores: `SIGNOFF PASS megro`. `pair_n` is drawn as in R1 and R5 and
   gives the same figures.
+- **R8**: `signoff run signoff/megro.toml --only drc,lvs,pex` on commit 92237df, 6 cores:
+  the two mirror cells pass drc, lvs and pex beside the thirteen pairs.
 - **R7**: `tests/py/test_pelgrom.py` on commit 45c25d9 (`sizing.avt` on one 7.04 x 0.35 um
   finger pair of `pfet_01v8_lvt`, seeds 1 to 40).
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
@@ -37,6 +39,16 @@ Runs named below:
 | `pair_phvt_odd_1row` | pfet_01v8_hvt | 0.555 x 0.505 | ABBA | 1 | ntap 0.405 | 50.7 | 21.0 |
 | `pair_nlvt_max_w` | nfet_01v8_lvt | 100 x 0.15 | ABBA | 1 | ptap 0.5 | 684.5 | 205.0 |
 | `pair_plvt_max_l` | pfet_01v8_lvt | 1 x 20.2 | ABBA/BAAB | 1 | ntap 0.5 | 1884.9 | 612.9 |
+
+The mirrors (R8), whose letters R and O are the reference and the output:
+
+| cell | device | finger W x L, um | ratio, row | dummies a row end | ring | area, um2 | wiring, fF |
+|---|---|---|---|---|---|---|---|
+| `tailm` | pfet_01v8_lvt | 1 x 0.35 | 1:4, OOROO | 1 | ntap 0.5 | 63.8 | 23.8 |
+| `mirror_nlvt_2to6` | nfet_01v8_lvt | 2 x 0.5 | 2:6, OROOOORO | 2 | ptap 0.5 | 123.9 | 25.6 |
+
+No bench judges the mirrors yet: their ratio error and sigma rows, with limits the sizing study
+derives, are still to be written (`brief:megro:mirror` on `signoff/pending`).
 
 All thirteen pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R5, the
 first seven in R1 too. Area is the bounding box with the ring. The four cells with odd counts
@@ -128,3 +140,11 @@ finger.
 | the same, under `taskset -c 0,1` | 2 | 327 s |
 | of which `signoff run signoff/megro.toml`, spec group (40 mismatch samples at tt, and both benches at three corners) | 2 | 125 s |
 | of which the Python tests (two 40-sample Avt runs, two ngspice runs at a time) | 2 | 192 s |
+| `.ci/run` on a clean clone, empty HOME, commit 3e58d75 (with the sizing study) | 8 | 1587 s |
+| of which `make sizing` | 8 | 820 s |
+| of which `signoff run signoff/megro.toml`, spec group | 8 | 224 s |
+| of which the Python tests | 8 | 516 s |
+| `.ci/run` on a clean clone, empty HOME, commit 0b7441c, under `taskset -c 0,1` | 2 | 2446 s |
+| of which `make sizing` | 2 | 1456 s |
+| of which `signoff run signoff/megro.toml`, spec group | 2 | 525 s |
+| of which the Python tests | 2 | 443 s |
