@@ -15,7 +15,8 @@ MAGIC := magic -dnull -noconsole
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
-               pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6
+               pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
+               xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 
 .PHONY: gds lvs pex signoff sizing test test-tcl test-py venv clean
 

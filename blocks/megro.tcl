@@ -55,3 +55,21 @@ megro::mirror tailm -dev pfet_01v8_lvt -l 0.35 -ratio 1:4 -pattern common-centro
 megro::guardring tailm -type ntap -width 0.5
 megro::mirror mirror_nlvt_2to6 -dev nfet_01v8_lvt -w 2 -l 0.5 -ratio 2:6 -pattern common-centroid -dummies 2
 megro::guardring mirror_nlvt_2to6 -type ptap -width 0.5
+
+# lat: the user's example latch of architecture section 1, at the sizing study's latch
+# devices where make sizing has written build/sizing.json; a test holds the two equal.
+megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt
+megro::guardring lat -type ptap -width 0.5
+megro::gds lat
+
+# Latch coverage: no dummies and three, the least and odd sizes, other flavours, the largest L
+megro::xlatch xlatch_nodum -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.5 -wp 0.42 -ln 0.15 -lp 0.35 -dummies 0
+megro::guardring xlatch_nodum -type ptap -width 0.29
+megro::xlatch xlatch_min_3dum -n nfet_01v8 -p pfet_01v8 -wn 0.42 -wp 0.42 -l 0.15 -dummies 3
+megro::guardring xlatch_min_3dum -type ptap -width 0.29
+megro::xlatch xlatch_odd -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.425 -wp 1.005 -ln 0.155 -lp 0.355
+megro::guardring xlatch_odd -type ptap -width 0.295
+megro::xlatch xlatch_phvt_big -n nfet_01v8_lvt -p pfet_01v8_hvt -wn 5 -wp 8 -ln 1 -lp 2
+megro::guardring xlatch_phvt_big -type ptap -width 1
+megro::xlatch xlatch_max_l -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.42 -wp 0.42 -l 20.2
+megro::guardring xlatch_max_l -type ptap -width 0.5

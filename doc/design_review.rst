@@ -107,8 +107,10 @@ Design review of the plan
      - high
      - The O1-gated NMOS sit in series below the cross-coupled NMOS, whose sources
        ``megro::xlatch`` brings out
-     - rows ``energy`` and ``saving`` of ``signoff/dtcomp.toml``
-     - open: issue 4 (xlatch), issue 9 (schematic)
+     - cell ``lat`` with its ports ``SQ SQB`` (``tests/tcl/xlatch.test``, rows ``lat_tau`` and
+       ``lat_sys`` of ``signoff/megro.toml``, whose imbalance bench has the latch inputs in
+       series below them); rows ``energy`` and ``saving`` of ``signoff/dtcomp.toml``
+     - xlatch done: R11; schematic open: issue 9
    * - L (below the cut): subcells of the two tails could overwrite each other, and sizes
        under the model bins reach ngspice without a model
      - medium

@@ -16,8 +16,9 @@ proc megro::guardring {name args} {
     if {[dict get $manifest ring] ne "null" && [dict get $manifest ring] ne ""} {
         error "$command: cell '$name' has a ring already"
     }
-    # match the ring to the devices' body
+    # match the ring to the devices' body, but for devices tapped inside the cell
     dict for {letter device} [dict get $manifest devices] {
+        if {[dict exists $device tap]} continue
         set model [dict get $device model]
         set want [expr {[dict get [devices::get $command $model] pol] eq "n" ? "ptap" : "ntap"}]
         if {$type ne $want} {
@@ -28,7 +29,11 @@ proc megro::guardring {name args} {
         error "$command: the manifest of '$name' lists no diffusion; make the cell again with this megro"
     }
     ringgeom::reach_check $command $name [dict get $manifest diffusion] [dict get $manifest box] $width $type
-    set ring [ringgeom::draw $type $width [dict get $manifest box]]
+    set port B
+    if {[dict exists $manifest ring_port]} {
+        set port [dict get $manifest ring_port]
+    }
+    set ring [ringgeom::draw $type $width [dict get $manifest box] $port]
 
     # rewrite the manifest with the ring and the new box
     set text [file join $megro::build mag $name.json]
@@ -75,8 +80,9 @@ proc megro::ringgeom::reach_check {command name diffusion box width type} {
     }
 }
 
-# Draw the ring around BOX (x1 y1 x2 y2); returns its inner and outer edges.
-proc megro::ringgeom::draw {type width box} {
+# Draw the ring around BOX (x1 y1 x2 y2), its port named PORT; returns its inner and
+# outer edges.
+proc megro::ringgeom::draw {type width box {port B}} {
     namespace upvar ::megro::rules licon_1 licon_1 licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 \
         difftap_10 difftap_10
     # Start the extent from the manifest's box: a cell read from disk has no shapes
@@ -120,6 +126,6 @@ proc megro::ringgeom::draw {type width box} {
         megro::draw::rect nwell [expr {$ox0 - $difftap_10}] [expr {$oy0 - $difftap_10}] \
                                 [expr {$ox1 + $difftap_10}] [expr {$oy1 + $difftap_10}]
     }
-    megro::draw::port B m1 6 {*}[lindex $sides 2]
+    megro::draw::port $port m1 6 {*}[lindex $sides 2]
     return [dict create inner [list $ix0 $iy0 $ix1 $iy1] outer [list $ox0 $oy0 $ox1 $oy1]]
 }

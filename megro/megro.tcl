@@ -4,7 +4,7 @@ namespace eval megro {
     variable here [file dirname [file normalize [info script]]]
     variable build [expr {[info exists ::env(MEGRO_BUILD)] && $::env(MEGRO_BUILD) ne ""
                           ? [file normalize $::env(MEGRO_BUILD)] : [file join [pwd] build]}]
-    namespace export pair mirror guardring gds
+    namespace export pair mirror xlatch guardring gds
 }
 
 source [file join $megro::here rules.tcl]
@@ -14,6 +14,7 @@ source [file join $megro::here output.tcl]
 source [file join $megro::here rows.tcl]
 source [file join $megro::here pair.tcl]
 source [file join $megro::here mirror.tcl]
+source [file join $megro::here xlatch.tcl]
 source [file join $megro::here guardring.tcl]
 
 # Parse "-key value" pairs against a dict of defaults. A key whose default is the empty

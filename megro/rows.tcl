@@ -54,14 +54,15 @@ proc megro::rows::width {geo ngates} {
     return [expr {$ngates * $l + ($ngates + 1) * $sd}]
 }
 
-# Poly fingers and gate areas from y0 to y1. SIDES maps each gate letter to the side, above
-# or below, where its bar joins the fingers; the finger reaches across that bar.
-proc megro::rows::fingers {geo dev y0 y1 gates sides} {
+# Poly fingers and gate areas from y0 to y1, the row starting at X0. SIDES maps each gate
+# letter to the side, above or below, where its bar joins the fingers; the finger reaches
+# across that bar.
+proc megro::rows::fingers {geo dev y0 y1 gates sides {x0 0}} {
     dict with geo {}
     set poly_8 $::megro::rules::poly_8
     set g 0
     foreach kind $gates {
-        set gx0 [expr {$sd + $g * $pitch}]
+        set gx0 [expr {$x0 + $sd + $g * $pitch}]
         set gx1 [expr {$gx0 + $l}]
         if {[dict get $sides $kind] eq "below"} {
             set bot [expr {$y0 - $bar_out}]; set top [expr {$y1 + $poly_8}]
@@ -76,11 +77,11 @@ proc megro::rows::fingers {geo dev y0 y1 gates sides} {
 
 # Each unit's bar joining its two fingers, with a poly contact, li and metal 1 pads and a
 # via1 to the metal 2 gate bar. Units start after DUMMIES fingers and take two fingers each.
-proc megro::rows::unit_gates {geo y0 y1 gates dummies sides} {
+proc megro::rows::unit_gates {geo y0 y1 gates dummies sides {x0 0}} {
     dict with geo {}
     set ngates [llength $gates]
     for {set g $dummies} {$g < $ngates - $dummies} {incr g 2} {
-        set ux0 [expr {$sd + $g * $pitch}]
+        set ux0 [expr {$x0 + $sd + $g * $pitch}]
         set ux1 [expr {$ux0 + 2 * $l + $sd}]
         set xc [expr {($ux0 + $ux1) / 2.0}]
         if {[dict get $sides [lindex $gates $g]] eq "below"} {
@@ -102,7 +103,7 @@ proc megro::rows::unit_gates {geo y0 y1 gates dummies sides} {
 
 # The dummy fingers of each row end joined by a bar above the row, with a poly contact
 # and li to the end's source strip, so that gate, source and drain are all on the source.
-proc megro::rows::dummy_bars {geo y1 dummies width} {
+proc megro::rows::dummy_bars {geo y1 dummies width {x0 0}} {
     if {$dummies == 0} return
     dict with geo {}
     set least [expr {$pc + 2 * $::megro::rules::licon_8a}]
@@ -121,6 +122,7 @@ proc megro::rows::dummy_bars {geo y1 dummies width} {
 
         # Put the contact on the grid: a bar of an odd count of grid steps has its middle
         # between two, and a contact centred there is drawn one step narrow and gets no cut.
+        set fx0 [expr {$fx0 + $x0}]; set fx1 [expr {$fx1 + $x0}]; set xs [expr {$xs + $x0}]
         set xc [expr {floor(($fx0 + $fx1) / 2.0 / $::megro::rules::grid + 1e-9) * $::megro::rules::grid}]
         set yc [expr {$y1 + $g_c}]
         megro::draw::rect poly $fx0 [expr {$y1 + $bar_in}] $fx1 [expr {$y1 + $bar_out}]
@@ -132,24 +134,33 @@ proc megro::rows::dummy_bars {geo y1 dummies width} {
 }
 
 # Source and drain strips: contact, li, mcon, and metal 1 up or down to the buses with
-# via1 on them. REGIONS names each strip's net; a source reaches the source bus on both
-# sides, a drain only its own bus, on the side DRAINS gives.
-proc megro::rows::strips {geo dev y0 y1 regions drains} {
+# via1 on them. REGIONS names each strip's net; a source reaches the source bus on the
+# sides SOURCES gives (above, below or both), a drain only its own bus, on the side DRAINS
+# gives.
+proc megro::rows::strips {geo dev y0 y1 regions drains {x0 0} {sources both}} {
     dict with geo {}
     set contact [dict get $dev contact]
     set licon_5c $::megro::rules::licon_5c
     set li_5 $::megro::rules::li_5
     set i 0
     foreach net $regions {
-        set xc [expr {$i * $pitch + $sd / 2.0}]
+        set xc [expr {$x0 + $i * $pitch + $sd / 2.0}]
         set hx [expr {$pc / 2.0}]
         megro::draw::rect li [expr {$xc - $hx}] [expr {$y0 + $licon_5c - $li_5}] [expr {$xc + $hx}] [expr {$y1 - $licon_5c + $li_5}]
         megro::draw::rect $contact [expr {$xc - $hx}] [expr {$y0 + $licon_5c}] [expr {$xc + $hx}] [expr {$y1 - $licon_5c}]
         megro::draw::rect mcon [expr {$xc - $hx}] [expr {$y0 + $mcon_in}] [expr {$xc + $hx}] [expr {$y1 - $mcon_in}]
         if {$net eq "S"} {
-            set vias [list [expr {$y1 + $s_c}] [expr {$y0 - $s_c}]]
-            set top [expr {$y1 + $s_c + $via_end}]
-            set bot [expr {$y0 - $s_c - $via_end}]
+            set vias {}
+            set top [expr {$y1 - $short}]
+            set bot [expr {$y0 + $short}]
+            if {$sources ne "below"} {
+                lappend vias [expr {$y1 + $s_c}]
+                set top [expr {$y1 + $s_c + $via_end}]
+            }
+            if {$sources ne "above"} {
+                lappend vias [expr {$y0 - $s_c}]
+                set bot [expr {$y0 - $s_c - $via_end}]
+            }
         } elseif {[dict get $drains $net] eq "above"} {
             set vias [list [expr {$y1 + $d_c}]]
             set top [expr {$y1 + $d_c + $via_end}]

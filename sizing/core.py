@@ -10,12 +10,14 @@ STRIP_UM = 0.29
 SUPPLIES = ("vclk", "vpre", "vlat", "vout")
 
 # A first cut of every size, um; the study replaces the pre-amp's and the knobs' values.
+# Each latch device is one unit of two fingers of at least 0.42 um, the least that
+# megro::xlatch draws.
 DEFAULT_SIZES = {
     "in_w": 4.0, "in_l": 1.0, "in_fingers": 4,
     "tail_x": 4.0, "tail_l": 0.35, "lim_l": 0.5,
     "rst_w": 1.0, "rst_l": 0.15,
     "lin_w": 2.0, "lin_l": 0.5,
-    "xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.42, "xp_l": 0.35,
+    "xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84, "xp_l": 0.35,
     "lrst_w": 0.42, "lrst_l": 0.15,
     "inv_n_w": 0.42, "inv_p_w": 0.84, "inv_l": 0.15,
     "clk_n_w": 1.0, "clk_p_w": 2.0,

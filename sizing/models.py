@@ -142,6 +142,19 @@ def delay(c_o1, c_latch, i_tail, gm_in, vthn, i_latch, gm_lin, gm_latch, vthp_la
             "total": total, "dv_o1": dv_o1, "dv0": dv0, "gain": dv_o1 / vid}
 
 
+# latch primitive's limits
+
+def latch_tau_limit(delay_limit_ns, delay_ns, tau_ns, vdd, dv0):
+    """The latch's regeneration time constant, ns, that spends the whole of the delay's
+    margin at a corner: t_latch = tau ln((VDD/2) / dV0) may grow by the limit less the delay."""
+    _positive(delay_limit_ns=delay_limit_ns, delay_ns=delay_ns, tau_ns=tau_ns, vdd=vdd, dv0=dv0)
+    if delay_ns > delay_limit_ns:
+        raise ModelError(f"the delay {delay_ns} ns is over its limit {delay_limit_ns} ns already")
+    if dv0 >= vdd / 2:
+        raise ModelError(f"an imbalance of {dv0} V needs no regeneration at VDD {vdd} V")
+    return tau_ns + (delay_limit_ns - delay_ns) / math.log(vdd / 2 / dv0)
+
+
 # picks
 
 def worst(values, key, highest=True):

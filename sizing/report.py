@@ -133,12 +133,34 @@ def tail_table(result):
 def attempt_table(result):
     rows = []
     for name, a in result["attempts"].items():
-        rows.append([name, a["about"], f(a["ss"]["delay_ns"]), f(a["ff"]["energy_fj"], 1),
-                     f(a["ff"]["saving_pct"], 1)])
+        ss, ff = a["ss"], a["ff"]
+        rows.append([name, a["about"],
+                     "no decision in time" if "missed" in ss else f(ss["delay_ns"]),
+                     "no decision in time" if "missed" in ff else f(ff["energy_fj"], 1),
+                     "no decision in time" if "missed" in ff else f(ff["saving_pct"], 1)])
     if not rows:
         return "Every row was met by a tail width, so no attempt was run."
     return table(["attempt", "change from the chosen size", "delay at ss, ns", "energy at ff, fJ",
                   "saving at ff, %"], rows)
+
+
+def mirror_tables(result):
+    m = result["mirrors"]
+    rows = []
+    for cell, c in m["cells"].items():
+        rows.append([f"`{cell}`", c["model"], f"{c['fingers_reference']} / {c['fingers_output']} x {c['w']:g} x {c['l']:g}",
+                     f"{f(c['area_reference_um2'], 2)} / {f(c['area_output_um2'], 2)}", f"{c['iref_a'] * 1e6:g}",
+                     f(c["avt_mv_um"]), f(c["gm_id"], 2), f(c["sigma_pct"], 2),
+                     f"{c['sigma_limit_pct']:g} (`{c['sigma_row']}`)", f"+-{c['ratio_limit_pct']:g} (`{c['ratio_row']}`)"])
+    limits = table(["cell", "device", "fingers R / O x W x L, um", "gate area R / O, um2", "Iref, uA",
+                    "Avt, mV um", "gm/Id, 1/V", "predicted sigma, %", "sigma limit, %", "ratio limit, %"], rows)
+    b = m["bias_mirror"]
+    bias = (f"`{b['cell']}` with fingers of {b['w']:g} x {b['l']:g} um at the same current density "
+            f"({b['iref_a'] * 1e6:.2f} uA in the reference) is predicted at {f(b['sigma_at_w_pct'], 2)} %, "
+            f"for an aim of {b['sigma_pct']:g} %.")
+    head = (f"{m['corner']}, {m['current_density_a_per_um'] * 1e6:g} uA per um of reference width, "
+            f"limit = prediction x (1 + {m['standard_errors']} x {f(m['sample_error'])}) for {m['samples']} samples:")
+    return [head, limits, bias]
 
 
 def size_table(result):
@@ -167,6 +189,7 @@ def tables(result):
              "### Tail width", tail_table(result),
              "### The chosen size at the three corners", *corner_tables(result),
              "### Attempts on the unmet rows", attempt_table(result),
+             "### Mirror limits", *mirror_tables(result),
              "### Device table", *device_tables(result)]
     return "\n\n".join(parts)
 

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sizing import avt, core, devices, models, report, spice
+from sizing import avt, core, devices, mirrors, models, report, spice
 
 ROOT = spice.ROOT
 SPEC = ROOT / "signoff" / "dtcomp.limits.toml"
@@ -158,12 +158,24 @@ def energy_rows(sizes, figures, vths):
     return rows
 
 
+def attempt(sizes, corner, folder):
+    """One attempt's tran figures, or why it missed: an attempt may be too slow to decide
+    within the evaluation phase, which is a result and not a failure of the study."""
+    try:
+        run = core.tran(sizes, corner, folder, VID_MV)
+    except spice.SpiceError as error:
+        if "decided" not in str(error):
+            raise
+        return {"missed": str(error)}
+    return {k: run[k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
+
+
 def attempt_variants(sizes, avt_in, pair_limit):
     """One change each from the chosen size, for a row that no tail width meets."""
     exact_area = models.gate_area(avt_in, pair_limit)
     return {
-        "least_latch": {"about": "latch, resets and clock inverters at their least widths",
-                        "sizes": dict(sizes, lin_w=2.0, xn_w=0.42, xp_w=0.42, lrst_w=0.42, rst_w=0.42,
+        "least_latch": {"about": "latch at the least that megro::xlatch draws, resets and clock inverters at their least widths",
+                        "sizes": dict(sizes, lin_w=2.0, xn_w=0.84, xp_w=0.84, lrst_w=0.42, rst_w=0.42,
                                       clk_n_w=0.42, clk_p_w=0.84)},
         "limiter_0.5": {"about": "limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower",
                         "sizes": dict(sizes, lim_l=0.5)},
@@ -195,6 +207,10 @@ def study(jobs=2, reuse_devices=False):
         devices.TABLE.parent.mkdir(parents=True, exist_ok=True)
         devices.TABLE.write_text(json.dumps({"vth": devices.keyed_by_text(vths),
                                              "avt": devices.keyed_by_text(avts)}, indent=1))
+
+    # mirror limits
+    say("mirror limits")
+    mirror_limits = mirrors.limits(avts, jobs=jobs, runs=RUNS / "mirrors")
 
     # offset to W/L
     avt_in = avt_at(avts, "pfet_01v8_lvt", INPUT_L)
@@ -267,11 +283,10 @@ def study(jobs=2, reuse_devices=False):
     if unmet:
         variants = attempt_variants(sizes, avt_in, pair_limit)
         arguments = [(name, corner) for name in variants for corner in ("ss", "ff")]
-        runs = pool_map(lambda name, corner: core.tran(variants[name]["sizes"], corner,
-                                                       RUNS / f"attempt_{name}_{corner}", VID_MV), arguments, jobs)
+        runs = pool_map(lambda name, corner: attempt(variants[name]["sizes"], corner,
+                                                     RUNS / f"attempt_{name}_{corner}"), arguments, jobs)
         for (name, corner), run in zip(arguments, runs):
-            attempts.setdefault(name, {"about": variants[name]["about"], "sizes": variants[name]["sizes"]})[corner] = {
-                k: run[k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
+            attempts.setdefault(name, {"about": variants[name]["about"], "sizes": variants[name]["sizes"]})[corner] = run
 
     result = {
         "made_by": "make sizing (sizing/study.py)", "commit": commit(), "seconds": round(time.time() - started),
@@ -300,7 +315,7 @@ def study(jobs=2, reuse_devices=False):
                                       for c in r} for x, r in sweep.items()},
                  "margins": {f"{x:g}": m for x, m in candidates.items()}},
         "floor": {f"{c} {a:g} {b:g}": v for (c, a, b), v in floors.items()},
-        "headroom_v": heads, "eq7_pct": reductions,
+        "headroom_v": heads, "eq7_pct": reductions, "mirrors": mirror_limits,
         "corners": {c: {"tran": figures[c]["tran"], "bias": figures[c]["bias"], "cv": figures[c]["cv"],
                         "energy": energy[c], "delay_model": delays[c]} for c in corners},
         "devices": {"vth": devices.keyed_by_text(vths), "avt": devices.keyed_by_text(avts),

@@ -172,3 +172,22 @@ def test_pick_tail_with_nothing_fails():
         models.pick_tail({})
     with pytest.raises(models.ModelError):
         models.pick_tail({4.0: {"delay": -0.1, "energy": -0.1}})
+
+
+# latch primitive's limits
+
+def test_latch_tau_limit_by_hand():
+    # 0.25 ns now, 0.5 ns of margin, ln(0.54 / 0.0184) = 3.379
+    limit = models.latch_tau_limit(3.0, 2.5, 0.25, 1.08, 0.0184)
+    assert limit == pytest.approx(0.25 + 0.5 / math.log(0.54 / 0.0184), rel=1e-9)
+    assert limit == pytest.approx(0.3980, abs=1e-4)
+
+
+def test_latch_tau_limit_with_no_margin_is_the_tau():
+    assert models.latch_tau_limit(3.0, 3.0, 0.25, 1.08, 0.02) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("delay,dv0", [(3.001, 0.02), (2.5, 0.54), (2.5, -0.02)])
+def test_latch_tau_limit_past_its_inputs_fails(delay, dv0):
+    with pytest.raises(models.ModelError):
+        models.latch_tau_limit(3.0, delay, 0.25, 1.08, dv0)

@@ -128,7 +128,8 @@ def test_sigma_limits_of_megro_are_the_derived_ones(result):
                          ("pair_n_sigma", result["offset"]["latch_sigma_limit_mv"])):
         block = text[text.index(f'name = "{row}"'):]
         limit = float(re.search(r"^max = ([0-9.]+)", block, re.MULTILINE).group(1))
-        assert derived - 0.01 <= limit <= derived, f"{row}: limit {limit} against the derived {derived:.4f}"
+        # A limit is never eased: it may sit under a later study's derived value, by 1 % at most.
+        assert 0.99 * derived <= limit <= derived, f"{row}: limit {limit} against the derived {derived:.4f}"
         assert "stretch" not in block.split("[[spec]]")[0]
 
 
@@ -168,3 +169,28 @@ def test_tail_pick_follows_the_margins(result):
     picked, rows, _ = models.pick_tail(margins, result["choices"]["margin_aim"])
     assert picked == result["tail"]["picked"] == result["sizes"]["tail_x"]
     assert rows == result["tail"]["picked_for"]
+
+
+# attempts
+
+def test_an_attempt_too_slow_to_decide_is_recorded(monkeypatch, tmp_path):
+    def slow(sizes, corner, folder, vid_mv):
+        raise spice.SpiceError("lim: period 1 decided +0.510 V for Vid +1 mV")
+    monkeypatch.setattr(study.core, "tran", slow)
+    assert "decided +0.510" in study.attempt({}, "ss", tmp_path)["missed"]
+
+
+def test_an_attempt_that_fails_otherwise_stops_the_study(monkeypatch, tmp_path):
+    def broken(sizes, corner, folder, vid_mv):
+        raise spice.SpiceError("no figure tran_delay")
+    monkeypatch.setattr(study.core, "tran", broken)
+    with pytest.raises(spice.SpiceError, match="no figure"):
+        study.attempt({}, "ss", tmp_path)
+
+
+def test_a_missed_attempt_is_printed_as_such():
+    result = {"attempts": {"slow": {"about": "a slow one", "ss": {"missed": "period 1"},
+                                    "ff": {"delay_ns": 1.0, "energy_fj": 250.0, "energy_conv_fj": 400.0,
+                                           "saving_pct": 37.5}}}}
+    text = report.attempt_table(result)
+    assert "| slow | a slow one | no decision in time | 250.0 | 37.5 |" in text

@@ -1,0 +1,120 @@
+# megro::xlatch
+
+package require tcltest
+namespace import -force ::tcltest::test
+package require megro
+
+proc megrotest::manifest_of {name} {
+    set chan [open [file join $::megro::build mag $name.json]]
+    set manifest [json::json2dict [read $chan]]
+    close $chan
+    return $manifest
+}
+
+proc megrotest::write_study {text} {
+    set chan [open [file join $::megro::build sizing.json] w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+test xlatch-user-example {the user's example latch works as typed, at the stated defaults without a study} -body {
+    file delete [file join $::megro::build sizing.json]
+    set made [megrotest::accepted {megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt} lat]
+    set devices [dict get [megrotest::manifest_of lat] devices]
+    list $made [dict get $devices N1 w] [dict get $devices N1 l] [dict get $devices P2 w] [dict get $devices P2 l]
+} -result {ok 0.5 0.15 0.42 0.35}
+
+test xlatch-study-sizes {the latch takes the sizing study's devices, one unit of two fingers each} -body {
+    megrotest::write_study {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}}
+    set made [megrotest::accepted {megro::xlatch lat_study -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_study]
+    file delete [file join $::megro::build sizing.json]
+    set devices [dict get [megrotest::manifest_of lat_study] devices]
+    list $made [dict get $devices N2 w] [dict get $devices N2 l] [dict get $devices P1 w] [dict get $devices P1 l]
+} -result {ok 0.6 0.2 0.45 0.4}
+
+test xlatch-options-over-study {a size given as an option wins over the study's} -body {
+    megrotest::write_study {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}}
+    set made [megrotest::accepted {megro::xlatch lat_given -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 1 -l 0.5} lat_given]
+    file delete [file join $::megro::build sizing.json]
+    set devices [dict get [megrotest::manifest_of lat_given] devices]
+    list $made [dict get $devices N1 w] [dict get $devices N1 l] [dict get $devices P1 w] [dict get $devices P1 l]
+} -result {ok 1 0.5 0.45 0.5}
+
+test xlatch-garbled-study {a study file that does not parse is refused, not read as defaults} -body {
+    megrotest::write_study "\{\"sizes\": \{\"xn_w\": "
+    set result [megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+                    {{^megro::xlatch: } {sizing.json} {parse}}]
+    file delete [file join $::megro::build sizing.json]
+    set result
+} -result ok
+
+test xlatch-study-missing-size {a study file without the latch's sizes is refused} -body {
+    megrotest::write_study {{"sizes": {"xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84}}}
+    set result [megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+                    {{^megro::xlatch: } {xp_l}}]
+    file delete [file join $::megro::build sizing.json]
+    set result
+} -result ok
+
+test xlatch-ring {the latch takes a ptap ring, labelled VSS} -body {
+    set made [megrotest::ring_accepted {megro::xlatch lat_ring -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+                  {megro::guardring lat_ring -type ptap -width 0.5} lat_ring]
+    set chan [open [file join $::megro::build mag lat_ring.mag]]
+    set text [read $chan]
+    close $chan
+    list $made [regexp {rlabel metal1 [-0-9 ]+ VSS} $text] [regexp {rlabel metal1 [-0-9 ]+ B$} $text]
+} -result {ok 1 0}
+
+test xlatch-ring-type {an ntap ring is refused, since the n devices' body is the substrate} -body {
+    megrotest::accepted {megro::xlatch lat_ntap -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_ntap
+    megrotest::refused {megro::guardring lat_ntap -type ntap -width 0.5} \
+        {{^megro::guardring: } nfet_01v8_lvt ptap}
+} -result ok
+
+test xlatch-ports {the SPICE subcircuit has the latch's ports, in order} -body {
+    megrotest::accepted {megro::xlatch lat_ports -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_ports
+    set chan [open [file join $::megro::build spice lat_ports.spice]]
+    set text [read $chan]
+    close $chan
+    list [regexp -line {^\.subckt lat_ports Q QB SQ SQB VDD VSS$} $text] \
+        [regexp -all -line {^XN1_\d Q QB SQ VSS } $text] [regexp -all -line {^XN2_\d QB Q SQB VSS } $text] \
+        [regexp -all -line {^XP1_\d Q QB VDD VDD } $text] [regexp -all -line {^XP2_\d QB Q VDD VDD } $text]
+} -result {1 2 2 2 2}
+
+test xlatch-nokit {an unknown device is refused} -body {
+    megrotest::refused {megro::xlatch bad_dev -n nokit -p pfet_01v8_lvt} {{^megro::xlatch: } nokit device}
+} -result ok
+
+test xlatch-n-is-p {a p device given as -n is refused} -body {
+    megrotest::refused {megro::xlatch bad_pol -n pfet_01v8_lvt -p pfet_01v8_lvt} {{^megro::xlatch: } {-n} {not an n device}}
+} -result ok
+
+test xlatch-p-is-n {an n device given as -p is refused} -body {
+    megrotest::refused {megro::xlatch bad_pol -n nfet_01v8_lvt -p nfet_01v8} {{^megro::xlatch: } {-p} {not a p device}}
+} -result ok
+
+test xlatch-wn-under {a finger under the least W is refused} -body {
+    megrotest::refused {megro::xlatch bad_w -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.415} {{^megro::xlatch: } {-wn} {0\.415} {0\.42}}
+} -result ok
+
+test xlatch-lp-under {an L under pfet_01v8_lvt's least is refused} -body {
+    megrotest::refused {megro::xlatch bad_l -n nfet_01v8_lvt -p pfet_01v8_lvt -l 0.15} {{^megro::xlatch: } {-lp} {0\.15} {poly\.1b}}
+} -result ok
+
+test xlatch-l-twice {-l with -ln is refused} -body {
+    megrotest::refused {megro::xlatch bad_l -n nfet_01v8_lvt -p pfet_01v8_lvt -l 0.5 -ln 0.5} {{^megro::xlatch: } {-l} {-ln} {not both}}
+} -result ok
+
+test xlatch-dummies {a negative dummy count is refused} -body {
+    megrotest::refused {megro::xlatch bad_dummies -n nfet_01v8_lvt -p pfet_01v8_lvt -dummies -1} {{^megro::xlatch: } {-dummies} {-1}}
+} -result ok
+
+test xlatch-wp-reach {p fingers too wide for the latch's own n-tap are refused (LU.3)} -body {
+    megrotest::refused {megro::xlatch bad_reach -n nfet_01v8_lvt -p pfet_01v8_lvt -wp 13.4} {{^megro::xlatch: } {LU\.3} {-wp}}
+} -result ok
+
+test xlatch-wp-reach-edge {p fingers just inside the n-tap's reach are drawn} -body {
+    megrotest::accepted {megro::xlatch lat_reach -n nfet_01v8_lvt -p pfet_01v8_lvt -wp 13.395} lat_reach
+} -result ok
+
+::tcltest::cleanupTests

@@ -12,9 +12,9 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 
 | what | where | state |
 |---|---|---|
-| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `guardring`, `gds` built; `xlatch`, `block` not yet |
-| library cells `pair_n`, `pair_p`, `tailm` | `blocks/megro.tcl` (`pair_p` at the sizing study's size) | signed off: `signoff run signoff/megro.toml`; `tailm` in drc and lvs, its bench not yet |
-| benches | `benches/pair.sp`, `benches/pair_cap.sp` | input-referred offset, drain capacitances of both pairs |
+| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `gds` built; `block` not yet |
+| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizing study's sizes) | signed off: `signoff run signoff/megro.toml` |
+| benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
@@ -101,11 +101,42 @@ middle. That needs at most one of R1 and R2 to be odd; a ratio of two odd counts
 Ports `DREF DOUT S B`. The reference's drain bus and every gate bar are one net, DREF, joined by
 a pair of metal 3 tracks beyond the row ends.
 
+Note that the default fingers are small for a bias mirror. The example `tailm` (1:4, 1 x 0.35 um
+fingers at 5 uA per um of reference) has a ratio sigma of 8.3 % in the library's sign-off,
+against the 9.8 % that its gate area predicts. For a sigma of 5 % at the same current density,
+give it `-w 3.815` (*Sizing study*, mirror limits).
+
+### megro::xlatch NAME -n NDEV -p PDEV [-wn W] [-wp W] [-l L] [-ln L] [-lp L] [-dummies N]
+
+The cross-coupled inverter pair of a latch: P1 and N1 drive Q from QB, P2 and N2 drive QB from Q.
+The NMOS sources are brought out as SQ (N1) and SQB (N2), so that a block can put its latch
+inputs in series below them. Each device is one unit of two fingers around its drain. The p
+devices share one diffusion on VDD with the latch's own n-tap above it. The n devices stand on
+two islands, since their sources are apart, each with dummies at both ends. The cell is drawn
+about its vertical axis: P1 and N1 on the left, P2 and N2 mirrored on the right. The gates face
+each other between the rows, the drains face out, and two cross-coupling lines of equal length
+join each drain to the other side's gates, each crossing one metal 3 track of the other net.
+
+| option | meaning | default |
+|---|---|---|
+| `-n`, `-p` | an n device and a p device, as for the pair | required |
+| `-wn`, `-wp` | one finger's width, um | half the study's `xn_w` and `xp_w`, else 0.5 and 0.42 |
+| `-ln`, `-lp` | gate lengths, um | the study's `xn_l` and `xp_l`, else 0.15 and 0.35 |
+| `-l` | both gate lengths, in place of `-ln` and `-lp` | |
+| `-dummies` | dummy fingers at each island end and each row end | 1 |
+
+Where `build/sizing.json` exists, the defaults are the sizing study's latch devices. A study
+file that does not parse, or lacks one of those sizes, is refused. Ports `Q QB SQ SQB VDD VSS`:
+VSS is labelled on the ring, which must be `ptap`, since the p devices are tapped by the cell
+itself. A p finger too wide for that n-tap to reach (LU.3, 13.395 um with the least L) is
+refused.
+
 ### megro::guardring NAME -type ptap|ntap -width W
 
 A closed ring of tap (`ptap`, or `ntap` in an n-well) around all of cell NAME, with contacts, li,
-mcon and metal 1 along all four sides, labelled as port B. The type follows the devices' body:
-`ptap` around n devices, `ntap` around p devices. `-width` defaults to 0.5 um, least 0.29 um (a
+mcon and metal 1 along all four sides, labelled as port B (VSS on a latch). The type follows the
+devices' body: `ptap` around n devices, `ntap` around p devices; a latch's p devices have their
+own tap. `-width` defaults to 0.5 um, least 0.29 um (a
 contact with its enclosure). The cell must have been made in this session or be on disk with its
 manifest, and have no ring yet. A ring whose contacts would not reach every diffusion of the
 cell (LU.2, LU.3) is refused.

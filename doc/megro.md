@@ -1,8 +1,8 @@
 # megro library cells: figures
 
-The library cells `pair_n` and `pair_p` of `blocks/megro.tcl`, and the generator-coverage cells
-beside them. Limits are the project's own (`signoff/megro.toml`); the sigma rows are stretch rows
-until the sizing study sets them.
+The library cells `pair_n`, `pair_p`, `tailm` and `lat` of `blocks/megro.tcl`, and the
+generator-coverage cells beside them. Limits are the project's own (`signoff/megro.toml`),
+derived by the sizing study.
 
 Runs named below:
 - **R1**: `signoff run signoff/megro.toml` on commit 17789f8, 2026-12-25, 8 cores, 40 s:
@@ -14,6 +14,21 @@ Runs named below:
   gives the same figures.
 - **R8**: `signoff run signoff/megro.toml --only drc,lvs,pex` on commit 92237df, 6 cores:
   the two mirror cells pass drc, lvs and pex beside the thirteen pairs.
+- **R9**: `signoff run signoff/megro.toml` on commit 81fdb85 with the mirror bench and its four
+  rows added in the working tree: `SIGNOFF PASS megro`, spec 11 of 11 items in 339 s.
+- **R10**: `signoff sim` of the mirror bench at tt with no mismatch, on a copy of
+  `signoff/megro.toml` with `parasitics = "c"`, same tree as R9.
+- **R11**: `signoff run signoff/megro.toml` on commit 81fdb85 with the mirror bench, `megro::xlatch`,
+  the latch cells and their two benches added in the working tree, 8 cores: `SIGNOFF PASS megro`,
+  21 cells in drc, lvs and pex, spec 13 of 13 items in 215 s. The cells and rows of R9 give the
+  same figures.
+- **R12**: `signoff sim signoff/megro.toml latch --schematic`, same tree as R11.
+- **R13**: `signoff run signoff/megro.toml` on the first layout of `lat`, in which the source
+  buses of both rows ran between them and all four metal 3 tracks crossed the whole cell.
+- **R14**: `signoff run` of a copy of `signoff/megro.toml` with `lat` and its two rows alone, on
+  four placements of the metal 3 tracks of the present layout: the drain tracks 0.945, 1.575
+  and 2.205 um off the axis with the gate tracks at 0.315 um, and 2.205 um with the gate tracks
+  at 0.945 um.
 - **R7**: `tests/py/test_pelgrom.py` on commit 45c25d9 (`sizing.avt` on one 7.04 x 0.35 um
   finger pair of `pfet_01v8_lvt`, seeds 1 to 40).
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
@@ -47,8 +62,7 @@ The mirrors (R8), whose letters R and O are the reference and the output:
 | `tailm` | pfet_01v8_lvt | 1 x 0.35 | 1:4, OOROO | 1 | ntap 0.5 | 63.8 | 23.8 |
 | `mirror_nlvt_2to6` | nfet_01v8_lvt | 2 x 0.5 | 2:6, OROOOORO | 2 | ptap 0.5 | 123.9 | 25.6 |
 
-No bench judges the mirrors yet: their ratio error and sigma rows, with limits the sizing study
-derives, are still to be written (`brief:megro:mirror` on `signoff/pending`).
+Both mirrors are judged by the bench `mirror` (below), with limits that the sizing study derives.
 
 All thirteen pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R5, the
 first seven in R1 too. Area is the bounding box with the ring. The four cells with odd counts
@@ -131,6 +145,62 @@ One W = 4 instance with `m=4` gives a sigma twice that of four separate W = 4 in
 --samples 10 --m 4`, and the same with `--fingers 4` in place of `--m 4`, seeds 1 to 10, commit
 17789f8). The kit's mismatch does not shrink with m, so the generator writes one line per drawn
 finger.
+
+## Mirrors (rows `tailm_ratio`, `mirror_n_ratio`, `tailm_sigma`, `mirror_n_sigma`)
+
+Bench `mirror`: each reference at 5 uA per um of its width (10 uA in `tailm`, 40 uA in
+`mirror_nlvt_2to6`), each output drain held at its reference's drain by a follower;
+100 (Iout / Iref / (R2/R1) - 1). The limits come from the sizing study (*Sizing study*, mirror
+limits): the sigma rows at the predicted sigma and two standard errors of 40 samples, the ratio
+rows at a tenth of that.
+
+| row | limit, % | tt | ss | ff |
+|---|---|---|---|---|
+| `tailm_ratio` (R9) | +-1.19 | 0.258 | 0.241 | 0.283 |
+| `mirror_n_ratio` (R9) | +-0.58 | 0.308 | 0.275 | 0.361 |
+| `tailm_sigma`, 40 samples (R9) | 11.9 | 8.31 | | |
+| `mirror_n_sigma`, 40 samples (R9) | 5.8 | 3.99 | | |
+
+With capacitance alone both ratios read 0 (R10), so the ratio error is the wire resistance
+between the ports and the fingers. Against the study's predictions of 9.76 and 4.76 % (run S2
+of the *Sizing study*), the sigmas read 0.85 and 0.84, inside the 0.7 .. 1.4 that
+`tests/py/test_mirror_bench.py` holds them to.
+
+## Latches (rows `lat_tau`, `lat_sys`)
+
+| cell | n device, finger W x L, um | p device, finger W x L, um | dummies | ring | area, um2 (R11) |
+|---|---|---|---|---|---|
+| `lat` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 1 | ptap 0.5 | 48.8 |
+| `xlatch_nodum` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 0 | ptap 0.29 | 33.7 |
+| `xlatch_min_3dum` | nfet_01v8, 0.42 x 0.15 | pfet_01v8, 0.42 x 0.15 | 3 | ptap 0.29 | 67.9 |
+| `xlatch_odd` | nfet_01v8_lvt, 0.425 x 0.155 | pfet_01v8_lvt, 1.005 x 0.355 | 1 | ptap 0.295 | 46.4 |
+| `xlatch_phvt_big` | nfet_01v8_lvt, 5 x 1 | pfet_01v8_hvt, 8 x 2 | 1 | ptap 1 | 358.2 |
+| `xlatch_max_l` | nfet_01v8_lvt, 0.42 x 20.2 | pfet_01v8_lvt, 0.42 x 20.2 | 1 | ptap 0.5 | 1281.5 |
+
+`lat` is drawn at the sizing study's latch devices (two fingers a device). All six pass drc,
+lvs and pex in R11. The benches and the derivation of both limits are in the *Sizing study*
+(latch limits).
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `lat_tau`, ps (R11) | 320 | 121.5 | 318.5 | 55.6 |
+| the same on the schematic, ps (R12) | | 59.0 | 148.6 | 27.0 |
+| `lat_sys`, mV (R11) | +-0.61 | 0.249 | 0.293 | 0.245 |
+
+The extracted latch regenerates about 2.1 times as slowly as its schematic at every corner,
+because its wiring adds 3.7 fF to each output, 1.7 fF of it to the other output, which counts
+twice in the difference that regenerates. The row holds with 0.5 % to spare. `dtcomp`'s delay
+at ss will see the same capacitance, and the layout of the block must be judged with it.
+
+The first layout of `lat` (R13) ran the source buses of both rows between them, beside the
+cross-coupling lines, and all four metal 3 tracks over the whole cell. It read 155, 412 and
+71 ps, and an imbalance of 3.85 mV at tt, 2.44 mV at ff and more than the bench's 5 mV bracket
+at ss. Q and QB coupled unequally to SQ and SQB, which fall while the latch decides. The
+sources now face out, so that only Q and QB run between the rows, and the gate tracks stop at
+the gate buses. The placement of the tracks moved tau at ss only between 314.6 and 322.4 ps
+(R14), but with the gate tracks at 0.945 um the imbalance at ss grew to 2.2 mV. The layout keeps
+the gate tracks at 0.315 um and each drain track over its n drain strip (1.16 um in `lat`), where
+the drain buses cross no source strip.
 
 ## Times
 

@@ -10,16 +10,18 @@ energy splits into pre-amp, clock, latch and outputs.
 
 You run the study with `make sizing`. It takes about 15 minutes on 8 cores, writes
 `build/sizing.json`, and rewrites the tables at the end of this page. Every figure in the tables
-comes from the run named in their first line, called S1 below. `blocks/megro.tcl` draws `pair_p`
-from `build/sizing.json`, and a test holds its typed fallback equal to the study's size.
+comes from the run named in their first line, called S2 below: commit 81fdb85 with the mirror
+step and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch
+PMOS of 0.42 um. `blocks/megro.tcl` draws `pair_p` from `build/sizing.json`, and a test
+holds its typed fallback equal to the study's size.
 
 ## What the study found
 
 The input pair that the offset row asks for cannot meet the energy row. With 10 % of the offset
 variance left to the latch and one standard error of a 40-sample sigma as margin, each input
 device needs 39.4 um2 of gate. The pre-amp then spends 141 to 212 fJ a comparison, and the whole
-core 208 to 313 fJ, against 200 fJ. No tail width meets the energy at ff (S1, tail width), and
-none of five attempts does either, the pair sized to its limit with no margin included (S1,
+core 209 to 315 fJ, against 200 fJ. No tail width meets the energy at ff (S2, tail width), and
+none of five attempts does either, the pair sized to its limit with no margin included (S2,
 attempts). The energy row is recorded out of reach on `signoff/pending` with those figures.
 The study sizes the tail for the delay row instead.
 
@@ -28,8 +30,8 @@ channel charge joins O1, while the offset sigma falls with the square root of th
 Halving the energy at ff would take about a quarter of the gate, which doubles the sigma.
 
 All other rows that the schematic can judge are met at the chosen size, except the energy model
-at tt and ss (below): delay 1.34 to 2.45 ns against 3 ns, saving 26.5 to 39.3 % against 15 %,
-and a predicted offset sigma of 2.66 to 2.69 mV against 3 mV (S1).
+at tt and ss (below): delay 1.36 to 2.47 ns against 3 ns, saving 26.4 to 39.1 % against 15 %,
+and a predicted offset sigma of 2.66 to 2.69 mV against 3 mV (S2).
 
 ## Device table
 
@@ -58,10 +60,11 @@ at a latch share of 8 to 11 %.
 The gain at the latch is measured, not assumed. An offset of 20 mV is put in series with one
 latch input, and the input that balances it is found by bisection over one clock period a step
 (`core.latch_gain`). The gain is 6.2 to 7.2 at the chosen size, and the delay model's gain of
-8.6 to 9.3 stands beside it as the second estimate. Such a low gain is the price of a latch
-that fires as soon as O1 passes Vthn. The latch inputs' own sigma may then be 6.3 x 3 sqrt(0.1)
-= 5.99 mV. That is the limit of row `pair_n_sigma`, rounded down to 5.98 mV, and it makes the
-latch inputs 5.68 um wide at L = 0.5 um, 6.0 um after the speed sweep.
+8.7 to 9.5 stands beside it as the second estimate (S2). Such a low gain is the price of a latch
+that fires as soon as O1 passes Vthn. The latch inputs' own sigma may then be 6.34 x 3 sqrt(0.1)
+= 6.02 mV, which makes the latch inputs 5.63 um wide at L = 0.5 um, 6.0 um after the speed sweep.
+Row `pair_n_sigma` keeps the 5.98 mV that S1 derived from a gain of 6.31, since a limit is
+never eased.
 
 The input pair's L is 0.35 um, the least for `pfet_01v8_lvt`. Its Avt does not fall with L, and
 its |Vth| rises with L, which eats the pre-amp's headroom at ss (attempt `input_l_0.5`). The
@@ -72,7 +75,7 @@ pair is drawn as ABBAABBA/BAABBAAB, 16 fingers of 7.04 um a device. `pair_p` at 
 
 The floor is the paper's VDD_min = |Vthp| + 1.5 Vthn, with the limiter on `pfet_01v8_lvt` and
 the latch inputs on `nfet_01v8_lvt`. The limiter stays at the least L of 0.35 um: with the latch inputs at
-0.5 um it leaves ss 11 % of its VDD, and 0.5 um would leave only 3 % (S1, supply floor). The latch input L is the shortest
+0.5 um it leaves ss 11 % of its VDD, and 0.5 um would leave only 3 % (S2, supply floor). The latch input L is the shortest
 whose margin is 10 % of VDD or more at tt, ss and ff, which is 0.5 um.
 
 As information beyond the specification, the floor fails by 19 to 37 % at ss, -40 C, 1.08 V
@@ -80,10 +83,10 @@ for every L in the table, since the lvt thresholds rise by about 0.1 V in the co
 comparator will not decide there. At ff, 85 C, 1.08 V it holds with 22 to 44 %.
 
 The headroom is the input pair's overdrive at the start of evaluation, V(cs) - Vcm - |Vthp,in|,
-from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S1). The table
+from an operating point of the core: 0.12, 0.06 and 0.17 V at tt, ss and ff (S2). The table
 gives it at the two crossings too, beside eq. 7's reduction at all five corners. At ss, -40 C the
 headroom is -0.06 V, so the pair barely conducts as evaluation starts. At ff, 85 C the limiter's
-|Vthp| is only 0.05 V, and eq. 7 promises a saving of 5 % there (S1).
+|Vthp| is only 0.05 V, and eq. 7 promises a saving of 5 % there (S2).
 
 ## Tail width
 
@@ -105,14 +108,14 @@ sweep within 10 % (`tests/py/test_core.py`).
 
 C is about 50 fF with O1 at 0 and rises to about 410 fF at VDD at tt, where the pair is deep in
 triode. A single C at 0 V puts `model_ratio` at 2.4 to 5.6, and the charge-equivalent C over the
-removed swing VDD - |Vthp| .. VDD puts it at 0.699, 0.592 and 0.762 at tt, ss and ff (S1),
+removed swing VDD - |Vthp| .. VDD puts it at 0.694, 0.592 and 0.762 at tt, ss and ff (S2),
 under the row's 0.7 at tt and ss.
 
-The limited pre-amp does stop where eq. 5 says: O1 ends 0.293, 0.284 and 0.325 V under VDD at
+The limited pre-amp does stop where eq. 5 says: O1 ends 0.294, 0.284 and 0.325 V under VDD at
 tt, ss and ff, a little more than |Vthp| (last column of the energy-model table). The term the
 circuit does not follow is eq. 6's C over the top of the swing. Integrated from where the
 limited O1 ends up to VDD, C(v) predicts 191, 129 and 281 fJ more pre-amp energy for the
-conventional block, and the bench gives 125, 74 and 197 fJ, 0.65, 0.58 and 0.70 of it (S1). The
+conventional block, and the bench gives 125, 74 and 197 fJ, 0.65, 0.58 and 0.70 of it (S2). The
 sweep holds both outputs at each voltage until the pair and its common source settle there; in
 the bench the last part of the swing is charged while the tail current falls away, and less
 charge follows than the settled C(v) says. The project has not yet shown which of the pair's
@@ -121,8 +124,8 @@ wide, so its clock takes 6 to 8 fJ more, while its latch takes 7 to 13 fJ less, 
 the simulated saving.
 
 Eq. 7's 22 to 25 % counts the pre-amp alone. With the latch, clock and outputs counted as the
-conventional block spends them, eq. 5 and 6 predict a saving of 44.5 to 50.5 %, against 26.5 to
-39.3 % simulated. The row stays open on `signoff/pending` with these figures.
+conventional block spends them, eq. 5 and 6 predict a saving of 44.3 to 50.3 %, against 26.4 to
+39.1 % simulated (S2). The row stays open on `signoff/pending` with these figures.
 
 ## Delay model
 
@@ -139,17 +142,104 @@ by O1. So the study re-derives the delay as five parts:
 | t_out | the output inverter takes its 10 fF half way up |
 
 C_O1 is the charge-equivalent capacitance from 0 to Vthn, and the currents, gm and the other
-capacitances come from operating points of the core (`core.bias`). The model reads 16 to 39 %
-under the bench (S1), against the project's aim of 20 %. The largest gap is t_charge: the tail
+capacitances come from operating points of the core (`core.bias`). The model reads 28 to 39 %
+under the bench (S2), against the project's aim of 20 %. In S1, with the latch PMOS half as wide,
+it read 16 to 39 %: the wider PMOS doubles the latch's gm in the model's regeneration at ss, while
+the bench's delay there grew by 0.02 ns. The largest gap is t_charge: the tail
 current does not start at its full value, because M5's gate takes the clock inverter's fall
 time to come down. In a probe run of the tran deck at ff with crossing measures added, O1
 reached Vthn 0.38 ns after the clock edge, against 0.21 ns for t_clock and t_charge together.
+
+## Mirror limits
+
+`megro::mirror` draws a reference of R1 units and an output of R2 units from equal fingers, in a
+common-centroid row. With the output at the reference's drain voltage, the schematic's ratio is
+exactly R2/R1, so every departure from it is either mismatch of the devices or what the layout
+adds. The generator's contract is that the layout adds no mismatch beyond the devices' own
+area. You can check both parts with the mirror bench and its four rows in the library's
+sign-off.
+
+The bench feeds each reference with 5 uA per um of its width, 10 uA in `tailm` and 40 uA in
+`mirror_nlvt_2to6`, holds the output drain at the reference's drain voltage, and prints
+100 (Iout / Iref / (R2/R1) - 1) as `ratio_p_pct` and `ratio_n_pct`. A reference whose drain
+comes within 50 mV of a rail, for example because its diode is missing, gives a failed figure
+rather than a number.
+
+A threshold difference between the two devices moves the ratio by gm/Id times that difference.
+The study's Avt is a device pair's, sigma(Vth_A - Vth_B) = Avt / sqrt(W L) for two equal
+devices, so one device of gate area A has Avt / sqrt(2 A). The prediction is therefore
+
+sigma(dI/I) = gm/Id x Avt / sqrt(2) x sqrt(1/A_R + 1/A_O)
+
+where A_R and A_O are the whole gate areas of the reference and the output, all fingers. Avt is
+the device table's value at the mirror's L, and gm/Id is that of one reference finger in an
+operating point of the generator's schematic at the bench's bias, tt. Note that the sqrt(2)
+matters. Without it the prediction would stand at about 1.7 times the sigma that the sign-off
+measures in run R9 (below), and the sigma rows would be that much looser.
+
+The sigma rows take the prediction times 1 + 2 x 0.113, two standard errors of a 40-sample
+sigma, rounded down to 0.1 %. The ratio rows measure the extracted layout with no mismatch,
+where only the wiring's drops remain. Their limit is a tenth of the same mirror's sigma limit,
+rounded down to 0.01 %, so the layout's own error moves |mean| + 3 sigma by at most about 3 %.
+
+In S2, `tailm` has gm/Id 6.44 /V and 0.70 and 2.80 um2 of gate, which with Avt 16.05 mV um
+predicts 9.76 %. The limits are 11.9 % and +-1.19 %. `mirror_nlvt_2to6` has gm/Id 12.86 /V
+and 4 and 12 um2, which with Avt 9.07 mV um predicts 4.76 %, for limits of 5.8 % and +-0.58 %.
+The library's sign-off reads 8.31 % and 3.99 %, 0.85 and 0.84 of the predictions, and ratio
+errors of 0.24 to 0.28 % and 0.27 to 0.36 % over the three corners (*megro library cells:
+figures*, run R9).
+
+`tailm` is the architecture's example mirror, and its 3 sigma of about 29 % is far too wide
+for a bias mirror. To keep 3 sigma inside a 15 % margin, a bias mirror needs a sigma of 5 %. At
+the same current density, finger counts and L, gm/Id stays and the sigma goes as 1 / sqrt(W),
+so `tailm` would need fingers of 3.815 x 0.35 um (S2).
+
+## Latch limits
+
+`lat` is the latch of `dtcomp` at the study's sizes, drawn by `megro::xlatch`. The generator
+draws each latch device as one unit of two fingers of at least 0.42 um, so the latch PMOS is
+0.84 um wide, where S1 had 0.42 um. That moved the delay at ss from 2.451 to 2.469 ns and the
+energy by 1 to 2 fJ (S2 against S1).
+
+Two benches judge the cell, each with the latch in its place in `dtcomp`: on each output the
+latch reset (`pfet_01v8`, 0.42 x 0.15 um) and the output inverter with its 10 fF load.
+
+The time constant (row `lat_tau`) is read with the sources on VSS. The bench holds Q 1 mV above
+QB at the latch's metastable point, lets go, and takes tau from the time the difference needs
+to grow from 3 to 30 mV. In the delay model t_latch = tau ln((VDD/2) / dV0). If the whole margin
+that the delay row leaves at a corner went into regeneration, tau could grow by
+(3 ns - delay) / ln((VDD/2) / dV0) over the model's C_L / gm_eff:
+
+| corner | delay, ns | C_L / gm_eff, ns | dV0, mV | ln((VDD/2) / dV0) | tau allowed, ns |
+|---|---|---|---|---|---|
+| tt | 1.356 | 0.078 | 20.0 | 3.40 | 0.562 |
+| ss | 2.469 | 0.171 | 18.1 | 3.40 | 0.327 |
+| ff | 0.812 | 0.026 | 24.2 | 3.31 | 0.688 |
+
+The least, at ss, rounded down to 10 ps, is the limit: 320 ps at every corner (S2,
+`models.latch_tau_limit`). In the block the latch's sources reach VSS through the latch inputs,
+which lowers gm_eff, so the block's tau is longer than the bench's. The row is a bound that the
+latch must meet, and the delay row on the tran bench remains the judge of the block.
+
+The imbalance (row `lat_sys`) is read with the latch inputs (`nfet_01v8_lvt`, 6.0 x 0.5 um)
+below SQ and SQB, their gates on one ramp plus and minus half the imbalance. Bisection finds the
+imbalance at which the decision turns. With no mismatch that is the layout's own asymmetry.
+Held, like the pairs' layout rows, to 0.1 mV at the comparator's input, and carried to the
+latch inputs by the least measured pre-amp gain at the latch (6.17 at ss, S2), the limit is
+0.617 mV, rounded down to 0.61 mV.
+
+On the generator's schematic the bench reads tau = 59 ps at tt, against C / gm_eff = 72.8 ps
+from one AC analysis of the same latch and loads with the outputs driven in opposite phase
+(`tests/py/test_latch_bench.py`). The AC analysis at 1 MHz gives the output inverter's gate its
+full Miller capacitance, which the 60 ps of regeneration leave no time to build, so C / gm_eff
+reads high. The schematic reads 149 ps at ss and 27 ps at ff, and the extracted `lat` 2.1 times
+as much at each corner, 318 ps at ss (*megro library cells: figures*, runs R11 and R12).
 
 ## Tables
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 0b7441c in 733 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+Made by `make sizing` on commit 81fdb85 with changes in 769 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
 
 ### Sizes
 
@@ -161,7 +251,7 @@ Made by `make sizing` on commit 0b7441c in 733 s; the ngspice runs are under `bu
 | M6, M7 O1 resets | nfet_01v8 | 1.0 | 0.15 |
 | latch inputs | nfet_01v8_lvt | 6.0 | 0.5 |
 | latch NMOS | nfet_01v8_lvt | 1.0 | 0.15 |
-| latch PMOS | pfet_01v8_lvt | 0.42 | 0.35 |
+| latch PMOS | pfet_01v8_lvt | 0.84 | 0.35 |
 | latch resets | pfet_01v8 | 0.42 | 0.15 |
 | output inverters | nfet_01v8 / pfet_01v8 | 0.42 / 0.84 | 0.15 |
 | clock inverters | nfet_01v8 / pfet_01v8 | 1.0 / 2.0 | 0.15 |
@@ -177,13 +267,13 @@ Made by `make sizing` on commit 0b7441c in 733 s; the ngspice runs are under `bu
 | Avt of `pfet_01v8_lvt` at L = 0.35 um | 16.048 mV um |
 | W L of one input device | 39.40 um2 |
 | input pair | `pfet_01v8_lvt`, ABBAABBA/BAABBAAB, 16 fingers of 7.04 x 0.35 um a device |
-| least pre-amp gain at the latch, first tail (run `gain_*`) | tt 6.64, ss 6.31, ff 7.41 |
-| latch inputs' limit (row `pair_n_sigma`) | 5.990 mV |
-| W L of one latch input | 2.84 um2, least W 5.68 um |
+| least pre-amp gain at the latch, first tail (run `gain_*`) | tt 6.66, ss 6.34, ff 7.42 |
+| latch inputs' limit (row `pair_n_sigma`) | 6.018 mV |
+| W L of one latch input | 2.81 um2, least W 5.625 um |
 | latch inputs | `nfet_01v8_lvt`, 6.0 x 0.5 um |
-| gain at the chosen size, measured (runs `gain_chosen_*`) | tt 6.41, ss 6.15, ff 7.21 |
-| gain at the chosen size, delay model | tt 8.56, ss 9.02, ff 9.33 |
-| predicted sigma: pair with the latch inputs over the measured gain | tt 2.683 mV, ss 2.694 mV, ff 2.657 mV |
+| gain at the chosen size, measured (runs `gain_chosen_*`) | tt 6.43, ss 6.17, ff 7.23 |
+| gain at the chosen size, delay model | tt 8.73, ss 9.19, ff 9.52 |
+| predicted sigma: pair with the latch inputs over the measured gain | tt 2.682 mV, ss 2.693 mV, ff 2.656 mV |
 
 ### Supply floor
 
@@ -218,13 +308,13 @@ Headroom at the chosen size and eq. 7's reduction, abs(Vthp) / VDD of the limite
 
 | X, um | delay at ss, ns | margin | energy at ff, fJ | margin | saving at ff, % |
 |---|---|---|---|---|---|
-| 2 | 4.286 | -43 % | 225.6 | -13 % | 49.0 |
-| 3 | 3.451 | -15 % | 247.5 | -24 % | 48.3 |
-| 4 | 2.994 | +0 % | 263.6 | -32 % | 46.7 |
-| 5 | 2.735 | +9 % | 279.2 | -40 % | 44.5 |
-| 6 | 2.565 | +15 % | 296.0 | -48 % | 41.9 |
-| 7 | 2.451 | +18 % | 312.6 | -56 % | 39.3 |
-| 8 | 2.378 | +21 % | 329.9 | -65 % | 36.5 |
+| 2 | 4.330 | -44 % | 227.5 | -14 % | 48.8 |
+| 3 | 3.483 | -16 % | 249.4 | -25 % | 48.1 |
+| 4 | 3.020 | -1 % | 265.5 | -33 % | 46.6 |
+| 5 | 2.758 | +8 % | 281.1 | -41 % | 44.4 |
+| 6 | 2.584 | +14 % | 297.9 | -49 % | 41.7 |
+| 7 | 2.469 | +18 % | 314.5 | -57 % | 39.1 |
+| 8 | 2.394 | +20 % | 331.8 | -66 % | 36.4 |
 
 ### The chosen size at the three corners
 
@@ -232,31 +322,42 @@ Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio
 
 | corner | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % | pre-amp, fJ | clock, fJ | latch, fJ | outputs, fJ | headroom, V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.339 | 1.003 | 260.9 | 388.3 | 32.8 | 177.9 | 42.0 | 24.7 | 15.7 | 0.123 |
-| ss | 2.451 | 1.820 | 207.5 | 282.5 | 26.5 | 141.1 | 33.4 | 19.8 | 12.7 | 0.058 |
-| ff | 0.799 | 0.604 | 312.6 | 514.7 | 39.3 | 211.6 | 52.0 | 29.6 | 18.9 | 0.171 |
+| tt | 1.356 | 1.014 | 262.4 | 389.8 | 32.7 | 177.9 | 42.0 | 26.2 | 15.7 | 0.123 |
+| ss | 2.469 | 1.823 | 208.6 | 283.6 | 26.4 | 141.1 | 33.4 | 20.9 | 12.7 | 0.058 |
+| ff | 0.812 | 0.614 | 314.5 | 516.7 | 39.1 | 211.6 | 52.0 | 31.5 | 18.9 | 0.171 |
 
 | corner | abs(Vthp), V | C at 0 V, fF | C removed, fF | eq. 5, fJ | eq. 6, fJ | eq. 7, % | pre-amp, fJ | conv. pre-amp, fJ | predicted saving, % | saving, % | model_ratio | with C at 0 V | VDD - O1 at the end, V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.268 | 50.7 | 283.6 | 124.1 | 306.4 | 22.3 | 177.9 | 302.4 | 46.5 | 32.8 | 0.699 | 3.91 | 0.293 |
-| ss | 0.275 | 53.6 | 213.7 | 90.4 | 217.1 | 25.4 | 141.1 | 215.0 | 44.5 | 26.5 | 0.592 | 2.36 | 0.284 |
-| ff | 0.286 | 47.9 | 351.3 | 154.6 | 419.8 | 21.7 | 211.6 | 408.7 | 50.5 | 39.3 | 0.762 | 5.58 | 0.325 |
+| tt | 0.268 | 50.7 | 285.6 | 124.1 | 307.7 | 22.3 | 177.9 | 302.4 | 46.5 | 32.7 | 0.694 | 3.91 | 0.294 |
+| ss | 0.275 | 53.6 | 213.7 | 90.6 | 217.3 | 25.4 | 141.1 | 215.0 | 44.3 | 26.4 | 0.592 | 2.36 | 0.284 |
+| ff | 0.286 | 47.9 | 351.3 | 153.7 | 419.0 | 21.7 | 211.6 | 408.7 | 50.3 | 39.1 | 0.762 | 5.59 | 0.325 |
 
 | corner | t_clock | t_charge | t_fall | t_latch | t_out | model, ns | bench, ns | model - bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.103 | 0.267 | 0.098 | 0.299 | 0.192 | 0.958 | 1.339 | -28 % |
-| ss | 0.156 | 0.546 | 0.224 | 0.862 | 0.269 | 2.057 | 2.451 | -16 % |
-| ff | 0.061 | 0.144 | 0.054 | 0.081 | 0.147 | 0.486 | 0.799 | -39 % |
+| tt | 0.103 | 0.266 | 0.105 | 0.266 | 0.192 | 0.930 | 1.356 | -31 % |
+| ss | 0.156 | 0.545 | 0.238 | 0.579 | 0.269 | 1.787 | 2.469 | -28 % |
+| ff | 0.061 | 0.143 | 0.057 | 0.087 | 0.147 | 0.497 | 0.812 | -39 % |
 
 ### Attempts on the unmet rows
 
 | attempt | change from the chosen size | delay at ss, ns | energy at ff, fJ | saving at ff, % |
 |---|---|---|---|---|
-| least_latch | latch, resets and clock inverters at their least widths | 2.915 | 265.9 | 42.5 |
-| limiter_0.5 | limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower | 3.017 | 289.5 | 43.8 |
-| limiter_1 | limiter L 1 um | 4.832 | 312.4 | 39.3 |
-| pair_at_limit | input pair sized to the pair's limit with no sampling margin | 2.351 | 296.9 | 34.7 |
-| input_l_0.5 | input pair L 0.5 um at the same W L | 3.042 | 289.2 | 27.9 |
+| least_latch | latch at the least that megro::xlatch draws, resets and clock inverters at their least widths | 3.009 | 269.9 | 42.1 |
+| limiter_0.5 | limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower | 3.048 | 291.4 | 43.6 |
+| limiter_1 | limiter L 1 um | no decision in time | 314.3 | 39.2 |
+| pair_at_limit | input pair sized to the pair's limit with no sampling margin | 2.368 | 298.8 | 34.5 |
+| input_l_0.5 | input pair L 0.5 um at the same W L | 3.063 | 291.1 | 27.8 |
+
+### Mirror limits
+
+tt, 5 uA per um of reference width, limit = prediction x (1 + 2 x 0.113) for 40 samples:
+
+| cell | device | fingers R / O x W x L, um | gate area R / O, um2 | Iref, uA | Avt, mV um | gm/Id, 1/V | predicted sigma, % | sigma limit, % | ratio limit, % |
+|---|---|---|---|---|---|---|---|---|---|
+| `tailm` | pfet_01v8_lvt | 2 / 8 x 1 x 0.35 | 0.70 / 2.80 | 10 | 16.048 | 6.44 | 9.76 | 11.9 (`tailm_sigma`) | +-1.19 (`tailm_ratio`) |
+| `mirror_nlvt_2to6` | nfet_01v8_lvt | 4 / 12 x 2 x 0.5 | 4.00 / 12.00 | 40 | 9.065 | 12.86 | 4.76 | 5.8 (`mirror_n_sigma`) | +-0.58 (`mirror_n_ratio`) |
+
+`tailm` with fingers of 3.815 x 0.35 um at the same current density (38.15 uA in the reference) is predicted at 5.00 %, for an aim of 5 %.
 
 ### Device table
 
