@@ -12,19 +12,47 @@ JOBS   ?= $(shell nproc)
 export TCLLIBPATH := $(CURDIR)/megro
 MAGIC := magic -dnull -noconsole
 
+# The blocks that xschem netlists, and their pins in order.
+SCHEMATICS := dtcomp dtcomp_conv
+PORTS      := VDD VSS CLK INP INN OUTP OUTN
+# The tops are written as subcircuits here only, so a testbench netlisted with the same rcfile keeps its own top level.
+XSCHEM_TB  := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
+XSCHEM     := $(XSCHEM_TB) --tcl 'set top_is_subckt 1'
+TESTBENCHES := tb_tran
+
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 
-.PHONY: gds lvs pex signoff sizing test test-tcl test-py venv clean
+.PHONY: gds lvs pex signoff sizing netlist test test-tcl test-py venv clean
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
 	@test -f blocks/$(BLOCK).tcl || { echo "make gds: no blocks/$(BLOCK).tcl"; exit 1; }
 	rm -f $(foreach c,$(CELLS_$(BLOCK)),build/mag/$(c).mag build/mag/$(c).json build/spice/$(c).spice build/gds/$(c).gds)
 	MEGRO_SCRIPT=blocks/$(BLOCK).tcl $(MAGIC) megro/run.tcl </dev/null
+
+# xschem reports trouble in its log and exit status only, so the checker reads both. A refused
+# netlist is renamed to .failed, where nothing downstream picks it up.
+netlist:
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "make netlist: no sky130A xschem library under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@command -v xschem >/dev/null || { echo "make netlist: xschem is not on PATH"; exit 1; }
+	mkdir -p build/xschem
+	rm -f $(foreach c,$(SCHEMATICS) $(TESTBENCHES),build/xschem/$(c).spice build/xschem/$(c).spice.failed build/xschem/$(c).log build/xschem/$(c).out)
+	for cell in $(SCHEMATICS); do \
+	    $(XSCHEM) -N $$cell.spice -l build/xschem/$$cell.log xschem/$$cell.sch >build/xschem/$$cell.out 2>&1; status=$$?; \
+	    python3 xschem/check_netlist.py build/xschem/$$cell.spice $$cell $(PORTS) --status $$status \
+	        --log build/xschem/$$cell.log --log build/xschem/$$cell.out \
+	        || { mv -f build/xschem/$$cell.spice build/xschem/$$cell.spice.failed 2>/dev/null; exit 1; }; \
+	done
+	for bench in $(TESTBENCHES); do \
+	    $(XSCHEM_TB) -N $$bench.spice -l build/xschem/$$bench.log xschem/$$bench.sch >build/xschem/$$bench.out 2>&1; status=$$?; \
+	    python3 xschem/check_netlist.py build/xschem/$$bench.spice --testbench $(SCHEMATICS) --status $$status \
+	        --log build/xschem/$$bench.log --log build/xschem/$$bench.out \
+	        || { mv -f build/xschem/$$bench.spice build/xschem/$$bench.spice.failed 2>/dev/null; exit 1; }; \
+	done
 
 lvs:
 	signoff run signoff/$(CONFIG).toml --only drc,lvs
@@ -56,6 +84,7 @@ test-py: venv
 test: test-tcl
 	$(MAKE) sizing
 	$(MAKE) gds BLOCK=megro
+	$(MAKE) netlist
 	$(MAKE) signoff BLOCK=megro
 	$(MAKE) signoff BLOCK=dtcomp
 	$(MAKE) test-py

@@ -99,9 +99,10 @@ Design review of the plan
      - Headroom per corner, the tail sized for about 15 % margin on both rows, t0 re-derived
        from C_O1 and the limited tail current
      - the study's delay model (t0 re-derived), headroom check and tail sweep on the core
-       schematic; the ``tran`` bench of issue 9 for the rows
-     - study done: S1, delay at ss met with 18 % at X = 7 um, energy at ff met by no X and
-       recorded out of reach beside the offset row; bench open: issue 9
+       schematic; the ``tran`` bench (``xschem/tb_tran.sch``) for the rows
+     - study done: S1, S2, delay at ss met with 18 % at X = 7 um, energy at ff met by no X and
+       recorded out of reach beside the offset row; bench done on the schematic: B1 (delay
+       2.47 ns at ss, energy 314.5 fJ at ff); layout open
    * - B5: O1-gated latch inputs in parallel with the cross-coupled NMOS fight the PMOS after
        the decision, about twice the energy
      - high
@@ -110,7 +111,7 @@ Design review of the plan
      - cell ``lat`` with its ports ``SQ SQB`` (``tests/tcl/xlatch.test``, rows ``lat_tau`` and
        ``lat_sys`` of ``signoff/megro.toml``, whose imbalance bench has the latch inputs in
        series below them); rows ``energy`` and ``saving`` of ``signoff/dtcomp.toml``
-     - xlatch done: R11; schematic open: issue 9
+     - done: R11 (``lat``), B1 (the schematic's energy and saving); layout open
    * - L (below the cut): subcells of the two tails could overwrite each other, and sizes
        under the model bins reach ngspice without a model
      - medium
@@ -123,8 +124,9 @@ Design review of the plan
        energies
      - medium
      - Each block has its own CLK source in the ``tran`` bench
-     - the ``tran`` bench, printing ``energy_fj`` and ``energy_conv_fj`` apart
-     - open: issue 9
+     - the ``tran`` bench, printing ``energy_fj`` and ``energy_conv_fj`` apart; its energy
+       against C VDD^2 of a switched capacitor in ``tests/py/test_tran_bench.py``
+     - done: B1
 
 Second review of the plan
 -------------------------

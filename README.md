@@ -16,7 +16,8 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizing study's sizes) | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
-| `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml` (skeleton), `signoff/dtcomp.limits.toml` (the locked specification) | not built: see `signoff/pending` |
+| `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | schematics judged on the tran bench; no layout yet: see `signoff/pending` |
+| schematics of `dtcomp` and `dtcomp_conv`, tran testbench | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; delay and saving met, energy out of reach |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
 | figures of the library cells | `doc/megro.md` | each with the run that made it |
 
@@ -27,7 +28,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make gds BLOCK=megro     # the main job: draws the library cells into build/
     make test                # the tests
 
-`make test` runs the Tcl tests, the sizing study (`make sizing`, about 15 minutes on 8 cores), builds the cells, runs `signoff run` on `signoff/megro.toml` and
+`make test` runs the Tcl tests, the sizing study (`make sizing`, about 15 minutes on 8 cores), builds the cells, netlists the schematics, runs `signoff run` on `signoff/megro.toml` and
 `signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
 `.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
 `signoff/pending`.
@@ -38,6 +39,7 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
 |---|---|
 | `signoff` | the project's sign-off: DRC (Magic and KLayout), LVS (netgen), extraction, the specification's rows over corners and mismatch. Only `SIGNOFF PASS` is signed off. |
 | Magic 8.3 with the sky130A technology | drawing (`megro`), GDS |
+| xschem 3.4 | the schematics of `dtcomp` and `dtcomp_conv`, and their netlists |
 | ngspice | benches and the sizing study |
 | tcllib | JSON manifests, tcltest |
 | Python 3.11 or newer (pytest comes in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
@@ -145,6 +147,88 @@ cell (LU.2, LU.3) is refused.
 
 Writes `build/gds/NAME.gds`.
 
+## Schematics of dtcomp
+
+The comparator is drawn in xschem on the kit's device symbols. `xschem/dtcomp.sch` has the
+limited tail and `xschem/dtcomp_conv.sch` the conventional one. Both are made of the same
+parts, so their netlists differ only in the tail.
+
+| part | schematic | devices |
+|---|---|---|
+| clock inverters | `dtcomp_clock` | CK1N CK1P (CLK to CLKB), CK2N CK2P (CLKB to CLKD) |
+| pre-amplifier | `dtcomp_preamp` | input pair M3 M4, an array of `in_fingers` instances each, and the O1 resets M6 M7 |
+| limited tail | `dtcomp_tail_limited` | M5 of 2X in series with M14 and M15 of X each, in parallel, gated by O1- and O1+ |
+| conventional tail | `dtcomp_tail_conventional` | M5 of X |
+| latch | `dtcomp_latch` | inputs MIP MIM in series below the cross-coupled MXNP MXNM, cross-coupled MXPP MXPM, resets MRP MRM on CLKD |
+| output inverters | `dtcomp_output` | OPN OPP (LP to OUTP), OMN OMP (LM to OUTN) |
+
+Each part has a symbol of its own name. For a testbench, place `xschem/dtcomp.sym` and
+`xschem/dtcomp_conv.sym`, which have the same pins.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | every PMOS body is on VDD, every NMOS body on VSS |
+| CLK | in | high evaluates, low resets |
+| INP, INN | in | differential input |
+| OUTP, OUTN | out | low in reset; the winning side rises |
+
+Open a schematic with the project's rcfile, which puts xschem's own devices, the kit's symbols
+under `$PDK_ROOT` and `xschem/` on the search path:
+
+    xschem --rcfile xschem/xschemrc xschem/dtcomp.sch
+
+The sizes are typed into the schematics, and a test compares each W, L and instance count with
+`build/sizing.json`. The schematics and symbols are written by `xschem/make_schematics.py` from
+that file, so after a new sizing study you run it and commit what it rewrites:
+
+    python3 xschem/make_schematics.py
+
+Every device carries its own `format`, which passes L, W, nf and the diffusion areas and
+perimeters only, as the sizing study's core does. The kit's symbols would also pass nrd and nrs
+of 0.29/W, about twice the models' own default of 0.14/W, and so a higher source and drain
+resistance. A device added from the kit's symbol without that line is caught by the test that
+compares the netlist with the study's core.
+
+`make netlist` writes `build/xschem/dtcomp.spice` and `build/xschem/dtcomp_conv.spice`. Each
+begins with the block's subcircuit (`.subckt dtcomp VDD VSS CLK INP INN OUTP OUTN`, and
+`dtcomp_conv` with the same pins), followed by the subcircuits of its parts. It holds no
+models and nothing outside a subcircuit. xschem reports its trouble only in its exit status and
+in its log, `build/xschem/CELL.log`, so `xschem/check_netlist.py` reads both and refuses a
+netlist when:
+
+- xschem exits non-zero, or its log has an error or a warning (a missing symbol, an open net,
+  a pin that the symbol and its schematic do not share);
+- a device has a net that xschem named itself (a pin left open);
+- the block's subcircuit is not the first, or its pins are not in the order above;
+- a line stands outside a subcircuit, a subcircuit is not closed, or an instance is neither a
+  kit device nor a subcircuit of the file;
+- a device has m, mult or nf other than 1 (repeat the instance instead, since the kit's
+  mismatch does not shrink with m).
+
+A refused netlist is renamed to `CELL.spice.failed`, and the target fails. Note that both
+netlists define the shared parts, so a deck that includes both holds each part twice. The
+definitions are the same, and ngspice keeps the first with a warning.
+
+### The tran testbench
+
+`xschem/tb_tran.sch` places `dtcomp` beside `dtcomp_conv`, each on its own VDD and CLK
+source (100 MHz, high evaluates), with 10 fF on each output and the inputs at Vcm plus and
+minus Vid/2, Vid changing sign in every reset. `make netlist` writes it to
+`build/xschem/tb_tran.spice`, the deck of the bench `tran` in `signoff/dtcomp.toml`, which
+supplies vdd, vcm, fclk, cload and vid. It prints:
+
+| figure | meaning |
+|---|---|
+| `delay_ns`, `delay_conv_ns` | from CLK's rising 50 % crossing to abs(V(OUTP) - V(OUTN)) = VDD/2, the larger of nine evaluations |
+| `energy_fj`, `energy_conv_fj` | energy from the block's VDD and CLK sources over the eight periods after the first, per comparison |
+| `saving_pct` | 100 (1 - energy_fj / energy_conv_fj) |
+
+A period whose decision is wrong, or less than VDD/2 at the end of evaluation, leaves every
+figure unprinted, so the sign-off reads a miss and never a number. The measures are written by
+`xschem/make_tb_tran.py`: change them there and run it. To try the bench on the schematics:
+
+    signoff sim signoff/dtcomp.toml tran --schematic
+
 ## Make targets
 
 | target | does |
@@ -154,6 +238,7 @@ Writes `build/gds/NAME.gds`.
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
 | `make sizing` | the sizing study: `build/sizing.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
+| `make netlist` | deletes and rewrites `build/xschem/dtcomp.spice`, `dtcomp_conv.spice` and `tb_tran.spice` with xschem, and checks each |
 | `make test` | the project's tests, as CI runs them |
 
 `make cace` and `make mc` are not built yet (see `signoff/pending`).

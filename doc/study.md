@@ -194,6 +194,45 @@ for a bias mirror. To keep 3 sigma inside a 15 % margin, a bias mirror needs a s
 the same current density, finger counts and L, gm/Id stays and the sigma goes as 1 / sqrt(W),
 so `tailm` would need fingers of 3.815 x 0.35 um (S2).
 
+## The schematics on the tran bench
+
+The sizes above are typed into the xschem schematics of `dtcomp` and `dtcomp_conv`, and the
+tran testbench (`xschem/tb_tran.sch`) judges them in `signoff run signoff/dtcomp.toml`. Both
+blocks stand side by side, each on its own VDD and CLK source, with 10 fF on each output and
+Vid = 1 mV changing sign in every reset. The bench reads the delay from CLK's rising 50 %
+crossing to |V(OUTP) - V(OUTN)| = VDD/2 in each of nine evaluations and prints the larger. It
+takes the energy from the VDD and CLK sources over the eight whole periods after the first. A
+period that decides wrong, or not by VDD/2, leaves every figure unprinted, so the sign-off
+reads a miss.
+
+| corner | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % |
+|---|---|---|---|---|---|
+| tt | 1.356 | 1.014 | 262.4 | 389.8 | 32.7 |
+| ss | 2.469 | 1.823 | 208.6 | 283.6 | 26.4 |
+| ff | 0.812 | 0.614 | 314.5 | 516.7 | 39.1 |
+
+Run B1: `signoff run signoff/dtcomp.toml` on the schematics of commit 62a86ec with the xschem
+schematics and the bench added in the working tree. The figures equal S2's, because the
+schematics hold the same devices as the study's core. The delay row (3 ns) and the saving row
+(15 %) are met, and the energy row is missed at every corner, as the study found.
+
+### The crossings
+
+As information beyond the specification, the bench ran once at the two crossings.
+
+| case | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % |
+|---|---|---|---|---|---|
+| ff, 85 C, 1.08 V (run X2) | 1.233 | 0.975 | 316.7 | 414.4 | 23.6 |
+| ss, -40 C, 1.08 V (run X1) | no decision | no decision | | | |
+
+At ss, -40 C, 1.08 V neither block decides in any of the nine periods: the outputs of `dtcomp`
+stay within 1 uV of each other and those of `dtcomp_conv` within 13 mV. The supply floor
+predicted this, since |Vthp| + 1.5 Vthn exceeds 1.08 V there by 19 to 37 % for every L in the
+table. No size mends it, because the thresholds themselves are too high in the cold for that
+supply. The case is listed here and not made a row, and `dtcomp` must not be used with the
+slow process at -40 C and 1.08 V. Other supplies in the cold were not simulated. Runs X1 and X2: `signoff sim signoff/dtcomp.toml tran --schematic --corner ss
+--at temp=-40 --at vdd=1.08`, and the same with `--corner ff --at temp=85`, on the tree of B1.
+
 ## Latch limits
 
 `lat` is the latch of `dtcomp` at the study's sizes, drawn by `megro::xlatch`. The generator
