@@ -211,8 +211,7 @@ reads a miss.
 | ss | 2.469 | 1.823 | 208.6 | 283.6 | 26.4 |
 | ff | 0.812 | 0.614 | 314.5 | 516.7 | 39.1 |
 
-Run B1: `signoff run signoff/dtcomp.toml` on the schematics of commit 62a86ec with the xschem
-schematics and the bench added in the working tree. The figures equal S2's, because the
+Run B1: `signoff run signoff/dtcomp.toml` on the schematics and the bench of commit cdb7f34. The figures equal S2's, because the
 schematics hold the same devices as the study's core. The delay row (3 ns) and the saving row
 (15 %) are met, and the energy row is missed at every corner, as the study found.
 
