@@ -60,10 +60,12 @@ Design review of the plan
      - high
      - C is the charge-equivalent capacitance over the swing the limiter removes, from a C(v)
        sweep on O1
-     - row ``energy_model`` (``tran.model_ratio``); on the study's core schematic at tt, ss
-       and ff, where the single-bias C gives 2.4 to 5.6 and the charge-equivalent C 0.699,
-       0.592 and 0.762
-     - schematic check run: S1, under 0.7 at tt and ss; the row on the bench open: issue 10
+     - row ``energy_model`` (``tran.model_ratio``, the C(v) sweep and the limiter's abs(Vthp)
+       in the tran testbench); on the study's core schematic at tt, ss and ff, where the
+       single-bias C gives 2.4 to 5.6; ``tests/py/test_tran_bench.py`` holds the sweep to a
+       linear C and a step in C, and the ratio to a hand calculation
+     - row judged on the schematic: B2, 0.696, 0.588 and 0.762, missed at tt and ss and
+       listed on ``signoff/pending``; the layout open
    * - O4: one-finger ABBA puts both row ends and both dummies on A's drain, 3 to 4 fF more
        on one output and 4 to 9 mV of offset
      - high

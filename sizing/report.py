@@ -121,6 +121,28 @@ def corner_tables(result):
     return [limits, bench, energy, delay]
 
 
+def model_bench_table(result):
+    """The models' delay and energies beside the core's tran figures, which the tran
+    testbench reads alike on the schematics."""
+    rows = []
+    for c in ("tt", "ss", "ff"):
+        entry = result["corners"][c]
+        t, e = entry["tran"], entry["energy"]
+        model_delay = entry["delay_model"]["total"] * 1e9
+        model_lim = e["eq5_fj"] + e["other_conv_fj"]
+        model_conv = e["eq6_fj"] + e["other_conv_fj"]
+        rows.append([c, f(model_delay), f(t["delay_ns"]), gap(model_delay, t["delay_ns"]),
+                     f(model_lim, 1), f(t["energy_fj"], 1), gap(model_lim, t["energy_fj"]),
+                     f(model_conv, 1), f(t["energy_conv_fj"], 1), gap(model_conv, t["energy_conv_fj"]),
+                     f(e["predicted_saving_pct"], 1), f(t["saving_pct"], 1)])
+    return table(["corner", "delay model, ns", "bench, ns", "gap", "energy model, fJ", "bench, fJ", "gap",
+                  "conv. model, fJ", "conv. bench, fJ", "gap", "saving model, %", "saving bench, %"], rows)
+
+
+def gap(model, bench):
+    return f"{100 * (model / bench - 1):+.0f} %"
+
+
 def tail_table(result):
     rows = []
     for x, by in result["tail"]["sweep"].items():
@@ -188,6 +210,7 @@ def tables(result):
              "### Supply floor", *floor_tables(result),
              "### Tail width", tail_table(result),
              "### The chosen size at the three corners", *corner_tables(result),
+             "### Models against the bench", model_bench_table(result),
              "### Attempts on the unmet rows", attempt_table(result),
              "### Mirror limits", *mirror_tables(result),
              "### Device table", *device_tables(result)]

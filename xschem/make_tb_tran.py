@@ -1,7 +1,8 @@
 """tran testbench writer"""
 
 # Writes xschem/tb_tran.sch: dtcomp beside dtcomp_conv, each on its own supply and clock
-# source, 10 fF on each output, and the measures as a code block. Run it after changing
+# source, 10 fF on each output, a third dtcomp held in evaluation for C(v) on O1+, a copy
+# of the limiter for abs(Vthp), and the measures as a code block. Run it after changing
 # the measures; the .sch it writes is committed.
 
 from pathlib import Path
@@ -54,6 +55,10 @@ end
 let stop = 9 * period
 meas tran spent_lim integ power_lim from=$&period to=$&stop
 meas tran spent_conv integ power_conv from=$&period to=$&stop
+let saved = (spent_conv - spent_lim) / 8
+set saved = "$&saved"
+set rail = "$&rail"
+set wrong = "$&wrong"
 if wrong eq 0
   let value = delay_lim * 1e9
   echo delay_ns = $&value
@@ -68,7 +73,59 @@ if wrong eq 0
 else
   echo $&wrong wrong or undecided periods, no figure printed
 end
+
+* abs(Vthp) of a copy of the limiter: the source-gate voltage that passes 100 nA W / L
+* with abs(Vds) = VDD/2
+dc Vgth 0 1.8 2m
+let source_gate = v(vddth) - v(gth)
+meas dc vthp find source_gate when i(vdth)=LIMITER_CURRENT
+set vthp = "$&vthp"
+
+* C on O1+ of a third dtcomp held in evaluation, both outputs driven, at O1 = 0 and over the
+* swing that the limiters remove, VDD - abs(Vthp) .. VDD, in 16 steps; the mean of C over
+* the swing, by trapezoids, is the charge-equivalent C
+alter Vo1p dc = 0
+alter Vo1m dc = 0
+ac lin 1 1meg 1meg
+let c_single = -imag(i(vo1p)) / (2 * 3.141592653589793 * 1e6)
+set c_single = "$&c_single"
+let level = $rail - $vthp
+set level = "$&level"
+set total = 0
+set first = 1
+repeat 17
+  alter Vo1p dc = $level
+  alter Vo1m dc = $level
+  ac lin 1 1meg 1meg
+  let c = -imag(i(vo1p)) / (2 * 3.141592653589793 * 1e6)
+  let total = $total + c
+  set total = "$&total"
+  if $first eq 1
+    set c_first = "$&c"
+    set first = 0
+  end
+  set c_last = "$&c"
+  let level = $level + $vthp / 16
+  set level = "$&level"
+end
+let c_removed = ($total - ($c_first + $c_last) / 2) / 16
+if (c_removed gt 0) and ($c_single gt 0) and ($wrong eq 0)
+  let value = $saved / (2 * c_removed * $rail * $vthp)
+  echo model_ratio = $&value
+  let value = c_removed * 1e15
+  echo c_removed_ff = $&value
+  let value = $c_single * 1e15
+  echo c_single_ff = $&value
+  echo vthp_v = $vthp
+else
+  echo no capacitance on O1+, or no decisions: no model_ratio printed
+end
 .endc"""
+
+# the limiter's copy for abs(Vthp): the study's W and current density, the limiters' L
+LIMITER_W_UM = 2.0
+LIMITER_L_UM = 0.35
+MEASURES = MEASURES.replace("LIMITER_CURRENT", f"{100e-9 * LIMITER_W_UM / LIMITER_L_UM:.6g}")
 
 CLOCK = "pulse(0 {vdd} {0.5 / fclk} 20p 20p {0.5 / fclk - 20p} {1 / fclk})"
 SIGN_CHANGE = "{1 / fclk - 10p} 10p 10p {1 / fclk - 10p} {2 / fclk}"
@@ -79,8 +136,13 @@ SOURCES = [
     ("Vinp", f"pulse({{vid / 2}} {{-vid / 2}} {SIGN_CHANGE})", "inp", "cm"),
     ("Vinn", f"pulse({{-vid / 2}} {{vid / 2}} {SIGN_CHANGE})", "inn", "cm"),
     ("Vperiod", "{1 / fclk}", "period", "0"),
+    ("Vddcv", "{vdd}", "vddcv", "0"),
+    ("Vo1p", "dc 0 ac 1", "xcv.o1p", "0"), ("Vo1m", "dc 0 ac 1", "xcv.o1m", "0"),
+    ("Vddth", "{vdd}", "vddth", "0"), ("Vgth", "0", "vddth", "gth"), ("Vdth", "{vdd / 2}", "dth", "0"),
 ]
-LOADS = [("Cpl", "outpl"), ("Cnl", "outnl"), ("Cpc", "outpc"), ("Cnc", "outnc")]
+LIMITER_FORMAT = "@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W"
+LOADS = [("Cpl", "outpl"), ("Cnl", "outnl"), ("Cpc", "outpc"), ("Cnc", "outnc"),
+         ("Ccvp", "outpcv"), ("Ccvn", "outncv")]
 BLOCK_PINS = [(0, -100), (0, 100), (-100, -40), (-100, 0), (-100, 40), (100, -40), (100, 0)]
 
 
@@ -105,7 +167,8 @@ def main():
     # the two blocks
     for symbol, name, x, nets in (
             ("dtcomp.sym", "xlim", 0, ["vddl", "0", "clkl", "inp", "inn", "outpl", "outnl"]),
-            ("dtcomp_conv.sym", "xconv", 600, ["vddc", "0", "clkc", "inp", "inn", "outpc", "outnc"])):
+            ("dtcomp_conv.sym", "xconv", 600, ["vddc", "0", "clkc", "inp", "inn", "outpc", "outnc"]),
+            ("dtcomp.sym", "xcv", 1200, ["vddcv", "0", "vddcv", "cm", "cm", "outpcv", "outncv"])):
         lines.append(f"C {{{symbol}}} {x} 0 0 0 {{name={name}}}")
         for (dx, dy), net in zip(BLOCK_PINS, nets):
             label(x + dx, dy, net)
@@ -115,6 +178,13 @@ def main():
         two_pin("vsource.sym", name, -600, -400 + 120 * index, value, plus, minus)
     for index, (name, net) in enumerate(LOADS):
         two_pin("capa.sym", name, 300 + 150 * index, 400, "{cload}", net, "0")
+
+    # the limiter's copy: gate left, source and body up, drain down
+    lines.append(f"C {{sky130_fd_pr/pfet_01v8_lvt.sym}} -300 700 0 0 {{name=th W={LIMITER_W_UM:g} "
+                 f"L={LIMITER_L_UM:g} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X "
+                 f'format="{escaped(LIMITER_FORMAT)}"}}')
+    for (x, y), net in (((-320, 700), "gth"), ((-280, 670), "vddth"), ((-280, 730), "dth"), ((-280, 700), "vddth")):
+        label(x, y, net)
 
     # measures
     lines.append(f'C {{code_shown.sym}} -1100 -400 0 0 {{name=measures only_toplevel=false value="{escaped(MEASURES)}"}}')

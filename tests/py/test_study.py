@@ -194,3 +194,20 @@ def test_a_missed_attempt_is_printed_as_such():
                                            "saving_pct": 37.5}}}}
     text = report.attempt_table(result)
     assert "| slow | a slow one | no decision in time | 250.0 | 37.5 |" in text
+
+
+# models against the bench
+
+def test_model_bench_table_by_hand():
+    corner = {"tran": {"delay_ns": 2.0, "energy_fj": 200.0, "energy_conv_fj": 300.0, "saving_pct": 33.3},
+              "energy": {"eq5_fj": 100.0, "eq6_fj": 220.0, "other_conv_fj": 80.0, "predicted_saving_pct": 40.0},
+              "delay_model": {"total": 1.5e-9}}
+    text = report.model_bench_table({"corners": {"tt": corner, "ss": corner, "ff": corner}})
+    # delay 1.5 against 2.0 ns, energies 180 against 200 fJ and 300 against 300 fJ
+    assert "| tt | 1.500 | 2.000 | -25 % | 180.0 | 200.0 | -10 % | 300.0 | 300.0 | +0 % | 40.0 | 33.3 |" in text
+
+
+def test_model_bench_table_without_a_corner_fails():
+    corner = {"tran": {}, "energy": {}, "delay_model": {}}
+    with pytest.raises(KeyError):
+        report.model_bench_table({"corners": {"tt": corner}})

@@ -27,7 +27,8 @@ DECK = ROOT / "build" / "xschem" / "tb_tran.spice"
 STUDY = ROOT / "build" / "sizing.json"
 RUNS = ROOT / "build" / "tests" / "tran_bench"
 PARAMETERS = {"vcm": 0.6, "fclk": 1e8, "cload": 1e-14, "vid": 0.001}
-FIGURES = ("delay_ns", "delay_conv_ns", "energy_fj", "energy_conv_fj", "saving_pct")
+FIGURES = ("delay_ns", "delay_conv_ns", "energy_fj", "energy_conv_fj", "saving_pct", "model_ratio")
+O1_C = 50e-15
 
 
 def deck():
@@ -60,6 +61,15 @@ def switched_cap(name, c_f, delay_s, sense=1, edge="rise"):
         f".ends {name}", ""])
 
 
+def with_o1(cells, extra=""):
+    """CELLS with 50 fF on nodes o1p and o1m of dtcomp, where the bench drives its C(v) sweep,
+    and EXTRA lines there."""
+    lines = ["Co1p o1p VSS 50f", "Co1m o1m VSS 50f"] + ([extra] if extra else [])
+    head = ".subckt dtcomp VDD VSS CLK INP INN OUTP OUTN"
+    assert cells.count(head) == 1
+    return cells.replace(head, head + "\n" + "\n".join(lines))
+
+
 def core_block(name, tail, sizes):
     """The sizing study's core schematic with its split supplies on VDD."""
     lines = core.subcircuit(f"{name}_core", sizes, tail)
@@ -89,6 +99,8 @@ def cases():
         "falling_edge": (switched_cap("dtcomp", LIMITED_C, LIMITED_DELAY, edge="fall")
                          + switched_cap("dtcomp_conv", CONVENTIONAL_C, CONVENTIONAL_DELAY), deck(), "tt"),
         "no_cells": ("", deck(), "tt"),
+        "linear_o1": (with_o1(KNOWN), deck(), "tt"),
+        "short_vth_sweep": (with_o1(KNOWN), deck().replace("dc Vgth 0 1.8 2m", "dc Vgth 0 0.1 2m"), "tt"),
         "cut_deck": (KNOWN, deck().split(".control")[0] + ".control\nrun\n", "tt"),
         "core": (core_block("dtcomp", "limited", study()["sizes"])
                  + core_block("dtcomp_conv", "conventional", study()["sizes"]), deck(), "tt"),
@@ -157,6 +169,10 @@ def test_core_reads_the_studys_figures(logs):
                         ("energy_fj", "energy_fj"), ("energy_conv_fj", "energy_conv_fj"),
                         ("saving_pct", "saving_pct")):
         assert read_figure(log, figure) == pytest.approx(expected[key], rel=0.005), figure
+    energy = study()["corners"]["tt"]["energy"]
+    assert read_figure(log, "model_ratio") == pytest.approx(energy["model_ratio"], rel=0.01)
+    assert read_figure(log, "c_single_ff") == pytest.approx(energy["c_single_ff"], rel=0.005)
+    assert read_figure(log, "vthp_v") == pytest.approx(energy["vthp"], abs=0.001)
 
 
 # the netlist's own check
@@ -172,20 +188,22 @@ def test_the_testbench_passes_its_check():
     assert check_netlist.testbench_problems(DECK, BLOCKS, logs=LOGS) == []
 
 
-@pytest.mark.parametrize("old,new,match", [
-    ("xconv vddc 0 clkc inp inn outpc outnc dtcomp_conv\n", "", "places no dtcomp_conv"),
-    ("xlim vddl 0 clkl inp inn outpl outnl dtcomp\n", "xlim vddl 0 clkl inp inn outpl outnl dtcomp_conv\n",
-     r"places no dtcomp$"),
-    (".endc\n", ".endc\n.control\nrun\n.endc\n", "2 '.control' lines"),
-    (".endc\n", "", "0 '.endc' lines"),
-    ("Cpl outpl 0", "Cpl net4 0", "unnamed net"),
-    ("Vcm cm 0 {vcm}\n", "*  Vcm -  vsource  IS MISSING !!!!\n", "IS MISSING"),
+@pytest.mark.parametrize("changes,match", [
+    ([("xconv vddc 0 clkc inp inn outpc outnc dtcomp_conv\n", "")], "places no dtcomp_conv"),
+    ([("xlim vddl 0 clkl inp inn outpl outnl dtcomp\n", "xlim vddl 0 clkl inp inn outpl outnl dtcomp_conv\n"),
+      ("xcv vddcv 0 vddcv cm cm outpcv outncv dtcomp\n", "")], r"places no dtcomp$"),
+    ([(".endc\n", ".endc\n.control\nrun\n.endc\n")], "2 '.control' lines"),
+    ([(".endc\n", "")], "0 '.endc' lines"),
+    ([("Cpl outpl 0", "Cpl net4 0")], "unnamed net"),
+    ([("Vcm cm 0 {vcm}\n", "*  Vcm -  vsource  IS MISSING !!!!\n")], "IS MISSING"),
 ])
-def test_a_garbled_testbench_is_refused(tmp_path, old, new, match):
+def test_a_garbled_testbench_is_refused(tmp_path, changes, match):
     text = DECK.read_text()
-    assert text.count(old) >= 1, f"{old!r} is not in the testbench"
+    for old, new in changes:
+        assert text.count(old) >= 1, f"{old!r} is not in the testbench"
+        text = text.replace(old, new, 1)
     path = tmp_path / "tb_tran.spice"
-    path.write_text("* deliberate test fault: a garbled testbench netlist\n" + text.replace(old, new, 1))
+    path.write_text("* deliberate test fault: a garbled testbench netlist\n" + text)
     found = check_netlist.testbench_problems(path, BLOCKS)
     print(found)
     assert any(re.search(match, problem) for problem in found), found
@@ -195,3 +213,56 @@ def test_a_missing_testbench_or_log_is_refused(tmp_path):
     assert any("no netlist" in p for p in check_netlist.testbench_problems(tmp_path / "tb.spice", BLOCKS))
     assert any("no xschem log" in p for p in check_netlist.testbench_problems(DECK, BLOCKS, logs=[tmp_path / "x.log"]))
     assert any("exited 10" in p for p in check_netlist.testbench_problems(DECK, BLOCKS, status=10))
+
+
+# the energy model's measures
+
+def test_linear_capacitance_reads_back(logs):
+    log = logs["linear_o1"]
+    assert read_figure(log, "c_removed_ff") == pytest.approx(O1_C * 1e15, rel=0.005)
+    assert read_figure(log, "c_single_ff") == pytest.approx(O1_C * 1e15, rel=0.005)
+
+
+def test_model_ratio_by_hand(logs):
+    # saved C VDD^2 between the two stand-ins, over 2 C_O1 VDD abs(Vthp)
+    log = logs["linear_o1"]
+    vthp = read_figure(log, "vthp_v")
+    saved = (CONVENTIONAL_C - LIMITED_C) * 1.2 ** 2
+    assert read_figure(log, "model_ratio") == pytest.approx(saved / (2 * O1_C * 1.2 * vthp), rel=0.01)
+
+
+def test_a_step_in_c_reads_back(logs):
+    # 50 fF more on O1+ above a threshold half a step past the middle of the swing: 8.5 of
+    # the 16 steps at 50 fF and 7.5 at 100 fF
+    vthp = read_figure(logs["linear_o1"], "vthp_v")
+    threshold = 1.2 - vthp + 8.5 * vthp / 16
+    # Cextra's far end follows O1+ below the threshold, so it carries no signal there, and
+    # stands still above it
+    extra = (f"Cextra o1p follow 50f\n"
+             f"Efollow follow VSS vol='v(o1p, VSS) * (1 - u(v(o1p, VSS) - {threshold:.6g}))'")
+    log = run_case("step_o1", with_o1(KNOWN, extra), deck(), "tt")
+    assert read_figure(log, "c_removed_ff") == pytest.approx((8.5 * 50 + 7.5 * 100) / 16, rel=0.01)
+    assert read_figure(log, "c_single_ff") == pytest.approx(50, rel=0.01)
+
+
+def test_vthp_is_the_studys_threshold(logs):
+    table = study()["devices"]["vth"]["pfet_01v8_lvt"]["tt"]["0.35"]
+    vthp = read_figure(logs["linear_o1"], "vthp_v")
+    assert vthp == pytest.approx(table["cc"], abs=0.002)
+    assert abs(vthp - table["bsim"]) < 0.1
+
+
+def test_no_ratio_without_a_capacitance_or_a_threshold(logs):
+    assert "no capacitance on O1+" in logs["known"]
+    for case in ("known", "short_vth_sweep"):
+        with pytest.raises(AvtError):
+            read_figure(logs[case], "model_ratio")
+    assert read_figure(logs["short_vth_sweep"], "energy_fj") > 0
+
+
+def test_limiter_copy_is_the_studys_limiter():
+    sizes = study()["sizes"]
+    match = re.search(r"^Xth .* L=([0-9.]+) W=([0-9.]+)$", DECK.read_text(), re.MULTILINE)
+    assert match, "no limiter copy in the testbench"
+    assert float(match.group(1)) == pytest.approx(sizes["lim_l"])
+    assert float(match.group(2)) == pytest.approx(2.0)

@@ -222,9 +222,14 @@ supplies vdd, vcm, fclk, cload and vid. It prints:
 | `delay_ns`, `delay_conv_ns` | from CLK's rising 50 % crossing to abs(V(OUTP) - V(OUTN)) = VDD/2, the larger of nine evaluations |
 | `energy_fj`, `energy_conv_fj` | energy from the block's VDD and CLK sources over the eight periods after the first, per comparison |
 | `saving_pct` | 100 (1 - energy_fj / energy_conv_fj) |
+| `model_ratio` | the saving energy_conv_fj - energy_fj over eq. 6 minus eq. 5, 2 C VDD abs(Vthp) |
+| `c_removed_ff`, `c_single_ff` | C on O1+ of a third `dtcomp` held in evaluation: its mean over VDD - abs(Vthp) .. VDD, and its value at O1 = 0 |
+| `vthp_v` | abs(Vthp) of a copy of the limiter, 2 um wide, at 100 nA W / L and abs(Vds) = VDD/2 |
 
 A period whose decision is wrong, or less than VDD/2 at the end of evaluation, leaves every
-figure unprinted, so the sign-off reads a miss and never a number. The measures are written by
+figure unprinted, so the sign-off reads a miss and never a number. The C(v) sweep drives the
+third block's internal nets `xcv.o1p` and `xcv.o1m`, so a layout of `dtcomp` must label O1P and
+O1M in its top cell for the bench to reach them. The measures are written by
 `xschem/make_tb_tran.py`: change them there and run it. To try the bench on the schematics:
 
     signoff sim signoff/dtcomp.toml tran --schematic

@@ -123,6 +123,13 @@ charges makes the difference. Note too that `dtcomp`'s clock inverter drives an 
 wide, so its clock takes 6 to 8 fJ more, while its latch takes 7 to 13 fJ less, and both enter
 the simulated saving.
 
+The tran testbench measures `model_ratio` itself, on the schematics at each corner: C(v) on O1+
+of a third `dtcomp` held in evaluation, both outputs driven, in 17 points over VDD - |Vthp| ..
+VDD, and |Vthp| of a copy of the limiter by the same constant-current method, in the same run.
+It reads 0.696, 0.588 and 0.762 at tt, ss and ff (run B2), within 1 % of the study's figures,
+so the `energy_model` row is missed at tt and ss on the schematic. At tt the bench's C removed is
+284.9 fF against a single-bias C of 50.7 fF at O1 = 0, which would put the ratio at 3.9.
+
 Eq. 7's 22 to 25 % counts the pre-amp alone. With the latch, clock and outputs counted as the
 conventional block spends them, eq. 5 and 6 predict a saving of 44.3 to 50.3 %, against 26.4 to
 39.1 % simulated (S2). The row stays open on `signoff/pending` with these figures.
@@ -211,7 +218,8 @@ reads a miss.
 | ss | 2.469 | 1.823 | 208.6 | 283.6 | 26.4 |
 | ff | 0.812 | 0.614 | 314.5 | 516.7 | 39.1 |
 
-Run B1: `signoff run signoff/dtcomp.toml` on the schematics and the bench of commit cdb7f34. The figures equal S2's, because the
+Run B1: `signoff run signoff/dtcomp.toml` on the schematics and the bench of commit cdb7f34. Run
+B2: the same with `model_ratio` added to the bench, which leaves the figures above as they were. The figures equal S2's, because the
 schematics hold the same devices as the study's core. The delay row (3 ns) and the saving row
 (15 %) are met, and the energy row is missed at every corner, as the study found.
 
@@ -272,6 +280,152 @@ from one AC analysis of the same latch and loads with the outputs driven in oppo
 full Miller capacitance, which the 60 ps of regeneration leave no time to build, so C / gm_eff
 reads high. The schematic reads 149 ps at ss and 27 ps at ff, and the extracted `lat` 2.1 times
 as much at each corner, 318 ps at ss (*megro library cells: figures*, runs R11 and R12).
+
+## Models against the bench
+
+The tran testbench reads the same delay and energies on the xschem schematics (run B1) as the
+study's own tran deck on its core (S2), so the table *Models against the bench* at the end of
+this page holds the models against both. The project's aim is a delay within 20 % and an
+energy within 10 %.
+
+The energy model of the conventional block, eq. 6 plus the latch, clock and output energy that
+the bench gives that block, lies within 1 to 2 % of the bench at every corner (S2). The model of
+the limited block, eq. 5 plus the same shares, reads 17 to 24 % low. The whole gap is in the
+pre-amplifier: at tt the limited pre-amplifier takes 177.9 fJ against eq. 5's 124.1 fJ, a
+difference of 53.8 fJ, while the block's model and bench differ by 50.9 fJ. Eq. 5 counts the
+charge that lifts both pre-amp outputs to VDD - |Vthp|, and O1 does end there (the energy-model
+table). The charge that the limited pre-amplifier draws beyond it is not on O1. The study has
+not yet shown where it goes. The tail's own nodes, which recharge in every period and which
+eq. 5 leaves out, are the first candidate.
+
+The delay model reads 28 to 39 % under the bench (S2), past the aim of 20 %. The largest part of
+the gap is t_charge, as the section on the delay model says.
+
+## Area budget
+
+The specification holds `dtcomp` to 600 um2 of bounding box. Before the block is laid out, its
+area is estimated from the megro cells at the study's sizes. `blocks/dtcomp_budget.tcl` draws
+each matched primitive of the block with its own ring, estimates the devices that megro has no
+primitive for, and totals the parts for several floorplans against the area row, whose limit it
+reads from the specification. It writes its cells into a build folder of its own and stops with
+an error when that folder holds no `sizing.json`:
+
+    mkdir -p build/budget && cp build/sizing.json build/budget/
+    MEGRO_BUILD=build/budget MEGRO_SCRIPT=blocks/dtcomp_budget.tcl magic -dnull -noconsole megro/run.tcl </dev/null
+
+Each part is printed as `budget: NAME W H AREA KIND`, its box with the ring in um and um2, where
+KIND is `drawn`, `half`, `estimate` or `shared`. Each floorplan is printed as
+`total: FLOORPLAN PARTS ROUTING TOTAL LIMIT NAMES`. `tests/py/test_area_budget.py` runs the
+script and holds every figure below to the run.
+
+Run A1: `blocks/dtcomp_budget.tcl` on commit 0cd01d5 with the working tree, on the sizes of
+run S2. Every figure in this section is A1's.
+
+### Parts
+
+Every ring is 0.5 um wide, an n-tap ring around p devices and a p-tap ring around n devices and
+the latch. Each primitive keeps a common-centroid pattern and one dummy at each row end.
+
+| part | devices | kind | size and layout | box with ring, um | area, um2 | run |
+|---|---|---|---|---|---|---|
+| `input_2x8` | M3, M4 | primitive | `pfet_01v8_lvt`, ABBAABBA/BAABBAAB, 7.04 x 0.35 um fingers, as `pair_p` | 19.12 x 20.95 | 400.6 | A1 |
+| `input_1x16` | M3, M4 | primitive | the same devices in one row, ABBAABBAABBAABBA, 7.04 x 0.35 um | 24.31 x 11.59 | 281.8 | A1 |
+| `input_1x8` | M3, M4 | primitive | one row, ABBAABBA, 14.08 x 0.35 um | 14.07 x 18.63 | 262.1 | A1 |
+| `input_1x4` | M3, M4 | primitive | one row, ABBA, 28.16 x 0.35 um | 8.95 x 32.71 | 292.8 | A1 |
+| `limiters` | M14, M15 | primitive | `pfet_01v8_lvt`, ABBA, 1.75 x 0.35 um | 8.95 x 6.30 | 56.4 | A1 |
+| `tail` | M5 | half a primitive | `pfet_01v8_lvt`, ABBA of two M5s, 3.5 x 0.35 um, halved | 8.95 x 8.05 | 36.0 | A1 |
+| `latch_inputs` | MIP, MIM | primitive | `nfet_01v8_lvt`, ABBA, 1.5 x 0.5 um | 9.81 x 5.60 | 54.9 | A1 |
+| `latch` | MXNP, MXNM, MXPP, MXPM | primitive | `megro::xlatch`, n 0.5 x 0.15 um, p 0.42 x 0.35 um, as `lat` | 6.03 x 7.52 | 45.3 | A1 |
+| `o1_resets` | M6, M7 | estimate | `nfet_01v8`, 1.0 x 0.15 um | 4.31 x 4.55 | 19.6 | A1 |
+| `latch_resets` | MRP, MRM | estimate | `pfet_01v8`, 0.42 x 0.15 um | 4.35 x 4.92 | 21.4 | A1 |
+| `clock_n` | CK1N, CK2N | estimate | `nfet_01v8`, 1.0 x 0.15 um | 4.31 x 4.55 | 19.6 | A1 |
+| `clock_p` | CK1P, CK2P | estimate | `pfet_01v8`, 2.0 x 0.15 um | 5.23 x 5.50 | 28.8 | A1 |
+| `output_n` | OPN, OMN | estimate | `nfet_01v8`, 0.42 x 0.15 um | 3.43 x 4.47 | 15.3 | A1 |
+| `output_p` | OPP, OMP | estimate | `pfet_01v8`, 0.84 x 0.15 um | 5.23 x 4.92 | 25.7 | A1 |
+| `shared_p_input_2x8` | `input_2x8`, `limiters`, `tail`, the p estimates | one ring a well | one n-tap ring | 24.09 x 20.95 | 504.7 | A1 |
+| `shared_p_input_1x16` | `input_1x16`, the same | one ring a well | one n-tap ring | 33.91 x 11.59 | 393.0 | A1 |
+| `shared_p_input_1x8` | `input_1x8`, the same | one ring a well | one n-tap ring | 19.72 x 18.63 | 367.3 | A1 |
+| `shared_p_input_1x4` | `input_1x4`, the same | one ring a well | one n-tap ring | 12.05 x 32.71 | 394.0 | A1 |
+| `shared_n` | `latch`, `latch_inputs`, the n estimates | one ring a well | one p-tap ring | 16.48 x 7.52 | 123.9 | A1 |
+
+The input pair keeps the study's 16 fingers of 7.04 um a device in every choice, so that its
+gate area and its mismatch stay those of `pair_p`. The latch inputs and the limiters take one
+row of ABBA, the fewest units that a common-centroid row holds, with each device's width in four
+fingers. megro draws no single device, so M5 is drawn as a pair of two M5s and half its box is
+counted.
+
+The resets and the inverters are estimated as a megro row would draw each device: a unit of two
+fingers around its drain where half the width is a legal finger (0.42 um or more), else one
+finger, with the row's three metal 2 buses on each side. The two devices of a part stand a
+diffusion spacing apart, in their own ring. Each inverter pair is split into its n and its p
+devices, since each well takes its own ring.
+
+megro cannot draw one ring around several primitives. `megro::guardring` rings the cell of one
+megro command, and placing primitives together is the work of `megro::block`, which is not built
+yet. The shared rings are therefore estimated. Each member's box without its ring is grown by
+0.34 um, the n-diffusion to n-well spacing and the widest that two neighbouring cells need. The
+members are packed without gaps into a rectangle as tall as the tallest member, and one ring is
+put around it. The ring's reach (rules LU.2 and LU.3) is checked as if the whole rectangle were
+diffusion. The latch inputs are n devices and cannot share the input pair's n-tap ring, so they
+share the latch's p-tap ring instead, with every other n device of the block.
+
+### Routing allowance
+
+The allowance for routing is 20 % of the sum of the parts. This is a common rule of thumb for
+a block placed by hand, not a measurement. Each part's box already holds its own buses and metal
+3 tracks, so the allowance covers only the channels between the parts and the gaps that parts of
+unequal shape leave in a rectangle. Note that both kinds of floorplan count their boxes as if
+they packed without gaps, so the allowance must cover those gaps in both.
+
+### Totals
+
+| floorplan | input pair | rings | parts, um2 | routing, um2 | total, um2 | against 600 um2 | run |
+|---|---|---|---|---|---|---|---|
+| `rings_input_2x8` | `input_2x8` | one a part | 723.7 | 144.7 | 868.4 | 268.4 over | A1 |
+| `rings_input_1x16` | `input_1x16` | one a part | 604.9 | 121.0 | 725.9 | 125.9 over | A1 |
+| `rings_input_1x8` | `input_1x8` | one a part | 585.3 | 117.1 | 702.3 | 102.3 over | A1 |
+| `rings_input_1x4` | `input_1x4` | one a part | 615.9 | 123.2 | 739.1 | 139.1 over | A1 |
+| `wells_input_2x8` | `input_2x8` | one a well | 628.6 | 125.7 | 754.3 | 154.3 over | A1 |
+| `wells_input_1x16` | `input_1x16` | one a well | 516.9 | 103.4 | 620.3 | 20.3 over | A1 |
+| `wells_input_1x8` | `input_1x8` | one a well | 491.2 | 98.2 | 589.5 | 10.5 under | A1 |
+| `wells_input_1x4` | `input_1x4` | one a well | 517.9 | 103.6 | 621.5 | 21.5 over | A1 |
+
+### What the layout must take
+
+With the input pair drawn as `pair_p` and one ring a part, `dtcomp` takes 868.4 um2, 268.4 um2
+over the row. At a 20 % allowance the row leaves 500 um2 for the parts, and the parts take
+723.7 um2, of which the input pair is 400.6. The input pair is the primitive that must shrink,
+and no single choice shrinks it enough. The layout must take both of the following:
+
+- One row of ABBAABBA with 14.08 um fingers for the input pair, 262.1 um2 against 400.6. Two
+  rows cost more than one, because the second row adds a set of buses between the rows and puts
+  the drain tracks beyond the row ends. Of the one-row choices, 14.08 um fingers give the
+  smallest box. The buses above and below a row cost in proportion to its length, and the row
+  ends and the ring in proportion to its height, so the squarest of the three is the smallest.
+- One ring a well in place of one a primitive. One n-tap ring surrounds the input pair, the
+  limiters, M5 and the small p devices, and one p-tap ring the latch, the latch inputs and the
+  small n devices. With the one-row pair this takes the parts from 585.3 to 491.2 um2.
+
+Together they give 589.5 um2, 10.5 um2 under the row, with 8.8 um2 of the 500 um2 for parts
+unused. That margin is smaller than the doubt in the allowance, since the floorplan meets the
+row only while the routing takes 22.1 % of the parts or less. With one ring a primitive, even the
+one-row pair leaves the block 102.3 um2 over, and the input pair's box would have to fall by a
+further 85.3 um2, to 176.9 um2. Any growth of the pair's gate area, for example to win back
+offset margin, must be paid for elsewhere in the block.
+
+Note too that the boxes are those of the drawn layers, from each cell's manifest. The area row
+is judged on the bounding box of the GDS that Magic writes, which grows the p implant around a
+p-tap ring by about 0.25 um on each side: `pair_n` reads 84.0 um2 in the sign-off against 79.5
+um2 drawn, and `lat` 48.8 against 45.3 (*megro library cells: figures*, run R11). An n-tap
+ring's n-well is drawn already, so `pair_p` reads the same either way. Where a p-tap ring forms
+an edge of the block, the block's box grows by up to 0.5 um in that direction, some 10 um2 on a
+block of about 24 um a side, which takes the 10.5 um2 margin of the best floorplan to about
+nothing.
+
+The budget's cells are drawn for their area only. The one-row pair is a new layout of
+`pair_p`. Before the block takes it, the library's sign-off rows for the pair's systematic
+offset, drain capacitance balance and mismatch must be run on it, since their signed-off figures
+are those of the two-row layout (*megro library cells: figures*, run R6).
 
 ## Tables
 
@@ -375,6 +529,14 @@ Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio
 | tt | 0.103 | 0.266 | 0.105 | 0.266 | 0.192 | 0.930 | 1.356 | -31 % |
 | ss | 0.156 | 0.545 | 0.238 | 0.579 | 0.269 | 1.787 | 2.469 | -28 % |
 | ff | 0.061 | 0.143 | 0.057 | 0.087 | 0.147 | 0.497 | 0.812 | -39 % |
+
+### Models against the bench
+
+| corner | delay model, ns | bench, ns | gap | energy model, fJ | bench, fJ | gap | conv. model, fJ | conv. bench, fJ | gap | saving model, % | saving bench, % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.930 | 1.356 | -31 % | 211.5 | 262.4 | -19 % | 395.1 | 389.8 | +1 % | 46.5 | 32.7 |
+| ss | 1.787 | 2.469 | -28 % | 159.3 | 208.6 | -24 % | 286.0 | 283.6 | +1 % | 44.3 | 26.4 |
+| ff | 0.497 | 0.812 | -39 % | 261.6 | 314.5 | -17 % | 526.9 | 516.7 | +2 % | 50.3 | 39.1 |
 
 ### Attempts on the unmet rows
 
