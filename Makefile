@@ -18,7 +18,12 @@ PORTS      := VDD VSS CLK INP INN OUTP OUTN
 # The tops are written as subcircuits here only, so a testbench netlisted with the same rcfile keeps its own top level.
 XSCHEM_TB  := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
 XSCHEM     := $(XSCHEM_TB) --tcl 'set top_is_subckt 1'
-TESTBENCHES := tb_tran
+TESTBENCHES := tb_tran tb_offset
+BLOCKS_tb_tran := dtcomp dtcomp_conv
+BLOCKS_tb_offset := dtcomp
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
@@ -26,7 +31,7 @@ CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlv
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 
-.PHONY: gds lvs pex signoff sizing netlist test test-tcl test-py venv clean
+.PHONY: gds lvs pex signoff sizing netlist test test-tcl test-py venv clean mc
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -47,9 +52,10 @@ netlist:
 	        --log build/xschem/$$cell.log --log build/xschem/$$cell.out \
 	        || { mv -f build/xschem/$$cell.spice build/xschem/$$cell.spice.failed 2>/dev/null; exit 1; }; \
 	done
-	for bench in $(TESTBENCHES); do \
+	for entry in $(foreach b,$(TESTBENCHES),$(b):$(subst $(space),$(comma),$(BLOCKS_$(b)))); do \
+	    bench=$${entry%%:*}; blocks=$$(echo $${entry#*:} | tr , ' '); \
 	    $(XSCHEM_TB) -N $$bench.spice -l build/xschem/$$bench.log xschem/$$bench.sch >build/xschem/$$bench.out 2>&1; status=$$?; \
-	    python3 xschem/check_netlist.py build/xschem/$$bench.spice --testbench $(SCHEMATICS) --status $$status \
+	    python3 xschem/check_netlist.py build/xschem/$$bench.spice --testbench $$blocks --status $$status \
 	        --log build/xschem/$$bench.log --log build/xschem/$$bench.out \
 	        || { mv -f build/xschem/$$bench.spice build/xschem/$$bench.spice.failed 2>/dev/null; exit 1; }; \
 	done
@@ -72,6 +78,14 @@ venv: $(VENV)/bin/pytest
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest
+
+# The offset over N mismatch samples at tt, and its report doc/mc.md with a histogram.
+N ?= 500
+mc: venv netlist
+	$(VENV)/bin/pip install -q matplotlib
+	rm -rf build/mc
+	signoff sim signoff/dtcomp.toml offset --schematic --corner tt --samples $(N) -j $(JOBS) --out build/mc
+	$(PYTHON) -m sizing.mc_report build/mc --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
 
 # The study's ngspice runs go JOBS at a time, one thread each.
 sizing: venv
