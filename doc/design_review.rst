@@ -38,9 +38,12 @@ Design review of the plan
      - Bracket +-VDD/4 with both ends checked, a 20-period ramp around the bisection result,
        and a failed measure for an offset outside the bracket or a ramp with no flip
        (architecture section 5.2)
-     - the fault entry of ``tests/faults/halve_input_w.patch`` (``fails = "spec:offset_ss"``) in
-       ``signoff/dtcomp.toml``, on the offset bench of issue 11
-     - open: bench in issue 11, fault not filed yet
+     - the offset testbench (``xschem/tb_offset.sch``), whose bracket, bisection and ramp
+       ``tests/py/test_offset_bench.py`` holds to stand-in comparators (an offset just outside
+       the bracket and a ramp with no flip give no figure); the fault entry of
+       ``tests/faults/halve_input_w.patch`` (``fails = "spec:offset_ss"``) in
+       ``signoff/dtcomp.toml`` comes with the faults
+     - bench done on the schematic: B3; fault not filed yet
    * - L2: Magic exits 0 after a Tcl error, so a refused option, a crashed test or a failed
        build passes and the old .mag is judged
      - high

@@ -82,7 +82,8 @@ def report(values, run, limit_mv=3.0):
     return "\n".join([
         "# Offset over mismatch",
         "",
-        "This page is written by `make mc` (`sizing/mc_report.py`); do not edit it by hand.",
+        "`make mc` writes this page and its histogram with `sizing/mc_report.py`, and rewrites both "
+        "on every run.",
         "",
         f"`dtcomp`'s input-referred offset at tt by the offset testbench's bisection, one fixed-seed "
         f"mismatch sample a run, on the schematic until the layout exists. Run {run}.",

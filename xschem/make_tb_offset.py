@@ -124,10 +124,8 @@ end
 def main():
     bench = Testbench("xschem/make_tb_offset.py")
     bench.block("dtcomp.sym", "xdut", 0, ["vdd", "0", "clk", "inp", "inn", "outp", "outn"])
-    for index, (name, value, plus, minus) in enumerate(SOURCES):
-        bench.two_pin("vsource.sym", name, -600, -400 + 120 * index, value, plus, minus)
-    for index, (name, net) in enumerate(LOADS):
-        bench.two_pin("capa.sym", name, 300 + 150 * index, 400, "{cload}", net, "0")
+    bench.sources(SOURCES)
+    bench.loads(LOADS)
     bench.code("measures", MEASURES, -1100, -400)
     bench.title("offset: dtcomp by bisection and by a slow ramp, one mismatch sample a run", -400, -560)
     bench.write(SCHEMATIC)

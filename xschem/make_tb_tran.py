@@ -156,10 +156,8 @@ def main():
     bench.block("dtcomp.sym", "xcv", 1200, ["vddcv", "0", "vddcv", "cm", "cm", "outpcv", "outncv"])
 
     # sources and loads
-    for index, (name, value, plus, minus) in enumerate(SOURCES):
-        bench.two_pin("vsource.sym", name, -600, -400 + 120 * index, value, plus, minus)
-    for index, (name, net) in enumerate(LOADS):
-        bench.two_pin("capa.sym", name, 300 + 150 * index, 400, "{cload}", net, "0")
+    bench.sources(SOURCES)
+    bench.loads(LOADS)
 
     # the limiter's copy: gate left, source and body up, drain down
     bench.lines.append(f"C {{sky130_fd_pr/pfet_01v8_lvt.sym}} -300 700 0 0 {{name=th W={LIMITER_W_UM:g} "

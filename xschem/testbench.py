@@ -31,6 +31,16 @@ class Testbench:
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
+    def sources(self, sources):
+        """Voltage sources (name, value, plus, minus) in a column on the left."""
+        for index, (name, value, plus, minus) in enumerate(sources):
+            self.two_pin("vsource.sym", name, -600, -400 + 120 * index, value, plus, minus)
+
+    def loads(self, loads):
+        """Load capacitors of {cload} (name, net) in a row below the blocks."""
+        for index, (name, net) in enumerate(loads):
+            self.two_pin("capa.sym", name, 300 + 150 * index, 400, "{cload}", net, "0")
+
     def code(self, name, text, x, y):
         self.lines.append(f'C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value="{escaped(text)}"}}')
 

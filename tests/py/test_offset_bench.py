@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tests" / "py"))
 
 from sizing import spice  # noqa: E402
 from sizing.avt import AvtError, read_figure  # noqa: E402
-from test_pair_bench import ngspice, pdk_root  # noqa: E402
+import bench_runs  # noqa: E402
 
 DECK = ROOT / "build" / "xschem" / "tb_offset.spice"
 RUNS = ROOT / "build" / "tests" / "offset_bench"
@@ -29,11 +29,7 @@ RAMP_STARTS = 6e-9
 
 
 def deck():
-    """The netlisted bench without its own copies of the cells, as signoff drops them."""
-    if not DECK.is_file():
-        pytest.fail(f"no {DECK}: run `make netlist` first")
-    return re.sub(r"^\.subckt\b.*?^\.ends\b[^\n]*\n?", "", DECK.read_text(),
-                  flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return bench_runs.without_cells(DECK)
 
 
 def comparator(offset_v, ramp_offset_v=None):
@@ -69,14 +65,7 @@ def run_case(case):
     text = deck()
     if change == "cut":
         text = text.split(".control")[0] + ".control\nop\n"
-    parameters = " ".join(f"{name}={value:g}" for name, value in dict(PARAMETERS, vdd=VDD).items())
-    head = (f"* offset bench, case {case}\n"
-            f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".temp 27\n.param {parameters}\n")
-    try:
-        return ngspice(RUNS / case, head + cells + text)
-    except AssertionError as error:
-        return f"ngspice failed: {error}"
+    return bench_runs.run(RUNS / case, f"offset bench, case {case}", cells, text, "tt", PARAMETERS)
 
 
 @pytest.fixture(scope="module")

@@ -103,10 +103,11 @@ def attributes(text):
 
 
 def schematic_devices(folder):
-    """{(schematic, device): attributes} of every kit device placed in FOLDER's schematics."""
+    """{(schematic, device): attributes} of every kit device placed in FOLDER's block
+    schematics; the testbenches (tb_*) hold devices of their own."""
     found = {}
     pattern = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{([^{}]*)\}\s*$", re.MULTILINE)
-    for path in sorted(Path(folder).glob("*.sch")):
+    for path in sorted(Path(folder).glob("dtcomp*.sch")):
         text = path.read_text()
         records = pattern.findall(text)
         assert len(records) == text.count("{sky130_fd_pr/"), f"{path.name}: a device record that does not parse"

@@ -2,8 +2,8 @@
 blocks, assembled as signoff assembles a run: a title, the kit's models, the corner's
 parameters, the cells, then the deck without its own copies of the cells.
 
-Second methods: a switched capacitor whose energy and delay are known by hand, and the
-sizing study's core schematic, whose figures the study's own tran deck has measured.
+Second methods: a switched capacitor, whose energy and delay a hand calculation gives, and
+the sizing study's core schematic, whose figures the study's own tran deck has measured.
 """
 
 import json
@@ -19,9 +19,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "py"))
 
-from sizing import core, spice  # noqa: E402
+from sizing import core  # noqa: E402
 from sizing.avt import AvtError, read_figure  # noqa: E402
-from test_pair_bench import ngspice, pdk_root  # noqa: E402
+import bench_runs  # noqa: E402
 
 DECK = ROOT / "build" / "xschem" / "tb_tran.spice"
 STUDY = ROOT / "build" / "sizing.json"
@@ -32,11 +32,7 @@ O1_C = 50e-15
 
 
 def deck():
-    """The netlisted bench without its own copies of the cells, as signoff drops them."""
-    if not DECK.is_file():
-        pytest.fail(f"no {DECK}: run `make netlist` first")
-    text = DECK.read_text()
-    return re.sub(r"^\.subckt\b.*?^\.ends\b[^\n]*\n?", "", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return bench_runs.without_cells(DECK)
 
 
 def switched_cap(name, c_f, delay_s, sense=1, edge="rise"):
@@ -108,15 +104,7 @@ def cases():
 
 
 def run_case(case, cells, text, corner):
-    process, vdd, temp = spice.corner(corner)
-    parameters = " ".join(f"{name}={value:g}" for name, value in dict(PARAMETERS, vdd=vdd).items())
-    head = (f"* tran bench, case {case}\n"
-            f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
-            f".temp {temp}\n.param {parameters}\n")
-    try:
-        return ngspice(RUNS / case, head + cells + text)
-    except AssertionError as error:
-        return f"ngspice failed: {error}"
+    return bench_runs.run(RUNS / case, f"tran bench, case {case}", cells, text, corner, PARAMETERS)
 
 
 @pytest.fixture(scope="module")

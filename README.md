@@ -17,7 +17,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | schematics judged on the tran bench; no layout yet: see `signoff/pending` |
-| schematics of `dtcomp` and `dtcomp_conv`, tran testbench | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; delay and saving met, energy out of reach |
+| schematics of `dtcomp` and `dtcomp_conv`, tran and offset testbenches | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; on the schematic the delay, saving and offset rows are met, the energy row is out of reach and the energy model is missed at tt and ss |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
 | figures of the library cells | `doc/megro.md` | each with the run that made it |
 
@@ -209,6 +209,23 @@ A refused netlist is renamed to `CELL.spice.failed`, and the target fails. Note 
 netlists define the shared parts, so a deck that includes both holds each part twice. The
 definitions are the same, and ngspice keeps the first with a warning.
 
+### The offset testbench
+
+`xschem/tb_offset.sch` holds one `dtcomp` at one mismatch sample a run, with the clock of the
+tran testbench and 10 fF on each output. `make netlist` writes it to
+`build/xschem/tb_offset.spice`, the deck of the bench `offset`. It finds the offset twice:
+
+- by bisection on Vid, one evaluation a step, from a bracket of +-VDD/4 (both ends must decide
+  apart) down to a width of 0.05 mV;
+- by a slow ramp, one transient of 20 periods in which Vid rises by 0.2 mV a period from the
+  bisection's result less 2 mV. The ramp's offset is the Vid of the first period that decides
+  unlike the first.
+
+It prints `vos_mv` (bisection), `vos_ramp_mv` and `agree_mv`, their difference in size. A
+bracket whose ends decide alike, or a ramp that never flips, leaves every figure unprinted. One
+sample takes about 9 s on one core (run B3). For the fuller picture, `make mc N=500` runs N
+samples at tt and writes `doc/mc.md` with a histogram.
+
 ### The tran testbench
 
 `xschem/tb_tran.sch` places `dtcomp` beside `dtcomp_conv`, each on its own VDD and CLK
@@ -243,7 +260,8 @@ O1M in its top cell for the bench to reach them. The measures are written by
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
 | `make sizing` | the sizing study: `build/sizing.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
-| `make netlist` | deletes and rewrites `build/xschem/dtcomp.spice`, `dtcomp_conv.spice` and `tb_tran.spice` with xschem, and checks each |
+| `make netlist` | deletes and rewrites `build/xschem/dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` with xschem, and checks each |
+| `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |
 | `make test` | the project's tests, as CI runs them |
 
-`make cace` and `make mc` are not built yet (see `signoff/pending`).
+`make cace` is not built yet (see `signoff/pending`).

@@ -223,6 +223,27 @@ B2: the same with `model_ratio` added to the bench, which leaves the figures abo
 schematics hold the same devices as the study's core. The delay row (3 ns) and the saving row
 (15 %) are met, and the energy row is missed at every corner, as the study found.
 
+### Offset
+
+The offset testbench (`xschem/tb_offset.sch`) finds each sample's offset by bisection and by
+a slow ramp (the README's section on the offset testbench). On the schematic, with the 40
+fixed-seed samples a corner that the sign-off draws, it reads:
+
+| corner | offset sigma, mV | abs(mean) + 3 sigma, mV | largest abs(ramp - bisection), mV |
+|---|---|---|---|
+| tt | 1.875 | | 0.2 |
+| ss | 1.914 | 5.948 | 0.2 |
+| ff | 1.834 | | 0.2 |
+
+Run B3: `signoff run signoff/dtcomp.toml` on the tree of commit aa9958f. All three offset rows
+are met on the schematic. The ramp and the bisection differ by 0 or one 0.2 mV step, since the
+ramp's steps start from the bisection's result. Over 500 samples at tt the sigma is 2.159 mV, and
+the first 40 of them, the ones CI draws, read 1.875 mV (*Offset over mismatch*, run M1). The
+study predicted 2.68 mV at tt from the pair's and the latch inputs' Avt and the measured gain at
+the latch (S2), 24 % more than the 500-sample figure. One sample takes about 4.6 s of one core
+against the project's budget of 15 s: three samples took 13.9 s in run B4, `signoff sim
+signoff/dtcomp.toml offset --schematic --corner tt --samples 3 -j 1` pinned to one core.
+
 ### The crossings
 
 As information beyond the specification, the bench ran once at the two crossings.
