@@ -11,12 +11,14 @@ JOBS   ?= $(shell nproc)
 # TCLLIBPATH from anywhere else.
 export TCLLIBPATH := $(CURDIR)/megro
 MAGIC := magic -dnull -noconsole
+MEGRO_BUILD ?= build
 
 # The blocks that xschem netlists, and their pins in order.
 SCHEMATICS := dtcomp dtcomp_conv
 PORTS      := VDD VSS CLK INP INN OUTP OUTN
 # The tops are written as subcircuits here only, so a testbench netlisted with the same rcfile keeps its own top level.
-XSCHEM_TB  := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
+NETLISTS   ?= build/xschem
+XSCHEM_TB  := xschem -n -s -q -x --rcfile xschem/xschemrc -o $(NETLISTS)
 XSCHEM     := $(XSCHEM_TB) --tcl 'set top_is_subckt 1'
 TESTBENCHES := tb_tran tb_offset
 BLOCKS_tb_tran := dtcomp dtcomp_conv
@@ -31,33 +33,35 @@ CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlv
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 
-.PHONY: gds lvs pex signoff sizing netlist test test-tcl test-py venv clean mc
+.PHONY: gds lvs pex signoff sizing sizing-check netlist test test-tcl test-py venv clean mc
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
 	@test -f blocks/$(BLOCK).tcl || { echo "make gds: no blocks/$(BLOCK).tcl"; exit 1; }
-	rm -f $(foreach c,$(CELLS_$(BLOCK)),build/mag/$(c).mag build/mag/$(c).json build/spice/$(c).spice build/gds/$(c).gds)
-	MEGRO_SCRIPT=blocks/$(BLOCK).tcl $(MAGIC) megro/run.tcl </dev/null
+	rm -f $(foreach c,$(CELLS_$(BLOCK)),$(MEGRO_BUILD)/mag/$(c).mag $(MEGRO_BUILD)/mag/$(c).json $(MEGRO_BUILD)/spice/$(c).spice $(MEGRO_BUILD)/gds/$(c).gds)
+	MEGRO_BUILD=$(MEGRO_BUILD) MEGRO_SCRIPT=blocks/$(BLOCK).tcl $(MAGIC) megro/run.tcl </dev/null
 
-# xschem reports trouble in its log and exit status only, so the checker reads both. A refused
-# netlist is renamed to .failed, where nothing downstream picks it up.
+# The committed schematics must be those that sizing/sizes.json gives. xschem reports trouble
+# in its log and exit status only, so the checker reads both. A refused netlist is renamed to
+# .failed, where nothing downstream picks it up.
 netlist:
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "make netlist: no sky130A xschem library under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@command -v xschem >/dev/null || { echo "make netlist: xschem is not on PATH"; exit 1; }
-	mkdir -p build/xschem
-	rm -f $(foreach c,$(SCHEMATICS) $(TESTBENCHES),build/xschem/$(c).spice build/xschem/$(c).spice.failed build/xschem/$(c).log build/xschem/$(c).out)
+	mkdir -p $(NETLISTS)
+	rm -f $(foreach c,$(SCHEMATICS) $(TESTBENCHES),$(NETLISTS)/$(c).spice $(NETLISTS)/$(c).spice.failed $(NETLISTS)/$(c).log $(NETLISTS)/$(c).out)
+	python3 xschem/make_schematics.py --check
 	for cell in $(SCHEMATICS); do \
-	    $(XSCHEM) -N $$cell.spice -l build/xschem/$$cell.log xschem/$$cell.sch >build/xschem/$$cell.out 2>&1; status=$$?; \
-	    python3 xschem/check_netlist.py build/xschem/$$cell.spice $$cell $(PORTS) --status $$status \
-	        --log build/xschem/$$cell.log --log build/xschem/$$cell.out \
-	        || { mv -f build/xschem/$$cell.spice build/xschem/$$cell.spice.failed 2>/dev/null; exit 1; }; \
+	    $(XSCHEM) -N $$cell.spice -l $(NETLISTS)/$$cell.log xschem/$$cell.sch >$(NETLISTS)/$$cell.out 2>&1; status=$$?; \
+	    python3 xschem/check_netlist.py $(NETLISTS)/$$cell.spice $$cell $(PORTS) --status $$status \
+	        --log $(NETLISTS)/$$cell.log --log $(NETLISTS)/$$cell.out \
+	        || { mv -f $(NETLISTS)/$$cell.spice $(NETLISTS)/$$cell.spice.failed 2>/dev/null; exit 1; }; \
 	done
 	for entry in $(foreach b,$(TESTBENCHES),$(b):$(subst $(space),$(comma),$(BLOCKS_$(b)))); do \
 	    bench=$${entry%%:*}; blocks=$$(echo $${entry#*:} | tr , ' '); \
-	    $(XSCHEM_TB) -N $$bench.spice -l build/xschem/$$bench.log xschem/$$bench.sch >build/xschem/$$bench.out 2>&1; status=$$?; \
-	    python3 xschem/check_netlist.py build/xschem/$$bench.spice --testbench $$blocks --status $$status \
-	        --log build/xschem/$$bench.log --log build/xschem/$$bench.out \
-	        || { mv -f build/xschem/$$bench.spice build/xschem/$$bench.spice.failed 2>/dev/null; exit 1; }; \
+	    $(XSCHEM_TB) -N $$bench.spice -l $(NETLISTS)/$$bench.log xschem/$$bench.sch >$(NETLISTS)/$$bench.out 2>&1; status=$$?; \
+	    python3 xschem/check_netlist.py $(NETLISTS)/$$bench.spice --testbench $$blocks --status $$status \
+	        --log $(NETLISTS)/$$bench.log --log $(NETLISTS)/$$bench.out \
+	        || { mv -f $(NETLISTS)/$$bench.spice $(NETLISTS)/$$bench.spice.failed 2>/dev/null; exit 1; }; \
 	done
 
 lvs:
@@ -87,16 +91,19 @@ mc: venv netlist
 	signoff sim signoff/dtcomp.toml offset --schematic --corner tt --samples $(N) -j $(JOBS) --out build/mc
 	$(PYTHON) -m sizing.mc_report build/mc --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
 
-# The study's ngspice runs go JOBS at a time, one thread each.
+# The study's ngspice runs go JOBS at a time, one thread each. The whole study rewrites
+# sizing/sizes.json and the tables of doc/study.md, which are committed; CI runs the short form.
 sizing: venv
-	rm -f build/sizing.json
 	$(PYTHON) -m sizing.study --jobs $(JOBS)
+
+sizing-check: venv
+	$(PYTHON) -m sizing.check --jobs $(JOBS)
 
 test-py: venv
 	$(PYTHON) -m pytest -q tests/py
 
 test: test-tcl
-	$(MAKE) sizing
+	$(MAKE) sizing-check
 	$(MAKE) gds BLOCK=megro
 	$(MAKE) netlist
 	$(MAKE) signoff BLOCK=megro

@@ -149,25 +149,14 @@ foreach name {input_2x8 input_1x16 input_1x8 input_1x4 limiters tail latch_input
 }
 
 # Read the study's sizes
-set study [file join $megro::build sizing.json]
-if {![file exists $study]} {
-    error "dtcomp_budget: no sizing study at $study; run make sizing and copy build/sizing.json into the build folder"
-}
-set chan [open $study]
-set text [read $chan]
-close $chan
-if {[catch {json::json2dict $text} data] || ![dict exists $data sizes] || ![dict exists $data pair_p]} {
-    error "dtcomp_budget: $study does not parse as the sizing study's output"
-}
-set sizes [dict get $data sizes]
-set pair_p [dict get $data pair_p]
+set sizes {}
 foreach key $budget::sizes_needed {
-    if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
-        error "dtcomp_budget: $study gives no number for $key"
-    }
+    dict set sizes $key [megro::sizes::number dtcomp_budget sizes $key]
 }
+set pair_p [dict create dev [megro::sizes::get dtcomp_budget pair_p dev] \
+    pattern [megro::sizes::get dtcomp_budget pair_p pattern] dummies [megro::sizes::get dtcomp_budget pair_p dummies]]
 dict with sizes {}
-puts "dtcomp_budget: sizes from $study"
+puts "dtcomp_budget: sizes from $megro::sizes::file"
 
 # Read the area row of the specification
 set limits [file join $budget::root signoff dtcomp.limits.toml]

@@ -1,18 +1,18 @@
 # megro library cells
 
-# pair_n: the user's example of architecture section 1, an NMOS pair in a ptap ring.
+# Read the study's sizes first, so that a bad sizes file stops the build before any cell is drawn
+set pair_p [dict create dev [megro::sizes::get blocks/megro.tcl pair_p dev] \
+    w [megro::sizes::number blocks/megro.tcl sizes in_w] l [megro::sizes::number blocks/megro.tcl sizes in_l] \
+    pattern [megro::sizes::get blocks/megro.tcl pair_p pattern] dummies [megro::sizes::get blocks/megro.tcl pair_p dummies]]
+foreach key {xn_w xn_l xp_w xp_l} {
+    megro::sizes::number blocks/megro.tcl sizes $key
+}
+
+# pair_n: the user's example NMOS pair in a ptap ring
 megro::pair pair_n -dev nfet_01v8_lvt -w 4 -l 0.5 -pattern ABBA -dummies 1
 megro::guardring pair_n -type ptap -width 0.5
 
-# pair_p: the pre-amp's input pair at the sizing study's size, from build/sizing.json where
-# make sizing has written it; the typed size is the study's, and a test holds the two equal.
-set pair_p {dev pfet_01v8_lvt w 7.04 l 0.35 pattern ABBAABBA/BAABBAAB dummies 1}
-set study [file join $megro::build sizing.json]
-if {[file exists $study]} {
-    set chan [open $study]
-    set pair_p [dict get [json::json2dict [read $chan]] pair_p]
-    close $chan
-}
+# pair_p: the pre-amp's input pair at the sizing study's size
 megro::pair pair_p -dev [dict get $pair_p dev] -w [dict get $pair_p w] -l [dict get $pair_p l] \
     -pattern [dict get $pair_p pattern] -dummies [dict get $pair_p dummies]
 megro::guardring pair_p -type ntap -width 0.5
@@ -50,14 +50,13 @@ megro::guardring pair_nlvt_max_w -type ptap -width 0.5
 megro::pair pair_plvt_max_l -dev pfet_01v8_lvt -w 1 -l 20.2 -pattern ABBA/BAAB -dummies 1
 megro::guardring pair_plvt_max_l -type ntap -width 0.5
 
-# tailm: the user's example mirror of architecture section 1, and an n mirror of an even ratio
+# tailm: the user's example tail mirror, and an n mirror of an even ratio
 megro::mirror tailm -dev pfet_01v8_lvt -l 0.35 -ratio 1:4 -pattern common-centroid
 megro::guardring tailm -type ntap -width 0.5
 megro::mirror mirror_nlvt_2to6 -dev nfet_01v8_lvt -w 2 -l 0.5 -ratio 2:6 -pattern common-centroid -dummies 2
 megro::guardring mirror_nlvt_2to6 -type ptap -width 0.5
 
-# lat: the user's example latch of architecture section 1, at the sizing study's latch
-# devices where make sizing has written build/sizing.json; a test holds the two equal.
+# lat: the user's example latch, at the sizing study's latch devices
 megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt
 megro::guardring lat -type ptap -width 0.5
 megro::gds lat

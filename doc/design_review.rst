@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-Each finding of *megro: design review of the plan*, of the second review of the plan, and
-of the repairs found since, with the failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status. A status reads done only with the run
-that shows it.
+Each finding of *megro: design review of the plan* (its first round and its rounds 2 and 3),
+of the second review of the plan, and of the repairs found since, with the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and its status. A
+status reads done only with the run that shows it.
 
 Severity is high where a signed-off figure or check would be wrong or a binding row could
 not be met, medium where a check could pass for the wrong reason or a budget could be missed,
@@ -210,3 +210,137 @@ Repairs of megro::pair
      - This table, with ``docs/`` moved to ``doc/``
      - this file
      - done
+
+Round 2: the study's second round, the block floorplan and the CI budget
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R2-1: CI runs past 60 min on 2 cores. Without the study it takes 990 s there, and 120
+       extracted offset samples at 30 s (30 min), the halved-W fault's 40 ss samples on a
+       one-core share (20 min) and the noise bench (7.5 min) make 74 min before tran, kick and
+       the layout checks
+     - medium
+     - One extracted offset sample takes at most 10 s on one core, the noise bench at most
+       1 min a corner, and ``signoff run signoff/dtcomp.toml`` with its faults at most 25 min
+       on 2 cores (``taskset -c 0,1``), so that ``.ci/run`` is planned for 45 min
+     - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
+       layout faults, the time recorded with its run
+     - open
+   * - R2-2: a pair sized to 2.7 mV on 500 samples leaves no margin for the 40 samples of the
+       offset row, whose sigma has an 11 % standard error, so a true 2.97 mV after extraction
+       reads over 3 mV with a probability of 0.44
+     - high
+     - The pair is held at a 500-sample sigma of at most 2.2 mV at the worst corner, about a
+       2 % chance of a miss on 40 samples. The present pair is kept, and energy and area are
+       taken from the other knobs
+     - round 2 of the sizing study on the extracted block: 500 samples at each corner at the
+       chosen point
+     - open
+   * - R2-3: a column with every primitive on the axis does not fit 600 um2. The budget's own
+       boxes with one ring a well stack to 747 um2 with the ABBAABBA pair and 659 um2 with
+       ABBA, before M5, the clock inverters and routing
+     - high
+     - Only the input pair, the limiters, the latch inputs and the latch sit on the axis. The
+       resets, the output inverters and the clock inverters are placed beside them on routes of
+       equal length. The area budget is the drawn box of the first layout at round 1's sizes,
+       and if no placement fits, the area row is recorded out of reach with three placements
+     - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
+       layout faults, the area row judged on it
+     - open
+   * - R2-4: the delay derating lets the ss row miss. The extracted latch adds 0.58 ns at ss,
+       taking 2.47 ns to 3.05 ns inside a 1.25 aim, and a derating of the whole delay by the
+       latch's 2.1 leaves no point
+     - high
+     - The regeneration is derated by the extracted-to-schematic ratio of the chosen latch,
+       taken from at least three latch sizes drawn and extracted. The chosen point must reach
+       2.7 ns at ss once derated, the block's delay aim after layout
+     - round 2 of the sizing study on the extracted block: the sweep's table and the extracted
+       block's delay at ss
+     - open
+   * - R2-5: ``make sizing`` leaves CI before its output is committed. A clean clone then has
+       no sizes, so ``make sizing-check`` has nothing to reproduce, ``pair_p`` is drawn at
+       typed sizes and the area budget fails
+     - high
+     - ``sizing/sizes.json`` is committed, written by ``make sizing`` with a ``generated_by``
+       key that names the command and the commit. ``xschem/make_schematics.py``,
+       ``blocks/megro.tcl``, ``blocks/dtcomp_budget.tcl`` and the default widths of
+       ``megro::xlatch`` read it with no typed fallback, and a missing, garbled or incomplete
+       file stops ``make gds``, ``make netlist`` and the area budget with a message that names
+       the file and the key. ``make test`` runs the study's short form ``make sizing-check`` in
+       place of ``make sizing``: the device table at tt for the devices that dtcomp uses, Avt
+       of the input device at one size from 40 fixed-seed samples, and one tran point of the
+       core at tt, each held against ``sizes.json`` within its stated tolerance
+     - ``tests/py/test_sizes.py`` (a missing, a garbled and an incomplete ``sizes.json`` each
+       stop ``make gds``, ``make netlist`` and the area budget),
+       ``tests/py/test_sizing_check.py`` (a figure just past its tolerance on either side, and
+       a missing figure, fail), and the clean-clone CI run C1 recorded in *megro library
+       cells*, section Times
+     - done: C1
+
+Round 3: the new order of work
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R3-1: the ``spec:saving`` entry of the opened limiter gate would be written only if it
+       catches. A short floating stub holds the limiter off and the saving rises, so with no
+       entry every fault reads caught and the saving row is judged on no landing
+     - medium
+     - The entry is written in every case. If its run shows no failure, it stays on
+       ``signoff/pending`` as a listed miss (``dtcomp:faults:`` and its name) with that run
+       named
+     - the fault run of the opened limiter gate, which comes with the first layout of dtcomp
+       and dtcomp_conv, its timed sign-off run and its three layout faults
+     - open
+   * - R3-2: with the faults planned after the layout that they test, the block's 25-min run
+       would be timed without the halved-W fault's 40 ss samples (about 400 s on a one-core
+       share) and the other rebuilds, and the later fault work would take CI to about 52 min
+     - medium
+     - The halved input device, the opened limiter gate (both entries) and the ring gap come
+       with the block's layout. The deleted ring and the deleted dummies come with the layout
+       check
+     - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
+       layout faults
+     - open
+   * - R3-3: the rule for round 2's point left out the area row. The best budget was
+       589.5 um2 before the p-implant grew, and every knob that buys the 0.35 ns needed at ss
+       adds area, so a redraw can lose the row that the first layout met
+     - high
+     - The chosen point must also have a predicted box of at most 600 um2, the first layout's
+       box plus the change in its parts' boxes at the new sizes, and the redraw confirms it
+     - round 2 of the sizing study on the extracted block: the area row on the redraw
+     - open
+   * - R3-4: derating the regeneration by the latch's ratio and the rest by the whole block's
+       ratio counts the latch twice, and gives 3.51 ns at ss for a layout whose extracted delay
+       is about 3.05 ns
+     - high
+     - The delay is split at the dV0 crossing on the schematic and on the first layout, and
+       each part is derated by its own ratio
+     - round 2 of the sizing study on the extracted block: the derating applied to the first
+       layout's schematic gives its extracted delay within 5 % at each corner, a test of the
+       study
+     - open
+   * - R3-5: two passages of *megro: architecture* were stale. Section 3.1 still had round 2
+       settle the window before the layout, and section 4.1 still had typed sizes and
+       ``build/sizing.json``
+     - low
+     - Both passages are rewritten to the committed ``sizing/sizes.json`` and the new order
+       of work. The project's own pages that named ``build/sizing.json`` now name
+       ``sizing/sizes.json``
+     - the check of round 2's report, with round 2 of the sizing study on the extracted block
+     - open

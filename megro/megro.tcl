@@ -9,6 +9,7 @@ namespace eval megro {
 
 source [file join $megro::here rules.tcl]
 source [file join $megro::here devices.tcl]
+source [file join $megro::here sizes.tcl]
 source [file join $megro::here draw.tcl]
 source [file join $megro::here output.tcl]
 source [file join $megro::here rows.tcl]
@@ -57,10 +58,10 @@ proc megro::check_length {command option value least why {most {}} {why_most {}}
         error "$command: -$option $value is off the $rules::grid um grid"
     }
     if {$value < $least - 1e-9} {
-        error "$command: -$option $value is under the least $least um ($why)"
+        error "$command: -$option $value is under the least [output::number $least] um ($why)"
     }
     if {$most ne {} && $value > $most + 1e-9} {
-        error "$command: -$option $value is over the greatest $most um ($why_most)"
+        error "$command: -$option $value is over the greatest [output::number $most] um ($why_most)"
     }
 }
 

@@ -1,49 +1,36 @@
 # megro::xlatch
 
-namespace eval megro::xlatchgeom {
-    # sizes used where neither the option nor build/sizing.json gives one, um
-    variable defaults {wn 0.5 wp 0.42 ln 0.15 lp 0.35}
-}
+namespace eval megro::xlatchgeom {}
 
-# Default sizes: the sizing study's latch devices, one unit of two fingers each, where
-# build/sizing.json exists, else the stated defaults.
-proc megro::xlatchgeom::study_sizes {command} {
-    variable defaults
-    set study [file join $megro::build sizing.json]
-    if {![file exists $study]} {
-        return $defaults
+# Give a default size: the sizing study's latch devices, one unit of two fingers each
+proc megro::xlatchgeom::study_size {command key} {
+    switch -- $key {
+        wn {return [expr {[megro::sizes::number $command sizes xn_w] / 2.0}]}
+        wp {return [expr {[megro::sizes::number $command sizes xp_w] / 2.0}]}
+        ln {return [megro::sizes::number $command sizes xn_l]}
+        lp {return [megro::sizes::number $command sizes xp_l]}
     }
-    set chan [open $study]
-    set text [read $chan]
-    close $chan
-    if {[catch {json::json2dict $text} data] || ![dict exists $data sizes]} {
-        error "$command: $study does not parse as the sizing study's output"
-    }
-    set sizes [dict get $data sizes]
-    foreach key {xn_w xp_w xn_l xp_l} {
-        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
-            error "$command: $study gives no number for $key"
-        }
-    }
-    return [dict create wn [expr {[dict get $sizes xn_w] / 2.0}] wp [expr {[dict get $sizes xp_w] / 2.0}] \
-                ln [dict get $sizes xn_l] lp [dict get $sizes xp_l]]
 }
 
 proc megro::xlatch {name args} {
     set command megro::xlatch
     check_name $command $name
     set o [options $command {n "" p "" wn study wp study l study ln study lp study dummies 1} $args]
-    set sizes [xlatchgeom::study_sizes $command]
     if {[dict get $o l] ne "study"} {
         foreach key {ln lp} {
             if {[dict get $o $key] ne "study"} {
                 error "$command: give -l or -$key, not both"
             }
-            dict set sizes $key [dict get $o l]
+            dict set o $key [dict get $o l]
         }
     }
+
+    # Take each size not given from the study
+    set sizes {}
     foreach key {wn wp ln lp} {
-        if {[dict get $o $key] ne "study"} {
+        if {[dict get $o $key] eq "study"} {
+            dict set sizes $key [xlatchgeom::study_size $command $key]
+        } else {
             dict set sizes $key [dict get $o $key]
         }
     }

@@ -12,7 +12,7 @@ from sizing import spice
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "sizing" / "avt"
 
-# The specification's corners (dtcomp specification, corner table): vdd in V, temperature in C.
+# The specification's corners: vdd in V, temperature in C.
 CORNERS = {"tt": (1.2, 27.0), "ss": (1.08, 85.0), "ff": (1.32, -40.0)}
 
 # The pair bench's current density: 10 uA in each 16 um wide device.

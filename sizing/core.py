@@ -23,6 +23,13 @@ DEFAULT_SIZES = {
     "clk_n_w": 1.0, "clk_p_w": 2.0,
 }
 
+# The flavour of each gate length of the core
+LENGTH_DEVICES = (
+    ("in_l", "pfet_01v8_lvt"), ("tail_l", "pfet_01v8_lvt"), ("lim_l", "pfet_01v8_lvt"),
+    ("xp_l", "pfet_01v8_lvt"), ("lin_l", "nfet_01v8_lvt"), ("xn_l", "nfet_01v8_lvt"),
+    ("rst_l", "nfet_01v8"), ("lrst_l", "pfet_01v8"), ("inv_l", "nfet_01v8"), ("inv_l", "pfet_01v8"),
+)
+
 
 def mos(name, drain, gate, source, body, device, w, l, fingers=1):
     """One kit device as FINGERS instances W wide, each with half a shared strip a side."""
@@ -259,7 +266,7 @@ def bias_deck(sizes, corner, o1_latch, vthp_latch, frequency=1e6):
     lines += [f"Vdd vdd 0 {vdd}", f"Vclk clk 0 {vdd}", f"Vinp inp 0 {VCM}", f"Vinn inn 0 {VCM}",
               *[f"Va{part} vdd {part} 0" for part in SUPPLIES],
               f"X1 vdd 0 clk inp inn outp outn o1p o1m lp lm clkb {supplies} core_limited",
-              f"Vop outp 0 dc 0 ac 0", f"Cn outn 0 {LOAD_F:g}",
+              "Vop outp 0 dc 0 ac 0", f"Cn outn 0 {LOAD_F:g}",
               "Vo1p o1p 0 0", "Vo1m o1m 0 0", f"Vlp lp 0 dc {vdd} ac 0", f"Vlm lm 0 {vdd}",
               "Vclkb clkb 0 dc 0 ac 0"]
     device = {

@@ -151,14 +151,19 @@ def vth_table(corners=tuple(spice.ALL_CORNERS), jobs=JOBS, devices=tuple(spice.D
     return {dev: {corner_name: results[dev, corner_name] for corner_name in corners} for dev in devices}
 
 
-def avt_table(jobs=JOBS):
-    """{device: {l: {"sigma_mv", "avt_mv_um", "samples"}}} at tt, W = 2 um."""
+def avt_table(jobs=JOBS, lengths=None, runs=avt.RUNS):
+    """{device: {l: {"sigma_mv", "avt_mv_um", "samples"}}} at tt, W = 2 um, of every device
+    and L in LENGTHS (default AVT_LENGTHS_UM)."""
+    if jobs < 1:
+        raise spice.SpiceError(f"jobs must be at least 1, got {jobs}")
+    lengths = AVT_LENGTHS_UM if lengths is None else lengths
+
     # sizing.avt refuses more than its MAX_JOBS runs at a time, so several run side by side
     per_call = min(jobs, avt.MAX_JOBS)
-    entries = [(dev, l) for dev, avt_lengths in AVT_LENGTHS_UM.items() for l in avt_lengths]
+    entries = [(dev, l) for dev, avt_lengths in lengths.items() for l in avt_lengths]
     with ThreadPoolExecutor(max_workers=max(1, jobs // per_call)) as pool:
         futures = {pool.submit(avt.avt, dev, WIDTH_UM, l, samples=AVT_SAMPLES, corner=AVT_CORNER,
-                               jobs=per_call): (dev, l) for dev, l in entries}
+                               jobs=per_call, runs=runs): (dev, l) for dev, l in entries}
         results = {}
         for done, future in enumerate(as_completed(futures), 1):
             dev, l = futures[future]

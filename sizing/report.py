@@ -204,7 +204,7 @@ def size_table(result):
 
 def tables(result):
     parts = [f"Made by `make sizing` on commit {result['commit']} in {result['seconds']} s; the ngspice runs "
-             f"are under `build/sizing/`, the figures in `build/sizing.json`.",
+             f"are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.",
              "### Sizes", size_table(result),
              "### Offset to W/L", offset_table(result),
              "### Supply floor", *floor_tables(result),

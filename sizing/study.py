@@ -10,10 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sizing import avt, core, devices, mirrors, models, report, spice
+from sizing import sizes as sizing_sizes
 
 ROOT = spice.ROOT
 SPEC = ROOT / "signoff" / "dtcomp.limits.toml"
-RESULT = ROOT / "build" / "sizing.json"
+SIZES = sizing_sizes.DEFAULT
 DOC = ROOT / "doc" / "study.md"
 RUNS = spice.RUNS / "study"
 
@@ -118,7 +119,7 @@ def characterise(sizes, corners, vths, folder, jobs, trans=None):
     def one(kind, corner):
         path = Path(folder) / f"{kind}_{corner}"
         if kind == "tran":
-            return core.tran(sizes, corner, path, VID_MV)
+            return tran_point(sizes, corner, path)
         if kind == "cv":
             return core.cv(sizes, corner, path)
         return core.bias(sizes, corner, path, o1_latch(sizes, corner, vths),
@@ -188,142 +189,209 @@ def attempt_variants(sizes, avt_in, pair_limit):
     }
 
 
-def study(jobs=2, reuse_devices=False):
-    started = time.time()
-    spec = specification()
-    corners = list(spice.CORNERS)
+# device table
 
-    # device table
-    if reuse_devices and devices.TABLE.exists():
+def thresholds(jobs, corners=tuple(spice.ALL_CORNERS), used=tuple(spice.DEVICES), runs=devices.FOLDER):
+    say(f"device table: threshold voltages of {len(used)} devices at {len(corners)} corners")
+    return devices.vth_table(corners, jobs, used, runs)
+
+
+def mismatch(jobs, lengths=None, runs=avt.RUNS):
+    say("device table: Avt")
+    return devices.avt_table(jobs, lengths, runs)
+
+
+def device_table(jobs, reuse=False):
+    """Vth of every device at every corner, and Avt at the lengths the design uses."""
+    if reuse and devices.TABLE.exists():
         say(f"device table from {devices.TABLE}")
         saved = json.loads(devices.TABLE.read_text())
         vths = {d: {c: {float(l): v for l, v in by.items()} for c, by in cs.items()} for d, cs in saved["vth"].items()}
         avts = {d: {float(l): v for l, v in by.items()} for d, by in saved["avt"].items()}
-    else:
-        say("device table: threshold voltages")
-        vths = devices.vth_table(jobs=jobs)
-        say("device table: Avt")
-        avts = devices.avt_table(jobs=jobs)
-        devices.TABLE.parent.mkdir(parents=True, exist_ok=True)
-        devices.TABLE.write_text(json.dumps({"vth": devices.keyed_by_text(vths),
-                                             "avt": devices.keyed_by_text(avts)}, indent=1))
+        return vths, avts
+    vths = thresholds(jobs)
+    avts = mismatch(jobs)
+    devices.TABLE.parent.mkdir(parents=True, exist_ok=True)
+    devices.TABLE.write_text(json.dumps({"vth": devices.keyed_by_text(vths),
+                                         "avt": devices.keyed_by_text(avts)}, indent=1))
+    return vths, avts
 
-    # mirror limits
-    say("mirror limits")
-    mirror_limits = mirrors.limits(avts, jobs=jobs, runs=RUNS / "mirrors")
 
-    # offset to W/L
+# Avt: offset to W/L
+
+def input_pair(spec, avts):
     avt_in = avt_at(avts, "pfet_01v8_lvt", INPUT_L)
-    pair_limit = models.pair_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE)
-    pair_design = models.design_sigma(pair_limit, spec["offset_samples"])
-    pair_area = models.gate_area(avt_in, pair_design)
-    in_w = models.finger_width(pair_area, INPUT_L, INPUT_FINGERS)
-    say(f"input pair: {INPUT_FINGERS} x {in_w} x {INPUT_L} um for {pair_design:.3f} mV")
+    limit = models.pair_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE)
+    design = models.design_sigma(limit, spec["offset_samples"])
+    area = models.gate_area(avt_in, design)
+    in_w = models.finger_width(area, INPUT_L, INPUT_FINGERS)
+    say(f"input pair: {INPUT_FINGERS} x {in_w} x {INPUT_L} um for {design:.3f} mV")
+    return {"avt_input_mv_um": avt_in, "pair_sigma_limit_mv": limit, "pair_sigma_design_mv": design,
+            "pair_area_um2": area, "in_w": in_w}
 
-    # supply floor and the latch input L
+
+# floor
+
+def floor(vths, pair):
+    """The supply floor table, and the first sizes with the latch input L it picks."""
     floors = floor_table(vths, list(spice.ALL_CORNERS))
-    lin_l = pick_latch_length(floors, corners)
-    sizes = dict(core.DEFAULT_SIZES, in_w=in_w, in_fingers=INPUT_FINGERS, in_l=INPUT_L,
+    lin_l = pick_latch_length(floors, list(spice.CORNERS))
+    sizes = dict(core.DEFAULT_SIZES, in_w=pair["in_w"], in_fingers=INPUT_FINGERS, in_l=INPUT_L,
                  lim_l=LIMITER_L, lin_l=lin_l)
+    return floors, sizes
 
-    # latch input W: the least from its offset share, at the gain of a first tail
+
+# tran characterisation
+
+def tran_point(sizes, corner, folder):
+    """The core's tran figures at VID_MV."""
+    return core.tran(sizes, corner, folder, VID_MV)
+
+
+def latch_inputs(spec, sizes, avts, jobs):
+    """The latch input W: the least from its offset share at the gain of a first tail, then
+    the fastest at ss of the widths above it."""
+    corners = list(spice.CORNERS)
     first_sizes = dict(sizes, tail_x=FIRST_X)
     measured = pool_map(lambda c: core.latch_gain(first_sizes, c, RUNS / f"gain_{c}"), [(c,) for c in corners], jobs)
     gains = {c: m["gain"] for c, m in zip(corners, measured)}
     gain_corner, gain = models.worst({c: {"gain": g} for c, g in gains.items()}, "gain", highest=False)
     latch_limit = models.latch_sigma_limit(spec["offset_sigma_mv"], LATCH_SHARE, gain)
-    avt_lin = avt_at(avts, "nfet_01v8_lvt", lin_l)
+    avt_lin = avt_at(avts, "nfet_01v8_lvt", sizes["lin_l"])
     lin_area = models.gate_area(avt_lin, models.design_sigma(latch_limit, spec["offset_samples"]))
-    lin_least = models.finger_width(lin_area, lin_l, 1)
+    lin_least = models.finger_width(lin_area, sizes["lin_l"], 1)
 
-    # then the fastest at ss of the widths above it
     widths = [w for w in LATCH_INPUT_WS if w >= lin_least] or [lin_least]
-    latch_runs = pool_map(lambda w: core.tran(dict(sizes, tail_x=FIRST_X, lin_w=w), "ss",
-                                              RUNS / f"latch_{w:g}_ss", VID_MV), [(w,) for w in widths], jobs)
-    latch_sweep = {w: r for w, r in zip(widths, latch_runs)}
-    lin_w, _ = models.worst({w: {"delay": r["delay_ns"]} for w, r in latch_sweep.items()}, "delay", highest=False)
-    sizes["lin_w"] = lin_w
-    say(f"latch inputs: {lin_w} x {lin_l} um (least {lin_least}, gain {gain:.1f} at {gain_corner})")
+    runs = pool_map(lambda w: tran_point(dict(sizes, tail_x=FIRST_X, lin_w=w), "ss", RUNS / f"latch_{w:g}_ss"),
+                    [(w,) for w in widths], jobs)
+    sweep = {w: r for w, r in zip(widths, runs)}
+    lin_w, _ = models.worst({w: {"delay": r["delay_ns"]} for w, r in sweep.items()}, "delay", highest=False)
+    say(f"latch inputs: {lin_w} x {sizes['lin_l']} um (least {lin_least}, gain {gain:.1f} at {gain_corner})")
+    return lin_w, {"gain_first": gains, "latch_sigma_limit_mv": latch_limit, "avt_latch_mv_um": avt_lin,
+                   "latch_area_um2": lin_area, "latch_least_w_um": lin_least}, sweep
 
-    # tail width: delay at ss, energy at ff
-    sweep_args = [(x, corner) for x in TAIL_XS for corner in ("ss", "ff")]
-    sweep_results = pool_map(lambda x, corner: core.tran(dict(sizes, tail_x=x), corner,
-                                                         RUNS / f"tail_{x:g}_{corner}", VID_MV),
-                             sweep_args, jobs)
+
+def tail_width(spec, sizes, jobs):
+    """The tail width X from the delay at ss and the energy at ff."""
+    arguments = [(x, corner) for x in TAIL_XS for corner in ("ss", "ff")]
+    results = pool_map(lambda x, corner: tran_point(dict(sizes, tail_x=x), corner, RUNS / f"tail_{x:g}_{corner}"),
+                       arguments, jobs)
     sweep = {}
-    for (x, corner), result in zip(sweep_args, sweep_results):
+    for (x, corner), result in zip(arguments, results):
         sweep.setdefault(x, {})[corner] = result
     candidates = {x: models.margins(r["ss"]["delay_ns"], spec["delay_ns"], r["ff"]["energy_fj"], spec["energy_fj"])
                   for x, r in sweep.items()}
     tail_x, picked_for, met = models.pick_tail(candidates, MARGIN_AIM)
-    sizes["tail_x"] = tail_x
     say(f"tail X = {tail_x} um, picked for {', '.join(picked_for)} ({'aim met' if met else 'aim not met'})")
+    return {"picked": tail_x, "picked_for": picked_for, "aim_met": met, "sweep": sweep, "margins": candidates}
 
-    # the chosen size at every corner
-    figures = characterise(sizes, corners, vths, RUNS / "chosen", jobs,
-                           trans={c: sweep[tail_x][c] for c in ("ss", "ff")})
-    energy = energy_rows(sizes, figures, vths)
-    delays = {c: delay_model(sizes, c, vths, figures[c]["cv"], figures[c]["bias"]) for c in corners}
+
+def chosen(sizes, vths, jobs, trans):
+    """The chosen size at every corner and crossing: tran, C(v), bias, the models, headroom,
+    eq. 7 and the final gain."""
+    corners = list(spice.CORNERS)
+    figures = characterise(sizes, corners, vths, RUNS / "chosen", jobs, trans)
     crossings = list(spice.CROSSINGS)
     crossing_bias = pool_map(lambda c: core.bias(sizes, c, RUNS / f"chosen/bias_{c}", o1_latch(sizes, c, vths),
                                                  vth(vths, "pfet_01v8_lvt", c, sizes["xp_l"])),
                              [(c,) for c in crossings], jobs)
     biases = {**{c: figures[c]["bias"] for c in corners}, **dict(zip(crossings, crossing_bias))}
-    heads = {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, INPUT_L),
-                                spice.corner(c)[1] - b["cs_v"]) for c, b in biases.items()}
-    reductions = {c: models.eq7(vth(vths, "pfet_01v8_lvt", c, LIMITER_L), spice.corner(c)[1])
-                  for c in spice.ALL_CORNERS}
-    final_gains = pool_map(lambda c: core.latch_gain(sizes, c, RUNS / f"gain_chosen_{c}"), [(c,) for c in corners], jobs)
-    final_gain_corner, final_gain = models.worst({c: {"gain": g["gain"]} for c, g in zip(corners, final_gains)},
-                                                 "gain", highest=False)
+    gains = pool_map(lambda c: core.latch_gain(sizes, c, RUNS / f"gain_chosen_{c}"), [(c,) for c in corners], jobs)
+    return {
+        "figures": figures,
+        "energy": energy_rows(sizes, figures, vths),
+        "delays": {c: delay_model(sizes, c, vths, figures[c]["cv"], figures[c]["bias"]) for c in corners},
+        "headroom": {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, INPUT_L),
+                                        spice.corner(c)[1] - b["cs_v"]) for c, b in biases.items()},
+        "eq7": {c: models.eq7(vth(vths, "pfet_01v8_lvt", c, LIMITER_L), spice.corner(c)[1])
+                for c in spice.ALL_CORNERS},
+        "gains": {c: g["gain"] for c, g in zip(corners, gains)},
+    }
 
-    # attempts on a row that no tail width meets: each changes one choice, at ss and ff
-    attempts = {}
-    unmet = [row for row in ("delay", "energy") if row not in picked_for]
-    if unmet:
-        variants = attempt_variants(sizes, avt_in, pair_limit)
-        arguments = [(name, corner) for name in variants for corner in ("ss", "ff")]
-        runs = pool_map(lambda name, corner: attempt(variants[name]["sizes"], corner,
-                                                     RUNS / f"attempt_{name}_{corner}"), arguments, jobs)
-        for (name, corner), run in zip(arguments, runs):
-            attempts.setdefault(name, {"about": variants[name]["about"], "sizes": variants[name]["sizes"]})[corner] = run
 
-    result = {
-        "made_by": "make sizing (sizing/study.py)", "commit": commit(), "seconds": round(time.time() - started),
+# attempts
+
+def attempts(sizes, unmet, pair, jobs):
+    """On a row that no tail width meets, one attempt a change of one choice, at ss and ff."""
+    found = {}
+    if not unmet:
+        return found
+    variants = attempt_variants(sizes, pair["avt_input_mv_um"], pair["pair_sigma_limit_mv"])
+    arguments = [(name, corner) for name in variants for corner in ("ss", "ff")]
+    runs = pool_map(lambda name, corner: attempt(variants[name]["sizes"], corner,
+                                                 RUNS / f"attempt_{name}_{corner}"), arguments, jobs)
+    for (name, corner), run in zip(arguments, runs):
+        found.setdefault(name, {"about": variants[name]["about"], "sizes": variants[name]["sizes"]})[corner] = run
+    return found
+
+
+# report
+
+def record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried, mirror_limits, floors, seconds):
+    """The study's whole record, as sizes.json keeps it."""
+    corners = list(spice.CORNERS)
+    figures, gains = final["figures"], final["gains"]
+    gain_corner, gain = models.worst({c: {"gain": g} for c, g in gains.items()}, "gain", highest=False)
+    avt_in, avt_lin = pair["avt_input_mv_um"], latch["avt_latch_mv_um"]
+    pair_sigma = models.pelgrom_sigma(avt_in, sizes["in_w"] * INPUT_FINGERS * INPUT_L)
+    latch_sigma = models.pelgrom_sigma(avt_lin, sizes["lin_w"] * sizes["lin_l"])
+    return {
+        "made_by": "make sizing (sizing/study.py)", "commit": commit(), "seconds": seconds,
         "specification": spec,
         "choices": {"latch_share": LATCH_SHARE, "input_l": INPUT_L, "input_pattern": INPUT_PATTERN,
                     "limiter_l": LIMITER_L, "floor_margin": FLOOR_MARGIN, "margin_aim": MARGIN_AIM,
                     "tail_xs": TAIL_XS},
-        "offset": {"avt_input_mv_um": avt_in, "pair_sigma_limit_mv": pair_limit,
-                   "pair_sigma_design_mv": pair_design, "pair_area_um2": pair_area,
-                   "gain_first": gains, "latch_sigma_limit_mv": latch_limit, "avt_latch_mv_um": avt_lin,
-                   "latch_area_um2": lin_area, "latch_least_w_um": lin_least,
-                   "gain_final": {c: g["gain"] for c, g in zip(corners, final_gains)},
-                   "gain_final_least": [final_gain_corner, final_gain],
-                   "gain_delay_model": {c: d["gain"] for c, d in delays.items()},
-                   "latch_sigma_mv": models.pelgrom_sigma(avt_lin, sizes["lin_w"] * lin_l),
-                   "pair_sigma_mv": models.pelgrom_sigma(avt_in, in_w * INPUT_FINGERS * INPUT_L),
-                   "predicted_sigma_mv": {c: (models.pelgrom_sigma(avt_in, in_w * INPUT_FINGERS * INPUT_L) ** 2 + (
-                       models.pelgrom_sigma(avt_lin, sizes["lin_w"] * lin_l) / g["gain"]) ** 2) ** 0.5
-                       for c, g in zip(corners, final_gains)}},
-        "pair_p": {"dev": "pfet_01v8_lvt", "w": in_w, "l": INPUT_L, "pattern": INPUT_PATTERN, "dummies": 1},
+        "offset": {**{k: v for k, v in pair.items() if k != "in_w"}, **latch,
+                   "gain_final": gains, "gain_final_least": [gain_corner, gain],
+                   "gain_delay_model": {c: d["gain"] for c, d in final["delays"].items()},
+                   "latch_sigma_mv": latch_sigma, "pair_sigma_mv": pair_sigma,
+                   "predicted_sigma_mv": {c: (pair_sigma ** 2 + (latch_sigma / g) ** 2) ** 0.5
+                                          for c, g in gains.items()}},
+        "pair_p": {"dev": "pfet_01v8_lvt", "w": sizes["in_w"], "l": INPUT_L, "pattern": INPUT_PATTERN, "dummies": 1},
         "sizes": sizes,
         "latch_sweep": {f"{w:g}": {k: r[k] for k in ("delay_ns", "energy_fj")} for w, r in latch_sweep.items()},
-        "attempts": attempts, "unmet": unmet,
-        "tail": {"picked": tail_x, "picked_for": picked_for, "aim_met": met,
+        "attempts": tried, "unmet": [row for row in ("delay", "energy") if row not in tail["picked_for"]],
+        "tail": {"picked": tail["picked"], "picked_for": tail["picked_for"], "aim_met": tail["aim_met"],
                  "sweep": {f"{x:g}": {c: {k: r[c][k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
-                                      for c in r} for x, r in sweep.items()},
-                 "margins": {f"{x:g}": m for x, m in candidates.items()}},
+                                      for c in r} for x, r in tail["sweep"].items()},
+                 "margins": {f"{x:g}": m for x, m in tail["margins"].items()}},
         "floor": {f"{c} {a:g} {b:g}": v for (c, a, b), v in floors.items()},
-        "headroom_v": heads, "eq7_pct": reductions, "mirrors": mirror_limits,
+        "headroom_v": final["headroom"], "eq7_pct": final["eq7"], "mirrors": mirror_limits,
         "corners": {c: {"tran": figures[c]["tran"], "bias": figures[c]["bias"], "cv": figures[c]["cv"],
-                        "energy": energy[c], "delay_model": delays[c]} for c in corners},
+                        "energy": final["energy"][c], "delay_model": final["delays"][c]} for c in corners},
         "devices": {"vth": devices.keyed_by_text(vths), "avt": devices.keyed_by_text(avts),
                     "vth_current_a_per_square": devices.VTH_CURRENT_A_PER_SQUARE, "vth_width_um": devices.WIDTH_UM},
     }
-    RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text(json.dumps(result, indent=1) + "\n")
-    say(f"wrote {RESULT.relative_to(ROOT)} in {result['seconds']} s")
+
+
+def committed(result, vths, avts):
+    """sizes.json's form of RESULT, with the short form's figures taken from the same runs."""
+    sizes = result["sizes"]
+    figures = sizing_sizes.short_form(sizes, result["pair_p"]["dev"], vths, avts, result["corners"]["tt"]["tran"])
+    return sizing_sizes.written(result, f"{result['made_by']} on commit {result['commit']}",
+                                sizing_sizes.recorded(figures))
+
+
+def study(jobs=2, reuse_devices=False):
+    started = time.time()
+    spec = specification()
+
+    vths, avts = device_table(jobs, reuse_devices)
+    say("mirror limits")
+    mirror_limits = mirrors.limits(avts, jobs=jobs, runs=RUNS / "mirrors")
+    pair = input_pair(spec, avts)
+    floors, sizes = floor(vths, pair)
+
+    sizes["lin_w"], latch, latch_sweep = latch_inputs(spec, sizes, avts, jobs)
+    tail = tail_width(spec, sizes, jobs)
+    sizes["tail_x"] = tail["picked"]
+    final = chosen(sizes, vths, jobs, {c: tail["sweep"][tail["picked"]][c] for c in ("ss", "ff")})
+    tried = attempts(sizes, [row for row in ("delay", "energy") if row not in tail["picked_for"]], pair, jobs)
+
+    result = record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried, mirror_limits, floors,
+                    round(time.time() - started))
+    sizing_sizes.write(committed(result, vths, avts), SIZES)
+    say(f"wrote {SIZES.relative_to(ROOT)} in {result['seconds']} s")
     return result
 
 
@@ -347,7 +415,7 @@ def main(argv=None):
         result = study(args.jobs, args.reuse_devices)
         report.write(result, DOC)
         say(f"wrote the tables of {DOC.relative_to(ROOT)}")
-    except (spice.SpiceError, models.ModelError, avt.AvtError) as error:
+    except (spice.SpiceError, models.ModelError, avt.AvtError, sizing_sizes.SizesError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "blocks" / "dtcomp_budget.tcl"
-STUDY = ROOT / "build" / "sizing.json"
 DOC = ROOT / "doc" / "study.md"
 LIMITS = ROOT / "signoff" / "dtcomp.limits.toml"
 TIMEOUT_S = 600
@@ -34,12 +33,13 @@ BUDGET_LINE = re.compile(rf"^budget: (\w+) ({NUMBER}) ({NUMBER}) ({NUMBER}) (\w+
 TOTAL_LINE = re.compile(rf"^total: (\w+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ([\w,]+)$")
 
 
-def run_budget(build):
-    """Magic on the budget script with BUILD as its build folder; the finished process."""
+def run_budget(build, sizes=None):
+    """Magic on the budget script with BUILD as its build folder, and SIZES as its sizes file
+    where given; the finished process."""
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
     env = dict(os.environ, MEGRO_BUILD=str(build), MEGRO_SCRIPT=str(SCRIPT),
-               TCLLIBPATH=str(ROOT / "megro"))
+               TCLLIBPATH=str(ROOT / "megro"), MEGRO_SIZES=str(sizes or ""))
     print(f"budget: magic on {SCRIPT.name} into {build}", flush=True)
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "megro/run.tcl"], cwd=ROOT, env=env,
@@ -73,10 +73,7 @@ def parse(stdout):
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    if not STUDY.is_file():
-        pytest.fail(f"no {STUDY}: run `make sizing` first")
     build = tmp_path_factory.mktemp("budget")
-    shutil.copy(STUDY, build / "sizing.json")
     done = run_budget(build)
     assert done.returncode == 0, f"the budget script failed:\n{(done.stdout + done.stderr)[-3000:]}"
     parts, totals = parse(done.stdout)
@@ -218,12 +215,3 @@ def test_doc_derived_figures_are_the_runs(run):
     for what, value in derived.items():
         print(f"{what}: {value}")
         assert value in text, f"the area budget does not state the {what}, {value}"
-
-
-# refusals
-
-def test_a_missing_study_fails(tmp_path):
-    done = run_budget(tmp_path)
-    assert done.returncode != 0, "the budget script passed with no sizing.json in its build folder"
-    assert "sizing.json" in done.stdout + done.stderr
-    assert not list(tmp_path.glob("mag/*.json")), "a failed run left cells"

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "py"))
 
 from sizing import mirrors, models  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 from sizing.avt import AvtError, read_figure  # noqa: E402
 from test_pair_bench import VDD, ngspice, pdk_root  # noqa: E402
 
@@ -26,7 +27,6 @@ TAU_DECK = ROOT / "benches" / "latch.sp"
 IMBALANCE_DECK = ROOT / "benches" / "latch_imbalance.sp"
 RUNS = ROOT / "build" / "tests" / "latch_bench"
 LAT = ROOT / "build" / "spice" / "lat.spice"
-STUDY = ROOT / "build" / "sizing.json"
 MANIFEST = ROOT / "build" / "mag" / "lat.json"
 FREQUENCY = 1e6
 
@@ -177,9 +177,7 @@ def test_outside_the_bracket_gives_no_figure(logs):
 # the benches and the cell against the study
 
 def study_sizes():
-    if not STUDY.is_file():
-        pytest.fail(f"no {STUDY}: run `make sizing` first")
-    return json.loads(STUDY.read_text())["sizes"]
+    return sizing_sizes.load()["sizes"]
 
 
 def device_size(deck, instance):
@@ -215,9 +213,7 @@ def typed_limit(row, key):
 
 
 def test_latch_limits_of_megro_are_the_derived_ones():
-    if not STUDY.is_file():
-        pytest.fail(f"no {STUDY}: run `make sizing` first")
-    result = json.loads(STUDY.read_text())
+    result = sizing_sizes.result(sizing_sizes.load())
     spec = result["specification"]
     allowed = []
     for corner, figures in result["corners"].items():

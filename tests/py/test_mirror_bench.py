@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sizing import mirrors, models, spice  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 from test_pair_bench import run_deck  # noqa: E402
 from test_pelgrom import REPORT, pelgrom_ratio, report_sigma  # noqa: E402
 
@@ -21,7 +22,6 @@ DECK = ROOT / "benches" / "mirror.sp"
 RUNS = ROOT / "build" / "tests" / "mirror_bench"
 SCHEMATICS = ROOT / "build" / "spice"
 MANIFESTS = ROOT / "build" / "mag"
-RESULT = ROOT / "build" / "sizing.json"
 CONFIG = ROOT / "signoff" / "megro.toml"
 FIGURES = {"tailm": "ratio_p_pct", "mirror_nlvt_2to6": "ratio_n_pct"}
 
@@ -42,11 +42,9 @@ def manifest(cell):
 
 @pytest.fixture(scope="module")
 def result():
-    if not RESULT.is_file():
-        pytest.fail(f"no {RESULT}: run `make sizing` first")
-    found = json.loads(RESULT.read_text())
+    found = sizing_sizes.result(sizing_sizes.load())
     if "mirrors" not in found:
-        pytest.fail(f"{RESULT} has no mirrors entry: run `make sizing` again")
+        pytest.fail(f"{sizing_sizes.path()} has no mirrors entry: run `make sizing` again")
     return found
 
 

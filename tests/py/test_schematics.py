@@ -1,6 +1,5 @@
 """The xschem schematics of dtcomp and dtcomp_conv, and their netlists."""
 
-import json
 import re
 import shutil
 import subprocess
@@ -17,9 +16,9 @@ sys.path.insert(0, str(SCHEMATICS))
 import check_netlist  # noqa: E402
 from make_schematics import FORMAT  # noqa: E402
 from sizing import core, spice  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 
 NETLISTS = ROOT / "build" / "xschem"
-RESULT = ROOT / "build" / "sizing.json"
 RUNS = ROOT / "build" / "tests" / "schematics"
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
 TAILS = {"dtcomp": "dtcomp_tail_limited", "dtcomp_conv": "dtcomp_tail_conventional"}
@@ -31,9 +30,7 @@ XSCHEM_TIMEOUT_S = 60
 
 @pytest.fixture(scope="module")
 def sizes():
-    if not RESULT.is_file():
-        pytest.fail(f"no {RESULT}: run `make sizing` first")
-    return json.loads(RESULT.read_text())["sizes"]
+    return sizing_sizes.load()["sizes"]
 
 
 def netlist_text(cell):

@@ -1,6 +1,5 @@
 """The sizing study's output and its use."""
 
-import json
 import re
 import sys
 from pathlib import Path
@@ -11,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from sizing import models, report, spice, study  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 
-RESULT = ROOT / "build" / "sizing.json"
 SPEC_ROWS = """
 [[spec]]
 name = "offset_sigma"
@@ -36,17 +35,7 @@ max = 1.4
 
 @pytest.fixture(scope="module")
 def result():
-    if not RESULT.is_file():
-        pytest.fail(f"no {RESULT}: run `make sizing` first")
-    return json.loads(RESULT.read_text())
-
-
-def typed_pair_p():
-    text = (ROOT / "blocks" / "megro.tcl").read_text()
-    found = re.search(r"^set pair_p \{([^}]*)\}", text, re.MULTILINE)
-    assert found, "blocks/megro.tcl types no pair_p size"
-    words = found.group(1).split()
-    return dict(zip(words[::2], words[1::2]))
+    return sizing_sizes.result(sizing_sizes.load())
 
 
 # the specification
@@ -112,15 +101,6 @@ def test_bad_markers_fail(tmp_path, result, text):
 
 
 # the study's output, as make sizing wrote it
-
-def test_typed_pair_p_is_the_studys(result):
-    typed = typed_pair_p()
-    assert typed["dev"] == result["pair_p"]["dev"]
-    assert float(typed["w"]) == pytest.approx(result["pair_p"]["w"])
-    assert float(typed["l"]) == pytest.approx(result["pair_p"]["l"])
-    assert typed["pattern"] == result["pair_p"]["pattern"]
-    assert int(typed["dummies"]) == result["pair_p"]["dummies"]
-
 
 def test_sigma_limits_of_megro_are_the_derived_ones(result):
     text = (ROOT / "signoff" / "megro.toml").read_text()

@@ -6,7 +6,6 @@ Second methods: a switched capacitor, whose energy and delay a hand calculation 
 the sizing study's core schematic, whose figures the study's own tran deck has measured.
 """
 
-import json
 import math
 import re
 import sys
@@ -20,11 +19,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "py"))
 
 from sizing import core  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 from sizing.avt import AvtError, read_figure  # noqa: E402
 import bench_runs  # noqa: E402
 
 DECK = ROOT / "build" / "xschem" / "tb_tran.spice"
-STUDY = ROOT / "build" / "sizing.json"
 RUNS = ROOT / "build" / "tests" / "tran_bench"
 PARAMETERS = {"vcm": 0.6, "fclk": 1e8, "cload": 1e-14, "vid": 0.001}
 FIGURES = ("delay_ns", "delay_conv_ns", "energy_fj", "energy_conv_fj", "saving_pct", "model_ratio")
@@ -76,9 +75,7 @@ def core_block(name, tail, sizes):
 
 
 def study():
-    if not STUDY.is_file():
-        pytest.fail(f"no {STUDY}: run `make sizing` first")
-    return json.loads(STUDY.read_text())
+    return sizing_sizes.result(sizing_sizes.load())
 
 
 LIMITED_C, CONVENTIONAL_C = 100e-15, 200e-15

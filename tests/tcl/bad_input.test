@@ -1,7 +1,4 @@
-# megro: bad input to megro::pair and megro::guardring (design review, finding L2).
-# Each bad value is just past its limit and must raise an error that starts with the command's
-# name and names the problem, with no file written; each value just inside its limit must be
-# accepted and write NAME.mag, NAME.spice and NAME.json. Run by tests/tcl/all.tcl.
+# megro: bad input to pair and guardring
 
 package require tcltest
 namespace import -force ::tcltest::test
@@ -230,6 +227,18 @@ test ring-width-0.285 {a ring width under the least is refused} -setup {
 } -body {
     megrotest::refused {megro::guardring ring_base -type ptap -width 0.285} \
         [list {^megro::guardring: } {0\.285} $megrotest::nameW]
+} -result ok
+
+test ring-width-least-as-drawn {the refusal prints the least width on the grid, not a sum's float} -setup {
+    megrotest::ring_base
+} -body {
+    megrotest::refused {megro::guardring ring_base -type ptap -width 0.1} \
+        {{^megro::guardring: } {under the least 0\.29 um \(}}
+} -result ok
+
+test pair-w-greatest-as-drawn {the refusal prints the greatest W as the kit gives it} -body {
+    megrotest::refused {megro::pair bad_w_max -dev nfet_01v8_lvt -w 100.005 -l 0.5} \
+        {{^megro::pair: } {over the greatest 100 um \(}}
 } -result ok
 
 test ring-width-off-grid {a ring width off the 5 nm grid is refused} -setup {

@@ -1,8 +1,4 @@
-# megro: exit code of the Magic entry point megro/run.tcl (design review, finding L2).
-# Magic itself exits 0 after a Tcl error; run.tcl must exit non-zero on any error in the script
-# named by MEGRO_SCRIPT, and 0 after success. Each case runs in a child Magic started in the
-# project's root, stdin from /dev/null, its output under its own MEGRO_BUILD folder.
-# Run by tests/tcl/all.tcl.
+# megro: exit code of megro/run.tcl
 
 package require tcltest
 namespace import -force ::tcltest::test

@@ -1,7 +1,4 @@
-# megro: size of the generated views and the form of the manifest (architecture, section 6).
-# NAME.mag and NAME.spice of each pair with its ring are under 50 KB (51200 bytes), and
-# NAME.json parses as a JSON object with the keys kind, devices, rows, dummies, ring.
-# Run by tests/tcl/all.tcl.
+# megro: view sizes and manifests
 
 package require tcltest
 namespace import -force ::tcltest::test

@@ -1,8 +1,4 @@
-# megro: the user's lines as typed (design review, finding O5).
-# A child `magic -dnull -noconsole` in the project's root reads nothing but the lines of the
-# architecture's section 1 on its standard input, then quits. TCLLIBPATH is removed from its
-# environment, so only the project's .magicrc can put megro on auto_path.
-# Run by tests/tcl/all.tcl.
+# megro: the user's lines as typed
 
 package require tcltest
 namespace import -force ::tcltest::test
@@ -17,6 +13,9 @@ test user-lines-as-typed {package require, a pair and its ring, typed in the pro
         {megro::guardring inpair -type ptap -width 0.5}
         {quit -noprompt}
     } \n]\n
+
+    # Type them into a child Magic without TCLLIBPATH, so that only the project's .magicrc can
+    # put megro on auto_path
     lassign [megrotest::run_magic [list MEGRO_BUILD $build] {TCLLIBPATH} $typed] code output
     set made [megrotest::outputs_made $build inpair]
     if {$code eq "0" && $made eq "ok"} {

@@ -11,49 +11,84 @@ proc megrotest::manifest_of {name} {
     return $manifest
 }
 
-proc megrotest::write_study {text} {
-    set chan [open [file join $::megro::build sizing.json] w]
+# Point megro at a scratch sizes file holding TEXT, run SCRIPT, and point it back
+proc megrotest::with_sizes {text script} {
+    set committed $::megro::sizes::file
+    set ::megro::sizes::file [file join $::megro::build scratch_sizes.json]
+    set chan [open $::megro::sizes::file w]
     puts -nonewline $chan $text
     close $chan
+    set failed [catch {uplevel 1 $script} result]
+    file delete $::megro::sizes::file
+    set ::megro::sizes::file $committed
+    if {$failed} {error $result}
+    return $result
 }
 
-test xlatch-user-example {the user's example latch works as typed, at the stated defaults without a study} -body {
-    file delete [file join $::megro::build sizing.json]
+test xlatch-user-example {the user's example latch works as typed, at the committed sizes} -body {
+    set chan [open $::megro::sizes::file]
+    set sizes [dict get [json::json2dict [read $chan]] sizes]
+    close $chan
     set made [megrotest::accepted {megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt} lat]
     set devices [dict get [megrotest::manifest_of lat] devices]
-    list $made [dict get $devices N1 w] [dict get $devices N1 l] [dict get $devices P2 w] [dict get $devices P2 l]
-} -result {ok 0.5 0.15 0.42 0.35}
+    list $made [expr {[dict get $devices N1 w] == [dict get $sizes xn_w] / 2.0}] \
+        [expr {[dict get $devices N1 l] == [dict get $sizes xn_l]}] \
+        [expr {[dict get $devices P2 w] == [dict get $sizes xp_w] / 2.0}] \
+        [expr {[dict get $devices P2 l] == [dict get $sizes xp_l]}]
+} -result {ok 1 1 1 1}
 
 test xlatch-study-sizes {the latch takes the sizing study's devices, one unit of two fingers each} -body {
-    megrotest::write_study {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}}
-    set made [megrotest::accepted {megro::xlatch lat_study -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_study]
-    file delete [file join $::megro::build sizing.json]
+    megrotest::with_sizes {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}} {
+        set made [megrotest::accepted {megro::xlatch lat_study -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_study]
+    }
     set devices [dict get [megrotest::manifest_of lat_study] devices]
     list $made [dict get $devices N2 w] [dict get $devices N2 l] [dict get $devices P1 w] [dict get $devices P1 l]
 } -result {ok 0.6 0.2 0.45 0.4}
 
 test xlatch-options-over-study {a size given as an option wins over the study's} -body {
-    megrotest::write_study {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}}
-    set made [megrotest::accepted {megro::xlatch lat_given -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 1 -l 0.5} lat_given]
-    file delete [file join $::megro::build sizing.json]
+    megrotest::with_sizes {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}} {
+        set made [megrotest::accepted {megro::xlatch lat_given -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 1 -l 0.5} lat_given]
+    }
     set devices [dict get [megrotest::manifest_of lat_given] devices]
     list $made [dict get $devices N1 w] [dict get $devices N1 l] [dict get $devices P1 w] [dict get $devices P1 l]
 } -result {ok 1 0.5 0.45 0.5}
 
-test xlatch-garbled-study {a study file that does not parse is refused, not read as defaults} -body {
-    megrotest::write_study "\{\"sizes\": \{\"xn_w\": "
+test xlatch-all-given {a latch whose every size is given needs no sizes file} -body {
+    set committed $::megro::sizes::file
+    set ::megro::sizes::file [file join $::megro::build no_such_sizes.json]
+    set made [megrotest::accepted {megro::xlatch lat_all_given -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.5 -wp 0.42 -l 0.35} lat_all_given]
+    set ::megro::sizes::file $committed
+    set made
+} -result ok
+
+test xlatch-missing-sizes {a missing sizes file is refused, naming the file} -body {
+    set committed $::megro::sizes::file
+    set ::megro::sizes::file [file join $::megro::build no_such_sizes.json]
     set result [megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
-                    {{^megro::xlatch: } {sizing.json} {parse}}]
-    file delete [file join $::megro::build sizing.json]
+                    {{^megro::xlatch: } {no sizes file} {no_such_sizes\.json}}]
+    set ::megro::sizes::file $committed
     set result
 } -result ok
 
-test xlatch-study-missing-size {a study file without the latch's sizes is refused} -body {
-    megrotest::write_study {{"sizes": {"xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84}}}
-    set result [megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
-                    {{^megro::xlatch: } {xp_l}}]
-    file delete [file join $::megro::build sizing.json]
-    set result
+test xlatch-garbled-sizes {a sizes file that does not parse is refused, not read as defaults} -body {
+    megrotest::with_sizes "\{\"sizes\": \{\"xn_w\": " {
+        megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+            {{^megro::xlatch: } {scratch_sizes\.json} {parse}}
+    }
+} -result ok
+
+test xlatch-sizes-missing-key {a sizes file without one of the latch's sizes is refused, naming the key} -body {
+    megrotest::with_sizes {{"sizes": {"xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84}}} {
+        megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+            {{^megro::xlatch: } {scratch_sizes\.json} {sizes\.xp_l}}
+    }
+} -result ok
+
+test xlatch-sizes-not-a-number {a size that is not a positive number is refused} -body {
+    megrotest::with_sizes {{"sizes": {"xn_w": "wide", "xn_l": 0.15, "xp_w": 0.84, "xp_l": 0.35}}} {
+        megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
+            {{^megro::xlatch: } {sizes\.xn_w} {not a positive size}}
+    }
 } -result ok
 
 test xlatch-ring {the latch takes a ptap ring, labelled VSS} -body {

@@ -13,9 +13,10 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | what | where | state |
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `gds` built; `block` not yet |
-| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizing study's sizes) | signed off: `signoff run signoff/megro.toml` |
+| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizes of `sizing/sizes.json`) | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
+| the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
 | `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | schematics judged on the tran bench; no layout yet: see `signoff/pending` |
 | schematics of `dtcomp` and `dtcomp_conv`, tran and offset testbenches | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; on the schematic the delay, saving and offset rows are met, the energy row is out of reach and the energy model is missed at tt and ss |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
@@ -28,7 +29,8 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make gds BLOCK=megro     # the main job: draws the library cells into build/
     make test                # the tests
 
-`make test` runs the Tcl tests, the sizing study (`make sizing`, about 15 minutes on 8 cores), builds the cells, netlists the schematics, runs `signoff run` on `signoff/megro.toml` and
+`make test` runs the Tcl tests, the study's short form (`make sizing-check`), builds the cells,
+netlists the schematics, runs `signoff run` on `signoff/megro.toml` and
 `signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
 `.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
 `signoff/pending`.
@@ -122,13 +124,14 @@ join each drain to the other side's gates, each crossing one metal 3 track of th
 | option | meaning | default |
 |---|---|---|
 | `-n`, `-p` | an n device and a p device, as for the pair | required |
-| `-wn`, `-wp` | one finger's width, um | half the study's `xn_w` and `xp_w`, else 0.5 and 0.42 |
-| `-ln`, `-lp` | gate lengths, um | the study's `xn_l` and `xp_l`, else 0.15 and 0.35 |
+| `-wn`, `-wp` | one finger's width, um | half the study's `xn_w` and `xp_w` |
+| `-ln`, `-lp` | gate lengths, um | the study's `xn_l` and `xp_l` |
 | `-l` | both gate lengths, in place of `-ln` and `-lp` | |
 | `-dummies` | dummy fingers at each island end and each row end | 1 |
 
-Where `build/sizing.json` exists, the defaults are the sizing study's latch devices. A study
-file that does not parse, or lacks one of those sizes, is refused. Ports `Q QB SQ SQB VDD VSS`:
+The defaults are the sizing study's latch devices, read from `sizing/sizes.json`. A missing
+sizes file, one that does not parse, and one that lacks one of those sizes are refused. A latch
+whose four sizes are all given does not read the file. Ports `Q QB SQ SQB VDD VSS`:
 VSS is labelled on the ring, which must be `ptap`, since the p devices are tapped by the cell
 itself. A p finger too wide for that n-tap to reach (LU.3, 13.395 um with the least L) is
 refused.
@@ -146,6 +149,33 @@ cell (LU.2, LU.3) is refused.
 ### megro::gds NAME
 
 Writes `build/gds/NAME.gds`.
+
+## The study's sizes
+
+Every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat` comes from `sizing/sizes.json`,
+which `make sizing` writes and which is committed with the code that made it. It is read by
+`xschem/make_schematics.py`, `blocks/megro.tcl`, `blocks/dtcomp_budget.tcl`, `megro::xlatch`'s
+defaults and the tests, and no size is typed anywhere else. `$MEGRO_SIZES` points every reader
+at another file.
+
+| key | holds |
+|---|---|
+| `generated_by` | the command and the commit that wrote the file |
+| `sizes` | W and L of every device of the core in um, the input pair's finger width `in_w` and count `in_fingers`, and the tail width `tail_x` |
+| `pair_p` | the input pair cell's device, pattern and dummies; its W and L are `in_w` and `in_l` |
+| `check` | the figures that `make sizing-check` reproduces, each with its value and tolerance |
+| `study` | the rest of the study's record, from which the tables of `doc/study.md` are written |
+
+A missing file, one that does not parse, and one that lacks a size stop `make gds`,
+`make netlist` and the area budget with a message that names the file and the key.
+
+`make sizing-check` is the study's short form, which CI runs in place of the whole study. It
+runs the study's own decks for the threshold voltages at tt of every device and length the core
+uses, Avt of the input device at its length from 40 fixed-seed samples, and one tran point of
+the core at tt, and fails when a figure leaves its recorded value by more than its tolerance.
+The tolerances are 2 mV on a threshold, 2 % on Avt and 1 % on the delays and energies. On the
+same tools every figure is reproduced to the printed digits, so a miss means that the models,
+ngspice or the study's decks have changed, and `make sizing` must be run again.
 
 ## Schematics of dtcomp
 
@@ -178,10 +208,13 @@ under `$PDK_ROOT` and `xschem/` on the search path:
     xschem --rcfile xschem/xschemrc xschem/dtcomp.sch
 
 The sizes are typed into the schematics, and a test compares each W, L and instance count with
-`build/sizing.json`. The schematics and symbols are written by `xschem/make_schematics.py` from
+`sizing/sizes.json`. The schematics and symbols are written by `xschem/make_schematics.py` from
 that file, so after a new sizing study you run it and commit what it rewrites:
 
     python3 xschem/make_schematics.py
+
+`make netlist` runs it with `--check` first, and stops when a committed schematic differs from
+what the sizes give.
 
 Every device carries its own `format`, which passes L, W, nf and the diffusion areas and
 perimeters only, as the sizing study's core does. The kit's symbols would also pass nrd and nrs
@@ -255,12 +288,13 @@ O1M in its top cell for the bench to reach them. The measures are written by
 
 | target | does |
 |---|---|
-| `make gds BLOCK=megro` | deletes the block's cells, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error |
+| `make gds BLOCK=megro` | deletes the block's cells, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error; `MEGRO_BUILD=DIR` moves the cells |
 | `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
-| `make sizing` | the sizing study: `build/sizing.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
-| `make netlist` | deletes and rewrites `build/xschem/dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` with xschem, and checks each |
+| `make sizing` | the whole sizing study, about 5 minutes on 8 cores: rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
+| `make sizing-check` | the study's short form, about 2 minutes on 2 cores: reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
+| `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |
 | `make test` | the project's tests, as CI runs them |
 

@@ -8,12 +8,18 @@ with its O1-gated inputs in series below the cross-coupled NMOS, the latch reset
 inverters and the clock inverter pair. Each part draws from its own supply pin, so that the
 energy splits into pre-amp, clock, latch and outputs.
 
-You run the study with `make sizing`. It takes about 15 minutes on 8 cores, writes
-`build/sizing.json`, and rewrites the tables at the end of this page. Every figure in the tables
-comes from the run named in their first line, called S2 below: commit 81fdb85 with the mirror
-step and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch
-PMOS of 0.42 um. `blocks/megro.tcl` draws `pair_p` from `build/sizing.json`, and a test
-holds its typed fallback equal to the study's size.
+You run the study with `make sizing`. It takes about 5 minutes on 8 cores, writes the sizes and
+the study's record into `sizing/sizes.json`, and rewrites the tables at the end of this page.
+You commit both. Every figure below is called S2: the run on commit 81fdb85 with the mirror step
+and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch PMOS
+of 0.42 um. The tables come from run S3, named in their first line, which is the study split
+into its stages and writing `sizing/sizes.json`. S3 gave every size and every figure of the
+tables as S2 did, and so did a run of the older code on commit eadb0ed.
+
+CI does not run the whole study. `make sizing-check` runs its short form on the same stages
+(the threshold voltages at tt of the devices the core uses, Avt of the input device from 40
+samples, one tran point at tt) and holds each figure to the value that `sizing/sizes.json`
+records, within its tolerance.
 
 ## What the study found
 
@@ -328,10 +334,10 @@ The specification holds `dtcomp` to 600 um2 of bounding box. Before the block is
 area is estimated from the megro cells at the study's sizes. `blocks/dtcomp_budget.tcl` draws
 each matched primitive of the block with its own ring, estimates the devices that megro has no
 primitive for, and totals the parts for several floorplans against the area row, whose limit it
-reads from the specification. It writes its cells into a build folder of its own and stops with
-an error when that folder holds no `sizing.json`:
+reads from the specification. It takes the sizes from `sizing/sizes.json`, writes its cells
+into a build folder of its own, and stops with an error that names the file and the key when a
+size is missing:
 
-    mkdir -p build/budget && cp build/sizing.json build/budget/
     MEGRO_BUILD=build/budget MEGRO_SCRIPT=blocks/dtcomp_budget.tcl magic -dnull -noconsole megro/run.tcl </dev/null
 
 Each part is printed as `budget: NAME W H AREA KIND`, its box with the ring in um and um2, where
@@ -452,7 +458,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 81fdb85 with changes in 769 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+Made by `make sizing` on commit eadb0ed with changes in 311 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
 
 ### Sizes
 
