@@ -12,8 +12,8 @@ You run the study with `make sizing`. It takes about 5 minutes on 8 cores, write
 the study's record into `sizing/sizes.json`, and rewrites the tables at the end of this page.
 You commit both. Every figure below is called S2: the run on commit 81fdb85 with the mirror step
 and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch PMOS
-of 0.42 um. The tables come from run S3, named in their first line, which is the study split
-into its stages and writing `sizing/sizes.json`. S3 gave every size and every figure of the
+of 0.42 um. The tables come from run S3, whose commit and time their first line gives: the
+study split into its stages and writing `sizing/sizes.json`. S3 gave every size and every figure of the
 tables as S2 did, and so did a run of the older code on commit eadb0ed.
 
 CI does not run the whole study. `make sizing-check` runs its short form on the same stages
@@ -458,7 +458,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit eadb0ed with changes in 311 s; the ngspice runs are under `build/sizing/`, the figures in `build/sizing.json`.
+Made by `make sizing` on commit e56db73 in 283 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
