@@ -89,10 +89,22 @@ def result(data, file=None):
     return dict(record, sizes=data["sizes"], pair_p=pair_p(data))
 
 
+def relative(value):
+    """VALUE with the project's root taken out of every text, so that the committed record
+    names run folders as build/..."""
+    if isinstance(value, str):
+        return value.replace(f"{ROOT}/", "")
+    if isinstance(value, dict):
+        return {key: relative(entry) for key, entry in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [relative(entry) for entry in value]
+    return value
+
+
 def written(result, generated_by, check):
     """The committed form of a study's RESULT: the sizes once, the short form's figures, and
     the rest of the record."""
-    record = {key: value for key, value in result.items() if key not in ("sizes", "pair_p")}
+    record = relative({key: value for key, value in result.items() if key not in ("sizes", "pair_p")})
     sizes = {key: result["sizes"][key] for key in SIZE_KEYS}
     choices = {key: result["pair_p"][key] for key in PAIR_P_KEYS}
     if result["pair_p"]["w"] != sizes["in_w"] or result["pair_p"]["l"] != sizes["in_l"]:

@@ -12,11 +12,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sizing import avt  # noqa: E402
+from sizing import sizes as sizing_sizes  # noqa: E402
 
 REPORT = ROOT / "build" / "signoff" / "megro" / "report.json"
 DECK = "benches/pair.sp"
-CACHE = ROOT / "build" / "tests" / "pelgrom"
 SAMPLES = 40
 
 # A 40-sample sigma spreads by 11 %, so the ratio of two such estimates by 0.16 in its log:
@@ -126,33 +125,26 @@ def row_texts(node, row):
             yield from row_texts(value, row)
 
 
-# Avt, once per device in a session
+# Avt of the study
 
-@pytest.fixture(scope="session")
-def avt_at_tt():
-    results = {}
-    for old in CACHE.glob("avt_*.json"):
-        old.unlink()
-
-    def get(dev, w, l):
-        if dev not in results:
-            result = avt.avt(dev, w, l, samples=SAMPLES, corner="tt", runs=CACHE / "runs")
-            CACHE.mkdir(parents=True, exist_ok=True)
-            (CACHE / f"avt_{dev}.json").write_text(json.dumps(result, indent=1))
-            results[dev] = result
-        return results[dev]
-    return get
+def study_avt(dev, l):
+    """The study's committed Avt of DEV at L, from 40 samples of a 2 um single-finger pair."""
+    avts = sizing_sizes.result(sizing_sizes.load())["devices"]["avt"]
+    try:
+        return avts[dev][f"{l:g}"]["avt_mv_um"]
+    except KeyError:
+        pytest.fail(f"{sizing_sizes.path()} holds no Avt of {dev} at L = {l:g} um")
 
 
 @pytest.mark.parametrize("cell", sorted(ROWS))
-def test_pair_sigma_follows_pelgrom(cell, avt_at_tt):
+def test_pair_sigma_follows_pelgrom(cell):
     pair = pair_size(cell)
     measured, key = report_sigma(REPORT, ROWS[cell], deck=DECK)
-    result = avt_at_tt(pair["dev"], pair["w"], pair["l"])
+    avt_mv_um = study_avt(pair["dev"], pair["l"])
     w_device = pair["fingers"] * pair["w"]
-    predicted = pelgrom_sigma_mv(result["avt_mv_um"], w_device, pair["l"])
+    predicted = pelgrom_sigma_mv(avt_mv_um, w_device, pair["l"])
     ratio = pelgrom_ratio(measured, predicted)
-    print(f"{cell}: {key} = {measured:.4g} mV, Avt {result['avt_mv_um']:.4g} mV um"
+    print(f"{cell}: {key} = {measured:.4g} mV, Avt {avt_mv_um:.4g} mV um"
           f" / sqrt({w_device:g} x {pair['l']:g}) = {predicted:.4g} mV, ratio {ratio:.3f}")
 
 

@@ -216,3 +216,10 @@ def test_pair_p_is_drawn_at_the_sizes():
         assert entry["model"] == data["pair_p"]["dev"]
         assert (entry["w"], entry["l"], entry["fingers"]) == pytest.approx((sizes["in_w"], sizes["in_l"],
                                                                             sizes["in_fingers"]))
+
+
+def test_the_record_names_no_folder_of_this_machine():
+    text = sizing_sizes.DEFAULT.read_text()
+    assert str(ROOT) not in text
+    found = sizing_sizes.relative({"runs": f"{ROOT}/build/sizing/study/x", "list": [f"{ROOT}/build/y", 1.5]})
+    assert found == {"runs": "build/sizing/study/x", "list": ["build/y", 1.5]}

@@ -32,8 +32,7 @@ Runs named below:
 - **R7**: `tests/py/test_pelgrom.py` on commit 45c25d9 (`sizing.avt` on one 7.04 x 0.35 um
   finger pair of `pfet_01v8_lvt`, seeds 1 to 40).
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
-  the same with `--dev pfet_01v8_lvt --w 2`, on the same commit (seeds 1 to 40; the Pelgrom
-  test `tests/py/test_pelgrom.py` runs both and compares).
+  the same with `--dev pfet_01v8_lvt --w 2`, on the same commit (seeds 1 to 40).
 - **R3**: `signoff sim signoff/megro.toml pair_cap --samples 0` on the layout of commit 377b361,
   whose metal 3 tracks lay over the rows (the placement before the one signed off in R1).
 
@@ -136,9 +135,15 @@ The table below is of R1 and R2, at `pair_p`'s earlier 2 x 0.5 um size.
 
 R2 draws one finger pair (4 x 0.5 and 2 x 0.5) 40 times. A 40-sample sigma has a relative
 standard error of about 11 %, so two such estimates agree within about 16 % (one standard
-deviation of their ratio); both ratios lie low, within two of those. `tests/py/test_pelgrom.py`
-holds each ratio to 0.7 .. 1.4, which a factor of 2 either way leaves. At that size `pair_p` missed 3 mV, which the
-study's size now meets.
+deviation of their ratio); both ratios lie low, within two of those. At that size `pair_p`
+missed 3 mV, which the study's size now meets.
+
+`tests/py/test_pelgrom.py` holds each ratio to 0.7 .. 1.4, which a factor of 2 either way
+leaves. It takes Avt from the sizing study's committed record, 40 samples of a 2 um single-finger
+pair at the cell's L (run S3 of *Sizing study*: 16.05 mV um for `pfet_01v8_lvt` at 0.35 um,
+9.06 mV um for `nfet_01v8_lvt` at 0.5 um), so it runs no simulation of its own. Against the
+sigmas of the sign-off run in C1, which are R6's, the ratios are 0.930 for `pair_p` (2.378 mV
+against 2.556 mV) and 0.868 for `pair_n` (2.782 mV against 3.205 mV).
 
 One W = 4 instance with `m=4` gives a sigma twice that of four separate W = 4 instances:
 6.28 mV against 3.14 mV (**R4**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5
