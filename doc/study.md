@@ -458,7 +458,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit e56db73 in 283 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
+Made by `make sizing` on commit 4cd4385 in 280 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
