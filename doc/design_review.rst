@@ -19,6 +19,10 @@ Runs named here:
   *Sizing study*.
 - **R6**: ``signoff run signoff/megro.toml`` on commit 45c25d9, ``SIGNOFF PASS megro`` with
   ``pair_p`` at the study's size and binding sigma rows.
+- **S3**: ``make sizing`` on commit 4cd4385, 8 cores, which wrote ``sizing/sizes.json`` and
+  gave every size and figure of S2.
+- **C2**: ``.ci/run`` on a clean clone of commit 3464e4b with an empty HOME, under
+  ``taskset -c 0,1``, green in 799 s (*megro library cells*, section Times).
 
 Design review of the plan
 -------------------------
@@ -281,9 +285,8 @@ Round 2: the study's second round, the block floorplan and the CI budget
      - ``tests/py/test_sizes.py`` (a missing, a garbled and an incomplete ``sizes.json`` each
        stop ``make gds``, ``make netlist`` and the area budget),
        ``tests/py/test_sizing_check.py`` (a figure just past its tolerance on either side, and
-       a missing figure, fail), and the clean-clone CI run C1 recorded in *megro library
-       cells*, section Times
-     - done: C1
+       a missing figure, fail), and the clean-clone CI run C2
+     - done: C2, S3
 
 Round 3: the new order of work
 ------------------------------

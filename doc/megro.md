@@ -209,8 +209,28 @@ the drain buses cross no source strip.
 
 ## Times
 
+`.ci/run` must end within 15 minutes on 2 cores until the extracted benches of `dtcomp` come
+in, and within 60 minutes (planned for 45) after. Since the sizes are committed in
+`sizing/sizes.json`, CI runs the study's short form, `make sizing-check`, in place of the whole
+study, and the Pelgrom test takes Avt from the study's record. Runs named here:
+
+- **C1**: `.ci/run` on a clean clone of commit 6cce666, empty HOME, under `taskset -c 0,1`,
+  with the short form and the Pelgrom test still running two 40-sample Avt runs of its own:
+  919 s, over the 15 minutes.
+- **C2**: the same on commit 3464e4b, with the Pelgrom test on the study's Avt: 799 s, 420
+  Python tests and 117 Tcl tests passed, `SIGNOFF PASS megro` and `SIGNOFF OPEN dtcomp` with
+  every open item on `signoff/pending`.
+
 | run | cores | time |
 |---|---|---|
+| C2: `.ci/run` on a clean clone, empty HOME, commit 3464e4b, under `taskset -c 0,1` | 2 | 799 s |
+| of which `make sizing-check` | 2 | 102 s |
+| of which `signoff run signoff/megro.toml`, spec group | 2 | 328 s |
+| of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 172 s |
+| of which the Python tests | 2 | 184 s |
+| C1: the same on commit 6cce666 | 2 | 919 s |
+| of which `make sizing-check` | 2 | 94 s |
+| of which the Python tests (two 40-sample Avt runs in the Pelgrom test) | 2 | 322 s |
 | `.ci/run` on a clean clone, empty HOME, commit 6ddc857 | 8 | 249 s |
 | the same, under `taskset -c 0,1` | 2 | 327 s |
 | of which `signoff run signoff/megro.toml`, spec group (40 mismatch samples at tt, and both benches at three corners) | 2 | 125 s |
