@@ -283,7 +283,8 @@ def tail_width(spec, sizes, jobs):
                   for x, r in sweep.items()}
     tail_x, picked_for, met = models.pick_tail(candidates, MARGIN_AIM)
     say(f"tail X = {tail_x} um, picked for {', '.join(picked_for)} ({'aim met' if met else 'aim not met'})")
-    return {"picked": tail_x, "picked_for": picked_for, "aim_met": met, "sweep": sweep, "margins": candidates}
+    return {"picked": tail_x, "picked_for": picked_for, "aim_met": met, "sweep": sweep, "margins": candidates,
+            "unmet": [row for row in ("delay", "energy") if row not in picked_for]}
 
 
 def chosen(sizes, vths, jobs, trans):
@@ -350,7 +351,7 @@ def record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried
         "pair_p": {"dev": "pfet_01v8_lvt", "w": sizes["in_w"], "l": INPUT_L, "pattern": INPUT_PATTERN, "dummies": 1},
         "sizes": sizes,
         "latch_sweep": {f"{w:g}": {k: r[k] for k in ("delay_ns", "energy_fj")} for w, r in latch_sweep.items()},
-        "attempts": tried, "unmet": [row for row in ("delay", "energy") if row not in tail["picked_for"]],
+        "attempts": tried, "unmet": tail["unmet"],
         "tail": {"picked": tail["picked"], "picked_for": tail["picked_for"], "aim_met": tail["aim_met"],
                  "sweep": {f"{x:g}": {c: {k: r[c][k] for k in ("delay_ns", "energy_fj", "energy_conv_fj", "saving_pct")}
                                       for c in r} for x, r in tail["sweep"].items()},
@@ -386,7 +387,7 @@ def study(jobs=2, reuse_devices=False):
     tail = tail_width(spec, sizes, jobs)
     sizes["tail_x"] = tail["picked"]
     final = chosen(sizes, vths, jobs, {c: tail["sweep"][tail["picked"]][c] for c in ("ss", "ff")})
-    tried = attempts(sizes, [row for row in ("delay", "energy") if row not in tail["picked_for"]], pair, jobs)
+    tried = attempts(sizes, tail["unmet"], pair, jobs)
 
     result = record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried, mirror_limits, floors,
                     round(time.time() - started))

@@ -119,7 +119,6 @@ def test_a_short_form_without_a_used_length_fails():
 # the command, with the runs stood in for
 
 def test_the_command_passes_on_the_recorded_figures(monkeypatch, capsys):
-    data = sizing_sizes.load()
     monkeypatch.setattr(check, "run", lambda data, jobs: {n: e["value"] for n, e in data["check"].items()})
     assert check.main([]) == 0
     assert "all 10 figures reproduced" in capsys.readouterr().err

@@ -292,8 +292,8 @@ O1M in its top cell for the bench to reach them. The measures are written by
 | `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
-| `make sizing` | the whole sizing study, about 5 minutes on 8 cores: rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
-| `make sizing-check` | the study's short form, about 2 minutes on 2 cores: reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
+| `make sizing` | the whole sizing study, 280 s on 8 cores (run S3 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
+| `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
 | `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |
 | `make test` | the project's tests, as CI runs them |

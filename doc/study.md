@@ -8,13 +8,13 @@ with its O1-gated inputs in series below the cross-coupled NMOS, the latch reset
 inverters and the clock inverter pair. Each part draws from its own supply pin, so that the
 energy splits into pre-amp, clock, latch and outputs.
 
-You run the study with `make sizing`. It takes about 5 minutes on 8 cores, writes the sizes and
-the study's record into `sizing/sizes.json`, and rewrites the tables at the end of this page.
-You commit both. Every figure below is called S2: the run on commit 81fdb85 with the mirror step
+You run the study with `make sizing` (280 s on 8 cores in run S3). It writes the sizes and the
+study's record into `sizing/sizes.json` and rewrites the tables at the end of this page, and you
+commit both. Every figure below is called S2: the run on commit 81fdb85 with the mirror step
 and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch PMOS
 of 0.42 um. The tables come from run S3, whose commit and time their first line gives: the
-study split into its stages and writing `sizing/sizes.json`. S3 gave every size and every figure of the
-tables as S2 did, and so did a run of the older code on commit eadb0ed.
+study split into its stages and writing `sizing/sizes.json`. S3 gave every size and every
+figure of the tables as S2 did, and so did a run of the older code on commit eadb0ed.
 
 CI does not run the whole study. `make sizing-check` runs its short form on the same stages
 (the threshold voltages at tt of the devices the core uses, Avt of the input device from 40
