@@ -89,7 +89,7 @@ mc: venv netlist
 	$(VENV)/bin/pip install -q matplotlib
 	rm -rf build/mc
 	signoff sim signoff/dtcomp.toml offset --schematic --corner tt --samples $(N) -j $(JOBS) --out build/mc
-	$(PYTHON) -m sizing.mc_report build/mc --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m sizing.mc_report build/mc --samples $(N) --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
 
 # The study's ngspice runs go JOBS at a time, one thread each. The whole study rewrites
 # sizing/sizes.json and the tables of doc/study.md, which are committed; CI runs the short form.

@@ -33,12 +33,19 @@ proc budget::manifest {name} {
     return $data
 }
 
-# Find the finger width that gives a device of WIDTH in LETTERS units of two fingers
-proc budget::finger {width letters} {
+# Tell whether VALUE lies on the manufacturing grid
+proc budget::on_grid {value} {
+    set steps [expr {$value / $::megro::rules::grid}]
+    return [expr {abs($steps - round($steps)) <= 1e-6}]
+}
+
+# Find the finger width that gives a device of WIDTH in LETTERS units of two fingers. KEYS
+# name the sizes that WIDTH comes from, so that an error points into the sizes file.
+proc budget::finger {width letters keys} {
     set finger [expr {$width / (2.0 * $letters)}]
-    set steps [expr {$finger / $::megro::rules::grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "dtcomp_budget: $width um in $letters units needs fingers of $finger um, off the $::megro::rules::grid um grid"
+    if {![on_grid $finger]} {
+        error [format "dtcomp_budget: fingers of %g um (%g um in %d) are off the %g um grid, from %s in %s" \
+            $finger $width [expr {2 * $letters}] $::megro::rules::grid [join $keys " and "] $megro::sizes::file]
     }
     return [megro::output::number $finger]
 }
@@ -67,10 +74,12 @@ proc budget::ring {name type {kind drawn}} {
 }
 
 # Size one device as a megro row would draw it, with the row's metal 2 buses. It takes a
-# unit of two fingers around its drain where half its width is a legal finger, else one.
+# unit of two fingers around its drain where half its width is a legal finger (on the grid
+# and no narrower than the device allows), else one.
 proc budget::device {devname width length} {
     set dev [megro::devices::get dtcomp_budget $devname]
-    set fingers [expr {$width / 2.0 >= [dict get $dev wmin] - 1e-9 ? 2 : 1}]
+    set half [expr {$width / 2.0}]
+    set fingers [expr {$half >= [dict get $dev wmin] - 1e-9 && [on_grid $half] ? 2 : 1}]
     set finger [expr {$width / $fingers}]
     set geo [megro::rows::geometry $dev $finger $length]
     set overhang [expr {[dict get $geo bus_end] - [dict get $geo sd] / 2.0}]
@@ -148,15 +157,43 @@ foreach name {input_2x8 input_1x16 input_1x8 input_1x4 limiters tail latch_input
         [file join $megro::build spice $name.spice]
 }
 
-# Read the study's sizes
+# Read the study's sizes, every one on the grid but the finger count, which is whole
 set sizes {}
 foreach key $budget::sizes_needed {
-    dict set sizes $key [megro::sizes::number dtcomp_budget sizes $key]
+    set value [megro::sizes::number dtcomp_budget sizes $key]
+    if {$key eq "in_fingers"} {
+        if {![string is integer -strict $value]} {
+            error "dtcomp_budget: $megro::sizes::file gives $value for sizes.$key, not a whole number"
+        }
+    } elseif {![budget::on_grid $value]} {
+        error "dtcomp_budget: $megro::sizes::file gives $value for sizes.$key, off the $::megro::rules::grid um grid"
+    }
+    dict set sizes $key $value
 }
 set pair_p [dict create dev [megro::sizes::get dtcomp_budget pair_p dev] \
     pattern [megro::sizes::get dtcomp_budget pair_p pattern] dummies [megro::sizes::get dtcomp_budget pair_p dummies]]
 dict with sizes {}
 puts "dtcomp_budget: sizes from $megro::sizes::file"
+
+# Set the input pair's layout choices, by rows and letters a row
+set input_choices [list \
+    input_2x8 [dict get $pair_p pattern] \
+    input_1x16 ABBAABBAABBAABBA \
+    input_1x8 ABBAABBA \
+    input_1x4 ABBA]
+
+# Work out every finger before a cell is drawn, so that one off the grid leaves no cells
+set device_width [expr {$in_w * $in_fingers}]
+set input_fingers {}
+dict for {name pattern} $input_choices {
+    set letters [expr {[string length [string map {/ {}} $pattern]] / 2}]
+    dict set input_fingers $name [budget::finger $device_width $letters {sizes.in_w sizes.in_fingers}]
+}
+set limiter_finger [budget::finger $tail_x 2 sizes.tail_x]
+set tail_finger [budget::finger [expr {2 * $tail_x}] 2 sizes.tail_x]
+set latch_input_finger [budget::finger $lin_w 2 sizes.lin_w]
+set latch_n_finger [budget::finger $xn_w 1 sizes.xn_w]
+set latch_p_finger [budget::finger $xp_w 1 sizes.xp_w]
 
 # Read the area row of the specification
 set limits [file join $budget::root signoff dtcomp.limits.toml]
@@ -167,18 +204,9 @@ if {![regexp {name = "area"[^\[]*\nmax = ([0-9.]+)} $text -> area_limit]} {
     error "dtcomp_budget: no max of row area in $limits"
 }
 
-# Set the input pair's layout choices, by rows and letters a row
-set input_choices [list \
-    input_2x8 [dict get $pair_p pattern] \
-    input_1x16 ABBAABBAABBAABBA \
-    input_1x8 ABBAABBA \
-    input_1x4 ABBA]
-
 # Draw the input pair in each layout choice
-set device_width [expr {$in_w * $in_fingers}]
 dict for {name pattern} $input_choices {
-    set letters [expr {[string length [string map {/ {}} $pattern]] / 2}]
-    set finger [budget::finger $device_width $letters]
+    set finger [dict get $input_fingers $name]
     puts "dtcomp_budget: drawing $name, $pattern of $finger x $in_l um fingers"
     megro::pair $name -dev [dict get $pair_p dev] -w $finger -l $in_l -pattern $pattern \
         -dummies [dict get $pair_p dummies]
@@ -187,16 +215,16 @@ dict for {name pattern} $input_choices {
 
 # Draw the limiters, and M5 as a pair of two M5s of which one counts
 puts "dtcomp_budget: drawing the limiters and the tail"
-megro::pair limiters -dev pfet_01v8_lvt -w [budget::finger $tail_x 2] -l $lim_l -pattern ABBA -dummies 1
+megro::pair limiters -dev pfet_01v8_lvt -w $limiter_finger -l $lim_l -pattern ABBA -dummies 1
 budget::ring limiters ntap
-megro::pair tail -dev pfet_01v8_lvt -w [budget::finger [expr {2 * $tail_x}] 2] -l $tail_l -pattern ABBA -dummies 1
+megro::pair tail -dev pfet_01v8_lvt -w $tail_finger -l $tail_l -pattern ABBA -dummies 1
 budget::ring tail ntap half
 
 # Draw the latch inputs and the latch
 puts "dtcomp_budget: drawing the latch inputs and the latch"
-megro::pair latch_inputs -dev nfet_01v8_lvt -w [budget::finger $lin_w 2] -l $lin_l -pattern ABBA -dummies 1
+megro::pair latch_inputs -dev nfet_01v8_lvt -w $latch_input_finger -l $lin_l -pattern ABBA -dummies 1
 budget::ring latch_inputs ptap
-megro::xlatch latch -n nfet_01v8_lvt -p pfet_01v8_lvt -wn [expr {$xn_w / 2.0}] -wp [expr {$xp_w / 2.0}] \
+megro::xlatch latch -n nfet_01v8_lvt -p pfet_01v8_lvt -wn $latch_n_finger -wp $latch_p_finger \
     -ln $xn_l -lp $xp_l
 budget::ring latch ptap
 

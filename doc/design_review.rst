@@ -23,6 +23,8 @@ Runs named here:
   gave every size and figure of S2.
 - **C2**: ``.ci/run`` on a clean clone of commit 3464e4b with an empty HOME, under
   ``taskset -c 0,1``, green in 799 s (*megro library cells*, section Times).
+- **T3**: ``make test`` on the commit that added the tests of *Repairs of the project's own
+  checks*, 8 cores, every test passed.
 
 Design review of the plan
 -------------------------
@@ -347,3 +349,86 @@ Round 3: the new order of work
        ``sizing/sizes.json``
      - the check of round 2's report, with round 2 of the sizing study on the extracted block
      - open
+
+Repairs of the project's own checks
+-----------------------------------
+
+Each case below is a one-line change to a check that every test passed. Each now has a test
+that fails on the changed code, seen in a scratch copy of the tree, and passes on the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - The tran testbench reports the last or the first period's delay in place of the
+       greatest, or misses one wrong or undecided period of nine, and its stand-in
+       comparator passes, because it has one delay and one sense in every period
+     - medium
+     - The stand-in takes one slow period (first or last) and one stray period (wrong sign,
+       or no decision). No fix of the testbench was needed
+     - ``test_delay_is_the_slowest_period``, ``test_a_stray_period_is_counted`` and the
+       cases ``wrong_once`` and ``undecided_twice`` of
+       ``test_no_figure_from_a_bench_that_cannot_judge`` in ``tests/py/test_tran_bench.py``
+     - done: T3
+   * - The offset testbench's bracket is checked on its positive end only: an offset just
+       past -VDD/4 prints the bracket's edge
+     - medium
+     - A stand-in just inside and one just outside -VDD/4. No fix was needed
+     - ``inside_negative`` and ``outside_negative`` in ``tests/py/test_offset_bench.py``
+     - done: T3
+   * - A doubled delay model, or a halved predicted saving or gain, stays inside the band of
+       0.5 to 2 that the model-against-bench tests held
+     - medium
+     - Each model is computed again from the inputs that the study recorded, and its ratio to
+       the bench must stay within 0.7 to 1.4 of the ratio recorded with run S3
+     - ``tests/py/test_study.py``, the three model-against-bench tests
+     - done: T3
+   * - ``make mc N=500`` with its last 40 sample folders missing is reported from 460 samples;
+       a swapped verdict and a "samples 1 to 40" row from the last 40 pass
+     - high
+     - ``sizing/mc_report.py`` takes the count asked for (``--samples``, which ``make mc``
+       passes) and refuses a run with a sample missing or one past the count
+     - ``tests/py/test_mc_report.py``
+     - done: T3
+   * - The area budget's tests compare the script with its own output, so a one-finger error,
+       a wrong packing in the shared ring or a doubled routing allowance passes, and an
+       off-grid size of an estimated device is taken without a word
+     - medium
+     - Boxes of ``latch_inputs``, ``o1_resets`` and ``shared_n`` and the routing allowance of
+       one floorplan are worked out in the test from the fingers and the rules of
+       ``megro/rules.tcl``. The budget names the sizes file and key of an off-grid finger, and
+       works out every finger before it draws a cell
+     - ``tests/py/test_area_budget.py``
+     - done: T3
+   * - Untested limits: ``latch_gain``'s bracket edge, ``read_vth``'s 2 % current tolerance
+       and its ``cc <= 0`` check, ``latch_sigma_limit``'s range, ``predicted_saving`` with a
+       negative share, ``pick_tail``'s 0.15 aim, ``reference_finger``'s 1 % and the mirror
+       bench's ratio, ``model_bins``' corners-differ check, ``avt`` with jobs below 1 or a
+       size of zero, and megro's bad cell names and odd option counts
+     - medium
+     - A test on each side of each limit. ``predicted_saving`` took NaN and inf and ``avt``
+       took a NaN size; both now refuse them
+     - ``tests/py/test_core.py``, ``test_devices.py``, ``test_models.py``,
+       ``test_mirror_bench.py``, ``test_model_bins.py``, ``test_avt.py``;
+       ``tests/tcl/bad_input.test``
+     - done: T3
+   * - ``xschem/check_netlist.py`` passes two subcircuits that place only each other, and a
+       repeated ``.subckt`` whose names differ in case only
+     - medium
+     - The checker walks the hierarchy down from the block, and compares names without case
+       as SPICE does
+     - ``tests/py/test_schematics.py``, the garbled netlists and the empty ones
+     - done: T3
+   * - ``tests/py/test_avt.py`` counted m in the Avt area, while ``sizing/avt.py`` said that a
+       pair with m > 1 reads one instance's sigma
+     - low
+     - The kit's mismatch divides by the root of ``l * w * mult``, and ``m=`` leaves ``mult``
+       at 1: seeds 1 and 2 gave the same offset with m = 1 and m = 4. The area now leaves m
+       out, as the comment says. The study calls ``avt`` with m = 1 only, so no figure moves
+     - ``test_avt_counts_fingers_but_not_m_in_the_area`` in ``tests/py/test_avt.py``
+     - done: T3

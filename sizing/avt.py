@@ -24,7 +24,8 @@ RUN_TIMEOUT_S = 300
 
 # Sample N is one run with `.option seed=N` on the combined library's CORNER_mm section, as
 # signoff draws it. m= multiplies an instance's current but not the kit's mismatch draw, so
-# a pair with m > 1 reads one instance's sigma; separate fingers draw one value each.
+# a pair with m > 1 reads one instance's sigma and its area leaves m out. Separate fingers
+# draw one value each and count in the area.
 FIGURE = "vos_mv"
 
 
@@ -63,7 +64,7 @@ def pair_deck(dev, w, l, corner, seed, pdk_root, fingers=1, m=1):
     """One sample's deck: a pair of `fingers` instances of w x l each, m on every instance."""
     if corner not in CORNERS:
         raise AvtError(f"corner '{corner}' is not one of {sorted(CORNERS)}")
-    if w <= 0 or l <= 0 or fingers < 1 or m < 1 or seed < 1:
+    if not (w > 0 and l > 0) or fingers < 1 or m < 1 or seed < 1:
         raise AvtError(f"bad size or seed: w={w} l={l} fingers={fingers} m={m} seed={seed}")
     vdd, temp = CORNERS[corner]
     iref = IREF_PER_UM * w * fingers * m
@@ -118,7 +119,8 @@ def run_name(dev, w, l, corner, fingers, m):
 
 
 def avt(dev, w, l, samples=40, corner="tt", fingers=1, m=1, jobs=MAX_JOBS, runs=RUNS):
-    """Seeds 1..samples, at most MAX_JOBS runs at a time; every sample must give a figure."""
+    """Seeds 1..samples, at most MAX_JOBS runs at a time; every sample must give a figure.
+    Avt is sigma times the root of fingers x W x L, one instance's area without m."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise AvtError("PDK_ROOT is not set")
@@ -134,7 +136,7 @@ def avt(dev, w, l, samples=40, corner="tt", fingers=1, m=1, jobs=MAX_JOBS, runs=
                    for seed, deck in decks.items()}
         values = [futures[seed].result() for seed in sorted(futures)]
     sigma_mv = sigma(values)
-    area_um2 = fingers * m * w * l
+    area_um2 = fingers * w * l
     return {
         "dev": dev, "w_um": w, "l_um": l, "fingers": fingers, "m": m, "corner": corner,
         "samples": samples, "seeds": [1, samples], "vos_mv": values,

@@ -22,9 +22,9 @@ def say(text):
     print(f"mc_report: {text}", file=sys.stderr, flush=True)
 
 
-def offsets(folder, corner="tt"):
-    """vos_mv of every sample run under FOLDER/spec/offset, by sample number; a run without
-    exactly one number fails the report."""
+def offsets(folder, samples, corner="tt"):
+    """vos_mv of the SAMPLES runs under FOLDER/spec/offset, by sample number; a run without
+    exactly one number, or a sample asked for and not run, fails the report."""
     runs = Path(folder) / "spec" / "offset"
     found = {}
     for log in sorted(runs.glob(f"{corner}_sample_*/run.log")):
@@ -35,9 +35,16 @@ def offsets(folder, corner="tt"):
             raise ReportError(f"{log}: {error}") from None
     if not found:
         raise ReportError(f"no sample runs under {runs}")
-    missing = sorted(set(range(1, max(found) + 1)) - set(found))
+
+    # check the runs against the count asked for
+    asked = set(range(1, samples + 1))
+    missing = sorted(asked - set(found))
     if missing:
-        raise ReportError(f"samples {missing[:10]} have no run under {runs}")
+        raise ReportError(f"{len(missing)} of the {samples} samples asked for have no run under {runs}: "
+                          f"samples {missing[:10]}")
+    extra = sorted(set(found) - asked)
+    if extra:
+        raise ReportError(f"samples {extra[:10]} under {runs} are past the {samples} asked for")
     return [found[k] for k in sorted(found)]
 
 
@@ -102,9 +109,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="the folder of signoff sim's runs")
     parser.add_argument("--run", required=True, help="the run's name and commit, for the report")
+    parser.add_argument("--samples", type=int, required=True, help="the sample count the run was asked for")
     args = parser.parse_args(argv)
     try:
-        values = offsets(args.folder)
+        values = offsets(args.folder, args.samples)
         text = report(values, args.run)
         histogram(values, FIGURE, f"dtcomp offset at tt, {len(values)} samples")
     except (ReportError, OSError) as error:

@@ -108,8 +108,8 @@ def model_ratio(energy_conv, energy_lim, c_f, vdd, vthp):
 def predicted_saving(e5, e6, other):
     """The whole block's saving in percent, when both tails spend OTHER outside the pre-amp."""
     _positive(e5=e5, e6=e6)
-    if other < 0:
-        raise ModelError(f"energy outside the pre-amp {other} is negative")
+    if not (isinstance(other, (int, float)) and math.isfinite(other) and other >= 0):
+        raise ModelError(f"energy outside the pre-amp {other!r} is not zero or a positive number")
     return 100 * (e6 - e5) / (e6 + other)
 
 

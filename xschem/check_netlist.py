@@ -41,8 +41,12 @@ def subcircuits(text):
         if keyword == ".subckt":
             if current is not None:
                 raise ValueError(f"line {number}: .subckt {words[1:2]} inside .subckt {current}")
-            if len(words) < 2 or words[1] in found:
-                raise ValueError(f"line {number}: a .subckt without a name, or named twice")
+            if len(words) < 2:
+                raise ValueError(f"line {number}: a .subckt without a name")
+
+            # SPICE folds the case of names, so DTCOMP and dtcomp are one subcircuit
+            if words[1].lower() in {name.lower() for name in found}:
+                raise ValueError(f"line {number}: .subckt {words[1]} named twice")
             current = words[1]
             found[current] = (words[2:], [])
         elif keyword == ".ends":
@@ -149,7 +153,7 @@ def problems(netlist, cell, ports, status=0, logs=()):
         found.append(f".subckt {cell} has pins {' '.join(blocks[cell][0])}, not {' '.join(ports)}")
 
     # every card an instance of a kit device or of a subcircuit of the file
-    used = set()
+    uses = {name: set() for name in blocks}
     for name, (_, body) in blocks.items():
         for number, card in body:
             if card[0].lower() != "x":
@@ -172,16 +176,23 @@ def problems(netlist, cell, ports, status=0, logs=()):
                         found.append(f"line {number}: {label} has {key}={parameters[key]}; "
                                      f"repeat the instance instead")
             elif model in blocks:
-                used.add(model)
+                uses[name].add(model)
                 if len(nets) != len(blocks[model][0]):
                     found.append(f"line {number}: {label} has {len(nets)} nets, {model} has "
                                  f"{len(blocks[model][0])} pins")
             else:
                 found.append(f"line {number}: {label} in {name} is a {model}, which is neither a kit "
                              f"device nor a subcircuit of the netlist")
-    unused = [name for name in blocks if name != first and name not in used]
+
+    # Walk down from the first subcircuit. A pair that places only each other is unused too.
+    reached, waiting = {first}, [first]
+    while waiting:
+        for model in uses[waiting.pop()] - reached:
+            reached.add(model)
+            waiting.append(model)
+    unused = [name for name in blocks if name not in reached]
     if unused:
-        found.append(f"subcircuits that nothing uses: {' '.join(unused)}")
+        found.append(f"subcircuits outside {first}'s hierarchy: {' '.join(unused)}")
     return found
 
 

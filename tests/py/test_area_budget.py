@@ -1,4 +1,4 @@
-"""dtcomp's area budget against its cells and the study's report."""
+"""dtcomp's area budget. The faulty-input tests write deliberately faulty sizes and limits files."""
 
 import json
 import math
@@ -13,6 +13,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "blocks" / "dtcomp_budget.tcl"
+RULES = ROOT / "megro" / "rules.tcl"
+SIZES = ROOT / "sizing" / "sizes.json"
 DOC = ROOT / "doc" / "study.md"
 LIMITS = ROOT / "signoff" / "dtcomp.limits.toml"
 TIMEOUT_S = 600
@@ -31,22 +33,28 @@ FLOORPLANS = [f"rings_{name}" for name in INPUTS] + [f"wells_{name}" for name in
 NUMBER = r"-?\d+(?:\.\d+)?"
 BUDGET_LINE = re.compile(rf"^budget: (\w+) ({NUMBER}) ({NUMBER}) ({NUMBER}) (\w+)$")
 TOTAL_LINE = re.compile(rf"^total: (\w+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ([\w,]+)$")
+RULE_LINE = re.compile(r"^\s*variable \w+\s+([0-9.]+)\s*;#.*\(([\w.]+)\)\s*$")
+
+# the budget's ring width and routing allowance
+RING_WIDTH = 0.5
+ALLOWANCE = 0.20
 
 
-def run_budget(build, sizes=None):
-    """Magic on the budget script with BUILD as its build folder, and SIZES as its sizes file
+def run_budget(build, sizes=None, script=SCRIPT):
+    """Magic on the budget SCRIPT with BUILD as its build folder, and SIZES as its sizes file
     where given; the finished process."""
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
-    env = dict(os.environ, MEGRO_BUILD=str(build), MEGRO_SCRIPT=str(SCRIPT),
+    env = dict(os.environ, MEGRO_BUILD=str(build), MEGRO_SCRIPT=str(script),
                TCLLIBPATH=str(ROOT / "megro"), MEGRO_SIZES=str(sizes or ""))
-    print(f"budget: magic on {SCRIPT.name} into {build}", flush=True)
+    build.mkdir(parents=True, exist_ok=True)
+    print(f"budget: magic on {script} into {build}", flush=True)
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "megro/run.tcl"], cwd=ROOT, env=env,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True,
                               timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        pytest.fail(f"magic on {SCRIPT.name} did not finish in {TIMEOUT_S} s")
+        pytest.fail(f"magic on {script.name} did not finish in {TIMEOUT_S} s")
     (build / "budget.log").write_text(done.stdout + done.stderr)
     print(f"budget: exit {done.returncode}", flush=True)
     return done
@@ -215,3 +223,189 @@ def test_doc_derived_figures_are_the_runs(run):
     for what, value in derived.items():
         print(f"{what}: {value}")
         assert value in text, f"the area budget does not state the {what}, {value}"
+
+
+# figures worked out from the rules and the sizes
+
+def rules():
+    """megro's design rules by rule name (licon.1, via2.4a and so on), from megro/rules.tcl."""
+    found = {}
+    for line in RULES.read_text().splitlines():
+        match = RULE_LINE.match(line)
+        if match:
+            found[match.group(2)] = float(match.group(1))
+    needed = {"x.1", "licon.1", "licon.5c", "licon.14", "via2.1a", "via2.4", "via2.4a", "met2.2",
+              "met3.2", "met3.4", "difftap.2", "difftap.3", "difftap.9", "li.3", "met1.2"}
+    assert needed <= set(found), f"{RULES} lacks rules {sorted(needed - set(found))}"
+    return found
+
+
+def n_row(rule):
+    """Pitches of a row of n fingers, each measured out from the diffusion edge or from the
+    centre of an end strip."""
+    via2 = rule["via2.1a"] + 2 * rule["via2.4"]
+    gate_bar = rule["licon.14"] + rule["licon.1"] / 2
+    source_bus = gate_bar + 2 * (via2 + rule["met2.2"])
+    return {
+        "strip": rule["licon.1"] + 2 * rule["licon.5c"],
+        "bus_end": rule["via2.1a"] / 2 + rule["via2.4a"],
+        "bus_top": source_bus + via2 / 2,
+        "track_top": source_bus + rule["via2.1a"] / 2 + rule["met3.4"],
+    }
+
+
+def across(row, fingers, length):
+    """A row of FINGERS gates of LENGTH from the end of its metal 2 buses to the other."""
+    return fingers * (length + row["strip"]) + 2 * row["bus_end"]
+
+
+def ring_margin(rule):
+    """What a p-tap ring adds on each side of what it surrounds."""
+    return max(rule["difftap.3"], rule["li.3"], rule["met1.2"]) + RING_WIDTH
+
+
+def on_grid(value, rule):
+    return abs(value / rule["x.1"] - round(value / rule["x.1"])) < 1e-6
+
+
+def estimate_box(rule, width, length):
+    """The box of two n devices as the budget estimates them: each a unit of two fingers where
+    half its width is a legal finger, else one finger, a diffusion spacing apart in one ring."""
+    row = n_row(rule)
+    half = width / 2
+    fingers = 2 if half >= rule["difftap.2"] - 1e-9 and on_grid(half, rule) else 1
+    margin = ring_margin(rule)
+    device = across(row, fingers, length)
+    return (2 * device + rule["difftap.3"] + 2 * margin,
+            width / fingers + 2 * row["bus_top"] + 2 * margin)
+
+
+def assert_box(part, width, height, name):
+    print(f"{name}: run {part['width']:.3f} x {part['height']:.3f} um, worked out {width:.3f} x {height:.3f} um")
+    assert part["width"] == pytest.approx(width, abs=1e-3), f"{name} width"
+    assert part["height"] == pytest.approx(height, abs=1e-3), f"{name} height"
+    assert part["area"] == pytest.approx(width * height, abs=2e-3), f"{name} area"
+
+
+def test_latch_inputs_box_from_fingers_and_rules(run):
+    rule = rules()
+    sizes = json.loads(SIZES.read_text())["sizes"]
+    row = n_row(rule)
+
+    # ABBA of two units a device, two fingers a unit, and a dummy at each end
+    finger = sizes["lin_w"] / 4
+    width = across(row, 4 * 2 + 2, sizes["lin_l"]) + 2 * ring_margin(rule)
+    height = finger + 2 * row["track_top"] + 2 * ring_margin(rule)
+    assert_box(run["parts"]["latch_inputs"], width, height, "latch_inputs")
+
+
+def test_o1_resets_box_from_fingers_and_rules(run):
+    sizes = json.loads(SIZES.read_text())["sizes"]
+    width, height = estimate_box(rules(), sizes["rst_w"], sizes["rst_l"])
+    assert_box(run["parts"]["o1_resets"], width, height, "o1_resets")
+
+
+def test_shared_n_ring_from_its_members(run):
+    rule = rules()
+    margin = ring_margin(rule)
+    spacing = max(rule["difftap.9"], rule["met3.2"])
+
+    # Pack the members' boxes without their rings, each grown by the spacing
+    members = ["latch", "latch_inputs", "o1_resets", "clock_n", "output_n"]
+    cores = [(run["parts"][name]["width"] - 2 * margin, run["parts"][name]["height"] - 2 * margin)
+             for name in members]
+    tall = max(height for _, height in cores)
+    packed = sum((width + spacing) * (height + spacing) for width, height in cores)
+    inside = math.ceil((packed / (tall + spacing) - spacing) / rule["x.1"] - 1e-9) * rule["x.1"]
+    assert_box(run["parts"]["shared_n"], inside + 2 * margin, tall + 2 * margin, "shared_n")
+
+
+def test_routing_allowance_is_a_fifth_of_the_parts(run):
+    total = run["totals"]["wells_input_1x8"]
+    assert total["names"] == ["shared_p_input_1x8", "shared_n"]
+    parts = run["parts"]["shared_p_input_1x8"]["area"] + run["parts"]["shared_n"]["area"]
+    print(f"wells_input_1x8: parts {parts:.4f} um2, routing {total['routing']:.4f} um2")
+    assert total["parts"] == pytest.approx(parts, abs=1e-3)
+    assert total["routing"] == pytest.approx(ALLOWANCE * parts, abs=1e-3)
+    assert total["total"] == pytest.approx((1 + ALLOWANCE) * parts, abs=2e-3)
+
+
+def test_estimate_off_grid_half_takes_one_finger(tmp_path):
+    rule = rules()
+    sizes = write_sizes(tmp_path / "sizes.json", "rst_w", 1.005)
+    done = run_budget(tmp_path / "build", sizes)
+    assert done.returncode == 0, f"the budget script failed:\n{(done.stdout + done.stderr)[-3000:]}"
+    width, height = estimate_box(rule, 1.005, json.loads(SIZES.read_text())["sizes"]["rst_l"])
+    assert_box(parse(done.stdout)[0]["o1_resets"], width, height, "o1_resets")
+
+
+# faulty inputs
+
+def write_sizes(path, key, value):
+    """A copy of the study's sizes with sizes.KEY set to VALUE, or taken out where VALUE is None."""
+    data = json.loads(SIZES.read_text())
+    if value is None:
+        del data["sizes"][key]
+    else:
+        data["sizes"][key] = value
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def assert_refused(done, *names):
+    """The run failed with an error that names every one of NAMES."""
+    assert done.returncode != 0, f"the budget ran on a faulty input:\n{done.stdout[-2000:]}"
+    errors = [line for line in done.stderr.splitlines() if line.startswith("megro: ")]
+    assert errors, f"no error line:\n{done.stderr[-2000:]}"
+    print(errors[0])
+    for name in names:
+        assert name in errors[0], f"the error does not name {name}"
+
+
+def test_garbled_sizes_file_is_refused(tmp_path):
+    sizes = tmp_path / "sizes.json"
+    text = SIZES.read_text()
+    sizes.write_text(text[:len(text) // 2])
+    assert_refused(run_budget(tmp_path / "build", sizes), str(sizes.resolve()), "JSON")
+
+
+def test_garbled_size_is_refused(tmp_path):
+    sizes = write_sizes(tmp_path / "sizes.json", "lin_w", "six")
+    assert_refused(run_budget(tmp_path / "build", sizes), str(sizes.resolve()), "sizes.lin_w", "six")
+
+
+def test_missing_key_is_refused(tmp_path):
+    sizes = write_sizes(tmp_path / "sizes.json", "lin_w", None)
+    assert_refused(run_budget(tmp_path / "build", sizes), str(sizes.resolve()), "sizes.lin_w")
+
+
+# Each value is on the 5 nm grid but makes fingers off it, or is off the grid itself
+@pytest.mark.parametrize("key, value", [
+    ("tail_x", 7.01), ("lin_w", 6.01), ("xn_w", 1.005), ("rst_l", 0.152), ("in_fingers", 15.5)])
+def test_off_grid_finger_is_refused(tmp_path, key, value):
+    sizes = write_sizes(tmp_path / "sizes.json", key, value)
+    assert_refused(run_budget(tmp_path / "build", sizes), str(sizes.resolve()), f"sizes.{key}")
+
+
+# The area row taken out whole, or only its max
+AREA_CUTS = {
+    "row": (r'\[\[spec\]\]\nname = "area"\n(?:.+\n)*\n', ""),
+    "max": (r'(name = "area"\n(?:\w+ = .*\n)*?)max = .*\n', r"\1"),
+}
+
+
+@pytest.mark.parametrize("cut", AREA_CUTS)
+def test_missing_area_row_is_refused(tmp_path, cut):
+    root = tmp_path / "root"
+    (root / "blocks").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    script = root / "blocks" / SCRIPT.name
+    shutil.copy(SCRIPT, script)
+
+    # Write the limits beside the script's copy, where it looks for them
+    pattern, replacement = AREA_CUTS[cut]
+    text, count = re.subn(pattern, replacement, LIMITS.read_text(), count=1)
+    assert count == 1, f"no area row found in {LIMITS}"
+    limits = root / "signoff" / LIMITS.name
+    limits.write_text(text)
+    assert_refused(run_budget(tmp_path / "build", script=script), str(limits.resolve()), "area", "max")

@@ -79,6 +79,19 @@ def test_bad_deck_inputs_fail(dev, corner, seed):
         avt.pair_deck(dev, 4, 0.5, corner, seed, "PDK")
 
 
+@pytest.mark.parametrize("w,l,fingers,m", [(0, 0.5, 1, 1), (-4, 0.5, 1, 1), (float("nan"), 0.5, 1, 1),
+                                           (4, 0, 1, 1), (4, -0.5, 1, 1), (4, float("nan"), 1, 1),
+                                           (4, 0.5, 0, 1), (4, 0.5, 1, 0)])
+def test_a_non_positive_size_fails(w, l, fingers, m):
+    with pytest.raises(avt.AvtError, match="bad size"):
+        avt.pair_deck("nfet_01v8_lvt", w, l, "tt", 1, "PDK", fingers, m)
+
+
+def test_a_size_just_over_zero_makes_a_deck():
+    assert "sky130_fd_pr__nfet_01v8_lvt W=0.001 L=0.001\n" in avt.pair_deck("nfet_01v8_lvt", 0.001, 0.001,
+                                                                             "tt", 1, "PDK")
+
+
 # run_sample with a stand-in for ngspice
 
 def fake_ngspice(monkeypatch, stdout, returncode=0, stderr=""):
@@ -143,10 +156,12 @@ def test_avt_is_sigma_times_root_area(monkeypatch, tmp_path):
     assert result["vos_mv"] == [-1.0, 1.0]
 
 
-def test_avt_counts_fingers_and_m_in_the_area(monkeypatch, tmp_path):
+@pytest.mark.parametrize("m", [1, 2, 4])
+def test_avt_counts_fingers_but_not_m_in_the_area(monkeypatch, tmp_path, m):
+    # The kit draws one mismatch value an instance whatever its m, so the area is 2 x 4 x 0.5 um2.
     fake_samples(monkeypatch, [-1.0, 1.0])
-    result = avt.avt("nfet_01v8_lvt", 4, 0.5, samples=2, fingers=2, m=2, runs=tmp_path)
-    assert result["avt_mv_um"] == pytest.approx(math.sqrt(2.0) * math.sqrt(8.0))
+    result = avt.avt("nfet_01v8_lvt", 4, 0.5, samples=2, fingers=2, m=m, runs=tmp_path)
+    assert result["avt_mv_um"] == pytest.approx(math.sqrt(2.0) * math.sqrt(4.0))
 
 
 def test_avt_of_one_sample_fails(monkeypatch, tmp_path):
@@ -161,10 +176,17 @@ def test_avt_with_one_missing_figure_fails(monkeypatch, tmp_path):
         avt.avt("nfet_01v8_lvt", 4, 0.5, samples=3, runs=tmp_path)
 
 
-def test_avt_refuses_more_than_two_jobs(monkeypatch, tmp_path):
+@pytest.mark.parametrize("jobs", [-1, 0, 3])
+def test_avt_refuses_jobs_outside_one_to_two(monkeypatch, tmp_path, jobs):
     fake_samples(monkeypatch, [1.0, 2.0])
     with pytest.raises(avt.AvtError, match="jobs"):
-        avt.avt("nfet_01v8_lvt", 4, 0.5, samples=2, jobs=3, runs=tmp_path)
+        avt.avt("nfet_01v8_lvt", 4, 0.5, samples=2, jobs=jobs, runs=tmp_path)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_avt_runs_on_one_or_two_jobs(monkeypatch, tmp_path, jobs):
+    fake_samples(monkeypatch, [1.0, 2.0])
+    assert avt.avt("nfet_01v8_lvt", 4, 0.5, samples=2, jobs=jobs, runs=tmp_path)["vos_mv"] == [1.0, 2.0]
 
 
 def test_avt_without_pdk_root_fails(monkeypatch, tmp_path):

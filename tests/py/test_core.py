@@ -311,6 +311,41 @@ def test_empty_swing_fails(low, high):
         core.charge_equivalent([(0.0, 1.0), (0.6, 2.0), (1.2, 3.0)], low, high)
 
 
+# latch_gain on written logs
+
+@pytest.fixture
+def gain_log(kit, monkeypatch):
+    """latch_gain at tt on a written log with the bracket's two decisions and the balance."""
+    def make(vos_mv, low_v=-1.2, high_v=1.2):
+        log = f"end_low_v = {low_v}\nend_high_v = {high_v}\nvos_mv = {vos_mv}\ndone = 1\n"
+        monkeypatch.setattr(spice, "run", lambda folder, deck: log)
+        return core.latch_gain(PLANNED, "tt", kit / "gain", offset_v=0.02, bracket_mv=20.0)
+    return make
+
+
+# The edge is 20 mV less 2^-10 of it (19.98047 mV). A balance past the bracket leaves the
+# 14 halvings 1.2 uV inside it, at 19.9988 mV.
+@pytest.mark.parametrize("vos_mv", [19.98, -19.98, 0.5, -0.5])
+def test_balance_inside_the_bracket_gives_the_gain(gain_log, vos_mv):
+    assert gain_log(vos_mv) == {"vos_mv": vos_mv, "gain": pytest.approx(20.0 / abs(vos_mv))}
+
+
+@pytest.mark.parametrize("vos_mv", [19.981, -19.981, 19.9988, -19.9988, 20.0, -20.0])
+def test_balance_at_the_bracket_edge_fails(gain_log, vos_mv):
+    with pytest.raises(spice.SpiceError, match="at the bracket's edge"):
+        gain_log(vos_mv)
+
+
+@pytest.mark.parametrize("low_v,high_v", [(-0.59, 1.2), (-1.2, 0.59), (1.2, -1.2)])
+def test_bracket_that_does_not_hold_the_balance_fails(gain_log, low_v, high_v):
+    with pytest.raises(spice.SpiceError, match="does not hold the balance"):
+        gain_log(5.0, low_v, high_v)
+
+
+def test_bracket_decided_past_half_vdd_holds(gain_log):
+    assert gain_log(5.0, -0.61, 0.61)["gain"] == pytest.approx(4.0)
+
+
 # one tran on the kit at tt
 
 @pytest.fixture(scope="module")

@@ -19,11 +19,11 @@ def kit(monkeypatch, tmp_path):
     return tmp_path
 
 
-def good_output(dev, shift=0.0, scale=1.0):
+def good_output(dev, shift=0.0, scale=1.0, cc=0.45):
     lines = []
     for l in devices.lengths(dev):
         sign = -1 if dev.startswith("nfet") else 1
-        lines += [f"vth_cc_{devices.tag(l)}        =  4.5e-01",
+        lines += [f"vth_cc_{devices.tag(l)}        =  {cc:.1e}",
                   f"vth_bsim_{devices.tag(l)} = {0.47 + shift:e}",
                   f"id_{devices.tag(l)} = {sign * scale * devices.target_current(l):e}"]
     return "\n".join(lines) + "\n"
@@ -129,6 +129,30 @@ def test_empty_output_fails():
 def test_current_off_the_target_fails():
     with pytest.raises(spice.SpiceError, match="at the found gate"):
         devices.read_vth(good_output("nfet_01v8", scale=1.05), "nfet_01v8")
+
+
+@pytest.mark.parametrize("dev", ["nfet_01v8", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("scale", [1.019, 0.981])
+def test_current_inside_its_tolerance_reads(dev, scale):
+    assert len(devices.read_vth(good_output(dev, scale=scale), dev)) == len(devices.lengths(dev))
+
+
+@pytest.mark.parametrize("dev", ["nfet_01v8", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("scale", [1.021, 0.979])
+def test_current_just_past_its_tolerance_fails(dev, scale):
+    with pytest.raises(spice.SpiceError, match="at the found gate"):
+        devices.read_vth(good_output(dev, scale=scale), dev)
+
+
+def test_least_positive_constant_current_vth_reads():
+    table = devices.read_vth(good_output("pfet_01v8", cc=1e-3), "pfet_01v8")
+    assert all(entry["cc"] == pytest.approx(1e-3) for entry in table.values())
+
+
+@pytest.mark.parametrize("cc", [0.0, -1e-3, -0.45])
+def test_constant_current_vth_of_zero_or_less_fails(cc):
+    with pytest.raises(spice.SpiceError, match="constant-current vth .* not positive"):
+        devices.read_vth(good_output("nfet_01v8", cc=cc), "nfet_01v8")
 
 
 def test_negative_bsim_vth_fails():

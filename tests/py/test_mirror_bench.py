@@ -178,6 +178,22 @@ def test_a_bench_at_another_bias_is_refused(tmp_path):
         mirrors.bias("mirror_nlvt_2to6", mirrors.bench_parameters(deck))
 
 
+@pytest.mark.parametrize("cell,line,ratio", [
+    ("tailm", ".param kp=4", "3.95"), ("tailm", ".param kp=4", "3.97"), ("tailm", ".param kp=4", "3.999"),
+    ("tailm", ".param kp=4", "4.0001"), ("tailm", ".param kp=4", "4.03"), ("tailm", ".param kp=4", "4.05"),
+    ("mirror_nlvt_2to6", ".param kn=3", "2.99"), ("mirror_nlvt_2to6", ".param kn=3", "3.01"),
+])
+def test_a_bench_at_another_ratio_is_refused(tmp_path, cell, line, ratio):
+    # A ratio of finger counts is exact, so a bench off by far less than a percent is refused too.
+    title, text = DECK.read_text().split("\n", 1)
+    assert text.count(line + "\n") == 1
+    changed = f"{line.split('=')[0]}={ratio}"
+    deck = planted(tmp_path, "mirror.sp", f"{title}, deliberate test bug: {changed}\n"
+                   + text.replace(line + "\n", changed + "\n"))
+    with pytest.raises(mirrors.MirrorError, match="ratio as"):
+        mirrors.bias(cell, mirrors.bench_parameters(deck))
+
+
 @pytest.mark.parametrize("text,value", [("10u", 10e-6), ("40U", 40e-6), ("3", 3.0), ("1.5meg", 1.5e6),
                                         ("2e-3", 2e-3), ("0.5m", 0.5e-3)])
 def test_spice_numbers(text, value):
@@ -263,6 +279,24 @@ def test_the_studys_gm_id_is_an_op_at_the_bench_bias(result):
         assert finger["gm_id"] == pytest.approx(c["gm_id"], rel=1e-6)
         # below the weak-inversion bound q / kT of 38.7 /V at 27 C
         assert 1.0 < finger["gm_id"] < 38.7
+
+
+def fake_op(monkeypatch, id_a):
+    def run(folder, deck, timeout=spice.RUN_TIMEOUT_S):
+        return f"gm_s = 1.2e-04\nid_a = {id_a:.9e}\n"
+    monkeypatch.setattr(spice, "run", run)
+
+
+@pytest.mark.parametrize("share,carried", [(0.9899, False), (0.9901, True), (1.0, True), (1.0099, True),
+                                           (1.0101, False)])
+def test_the_reference_finger_carries_its_share_within_one_percent(monkeypatch, tmp_path, share, carried):
+    # tailm's 10 uA over 2 reference fingers, as the PMOS's negative drain current
+    fake_op(monkeypatch, -5e-6 * share)
+    if carried:
+        assert mirrors.reference_finger("tailm", 10e-6, tmp_path)["id_a"] == pytest.approx(5e-6 * share)
+    else:
+        with pytest.raises(mirrors.MirrorError, match="carries"):
+            mirrors.reference_finger("tailm", 10e-6, tmp_path)
 
 
 def row_block(text, row):

@@ -84,6 +84,52 @@ def test_a_hole_between_bins_is_found():
     assert model_bins.holes(bins) == [(0.5, 1, 0.42, 1)]
 
 
+# corners against each other
+
+KIT_BINS = [(0.15, 0.5, 0.42, 1), (0.5, 100, 0.42, 7)]
+
+
+def device_cards(model, kind, bins):
+    return cards(*bins).replace("sky130_fd_pr__nfet_01v8__model", model).replace(" nmos", f" {kind}")
+
+
+def small_kit(root, changed=None, delta=0.0):
+    """Model files under ROOT with KIT_BINS for every device and corner, except that the last
+    device's corner CHANGED has its greatest L moved by DELTA um."""
+    library = Path(root, "sky130A/libs.ref/sky130_fd_pr/spice")
+    library.mkdir(parents=True)
+    combined = []
+    for device in model_bins.DEVICES:
+        kind = f"{device[0]}mos"
+        for corner in model_bins.CORNERS:
+            text = device_cards(f"sky130_fd_pr__{device}__model", kind, KIT_BINS)
+            if device == model_bins.DEVICES[-1] and corner == changed:
+                text = (f"* deliberate test fault: lmax moved by {delta} um\n"
+                        + device_cards(f"sky130_fd_pr__{device}__model", kind,
+                                       [KIT_BINS[0], (0.5, 100 + delta, 0.42, 7)]))
+            (library / f"sky130_fd_pr__{device}__{corner}.pm3.spice").write_text(text)
+        combined.append(f"msky130_fd_pr__{device} d g s b {device}_combined l = {{l}} w = {{w}}\n")
+        combined.append(device_cards(f"{device}_combined", kind, KIT_BINS))
+    path = model_bins.combined_file(root)
+    path.parent.mkdir(parents=True)
+    path.write_text("".join(combined))
+    return root
+
+
+def test_a_kit_whose_corners_agree_gives_its_limits(tmp_path):
+    table = model_bins.kit_limits(small_kit(tmp_path))
+    expected = {"lmin": 0.15, "lmax": 100, "wmin": 0.42, "wmax": 7}
+    assert table == {device: {"corner": pytest.approx(expected), "combined": pytest.approx(expected)}
+                     for device in model_bins.DEVICES}
+
+
+@pytest.mark.parametrize("corner", model_bins.CORNERS)
+@pytest.mark.parametrize("delta", [-0.5, 0.5])
+def test_corners_that_differ_in_a_limit_fail(tmp_path, corner, delta):
+    with pytest.raises(model_bins.BinError, match=f"{model_bins.DEVICES[-1]}: the corners' model files differ"):
+        model_bins.kit_limits(small_kit(tmp_path, corner, delta))
+
+
 # the kit against megro/devices.tcl
 
 @pytest.fixture(scope="module")

@@ -40,6 +40,17 @@ def test_latch_limit_is_the_gain_times_its_share():
     assert models.latch_sigma_limit(3.0, 0.10, 6.3) == pytest.approx(5.9766, rel=1e-4)
 
 
+@pytest.mark.parametrize("share", [-0.1, 0.0, 1.0, 1.5])
+def test_latch_limit_with_its_share_out_of_range_fails(share):
+    with pytest.raises(models.ModelError, match="not in 0 .. 1"):
+        models.latch_sigma_limit(3.0, share, 6.3)
+
+
+@pytest.mark.parametrize("share", [1e-6, 0.999999])
+def test_latch_limit_takes_a_share_just_inside_its_range(share):
+    assert models.latch_sigma_limit(3.0, share, 6.3) == pytest.approx(6.3 * 3.0 * math.sqrt(share))
+
+
 def test_design_sigma_is_one_standard_error_under():
     assert models.design_sigma(2.846, 40) == pytest.approx(2.846 / 1.11323, rel=1e-4)
 
@@ -108,6 +119,16 @@ def test_predicted_saving_counts_the_energy_outside_the_pre_amp():
     assert models.predicted_saving(200.0, 300.0, 100.0) == pytest.approx(25.0)
 
 
+def test_predicted_saving_with_nothing_outside_is_the_pre_amps():
+    assert models.predicted_saving(200.0, 300.0, 0.0) == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("other", [-0.001, -100.0, float("nan"), float("inf"), None])
+def test_predicted_saving_with_a_negative_or_garbled_outside_fails(other):
+    with pytest.raises(models.ModelError, match="outside the pre-amp"):
+        models.predicted_saving(200.0, 300.0, other)
+
+
 # delay
 
 DELAY = dict(c_o1=50e-15, c_latch=5e-15, i_tail=200e-6, gm_in=1.2e-3, vthn=0.47, i_latch=50e-6,
@@ -152,6 +173,18 @@ def test_pick_tail_takes_the_least_x_that_meets_the_aim():
     candidates = {3.0: {"delay": 0.10, "energy": 0.30}, 4.0: {"delay": 0.16, "energy": 0.20},
                   5.0: {"delay": 0.20, "energy": 0.16}}
     assert models.pick_tail(candidates) == (4.0, ["delay", "energy"], True)
+
+
+@pytest.mark.parametrize("least,met", [(0.1499, False), (0.15, True), (0.1501, True)])
+def test_pick_tail_aims_at_fifteen_percent(least, met):
+    assert models.pick_tail({4.0: {"delay": least, "energy": 0.4}}) == (4.0, ["delay", "energy"], met)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_tail_passes_over_an_x_just_under_the_aim(order):
+    items = [(3.0, {"delay": 0.4, "energy": 0.1499}), (4.0, {"delay": 0.15, "energy": 0.3}),
+             (5.0, {"delay": 0.3, "energy": 0.2})][::order]
+    assert models.pick_tail(dict(items)) == (4.0, ["delay", "energy"], True)
 
 
 def test_pick_tail_balances_when_no_x_meets_the_aim():

@@ -52,6 +52,8 @@ CASES = {
     "one_mv": (comparator(1e-3), None),
     "inside_bracket": (comparator(VDD / 4 - 1e-3), None),
     "outside_bracket": (comparator(VDD / 4 + 1e-3), None),
+    "inside_negative": (comparator(-VDD / 4 + 1e-3), None),
+    "outside_negative": (comparator(-VDD / 4 - 1e-3), None),
     "flip_first": (comparator(1e-3, 1e-3 - 1.9e-3), None),
     "flip_last": (comparator(1e-3, 1e-3 + 1.7e-3), None),
     "no_flip": (comparator(1e-3, 50e-3), None),
@@ -83,14 +85,16 @@ def figures(log):
 
 # bisection
 
-@pytest.mark.parametrize("case,offset_mv", [("one_mv", 1.0), ("inside_bracket", VDD / 4 * 1000 - 1.0)])
+@pytest.mark.parametrize("case,offset_mv", [("one_mv", 1.0), ("inside_bracket", VDD / 4 * 1000 - 1.0),
+                                             ("inside_negative", -VDD / 4 * 1000 + 1.0)])
 def test_bisection_finds_the_offset(logs, case, offset_mv):
     vos, _, _ = figures(logs[case])
     assert abs(vos - offset_mv) <= BRACKET_WIDTH_MV / 2 + 1e-6
 
 
-def test_an_offset_just_outside_the_bracket_gives_no_figure(logs):
-    log = logs["outside_bracket"]
+@pytest.mark.parametrize("case", ["outside_bracket", "outside_negative"])
+def test_an_offset_just_outside_the_bracket_gives_no_figure(logs, case):
+    log = logs[case]
     assert "decisions at both ends of the bracket agree" in log
     for name in FIGURES:
         with pytest.raises(AvtError):

@@ -462,6 +462,19 @@ GARBLED = [
     (".subckt dtcomp VDD VSS CLK INP INN OUTP OUTN\n", ".ends\n.subckt dtcomp VDD VSS CLK INP INN OUTP OUTN\n",
      ".ends outside a subcircuit"),
     ("XMRP LP CLKD VDD VDD", "XMRP LP net3 VDD VDD", "unnamed nets net3"),
+    ("xout VDD VSS LP LM OUTP OUTN dtcomp_output\n", "", "outside dtcomp's hierarchy: dtcomp_output"),
+    ("xout VDD VSS LP LM OUTP OUTN dtcomp_output\n.ends\n",
+     "xout VDD VSS LP LM OUTP OUTN dtcomp_output\n.ends\n.subckt spare A B\n"
+     "XS A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1\n.ends\n", "outside dtcomp's hierarchy: spare"),
+    ("xout VDD VSS LP LM OUTP OUTN dtcomp_output\n.ends\n",
+     "xout VDD VSS LP LM OUTP OUTN dtcomp_output\n.ends\n.subckt ping A\nxpong A pong\n.ends\n"
+     ".subckt pong A\nxping A ping\n.ends\n", "outside dtcomp's hierarchy: ping pong"),
+    (".subckt dtcomp_output VDD VSS LP LM OUTP OUTN\n",
+     ".subckt dtcomp_output VDD VSS LP LM OUTP OUTN\n.ends\n.subckt dtcomp_output VDD VSS LP LM OUTP OUTN\n",
+     ".subckt dtcomp_output named twice"),
+    (".subckt dtcomp_output VDD VSS LP LM OUTP OUTN\n",
+     ".subckt DTCOMP_OUTPUT VDD VSS LP LM OUTP OUTN\n.ends\n.subckt dtcomp_output VDD VSS LP LM OUTP OUTN\n",
+     ".subckt dtcomp_output named twice"),
 ]
 
 
@@ -471,6 +484,17 @@ def test_the_checker_fails_on_a_garbled_netlist(tmp_path, old, new, match):
                    f"'{old.splitlines()[0]}' changed")
     found = check_netlist.problems(path, "dtcomp", PORTS)
     print(f"'{new.strip()[:50]}': {found}")
+    assert any(match in problem for problem in found), found
+
+
+@pytest.mark.parametrize("text,match", [("", "an empty one"), ("\n\n", "holds no subcircuit"),
+                                        ("** sch_path: dtcomp.sch\n* deliberate test bug: comments only\n",
+                                         "holds no subcircuit")])
+def test_the_checker_fails_on_an_empty_netlist(tmp_path, text, match):
+    path = tmp_path / "dtcomp.spice"
+    path.write_text(text)
+    found = check_netlist.problems(path, "dtcomp", PORTS)
+    print(f"{text!r}: {found}")
     assert any(match in problem for problem in found), found
 
 

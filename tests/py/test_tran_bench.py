@@ -34,26 +34,49 @@ def deck():
     return bench_runs.without_cells(DECK)
 
 
-def switched_cap(name, c_f, delay_s, sense=1, edge="rise"):
+def window(period):
+    """1 from a quarter period into period PERIOD's reset (0 for the first) to a quarter
+    period into the next one's, while the clock and both lines are low, and 0 elsewhere."""
+    length = 1 / PARAMETERS["fclk"]
+    return f"(time > {(period + 0.25) * length:g}) * (time < {(period + 1.25) * length:g})"
+
+
+def switched_cap(name, c_f, delay_s, sense=1, edge="rise", slow=None, stray=None):
     """A stand-in block: C charged from VDD while CLK is high and emptied while it is low,
     so VDD delivers C VDD^2 a period; the outputs follow the sign of INP - INN, DELAY_S
-    after CLK rises (or falls), through 1 kOhm into the bench's load."""
-    late = "v(late, VSS) > 0.5 * v(VDD, VSS)" if edge == "rise" else "v(late, VSS) < 0.5 * v(VDD, VSS)"
-    return "\n".join([
-        f".subckt {name} VDD VSS CLK INP INN OUTP OUTN",
-        "Scharge VDD x CLK VSS switch_on",
-        "Sempty x VSS CLK VSS switch_off",
-        f"Cx x VSS {c_f:g}",
-        ".model switch_on sw vt=0.6 vh=0.01 ron=100 roff=1e12",
-        ".model switch_off sw vt=0.6 vh=0.01 ron=1e12 roff=100",
-        "Bdrive drive VSS V=2 * v(CLK, VSS)",
-        "Rsend drive sent 50",
-        f"Tline sent VSS late VSS Z0=50 TD={delay_s:g}",
-        "Rend late VSS 50",
-        f"Bp p VSS V=({late}) * ({sense} * (v(INP) - v(INN)) > 0) * v(VDD, VSS)",
-        f"Bn n VSS V=({late}) * ({sense} * (v(INP) - v(INN)) < 0) * v(VDD, VSS)",
-        "Rp p OUTP 1k", "Rn n OUTN 1k",
-        f".ends {name}", ""])
+    after CLK rises (or falls), through 1 kOhm into the bench's load. SLOW, a period and a
+    delay, gives that period its own delay; STRAY, a period and a sense, its own sense (0
+    for no decision)."""
+    late = "v(late, VSS)"
+    lines = [f".subckt {name} VDD VSS CLK INP INN OUTP OUTN",
+             "Scharge VDD x CLK VSS switch_on",
+             "Sempty x VSS CLK VSS switch_off",
+             f"Cx x VSS {c_f:g}",
+             ".model switch_on sw vt=0.6 vh=0.01 ron=100 roff=1e12",
+             ".model switch_off sw vt=0.6 vh=0.01 ron=1e12 roff=100"]
+    if slow is None:
+        lines.append("Bdrive drive VSS V=2 * v(CLK, VSS)")
+    else:
+        # the clock goes down one line or the other, so the sum of their far ends is the late clock
+        period, slow_s = slow
+        late = "(v(late, VSS) + v(slowlate, VSS))"
+        lines += [f"Bdrive drive VSS V=2 * v(CLK, VSS) * (1 - {window(period)})",
+                  f"Bslow slowdrive VSS V=2 * v(CLK, VSS) * {window(period)}",
+                  "Rslowsend slowdrive slowsent 50",
+                  f"Tslow slowsent VSS slowlate VSS Z0=50 TD={slow_s:g}",
+                  "Rslowend slowlate VSS 50"]
+    if stray is not None:
+        period, stray_sense = stray
+        sense = f"({sense} * (1 - {window(period)}) + {stray_sense} * {window(period)})"
+    late = f"{late} > 0.5 * v(VDD, VSS)" if edge == "rise" else f"{late} < 0.5 * v(VDD, VSS)"
+    lines += ["Rsend drive sent 50",
+              f"Tline sent VSS late VSS Z0=50 TD={delay_s:g}",
+              "Rend late VSS 50",
+              f"Bp p VSS V=({late}) * ({sense} * (v(INP) - v(INN)) > 0) * v(VDD, VSS)",
+              f"Bn n VSS V=({late}) * ({sense} * (v(INP) - v(INN)) < 0) * v(VDD, VSS)",
+              "Rp p OUTP 1k", "Rn n OUTN 1k",
+              f".ends {name}", ""]
+    return "\n".join(lines)
 
 
 def with_o1(cells, extra=""):
@@ -81,6 +104,17 @@ def study():
 LIMITED_C, CONVENTIONAL_C = 100e-15, 200e-15
 LIMITED_DELAY, CONVENTIONAL_DELAY = 0.7e-9, 0.5e-9
 KNOWN = switched_cap("dtcomp", LIMITED_C, LIMITED_DELAY) + switched_cap("dtcomp_conv", CONVENTIONAL_C, CONVENTIONAL_DELAY)
+SLOWER = 0.3e-9
+
+
+def pair(limited=None, conventional=None):
+    """The known stand-ins, with switched_cap's keywords LIMITED and CONVENTIONAL."""
+    return (switched_cap("dtcomp", LIMITED_C, LIMITED_DELAY, **(limited or {}))
+            + switched_cap("dtcomp_conv", CONVENTIONAL_C, CONVENTIONAL_DELAY, **(conventional or {})))
+
+
+def slow_in(period):
+    return pair({"slow": (period, LIMITED_DELAY + SLOWER)}, {"slow": (period, CONVENTIONAL_DELAY + SLOWER)})
 
 
 def cases():
@@ -91,6 +125,10 @@ def cases():
                         + switched_cap("dtcomp_conv", CONVENTIONAL_C, CONVENTIONAL_DELAY), deck(), "tt"),
         "falling_edge": (switched_cap("dtcomp", LIMITED_C, LIMITED_DELAY, edge="fall")
                          + switched_cap("dtcomp_conv", CONVENTIONAL_C, CONVENTIONAL_DELAY), deck(), "tt"),
+        "slow_first": (slow_in(0), deck(), "tt"),
+        "slow_last": (slow_in(8), deck(), "tt"),
+        "wrong_once": (pair(conventional={"stray": (6, -1)}), deck(), "tt"),
+        "undecided_twice": (pair({"stray": (2, 0)}, {"stray": (5, 0)}), deck(), "tt"),
         "no_cells": ("", deck(), "tt"),
         "linear_o1": (with_o1(KNOWN), deck(), "tt"),
         "short_vth_sweep": (with_o1(KNOWN), deck().replace("dc Vgth 0 1.8 2m", "dc Vgth 0 0.1 2m"), "tt"),
@@ -131,9 +169,19 @@ def test_delay_is_the_known_one(logs):
     assert read_figure(log, "delay_conv_ns") == pytest.approx((CONVENTIONAL_DELAY + settle) * 1e9, rel=0.005)
 
 
+@pytest.mark.parametrize("case", ["slow_first", "slow_last"])
+def test_delay_is_the_slowest_period(logs, case):
+    # one period of nine 0.3 ns slower in both blocks
+    settle = 1e3 * PARAMETERS["cload"] * math.log(2)
+    log = logs[case]
+    assert read_figure(log, "delay_ns") == pytest.approx((LIMITED_DELAY + SLOWER + settle) * 1e9, rel=0.005)
+    assert read_figure(log, "delay_conv_ns") == pytest.approx((CONVENTIONAL_DELAY + SLOWER + settle) * 1e9, rel=0.005)
+
+
 # misses
 
-@pytest.mark.parametrize("case", ["wrong_sense", "falling_edge", "no_cells", "cut_deck"])
+@pytest.mark.parametrize("case", ["wrong_sense", "falling_edge", "wrong_once", "undecided_twice",
+                                  "no_cells", "cut_deck"])
 def test_no_figure_from_a_bench_that_cannot_judge(logs, case):
     for figure in FIGURES:
         with pytest.raises(AvtError):
@@ -143,6 +191,12 @@ def test_no_figure_from_a_bench_that_cannot_judge(logs, case):
 def test_wrong_decisions_are_counted(logs):
     assert "9 wrong or undecided periods" in logs["wrong_sense"]
     assert "9 wrong or undecided periods" in logs["falling_edge"]
+
+
+@pytest.mark.parametrize("case,count", [("wrong_once", 1), ("undecided_twice", 2)])
+def test_a_stray_period_is_counted(logs, case, count):
+    # the conventional block wrong in period 6; the limited one undecided in period 2 and the conventional in 5
+    assert re.search(rf"^{count} wrong or undecided periods", logs[case], re.MULTILINE), case
 
 
 # the core schematic against the sizing study's own tran deck

@@ -1,4 +1,4 @@
-# megro: bad input to pair and guardring
+# megro: bad input to the commands
 
 package require tcltest
 namespace import -force ::tcltest::test
@@ -276,6 +276,55 @@ test ring-width-0.29 {a ring width at the least is accepted} -body {
 test ring-ntap-default-width {an ntap ring of the default width is accepted} -body {
     megrotest::ring_accepted {megro::pair ok_ring_ntap -dev pfet_01v8_lvt -w 1 -l 0.35} \
         {megro::guardring ok_ring_ntap -type ntap} ok_ring_ntap
+} -result ok
+
+# ---------------------------------------------------------------------------
+# Cell names: a letter, then letters, digits or _
+# ---------------------------------------------------------------------------
+
+# Options each command would take, so that only the name is wrong
+set megrotest::goodOptions {
+    pair      {-dev nfet_01v8_lvt -w 1 -l 0.5}
+    mirror    {-dev nfet_01v8_lvt -l 0.5 -ratio 1:4}
+    xlatch    {-n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.5 -wp 0.42 -ln 0.15 -lp 0.35}
+    guardring {-type ptap -width 0.5}
+    gds       {}
+}
+
+foreach {megrotest::command megrotest::options} $megrotest::goodOptions {
+    foreach {megrotest::kind megrotest::name} {empty {} slash bad/name space {bad name}
+                                               digit 2bad dot bad.name} {
+        test $megrotest::command-name-$megrotest::kind \
+            "a cell name with a bad character ($megrotest::kind) is refused" -body [list \
+            megrotest::refused [list megro::$megrotest::command $megrotest::name {*}$megrotest::options] \
+                [list "^megro::$megrotest::command: " "***=cell name '$megrotest::name'"]] -result ok
+    }
+}
+
+# ---------------------------------------------------------------------------
+# An option without its value
+# ---------------------------------------------------------------------------
+
+test pair-options-odd {an option without its value is refused} -body {
+    megrotest::refused {megro::pair odd_pair -dev} \
+        {{^megro::pair: } {in pairs|no value|odd} {-dev}}
+} -result ok
+
+test mirror-options-odd {an option without its value is refused} -body {
+    megrotest::refused {megro::mirror odd_mirror -dev nfet_01v8_lvt -l 0.5 -ratio 1:4 -pattern} \
+        {{^megro::mirror: } {in pairs|no value|odd} {-pattern}}
+} -result ok
+
+test xlatch-options-odd {an option without its value is refused} -body {
+    megrotest::refused {megro::xlatch odd_latch -n nfet_01v8_lvt -p pfet_01v8_lvt -dummies} \
+        {{^megro::xlatch: } {in pairs|no value|odd} {-dummies}}
+} -result ok
+
+test ring-options-odd {an option without its value is refused} -setup {
+    megrotest::ring_base
+} -body {
+    megrotest::refused {megro::guardring ring_base -type ptap -width} \
+        {{^megro::guardring: } {in pairs|no value|odd} {-width}}
 } -result ok
 
 ::tcltest::cleanupTests
