@@ -11,7 +11,11 @@ JOBS   ?= $(shell nproc)
 # TCLLIBPATH from anywhere else.
 export TCLLIBPATH := $(CURDIR)/megro
 MAGIC := magic -dnull -noconsole
-MEGRO_BUILD ?= build
+
+# The library's cells stand apart from build/mag, where megro writes the cells that a user
+# types, so that the README's examples never overwrite a signed-off cell.
+MEGRO_BUILD ?= build/lib
+BUDGET_BUILD ?= build/budget
 
 # The blocks that xschem netlists, and their pins in order.
 SCHEMATICS := dtcomp dtcomp_conv
@@ -33,13 +37,23 @@ CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlv
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 
-.PHONY: gds lvs pex signoff sizing sizing-check netlist test test-tcl test-py venv clean mc
+.PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist test test-tcl test-py venv clean mc
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
 	@test -f blocks/$(BLOCK).tcl || { echo "make gds: no blocks/$(BLOCK).tcl"; exit 1; }
 	rm -f $(foreach c,$(CELLS_$(BLOCK)),$(MEGRO_BUILD)/mag/$(c).mag $(MEGRO_BUILD)/mag/$(c).json $(MEGRO_BUILD)/spice/$(c).spice $(MEGRO_BUILD)/gds/$(c).gds)
+	python3 -m sizing.sizes check
 	MEGRO_BUILD=$(MEGRO_BUILD) MEGRO_SCRIPT=blocks/$(BLOCK).tcl $(MAGIC) megro/run.tcl </dev/null
+
+# Check the sizes file as every reader does
+sizes-check:
+	python3 -m sizing.sizes check
+
+# dtcomp's area budget from megro cells drawn at the study's sizes, in a folder of its own
+budget:
+	python3 -m sizing.sizes check
+	MEGRO_BUILD=$(BUDGET_BUILD) MEGRO_SCRIPT=blocks/dtcomp_budget.tcl $(MAGIC) megro/run.tcl </dev/null
 
 # The committed schematics must be those that sizing/sizes.json gives. xschem reports trouble
 # in its log and exit status only, so the checker reads both. A refused netlist is renamed to

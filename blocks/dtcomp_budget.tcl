@@ -255,5 +255,12 @@ foreach name [dict keys $input_choices] {
 foreach name [dict keys $input_choices] {
     dict set totals wells_$name [budget::total wells_$name [list shared_p_$name shared_n] $area_limit]
 }
+# Say plainly whether the least total is within the area row; a large total is an answer, not a failed run
 set best [lindex [lsort -real -stride 2 -index 1 $totals] 0]
-puts [format "dtcomp_budget: least total %.1f um2 (%s) against %g um2" [dict get $totals $best] $best $area_limit]
+set least [dict get $totals $best]
+if {$least <= $area_limit} {
+    set verdict [format "within the specification's %g um2 by %.1f um2" $area_limit [expr {$area_limit - $least}]]
+} else {
+    set verdict [format "over the specification's %g um2 by %.1f um2" $area_limit [expr {$least - $area_limit}]]
+}
+puts [format "dtcomp_budget: the least total, %.1f um2 (%s), is %s" $least $best $verdict]

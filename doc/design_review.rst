@@ -23,8 +23,11 @@ Runs named here:
   gave every size and figure of S2.
 - **C2**: ``.ci/run`` on a clean clone of commit 3464e4b with an empty HOME, under
   ``taskset -c 0,1``, green in 799 s (*megro library cells*, section Times).
-- **T3**: ``make test`` on the commit that added the tests of *Repairs of the project's own
-  checks*, 8 cores, every test passed.
+- **T3**: ``make test`` on the working tree of commit 616ff1f, 8 cores, 146 Tcl and 536 Python
+  tests passed. The bands of run S3 in ``tests/py/test_study.py`` were added after it and run
+  alone (21 passed).
+- **T4**: ``make test`` on the commit that added the sizes file's check and moved the
+  library's cells to ``build/lib/``, 8 cores, every test passed.
 
 Design review of the plan
 -------------------------
@@ -432,3 +435,44 @@ that fails on the changed code, seen in a scratch copy of the tree, and passes o
        out, as the comment says. The study calls ``avt`` with m = 1 only, so no figure moves
      - ``test_avt_counts_fingers_but_not_m_in_the_area`` in ``tests/py/test_avt.py``
      - done: T3
+
+Repairs of the sizes file's readers
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - The three readers of ``sizing/sizes.json`` disagree, and several bad files are drawn or
+       netlisted: ``in_w`` as the text ``"4"`` draws ``pair_p`` at 4 um; ``in_fingers`` of
+       0, 2.5, or 8 against a pattern of 16 fingers a device; an unknown key ``in_W``;
+       ``in_w`` given twice; a JSON list of even length read as an object by Magic; a
+       byte-order mark; ``in_l`` 0.1 on ``pfet_01v8_lvt`` and ``rst_w`` 1.003 written into
+       the schematics; ``inv_p_w`` 1e4 budgeted at 31917 um2 with exit 0 and no word of the
+       row; a file that cannot be read gives a traceback; ``pair_p.dev`` ``nfet_01v8_lvt``
+       writes a ringless ``pair_p`` before the ring refuses it
+     - high
+     - One check, ``python3 -m sizing.sizes check`` (``make sizes-check``), which every reader
+       runs before it uses a value: ``sizes.load`` in Python, ``make gds`` and ``make budget``
+       before Magic starts, and megro's reader in Magic once for each content of the file. It
+       refuses unknown, repeated and missing keys, sizes that are not JSON numbers, counts
+       that are not whole, a size or drawn finger off the grid or outside the device's W and L
+       limits that megro's options apply (read from ``megro/devices.tcl`` through tclsh), a
+       finger count that the pattern does not draw, another input device, and a file that is
+       unreadable, not UTF-8, marked with a byte-order mark, or not an object. The budget has
+       a make target and its last line says whether the least total is within the row
+     - every case of ``tests/cases/sizes/`` at each reader in ``tests/py/test_sizes.py``
+       (the check, ``make netlist``, ``make gds``, ``make budget`` and megro's reader in one
+       Magic session; the unreadable file is read as the user nobody), each bound on both
+       sides; the verdict line in ``tests/py/test_area_budget.py``
+     - done: T4
+   * - The README's example lines, typed in the project's root, overwrote the library's
+       ringed cells ``build/mag/tailm.*`` and ``lat.*``, after which the library's DRC and LVS
+       failed
+     - medium
+     - The library's cells are built into ``build/lib/``, where ``signoff/megro.toml`` reads
+       them, and a user's typed cells go to ``build/`` as before. The README shows the five
+       example lines
+     - ``tests/py/test_readme_lines.py`` types the README's lines in the project's root and
+       finds every file of ``build/lib/`` unchanged
+     - done: T4

@@ -4,21 +4,35 @@ namespace eval megro::sizes {
     variable file [expr {[info exists ::env(MEGRO_SIZES)] && $::env(MEGRO_SIZES) ne ""
                          ? [file normalize $::env(MEGRO_SIZES)]
                          : [file join [file dirname $::megro::here] sizing sizes.json]}]
+    variable passed {}
 }
 
-# Read the sizes file whole; COMMAND names the caller in an error
+# Read the sizes file whole, after the study's own check of it; COMMAND names the caller in an error
 proc megro::sizes::read_all {command} {
     variable file
+    variable passed
     if {![file isfile $file]} {
         error "$command: no sizes file $file (make sizing writes it)"
     }
-    set chan [open $file]
+    if {[catch {open $file rb} chan]} {
+        error "$command: $file cannot be read: $chan"
+    }
     set text [read $chan]
     close $chan
-    if {[catch {json::json2dict $text} data] || [catch {dict size $data}]} {
-        error "$command: $file does not parse as JSON"
+
+    # Run the check once for each content, from the project's root where python finds sizing
+    if {$passed ne [list $file $text]} {
+        set root [file dirname $::megro::here]
+        set here [pwd]
+        cd $root
+        set failed [catch {exec python3 -m sizing.sizes check $file 2>@1} output]
+        cd $here
+        if {$failed} {
+            error "$command: [string trim $output]"
+        }
+        set passed [list $file $text]
     }
-    return $data
+    return [json::json2dict [encoding convertfrom utf-8 $text]]
 }
 
 # Give the value at KEYS, such as {sizes xn_w}

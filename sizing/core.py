@@ -30,6 +30,17 @@ LENGTH_DEVICES = (
     ("rst_l", "nfet_01v8"), ("lrst_l", "pfet_01v8"), ("inv_l", "nfet_01v8"), ("inv_l", "pfet_01v8"),
 )
 
+# The flavour of each width, and the share of it that one drawn finger takes: M5 is 2 tail_x
+# wide, and megro::xlatch draws each latch device as two fingers
+WIDTH_DEVICES = (
+    ("in_w", "pfet_01v8_lvt", 1), ("tail_x", "pfet_01v8_lvt", 1), ("tail_x", "pfet_01v8_lvt", 2),
+    ("rst_w", "nfet_01v8", 1), ("lin_w", "nfet_01v8_lvt", 1),
+    ("xn_w", "nfet_01v8_lvt", 1), ("xn_w", "nfet_01v8_lvt", 0.5),
+    ("xp_w", "pfet_01v8_lvt", 1), ("xp_w", "pfet_01v8_lvt", 0.5),
+    ("lrst_w", "pfet_01v8", 1), ("inv_n_w", "nfet_01v8", 1), ("inv_p_w", "pfet_01v8", 1),
+    ("clk_n_w", "nfet_01v8", 1), ("clk_p_w", "pfet_01v8", 1),
+)
+
 
 def mos(name, drain, gate, source, body, device, w, l, fingers=1):
     """One kit device as FINGERS instances W wide, each with half a shared strip a side."""

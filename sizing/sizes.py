@@ -1,11 +1,17 @@
 """The study's committed sizes."""
 
+import argparse
+import functools
 import json
 import math
 import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
-from sizing import core
+from sizing import core, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT = ROOT / "sizing" / "sizes.json"
@@ -17,6 +23,26 @@ SIZE_KEYS = ("in_w", "in_l", "in_fingers", "tail_x", "tail_l", "lim_l", "rst_w",
 
 # The layout choices of the library cell pair_p; its W and L are in_w and in_l
 PAIR_P_KEYS = ("dev", "pattern", "dummies")
+
+# The file's top level, and the study's record under it
+TOP_KEYS = ("generated_by", "sizes", "pair_p", "check", "study")
+STUDY_KEYS = ("made_by", "commit", "seconds", "specification", "choices", "offset", "latch_sweep",
+              "attempts", "unmet", "tail", "floor", "headroom_v", "eq7_pct", "mirrors", "corners",
+              "devices")
+INPUT_DEVICE = dict(core.LENGTH_DEVICES)["in_l"]
+BYTE_ORDER_MARK = b"\xef\xbb\xbf"
+
+# megro's own size limits, as its options apply them
+BOUNDS_SCRIPT = """
+namespace eval megro {}
+source megro/rules.tcl
+source megro/devices.tcl
+puts "grid $::megro::rules::grid"
+foreach name [dict keys $::megro::devices::table] {
+    set entry [megro::devices::get sizes $name]
+    puts [list $name [dict get $entry wmin] [dict get $entry wmax] [dict get $entry lmin] [dict get $entry lmax]]
+}
+"""
 
 
 # Tolerance of each kind of the short form's figures: absolute in the figure's unit, or
@@ -54,27 +80,159 @@ def number(data, file, *keys):
     return value
 
 
-def load(file=None):
-    """The sizes file, checked for every size and pair_p choice."""
-    file = Path(file) if file else path()
-    if not file.is_file():
-        raise SizesError(f"no {file}: make sizing writes it")
+class Object(dict):
+    """A JSON object that remembers the keys given more than once."""
+
+    def __init__(self, pairs):
+        super().__init__(pairs)
+        seen = set()
+        self.repeated = []
+        for key, _ in pairs:
+            if key in seen:
+                self.repeated.append(key)
+            seen.add(key)
+
+
+def refuse_constant(name):
+    raise ValueError(f"{name} is not a JSON number")
+
+
+def read(file):
+    """FILE as JSON, refused where it cannot be read, is not UTF-8 or begins with a byte-order
+    mark, does not parse, repeats a key, or is not an object."""
     try:
-        data = json.loads(file.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        if not file.is_file():
+            raise SizesError(f"no {file}: make sizing writes it")
+        raw = file.read_bytes()
+    except OSError as error:
+        raise SizesError(f"{file} cannot be read: {error.strerror}") from None
+    if raw.startswith(BYTE_ORDER_MARK):
+        raise SizesError(f"{file} begins with a byte-order mark; write it as UTF-8 without one")
+    try:
+        data = json.loads(raw.decode("utf-8"), object_pairs_hook=Object, parse_constant=refuse_constant)
+    except UnicodeDecodeError as error:
+        raise SizesError(f"{file} is not UTF-8: {error.reason} at byte {error.start}") from None
+    except (json.JSONDecodeError, ValueError) as error:
         raise SizesError(f"{file} does not parse as JSON: {error}") from None
     if not isinstance(data, dict):
-        raise SizesError(f"{file} does not hold a JSON object")
-    if not isinstance(need(data, file, "generated_by"), str):
+        raise SizesError(f"{file} does not hold a JSON object but a {type(data).__name__}")
+    repeated(data, file, [])
+    return data
+
+
+def repeated(value, file, keys):
+    """Refuse a key given twice in any object under VALUE."""
+    if isinstance(value, Object) and value.repeated:
+        raise SizesError(f"{file} gives {'.'.join(keys + [value.repeated[0]])} twice")
+    children = value.items() if isinstance(value, dict) else enumerate(value) if isinstance(value, list) else []
+    for key, child in children:
+        repeated(child, file, keys + [str(key)])
+
+
+def exact_keys(data, file, expected, *keys):
+    """Refuse a key of the object at KEYS that is not one of EXPECTED, and a missing one."""
+    entry = need(data, file, *keys) if keys else data
+    where = ".".join(keys)
+    if not isinstance(entry, dict):
+        raise SizesError(f"{file} gives {where} as a {type(entry).__name__}, not an object")
+    for key in entry:
+        if key not in expected:
+            raise SizesError(f"{file} has an unknown key {'.'.join([*keys, key])}")
+    for key in expected:
+        need(data, file, *keys, key)
+
+
+def count(data, file, *keys, least=1):
+    value = need(data, file, *keys)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizesError(f"{file} gives {value!r} for {'.'.join(keys)}, not a whole number")
+    if value < least:
+        raise SizesError(f"{file} gives {value} for {'.'.join(keys)}, under the least {least}")
+    return value
+
+
+@functools.lru_cache(maxsize=1)
+def device_bounds():
+    """{device: (wmin, wmax, lmin, lmax)} and the grid, in um, as megro's options apply them."""
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        raise SizesError("tclsh is not on PATH, so megro's size limits cannot be read")
+    done = subprocess.run([tclsh], input=BOUNDS_SCRIPT, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    lines = done.stdout.split("\n")
+    if done.returncode != 0 or not lines[0].startswith("grid "):
+        raise SizesError(f"megro's size limits did not read: {done.stderr.strip() or done.stdout.strip()}")
+    grid = float(lines[0].split()[1])
+    bounds = {}
+    for line in filter(None, lines[1:]):
+        name, *limits = line.split()
+        bounds[name] = tuple(float(limit) for limit in limits)
+    if set(bounds) != set(spice.DEVICES) or not all(len(limits) == 4 for limits in bounds.values()):
+        raise SizesError(f"megro's size limits give {sorted(bounds)}, not {sorted(spice.DEVICES)}")
+    return bounds, grid
+
+
+def drawn(data, file, key, device, share, least, most, grid):
+    """Refuse a size whose drawn part is off the grid or outside LEAST .. MOST of DEVICE."""
+    value = number(data, file, "sizes", key) * share
+    what = f"sizes.{key} {data['sizes'][key]:g}" + (f" draws {value:g} um, which" if share != 1 else "")
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizesError(f"{file}: {what} is off the {grid:g} um grid")
+    if value < least - 1e-9:
+        raise SizesError(f"{file}: {what} is under the least {least:g} um of {device}")
+    if value > most + 1e-9:
+        raise SizesError(f"{file}: {what} is over the greatest {most:g} um of {device}")
+
+
+def check(data, file):
+    """Refuse DATA, read from FILE, unless every key is known and given once, every size is a
+    number on the grid within its device's limits, and pair_p draws the fingers of the sizes."""
+    exact_keys(data, file, TOP_KEYS)
+    if not isinstance(data["generated_by"], str) or not data["generated_by"].strip():
         raise SizesError(f"{file}: generated_by is not a text")
+
+    # sizes
+    exact_keys(data, file, SIZE_KEYS, "sizes")
     for key in SIZE_KEYS:
-        value = number(data, file, "sizes", key)
-        if not value > 0:
-            raise SizesError(f"{file} gives {value!r} for sizes.{key}, not a positive size")
-    if number(data, file, "sizes", "in_fingers") != int(data["sizes"]["in_fingers"]):
-        raise SizesError(f"{file}: sizes.in_fingers is not a whole number")
-    for key in PAIR_P_KEYS:
-        need(data, file, "pair_p", key)
+        if key != "in_fingers" and not number(data, file, "sizes", key) > 0:
+            raise SizesError(f"{file} gives {data['sizes'][key]!r} for sizes.{key}, not a positive size")
+    fingers = count(data, file, "sizes", "in_fingers")
+    bounds, grid = device_bounds()
+    for key, device in core.LENGTH_DEVICES:
+        _, _, least, most = bounds[device]
+        drawn(data, file, key, device, 1, least, most, grid)
+    for key, device, share in core.WIDTH_DEVICES:
+        least, most, _, _ = bounds[device]
+        drawn(data, file, key, device, share, least, most, grid)
+
+    # pair_p
+    exact_keys(data, file, PAIR_P_KEYS, "pair_p")
+    if data["pair_p"]["dev"] != INPUT_DEVICE:
+        raise SizesError(f"{file} gives {data['pair_p']['dev']!r} for pair_p.dev, but the core's input pair is "
+                         f"{INPUT_DEVICE}")
+    pattern = data["pair_p"]["pattern"]
+    if not isinstance(pattern, str) or not re.fullmatch(r"[AB]+(/[AB]+)*", pattern):
+        raise SizesError(f"{file} gives {pattern!r} for pair_p.pattern, not rows of A and B split by /")
+    if 2 * pattern.count("A") != fingers or pattern.count("A") != pattern.count("B"):
+        raise SizesError(f"{file}: pair_p.pattern {pattern} draws {2 * pattern.count('A')} and "
+                         f"{2 * pattern.count('B')} fingers, but sizes.in_fingers is {fingers}")
+    count(data, file, "pair_p", "dummies", least=0)
+
+    # check and study
+    exact_keys(data, file, figure_names(data["sizes"], INPUT_DEVICE), "check")
+    for name in data["check"]:
+        exact_keys(data, file, ("value", "tolerance"), "check", name)
+        number(data, file, "check", name, "value")
+        if not number(data, file, "check", name, "tolerance") >= 0:
+            raise SizesError(f"{file} gives a negative tolerance for check.{name}")
+    exact_keys(data, file, STUDY_KEYS, "study")
+
+
+def load(file=None):
+    """The sizes file, after its whole check."""
+    file = Path(file) if file else path()
+    data = read(file)
+    check(data, file)
     return data
 
 
@@ -114,7 +272,15 @@ def written(result, generated_by, check):
 
 
 def write(data, file):
+    check(json.loads(json.dumps(data), object_pairs_hook=Object), file)
     Path(file).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def figure_names(sizes, input_device):
+    """The names of the short form's figures at SIZES."""
+    names = {f"vth_{device}_l{sizes[key]:g}_tt_v" for key, device in core.LENGTH_DEVICES}
+    names.add(f"avt_{input_device}_l{sizes['in_l']:g}_mv_um")
+    return sorted(names | {f"tran_tt_{key}" for key in TRAN_FIGURES})
 
 
 def short_form(sizes, input_device, vths, avts, tran_tt):
@@ -173,3 +339,22 @@ def compare(record, measured, file=None):
         if abs(measured[name] - value) > tolerance:
             problems.append(f"{name}: {measured[name]:.6g} against {value:.6g} +- {tolerance:.3g}")
     return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check a sizes file as every reader of it does.")
+    parser.add_argument("command", choices=["check"])
+    parser.add_argument("file", nargs="?", type=Path, help="the sizes file (default: $MEGRO_SIZES, else sizing/sizes.json)")
+    options = parser.parse_args(argv)
+    file = options.file or path()
+    try:
+        load(file)
+    except SizesError as error:
+        print(f"sizes: {error}", file=sys.stderr)
+        return 1
+    print(f"sizes: {file} passes its check")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

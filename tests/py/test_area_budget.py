@@ -85,7 +85,7 @@ def run(tmp_path_factory):
     done = run_budget(build)
     assert done.returncode == 0, f"the budget script failed:\n{(done.stdout + done.stderr)[-3000:]}"
     parts, totals = parse(done.stdout)
-    return {"build": build, "parts": parts, "totals": totals}
+    return {"build": build, "parts": parts, "totals": totals, "stdout": done.stdout}
 
 
 def section():
@@ -337,6 +337,44 @@ def test_estimate_off_grid_half_takes_one_finger(tmp_path):
     assert done.returncode == 0, f"the budget script failed:\n{(done.stdout + done.stderr)[-3000:]}"
     width, height = estimate_box(rule, 1.005, json.loads(SIZES.read_text())["sizes"]["rst_l"])
     assert_box(parse(done.stdout)[0]["o1_resets"], width, height, "o1_resets")
+
+
+# the verdict line
+
+VERDICT = re.compile(rf"^dtcomp_budget: the least total, ({NUMBER}) um2 \((\w+)\), is (within|over) the "
+                     rf"specification's ({NUMBER}) um2 by ({NUMBER}) um2$")
+
+
+def verdict(stdout):
+    """The last line of a budget run, parsed; a last line of another form fails."""
+    lines = stdout.strip().splitlines()
+    found = VERDICT.match(lines[-1]) if lines else None
+    assert found, f"the last line is not the verdict: {lines[-1:]}"
+    least, name, sense, limit, margin = found.groups()
+    return float(least), name, sense, float(limit), float(margin)
+
+
+def test_the_last_line_gives_the_least_total_against_the_row(run):
+    limit = tomllib.loads(LIMITS.read_text())
+    area = next(row for row in limit["spec"] if row["name"] == "area")["max"]
+    name, total = min(run["totals"].items(), key=lambda item: item[1]["total"])
+    least, said, sense, said_limit, margin = verdict(run["stdout"])
+    print(f"least {least} ({said}), {sense} {said_limit} by {margin}")
+    assert (said, said_limit) == (name, area)
+    assert least == pytest.approx(total["total"], abs=0.05)
+    assert sense == ("within" if total["total"] <= area else "over")
+    assert margin == pytest.approx(abs(area - total["total"]), abs=0.05)
+
+
+def test_a_total_over_the_row_is_said_and_exits_zero(tmp_path):
+    sizes = write_sizes(tmp_path / "sizes.json", "inv_p_w", 20.0)
+    print("budget: make budget with inv_p_w 20 um", flush=True)
+    done = subprocess.run(["make", "--no-print-directory", "budget", f"BUDGET_BUILD={tmp_path / 'build'}",
+                           f"MEGRO_SIZES={sizes}"], cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    least, _, sense, limit, margin = verdict(done.stdout)
+    assert sense == "over" and least > limit and margin == pytest.approx(least - limit, abs=0.1)
 
 
 # faulty inputs

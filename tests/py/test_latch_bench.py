@@ -26,8 +26,8 @@ from test_pair_bench import VDD, ngspice, pdk_root  # noqa: E402
 TAU_DECK = ROOT / "benches" / "latch.sp"
 IMBALANCE_DECK = ROOT / "benches" / "latch_imbalance.sp"
 RUNS = ROOT / "build" / "tests" / "latch_bench"
-LAT = ROOT / "build" / "spice" / "lat.spice"
-MANIFEST = ROOT / "build" / "mag" / "lat.json"
+LAT = ROOT / "build" / "lib" / "spice" / "lat.spice"
+MANIFEST = ROOT / "build" / "lib" / "mag" / "lat.json"
 FREQUENCY = 1e6
 
 

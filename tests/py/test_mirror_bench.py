@@ -20,8 +20,8 @@ from test_pelgrom import REPORT, pelgrom_ratio, report_sigma  # noqa: E402
 
 DECK = ROOT / "benches" / "mirror.sp"
 RUNS = ROOT / "build" / "tests" / "mirror_bench"
-SCHEMATICS = ROOT / "build" / "spice"
-MANIFESTS = ROOT / "build" / "mag"
+SCHEMATICS = ROOT / "build" / "lib" / "spice"
+MANIFESTS = ROOT / "build" / "lib" / "mag"
 CONFIG = ROOT / "signoff" / "megro.toml"
 FIGURES = {"tailm": "ratio_p_pct", "mirror_nlvt_2to6": "ratio_n_pct"}
 

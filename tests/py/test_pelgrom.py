@@ -22,7 +22,7 @@ SAMPLES = 40
 # this band holds about 97 % of seed sets when the law holds and leaves out a factor of 2.
 LOW, HIGH = 0.7, 1.4
 
-MANIFESTS = ROOT / "build" / "mag"
+MANIFESTS = ROOT / "build" / "lib" / "mag"
 ROWS = {"pair_n": "pair_n_sigma", "pair_p": "pair_p_sigma"}
 
 

@@ -1,7 +1,9 @@
 """The committed sizes file, its reader, and the builds that read it."""
 
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,11 +14,16 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "py"))
 
+from sizing import core  # noqa: E402
 from sizing import sizes as sizing_sizes  # noqa: E402
 from test_area_budget import run_budget  # noqa: E402
 
-MANIFESTS = ROOT / "build" / "mag"
+MANIFESTS = ROOT / "build" / "lib" / "mag"
 MAKE_TIMEOUT_S = 300
+CASES_FOLDER = ROOT / "tests" / "cases" / "sizes"
+BAD_FILES = sorted(path.stem for path in CASES_FOLDER.glob("*.json"))
+# Root reads a file of mode 000, so that case is read by the check as the user nobody
+READABLE_FILES = [name for name in BAD_FILES if "mode" not in json.loads((CASES_FOLDER / f"{name}.json").read_text())]
 
 
 def committed():
@@ -75,6 +82,40 @@ def assert_refused(done, words, left):
     assert not [path for path in left if path.exists()], "a failed build left old outputs"
 
 
+def bad_file(folder, name):
+    """The committed sizes file changed as case NAME of tests/cases/sizes says, under FOLDER,
+    and the words that a refusal must print."""
+    case = json.loads((CASES_FOLDER / f"{name}.json").read_text())
+    text = sizing_sizes.DEFAULT.read_text()
+    top = text.index('"sizes": {'), text.index('"pair_p": {')
+    for edit in case["edits"]:
+        found = re.search(edit["find"], text)
+        assert found and top[0] < found.start() < top[1] or "dev" in edit["find"], f"{name}: {edit['find']}"
+        text = text[:found.start()] + found.expand(edit["put"]) + text[found.end():]
+    path = folder / f"{name}_sizes.json"
+    path.write_bytes((case["before"] + text + case["after"]).encode("utf-8"))
+    if "mode" in case:
+        path.chmod(int(case["mode"], 8))
+    return path, [str(path), *case["refusal"]]
+
+
+def as_user(command, user):
+    """COMMAND, a python3 command line, run as USER through setpriv where USER is given."""
+    if user is None:
+        return command
+    setpriv = shutil.which("setpriv")
+    if setpriv is None or not Path("/usr/bin/python3").is_file():
+        pytest.fail("reading as another user needs setpriv and /usr/bin/python3")
+    return [setpriv, f"--reuid={user}", f"--regid={user}", "--clear-groups", "/usr/bin/python3", *command[1:]]
+
+
+def check_command(path, user=None):
+    """python3 -m sizing.sizes check PATH, as USER where given; the finished process."""
+    command = as_user([sys.executable, "-m", "sizing.sizes", "check", str(path)], user)
+    print(f"sizes: {' '.join(command)}", flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
 # the committed file
 
 def test_the_committed_file_names_its_run():
@@ -105,14 +146,17 @@ def test_written_refuses_a_pair_p_off_its_sizes():
 
 # the reader
 
-@pytest.mark.parametrize("case", CASES)
-def test_the_reader_refuses(tmp_path, case):
-    path, words = bad_sizes(tmp_path, case)
+def assert_load_refuses(path, words):
     with pytest.raises(sizing_sizes.SizesError) as error:
         sizing_sizes.load(path)
     print(error.value)
     for word in words:
         assert word in str(error.value)
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_the_reader_refuses(tmp_path, case):
+    assert_load_refuses(*bad_sizes(tmp_path, case))
 
 
 @pytest.mark.parametrize("value,match", [("wide", "not a number"), (True, "not a number"), (0, "not a positive size"),
@@ -140,6 +184,200 @@ def test_a_file_without_pair_p_choices_is_refused(tmp_path):
     path.write_text(json.dumps(without(committed(), "pair_p", "pattern")))
     with pytest.raises(sizing_sizes.SizesError, match=r"pair_p\.pattern"):
         sizing_sizes.load(path)
+
+
+# every case of a bad file, at each reader
+
+@pytest.mark.parametrize("name", READABLE_FILES)
+def test_the_reader_refuses_the_bad_file(tmp_path, name):
+    assert_load_refuses(*bad_file(tmp_path, name))
+
+
+def test_a_file_that_cannot_be_read_is_refused_without_a_traceback():
+    folder = ROOT / "build" / "tests" / "sizes_unreadable"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    path, words = bad_file(folder, "unreadable")
+    user = "65534" if os.geteuid() == 0 else None
+    done = check_command(path, user)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1 and "Traceback" not in done.stderr
+    for word in words:
+        assert word in done.stderr
+    schematics = as_user([sys.executable, "xschem/make_schematics.py", "--check", "--sizes", str(path)], user)
+    done = subprocess.run(schematics, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(done.stderr)
+    assert done.returncode != 0 and "Traceback" not in done.stderr and "cannot be read" in done.stderr
+
+
+@pytest.mark.parametrize("name", READABLE_FILES)
+def test_the_check_command_refuses_the_bad_file(tmp_path, name):
+    path, words = bad_file(tmp_path, name)
+    done = check_command(path)
+    print(done.stderr)
+    assert done.returncode == 1 and done.stdout == ""
+    for word in words:
+        assert word in done.stderr
+
+
+def test_the_check_command_passes_the_committed_file():
+    done = check_command(sizing_sizes.DEFAULT)
+    assert done.returncode == 0 and "passes its check" in done.stdout
+
+
+def test_a_garbled_check_command_fails():
+    done = subprocess.run([sys.executable, "-m", "sizing.sizes", "chek"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+
+
+@pytest.mark.parametrize("name", READABLE_FILES)
+def test_make_netlist_refuses_the_bad_file(tmp_path, name):
+    path, words = bad_file(tmp_path, name)
+    netlists = tmp_path / "xschem"
+    left = stale(netlists, ["dtcomp.spice", "dtcomp_conv.spice", "tb_tran.spice", "tb_offset.spice"])
+    assert_refused(make("netlist", f"NETLISTS={netlists}", f"MEGRO_SIZES={path}"), words, left)
+
+
+@pytest.mark.parametrize("name", READABLE_FILES)
+def test_make_gds_refuses_the_bad_file(tmp_path, name):
+    path, words = bad_file(tmp_path, name)
+    build = tmp_path / "build"
+    left = stale(build, ["mag/pair_n.mag", "mag/pair_p.json", "spice/lat.spice", "gds/pair_p.gds"])
+    assert_refused(make("gds", "BLOCK=megro", f"MEGRO_BUILD={build}", f"MEGRO_SIZES={path}"), words, left)
+    assert not list(build.glob("*/*")), "a cell was drawn before the sizes were read"
+
+
+@pytest.mark.parametrize("name", READABLE_FILES)
+def test_make_budget_refuses_the_bad_file(tmp_path, name):
+    path, words = bad_file(tmp_path, name)
+    build = tmp_path / "budget"
+    assert_refused(make("budget", f"BUDGET_BUILD={build}", f"MEGRO_SIZES={path}"), words, [])
+    assert not build.exists()
+
+
+def test_the_tcl_reader_refuses_every_bad_file(tmp_path):
+    """megro's own reader, which megro::xlatch and the block scripts call in Magic, on every
+    case in one Magic session."""
+    files = {name: bad_file(tmp_path, name) for name in READABLE_FILES}
+    lines = ["package require megro"]
+    for name, (path, _) in files.items():
+        lines += [f"set megro::sizes::file {path}",
+                  f"catch {{megro::sizes::get reader sizes in_w}} message",
+                  'puts "case ' + name + ': [string map {\\n { }} $message]"']
+    lines += [f"set megro::sizes::file {sizing_sizes.DEFAULT}",
+              "puts \"committed: [megro::sizes::number reader sizes in_w]\"", "quit -noprompt"]
+    script = tmp_path / "read_every_case.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, TCLLIBPATH=str(ROOT / "megro"), MEGRO_BUILD=str(tmp_path / "build"))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", str(script)], cwd=ROOT, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=MAKE_TIMEOUT_S)
+    print(done.stdout[-3000:])
+    said = dict(re.findall(r"^case (\w+): (.*)$", done.stdout, re.MULTILINE))
+    assert sorted(said) == sorted(files)
+    for name, (path, words) in files.items():
+        for word in words:
+            assert word in said[name], f"{name}: '{word}' is not in {said[name]!r}"
+    assert re.search(r"^committed: [0-9.]+$", done.stdout, re.MULTILINE)
+
+
+# each bound just inside and just past
+
+@pytest.mark.parametrize("key,value,match", [
+    ("in_l", 0.35, None), ("in_l", 0.345, "least 0.35 um of pfet_01v8_lvt"),
+    ("rst_l", 0.15, None), ("rst_l", 0.145, "least 0.15 um of nfet_01v8"),
+    ("lin_l", 20.2, None), ("lin_l", 20.205, "greatest 20.2 um of nfet_01v8_lvt"),
+    ("inv_p_w", 100, None), ("inv_p_w", 100.005, "greatest 100 um of pfet_01v8"),
+    ("lrst_w", 0.42, None), ("lrst_w", 0.415, "least 0.42 um of pfet_01v8"),
+    ("tail_x", 50, None), ("tail_x", 50.005, "draws 100.01 um, which is over the greatest 100 um"),
+    ("xn_w", 0.84, None), ("xn_w", 0.83, "draws 0.415 um, which is under the least 0.42 um"),
+    ("xp_w", 0.85, None), ("xp_w", 0.845, "draws 0.4225 um, which is off the 0.005 um grid"),
+    ("rst_w", 1.005, None), ("rst_w", 1.003, "off the 0.005 um grid"),
+])
+def test_each_size_bound_on_both_sides(tmp_path, key, value, match):
+    data = committed()
+    data["sizes"][key] = value
+    data["check"] = {name: {"value": 1.0, "tolerance": 0.1}
+                     for name in sizing_sizes.figure_names(data["sizes"], data["pair_p"]["dev"])}
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    if match is None:
+        sizing_sizes.load(path)
+        return
+    with pytest.raises(sizing_sizes.SizesError, match=rf"sizes\.{key} .*{re.escape(match)}"):
+        sizing_sizes.load(path)
+
+
+@pytest.mark.parametrize("pattern,fingers,match", [
+    ("ABBAABBA/BAABBAAB", 16, None), ("ABBA", 4, None), ("ABBA", 6, "draws 4 and 4 fingers"),
+    ("ABBB", 4, "draws 2 and 6 fingers"), ("ABBA/", 4, "rows of A and B"), ("ACCA", 4, "rows of A and B"),
+])
+def test_the_finger_count_is_the_patterns(tmp_path, pattern, fingers, match):
+    data = committed()
+    data["pair_p"]["pattern"] = pattern
+    data["sizes"]["in_fingers"] = fingers
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    if match is None:
+        sizing_sizes.load(path)
+        return
+    with pytest.raises(sizing_sizes.SizesError, match=re.escape(match)):
+        sizing_sizes.load(path)
+
+
+@pytest.mark.parametrize("where,key", [((), "generated_By"), (("pair_p",), "dummies_"),
+                                       (("study",), "unmet_"), (("check",), "vth_extra")])
+def test_an_unknown_key_at_any_level_is_refused(tmp_path, where, key):
+    data = committed()
+    entry = data
+    for step in where:
+        entry = entry[step]
+    entry[key] = {"value": 1.0, "tolerance": 0.1} if where == ("check",) else 1
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(sizing_sizes.SizesError, match=re.escape(f"unknown key {'.'.join([*where, key])}")):
+        sizing_sizes.load(path)
+
+
+def test_a_key_repeated_deep_in_the_record_is_refused(tmp_path):
+    text = sizing_sizes.DEFAULT.read_text().replace('"made_by": ', '"made_by": "x",\n  "made_by": ', 1)
+    path = tmp_path / "sizes.json"
+    path.write_text(text)
+    with pytest.raises(sizing_sizes.SizesError, match=r"study\.made_by twice"):
+        sizing_sizes.load(path)
+
+
+@pytest.mark.parametrize("text,match", [("NaN", "not a JSON number"), ("-1", "under the least 0")])
+def test_dummies_and_constants(tmp_path, text, match):
+    raw = re.sub(r'"dummies": [^,\n]+', f'"dummies": {text}', sizing_sizes.DEFAULT.read_text(), count=1)
+    path = tmp_path / "sizes.json"
+    path.write_text(raw)
+    with pytest.raises(sizing_sizes.SizesError, match=match):
+        sizing_sizes.load(path)
+
+
+def test_every_size_has_its_device():
+    lengths = {key for key, _ in core.LENGTH_DEVICES}
+    widths = {key for key, _, _ in core.WIDTH_DEVICES}
+    assert lengths | widths | {"in_fingers"} == set(sizing_sizes.SIZE_KEYS)
+    assert not lengths & widths
+
+
+def test_the_width_table_is_the_cores(tmp_path):
+    """Each W of the core's netlist is a share of the width key that the table gives for its
+    flavour, with sizes that are all different."""
+    sizes = {key: 0.42 + 0.05 * index for index, key in enumerate(sizing_sizes.SIZE_KEYS)}
+    sizes["in_fingers"] = 2
+    lines = core.subcircuit("core", sizes, "limited")
+    found = set()
+    for line in lines:
+        device = re.search(r"sky130_fd_pr__(\w+) W=([0-9.]+)", line)
+        if device:
+            model, width = device.group(1), float(device.group(2))
+            keys = [key for key, flavour, share in core.WIDTH_DEVICES
+                    if flavour == model and abs(sizes[key] * share - width) < 1e-4]
+            assert keys, f"no width key of {model} gives W={width}: {line}"
+            found.update(keys)
+    assert found == {key for key, _, share in core.WIDTH_DEVICES}
 
 
 def test_the_environment_moves_the_file(tmp_path, monkeypatch):

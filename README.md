@@ -13,7 +13,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | what | where | state |
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `gds` built; `block` not yet |
-| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizes of `sizing/sizes.json`) | signed off: `signoff run signoff/megro.toml` |
+| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizes of `sizing/sizes.json`), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
@@ -26,7 +26,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 
 The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and `signoff`.
 
-    make gds BLOCK=megro     # the main job: draws the library cells into build/
+    make gds BLOCK=megro     # the main job: draws the library cells into build/lib/
     make test                # the tests
 
 `make test` runs the Tcl tests, the study's short form (`make sizing-check`), builds the cells,
@@ -54,11 +54,19 @@ sets `TCLLIBPATH`, so megro is found from any folder; with `-rcfile` Magic reads
     magic -dnull -noconsole
     package require megro
     megro::pair inpair -dev nfet_01v8_lvt -w 4 -l 0.5 -pattern ABBA -dummies 1
+    megro::mirror tailm -dev pfet_01v8_lvt -l 0.35 -ratio 1:4 -pattern common-centroid
+    megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt
     megro::guardring inpair -type ptap -width 0.5
+    megro::block dtcomp -tail limited
 
 Each command writes `build/mag/NAME.mag`, `build/spice/NAME.spice` (the subcircuit, one line per
 drawn finger) and the manifest `build/mag/NAME.json`; `$MEGRO_BUILD` moves `build/`. A bad option
-is an error naming the problem, and no file is written.
+is an error naming the problem, and no file is written. `megro::block` is not built yet, so the
+last line gives Tcl's `invalid command name` for now.
+
+The library's own cells, which `make gds BLOCK=megro` draws and the sign-off judges, stand in
+`build/lib/`. The lines above make cells of the same names (`tailm`, `lat`) in `build/`, and
+leave the library's alone.
 
 ### megro::pair NAME -dev DEV -w W -l L -pattern P -dummies N
 
@@ -166,8 +174,25 @@ at another file.
 | `check` | the figures that `make sizing-check` reproduces, each with its value and tolerance |
 | `study` | the rest of the study's record, from which the tables of `doc/study.md` are written |
 
-A missing file, one that does not parse, and one that lacks a size stop `make gds`,
-`make netlist` and the area budget with a message that names the file and the key.
+Every reader runs one check of the file before it uses a value: `python3 -m sizing.sizes check`
+(`make sizes-check`), which `make gds`, `make netlist`, `make budget` and `xschem/make_schematics.py`
+run first, and which megro's own reader runs in Magic before it reads a key. A file is refused
+when:
+
+- it is missing, cannot be read, is not UTF-8, begins with a byte-order mark, does not parse, or
+  does not hold a JSON object;
+- a key is unknown or given twice, at any level, or a key of `sizes`, `pair_p`, `check` or the
+  study's record is missing;
+- a size is not a JSON number, `in_fingers` or `pair_p.dummies` is not a whole number, or
+  `pair_p.dev` is not the core's input device (`pfet_01v8_lvt`);
+- a size, or the finger that megro draws from it (half of `xn_w` and `xp_w`, twice `tail_x` for
+  M5), is off the 5 nm grid or outside its device's least and greatest W or L, the limits that
+  megro's options apply (`megro/devices.tcl`);
+- `in_fingers` is not the finger count a device that `pair_p.pattern` draws (two a letter);
+- `check` does not name exactly the figures of the short form at these sizes.
+
+A refusal names the file and the dotted key (such as `sizes.in_l`), and no cell, netlist or
+schematic is written.
 
 `make sizing-check` is the study's short form, which CI runs in place of the whole study. It
 runs the study's own decks for the threshold voltages at tt of every device and length the core
@@ -288,7 +313,9 @@ O1M in its top cell for the bench to reach them. The measures are written by
 
 | target | does |
 |---|---|
-| `make gds BLOCK=megro` | deletes the block's cells, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error; `MEGRO_BUILD=DIR` moves the cells |
+| `make gds BLOCK=megro` | deletes the block's cells in `build/lib/`, checks the sizes file, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error; `MEGRO_BUILD=DIR` moves the cells |
+| `make sizes-check` | checks `sizing/sizes.json` (or `$MEGRO_SIZES`) as every reader does |
+| `make budget` | dtcomp's area budget from megro cells drawn at the study's sizes in `build/budget/` (`BUDGET_BUILD=DIR` moves them); its last line says whether the least total is within the area row |
 | `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
 | `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |

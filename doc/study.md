@@ -334,16 +334,18 @@ The specification holds `dtcomp` to 600 um2 of bounding box. Before the block is
 area is estimated from the megro cells at the study's sizes. `blocks/dtcomp_budget.tcl` draws
 each matched primitive of the block with its own ring, estimates the devices that megro has no
 primitive for, and totals the parts for several floorplans against the area row, whose limit it
-reads from the specification. It takes the sizes from `sizing/sizes.json`, writes its cells
-into a build folder of its own, and stops with an error that names the file and the key when a
-size is missing:
+reads from the specification. It takes the sizes from `sizing/sizes.json` after the file's
+check, writes its cells into a build folder of its own (`build/budget/`), and stops with an
+error that names the file and the key when the file is refused:
 
-    MEGRO_BUILD=build/budget MEGRO_SCRIPT=blocks/dtcomp_budget.tcl magic -dnull -noconsole megro/run.tcl </dev/null
+    make budget
 
 Each part is printed as `budget: NAME W H AREA KIND`, its box with the ring in um and um2, where
 KIND is `drawn`, `half`, `estimate` or `shared`. Each floorplan is printed as
-`total: FLOORPLAN PARTS ROUTING TOTAL LIMIT NAMES`. `tests/py/test_area_budget.py` runs the
-script and holds every figure below to the run.
+`total: FLOORPLAN PARTS ROUTING TOTAL LIMIT NAMES`. The last line says whether the least total
+is within the area row, and by how much it is within or over. The budget stays an estimate, so
+a total over the row is an answer and the run still exits 0. `tests/py/test_area_budget.py`
+runs the script and holds every figure below to the run.
 
 Run A1: `blocks/dtcomp_budget.tcl` on commit 0cd01d5 with the working tree, on the sizes of
 run S2. Every figure in this section is A1's.
