@@ -51,6 +51,9 @@ foreach name [dict keys $::megro::devices::table] {
 TOLERANCES = {"vth": ("absolute", 0.002), "avt": ("relative", 0.02), "delay": ("relative", 0.01),
               "energy": ("relative", 0.01)}
 TRAN_FIGURES = ("delay_ns", "delay_conv_ns", "energy_fj", "energy_conv_fj")
+DEVICE_NAMES = "|".join(spice.DEVICES)
+FIGURE_NAME = re.compile(rf"vth_({DEVICE_NAMES})_l[0-9.]+_tt_v|avt_({DEVICE_NAMES})_l[0-9.]+_mv_um"
+                         rf"|tran_tt_({'|'.join(TRAN_FIGURES)})")
 
 
 class SizesError(RuntimeError):
@@ -219,8 +222,11 @@ def check(data, file):
     count(data, file, "pair_p", "dummies", least=0)
 
     # check and study
-    exact_keys(data, file, figure_names(data["sizes"], INPUT_DEVICE), "check")
+    if not isinstance(data["check"], dict):
+        raise SizesError(f"{file} gives check as a {type(data['check']).__name__}, not an object")
     for name in data["check"]:
+        if not FIGURE_NAME.fullmatch(name):
+            raise SizesError(f"{file} has an unknown key check.{name}")
         exact_keys(data, file, ("value", "tolerance"), "check", name)
         number(data, file, "check", name, "value")
         if not number(data, file, "check", name, "tolerance") >= 0:
@@ -274,13 +280,6 @@ def written(result, generated_by, check):
 def write(data, file):
     check(json.loads(json.dumps(data), object_pairs_hook=Object), file)
     Path(file).write_text(json.dumps(data, indent=1) + "\n")
-
-
-def figure_names(sizes, input_device):
-    """The names of the short form's figures at SIZES."""
-    names = {f"vth_{device}_l{sizes[key]:g}_tt_v" for key, device in core.LENGTH_DEVICES}
-    names.add(f"avt_{input_device}_l{sizes['in_l']:g}_mv_um")
-    return sorted(names | {f"tran_tt_{key}" for key in TRAN_FIGURES})
 
 
 def short_form(sizes, input_device, vths, avts, tran_tt):

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -109,9 +110,9 @@ def as_user(command, user):
     return [setpriv, f"--reuid={user}", f"--regid={user}", "--clear-groups", "/usr/bin/python3", *command[1:]]
 
 
-def check_command(path, user=None):
-    """python3 -m sizing.sizes check PATH, as USER where given; the finished process."""
-    command = as_user([sys.executable, "-m", "sizing.sizes", "check", str(path)], user)
+def check_command(path):
+    """python3 -m sizing.sizes check PATH; the finished process."""
+    command = [sys.executable, "-m", "sizing.sizes", "check", str(path)]
     print(f"sizes: {' '.join(command)}", flush=True)
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
@@ -194,20 +195,39 @@ def test_the_reader_refuses_the_bad_file(tmp_path, name):
 
 
 def test_a_file_that_cannot_be_read_is_refused_without_a_traceback():
-    folder = ROOT / "build" / "tests" / "sizes_unreadable"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    path, words = bad_file(folder, "unreadable")
+    """Root reads a file of mode 000, so the readers run as the user nobody there, from a copy
+    of their code in a folder that every user may enter (the project's own may be under /root)."""
     user = "65534" if os.geteuid() == 0 else None
-    done = check_command(path, user)
-    print(done.stdout + done.stderr)
-    assert done.returncode == 1 and "Traceback" not in done.stderr
-    for word in words:
-        assert word in done.stderr
-    schematics = as_user([sys.executable, "xschem/make_schematics.py", "--check", "--sizes", str(path)], user)
-    done = subprocess.run(schematics, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    print(done.stderr)
-    assert done.returncode != 0 and "Traceback" not in done.stderr and "cannot be read" in done.stderr
+    copy = Path(tempfile.mkdtemp(prefix="megro_unreadable_"))
+    try:
+        copy.chmod(0o755)
+        for folder in ("sizing", "xschem", "megro"):
+            shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("*.json", "*.sch", "*.sym"))
+        path, words = bad_file(copy, "unreadable")
+        reader = copy / "read.tcl"
+        reader.write_text("package require json\n"
+                          f"namespace eval megro {{variable here {copy / 'megro'}}}\n"
+                          "source megro/sizes.tcl\n"
+                          f"set megro::sizes::file {path}\n"
+                          "if {[catch {megro::sizes::get reader sizes in_w} message]} {puts stderr $message; exit 1}\n")
+
+        # the check, the schematic writer that make netlist runs first, and megro's reader
+        for command in ([sys.executable, "-m", "sizing.sizes", "check", str(path)],
+                        [sys.executable, "xschem/make_schematics.py", "--check", "--sizes", str(path)],
+                        ["tclsh", str(reader)]):
+            if command[0] == "tclsh" and user:
+                command = [shutil.which("setpriv"), f"--reuid={user}", f"--regid={user}", "--clear-groups",
+                           shutil.which("tclsh"), *command[1:]]
+            else:
+                command = as_user(command, user)
+            print(f"sizes: {' '.join(command)}", flush=True)
+            done = subprocess.run(command, cwd=copy, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            print(done.stdout + done.stderr)
+            assert done.returncode != 0 and "Traceback" not in done.stderr
+            for word in words:
+                assert word in done.stderr
+    finally:
+        shutil.rmtree(copy, ignore_errors=True)
 
 
 @pytest.mark.parametrize("name", READABLE_FILES)
@@ -296,8 +316,6 @@ def test_the_tcl_reader_refuses_every_bad_file(tmp_path):
 def test_each_size_bound_on_both_sides(tmp_path, key, value, match):
     data = committed()
     data["sizes"][key] = value
-    data["check"] = {name: {"value": 1.0, "tolerance": 0.1}
-                     for name in sizing_sizes.figure_names(data["sizes"], data["pair_p"]["dev"])}
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(data))
     if match is None:
@@ -346,11 +364,15 @@ def test_a_key_repeated_deep_in_the_record_is_refused(tmp_path):
         sizing_sizes.load(path)
 
 
-@pytest.mark.parametrize("text,match", [("NaN", "not a JSON number"), ("-1", "under the least 0")])
+@pytest.mark.parametrize("text,match", [("NaN", "not a JSON number"), ("-1", "under the least 0"), ("0", None),
+                                        ("1.5", "not a whole number")])
 def test_dummies_and_constants(tmp_path, text, match):
     raw = re.sub(r'"dummies": [^,\n]+', f'"dummies": {text}', sizing_sizes.DEFAULT.read_text(), count=1)
     path = tmp_path / "sizes.json"
     path.write_text(raw)
+    if match is None:
+        sizing_sizes.load(path)
+        return
     with pytest.raises(sizing_sizes.SizesError, match=match):
         sizing_sizes.load(path)
 

@@ -11,6 +11,25 @@ proc megrotest::manifest_of {name} {
     return $manifest
 }
 
+# Give the committed sizes file's text with each size of CHANGES set to its JSON text, or
+# taken out where that is empty
+proc megrotest::sizes_text {changes} {
+    set chan [open $::megro::sizes::file]
+    set text [read $chan]
+    close $chan
+    set start [string first "\"sizes\": \{" $text]
+    set end [string first "\}" $text $start]
+    set sizes [string range $text $start $end]
+    dict for {key value} $changes {
+        if {$value eq ""} {
+            regsub "\n\\s*\"$key\": \[^,\n\]+," $sizes "" sizes
+        } else {
+            regsub "\"$key\": \[^,\n\]+" $sizes "\"$key\": $value" sizes
+        }
+    }
+    return [string replace $text $start $end $sizes]
+}
+
 # Point megro at a scratch sizes file holding TEXT, run SCRIPT, and point it back
 proc megrotest::with_sizes {text script} {
     set committed $::megro::sizes::file
@@ -38,7 +57,7 @@ test xlatch-user-example {the user's example latch works as typed, at the commit
 } -result {ok 1 1 1 1}
 
 test xlatch-study-sizes {the latch takes the sizing study's devices, one unit of two fingers each} -body {
-    megrotest::with_sizes {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}} {
+    megrotest::with_sizes [megrotest::sizes_text {xn_w 1.2 xn_l 0.2 xp_w 0.9 xp_l 0.4}] {
         set made [megrotest::accepted {megro::xlatch lat_study -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_study]
     }
     set devices [dict get [megrotest::manifest_of lat_study] devices]
@@ -46,7 +65,7 @@ test xlatch-study-sizes {the latch takes the sizing study's devices, one unit of
 } -result {ok 0.6 0.2 0.45 0.4}
 
 test xlatch-options-over-study {a size given as an option wins over the study's} -body {
-    megrotest::with_sizes {{"sizes": {"xn_w": 1.2, "xn_l": 0.2, "xp_w": 0.9, "xp_l": 0.4}}} {
+    megrotest::with_sizes [megrotest::sizes_text {xn_w 1.2 xn_l 0.2 xp_w 0.9 xp_l 0.4}] {
         set made [megrotest::accepted {megro::xlatch lat_given -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 1 -l 0.5} lat_given]
     }
     set devices [dict get [megrotest::manifest_of lat_given] devices]
@@ -78,16 +97,16 @@ test xlatch-garbled-sizes {a sizes file that does not parse is refused, not read
 } -result ok
 
 test xlatch-sizes-missing-key {a sizes file without one of the latch's sizes is refused, naming the key} -body {
-    megrotest::with_sizes {{"sizes": {"xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84}}} {
+    megrotest::with_sizes [megrotest::sizes_text {xp_l {}}] {
         megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
             {{^megro::xlatch: } {scratch_sizes\.json} {sizes\.xp_l}}
     }
 } -result ok
 
 test xlatch-sizes-not-a-number {a size that is not a positive number is refused} -body {
-    megrotest::with_sizes {{"sizes": {"xn_w": "wide", "xn_l": 0.15, "xp_w": 0.84, "xp_l": 0.35}}} {
+    megrotest::with_sizes [megrotest::sizes_text {xn_w {"wide"}}] {
         megrotest::refused {megro::xlatch bad_study -n nfet_01v8_lvt -p pfet_01v8_lvt} \
-            {{^megro::xlatch: } {sizes\.xn_w} {not a positive size}}
+            {{^megro::xlatch: } {sizes\.xn_w} {not a number}}
     }
 } -result ok
 

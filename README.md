@@ -189,7 +189,7 @@ when:
   M5), is off the 5 nm grid or outside its device's least and greatest W or L, the limits that
   megro's options apply (`megro/devices.tcl`);
 - `in_fingers` is not the finger count a device that `pair_p.pattern` draws (two a letter);
-- `check` does not name exactly the figures of the short form at these sizes.
+- a name in `check` is not one of the short form's figures (a threshold, Avt or a tran figure at tt).
 
 A refusal names the file and the dotted key (such as `sizes.in_l`), and no cell, netlist or
 schematic is written.
