@@ -2,7 +2,7 @@
 
 BLOCK  ?= megro
 CONFIG ?= $(BLOCK)
-# The Python tests run in a venv of their own, which make builds with pytest.
+# The Python tests run in a venv of their own, which make builds with pytest and pytest-xdist.
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
@@ -91,11 +91,12 @@ signoff:
 test-tcl:
 	$(MAGIC) tests/tcl/all.tcl </dev/null
 
-venv: $(VENV)/bin/pytest
+venv: $(VENV)/installed
 
-$(VENV)/bin/pytest:
+$(VENV)/installed:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest pytest-xdist
+	touch $@
 
 # The offset over N mismatch samples at tt, and its report doc/mc.md with a histogram.
 N ?= 500
@@ -113,8 +114,10 @@ sizing: venv
 sizing-check: venv
 	$(PYTHON) -m sizing.check --jobs $(JOBS)
 
+# Run two test files at a time. Most tests wait on Magic, make or one ngspice run, and a file
+# stays on one worker so that its shared runs are made once.
 test-py: venv
-	$(PYTHON) -m pytest -q tests/py
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests/py
 
 test: test-tcl
 	$(MAKE) sizing-check

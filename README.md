@@ -30,10 +30,10 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make test                # the tests
 
 `make test` runs the Tcl tests, the study's short form (`make sizing-check`), builds the cells,
-netlists the schematics, runs `signoff run` on `signoff/megro.toml` and
-`signoff/dtcomp.toml`, then the Python tests in a venv that it makes with pytest. CI runs
-`.ci/run`, which also installs any missing Debian package the tests use (tcllib) and prints
-`signoff/pending`.
+netlists the schematics, runs `signoff run` on `signoff/megro.toml` and `signoff/dtcomp.toml`,
+then the Python tests, two test files at a time, in a venv that it makes with pytest and
+pytest-xdist. CI runs `.ci/run`, which also installs any missing Debian package the tests use
+(tcllib) and prints `signoff/pending`.
 
 ## Tools the project needs
 
@@ -44,7 +44,7 @@ netlists the schematics, runs `signoff run` on `signoff/megro.toml` and
 | xschem 3.4 | the schematics of `dtcomp` and `dtcomp_conv`, and their netlists |
 | ngspice | benches and the sizing study |
 | tcllib | JSON manifests, tcltest |
-| Python 3.11 or newer (pytest comes in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
+| Python 3.11 or newer (pytest and pytest-xdist come in `build/venv`, made by `make venv`) | the sizing study and the benches' tests |
 
 ## Using megro
 
