@@ -26,8 +26,11 @@ Runs named here:
 - **T3**: ``make test`` on the working tree of commit 616ff1f, 8 cores, 146 Tcl and 536 Python
   tests passed. The bands of run S3 in ``tests/py/test_study.py`` were added after it and run
   alone (21 passed).
-- **T4**: ``make test`` on the commit that added the sizes file's check and moved the
-  library's cells to ``build/lib/``, 8 cores, every test passed.
+- **T4**: ``make test`` on commit e9229b0, which added the sizes file's check and moved the
+  library's cells to ``build/lib/``, under ``taskset -c 2-7``: 146 Tcl and 644 Python tests
+  passed.
+- **C4**: ``.ci/run`` on a clean clone of commit a7562a8 with an empty HOME, under
+  ``taskset -c 0,1``, green in 850 s (*megro library cells*, section Times).
 
 Design review of the plan
 -------------------------
@@ -465,7 +468,7 @@ Repairs of the sizes file's readers
        (the check, ``make netlist``, ``make gds``, ``make budget`` and megro's reader in one
        Magic session; the unreadable file is read as the user nobody), each bound on both
        sides; the verdict line in ``tests/py/test_area_budget.py``
-     - done: T4
+     - done: T4, C4
    * - The README's example lines, typed in the project's root, overwrote the library's
        ringed cells ``build/mag/tailm.*`` and ``lat.*``, after which the library's DRC and LVS
        failed
@@ -475,4 +478,4 @@ Repairs of the sizes file's readers
        example lines
      - ``tests/py/test_readme_lines.py`` types the README's lines in the project's root and
        finds every file of ``build/lib/`` unchanged
-     - done: T4
+     - done: T4, C4

@@ -220,9 +220,23 @@ study, and the Pelgrom test takes Avt from the study's record. Runs named here:
 - **C2**: the same on commit 3464e4b, with the Pelgrom test on the study's Avt: 799 s, 420
   Python tests and 117 Tcl tests passed, `SIGNOFF PASS megro` and `SIGNOFF OPEN dtcomp` with
   every open item on `signoff/pending`.
+- **C3**: the same on commit e9229b0, with the repaired tests of the project's own checks and
+  the sizes file's check, while `make test` ran on the other six cores: 909 s, 644 Python
+  tests (256 s, one file at a time) and 146 Tcl tests passed, with the same verdicts.
+- **C4**: the same on commit a7562a8, with the Python tests two files at a time, alone on the
+  machine: 850 s, 644 Python tests (185 s) and 146 Tcl tests passed, with the same verdicts.
+  The parent of these changes, commit 32c04f9, took 813 s on the same machine that day (420
+  Python tests in 215 s, `make sizing-check` in 85 s).
 
 | run | cores | time |
 |---|---|---|
+| C4: `.ci/run` on a clean clone, empty HOME, commit a7562a8, under `taskset -c 0,1` | 2 | 850 s |
+| of which `make sizing-check` | 2 | 123 s |
+| of which `signoff run signoff/megro.toml`, spec group | 2 | 348 s |
+| of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 175 s |
+| of which the Python tests, two files at a time | 2 | 185 s |
+| C3: the same on commit e9229b0, six other cores busy | 2 | 909 s |
+| of which the Python tests, one file at a time | 2 | 256 s |
 | C2: `.ci/run` on a clean clone, empty HOME, commit 3464e4b, under `taskset -c 0,1` | 2 | 799 s |
 | of which `make sizing-check` | 2 | 102 s |
 | of which `signoff run signoff/megro.toml`, spec group | 2 | 328 s |
