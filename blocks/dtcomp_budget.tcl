@@ -157,18 +157,10 @@ foreach name {input_2x8 input_1x16 input_1x8 input_1x4 limiters tail latch_input
         [file join $megro::build spice $name.spice]
 }
 
-# Read the study's sizes, every one on the grid but the finger count, which is whole
+# Read the study's sizes, which the sizes check has already held to the grid and megro's limits
 set sizes {}
 foreach key $budget::sizes_needed {
-    set value [megro::sizes::number dtcomp_budget sizes $key]
-    if {$key eq "in_fingers"} {
-        if {![string is integer -strict $value]} {
-            error "dtcomp_budget: $megro::sizes::file gives $value for sizes.$key, not a whole number"
-        }
-    } elseif {![budget::on_grid $value]} {
-        error "dtcomp_budget: $megro::sizes::file gives $value for sizes.$key, off the $::megro::rules::grid um grid"
-    }
-    dict set sizes $key $value
+    dict set sizes $key [megro::sizes::number dtcomp_budget sizes $key]
 }
 set pair_p [dict create dev [megro::sizes::get dtcomp_budget pair_p dev] \
     pattern [megro::sizes::get dtcomp_budget pair_p pattern] dummies [megro::sizes::get dtcomp_budget pair_p dummies]]
