@@ -13,8 +13,11 @@ export TCLLIBPATH := $(CURDIR)/megro
 MAGIC := magic -dnull -noconsole
 
 # The library's cells stand apart from build/mag, where megro writes the cells that a user
-# types, so that the README's examples never overwrite a signed-off cell.
-MEGRO_BUILD ?= build/lib
+# types, so that the README's examples never overwrite a signed-off cell. The block is
+# written where a user's megro::block writes it.
+BUILD_megro  := build/lib
+BUILD_dtcomp := build
+MEGRO_BUILD ?= $(BUILD_$(BLOCK))
 BUDGET_BUILD ?= build/budget
 
 # The blocks that xschem netlists, and their pins in order.
@@ -36,6 +39,9 @@ CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlv
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
+CELLS_dtcomp := dtcomp dtcomp_conv dtcomp_input dtcomp_tail dtcomp_conv_tail dtcomp_limiters \
+                dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock_n \
+                dtcomp_clock_p dtcomp_output_n dtcomp_output_p
 
 .PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist test test-tcl test-py venv clean mc
 

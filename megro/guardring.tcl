@@ -80,9 +80,9 @@ proc megro::ringgeom::reach_check {command name diffusion box width type} {
     }
 }
 
-# Draw the ring around BOX (x1 y1 x2 y2), its port named PORT; returns its inner and
-# outer edges.
-proc megro::ringgeom::draw {type width box {port B}} {
+# Draw the ring around BOX (x1 y1 x2 y2), its port named PORT and numbered INDEX; returns
+# its inner and outer edges.
+proc megro::ringgeom::draw {type width box {port B} {index 6}} {
     namespace upvar ::megro::rules licon_1 licon_1 licon_2 licon_2 licon_7 licon_7 ct_2 ct_2 \
         difftap_10 difftap_10
     # Start the extent from the manifest's box: a cell read from disk has no shapes
@@ -126,6 +126,6 @@ proc megro::ringgeom::draw {type width box {port B}} {
         megro::draw::rect nwell [expr {$ox0 - $difftap_10}] [expr {$oy0 - $difftap_10}] \
                                 [expr {$ox1 + $difftap_10}] [expr {$oy1 + $difftap_10}]
     }
-    megro::draw::port $port m1 6 {*}[lindex $sides 2]
+    megro::draw::port $port m1 $index {*}[lindex $sides 2]
     return [dict create inner [list $ix0 $iy0 $ix1 $iy1] outer [list $ox0 $oy0 $ox1 $oy1]]
 }

@@ -4,7 +4,7 @@ namespace eval megro {
     variable here [file dirname [file normalize [info script]]]
     variable build [expr {[info exists ::env(MEGRO_BUILD)] && $::env(MEGRO_BUILD) ne ""
                           ? [file normalize $::env(MEGRO_BUILD)] : [file join [pwd] build]}]
-    namespace export pair mirror xlatch guardring gds
+    namespace export pair mirror xlatch guardring device block gds
 }
 
 source [file join $megro::here rules.tcl]
@@ -17,6 +17,8 @@ source [file join $megro::here pair.tcl]
 source [file join $megro::here mirror.tcl]
 source [file join $megro::here xlatch.tcl]
 source [file join $megro::here guardring.tcl]
+source [file join $megro::here device.tcl]
+source [file join $megro::here block.tcl]
 
 # Parse "-key value" pairs against a dict of defaults. A key whose default is the empty
 # string must be given; its value is checked by the command.

@@ -124,6 +124,16 @@ proc megro::output::finish {command name spice manifest} {
         file delete -force $staging
         error "$command: saving '$name' failed: $why"
     }
+    # A parent saved here names its subcells by the folder they were read from; they
+    # stand beside it, so drop the folder and keep the cell free to move
+    set chan [open $staged]
+    set text [read $chan]
+    close $chan
+    set local [string map [list [file normalize $magdir] ""] $text]
+    if {$local ne $text} {
+        regsub -all -line {^(use \S+ +\S+) +$} $local {\1} local
+        write_text $staged $local
+    }
     set size [file size $staged]
     if {$size >= $bytes_max} {
         file delete -force $staging

@@ -59,3 +59,13 @@ proc megro::sizes::number {command args} {
     }
     return $value
 }
+
+# The study's input pair folded into one row: the first row of its pattern, the fingers as
+# many times wider as the pattern has rows, so that each device keeps its width
+proc megro::sizes::input_row {command} {
+    set pattern [get $command pair_p pattern]
+    set rows [split $pattern /]
+    set w [expr {[number $command sizes in_w] * [llength $rows]}]
+    return [dict create dev [get $command pair_p dev] w [megro::output::number $w] l [number $command sizes in_l] \
+                pattern [lindex $rows 0] dummies [get $command pair_p dummies]]
+}

@@ -1,0 +1,666 @@
+# megro::block
+
+namespace eval megro::blockgeom {
+    variable blocks {dtcomp {limited dtcomp conventional dtcomp_conv}}
+    variable ports {VDD VSS CLK INP INN OUTP OUTN}
+    variable ring_width 0.29
+    variable row_gap 0.7
+    variable device_gap 0.6
+    # m4 lanes and the pads of the via stacks that land them on m2 buses
+    variable lane_w 0.4
+    variable pad 0.5
+    # lanes, by their distance from the axis
+    variable lane_in 2.3
+    variable lane_o1 3.2
+    variable lane_t 4.1
+    variable lane_sq 2.35
+    variable placed {}
+    variable buses {}
+}
+
+proc megro::block {name args} {
+    set command megro::block
+    check_name $command $name
+    set o [options $command {tail ""} $args]
+    set blocks $blockgeom::blocks
+    if {![dict exists $blocks $name]} {
+        error "$command: unknown block '$name'; megro builds [join [dict keys $blocks] {, }]"
+    }
+    set tails [dict get $blocks $name]
+    set tail [dict get $o tail]
+    if {![dict exists $tails $tail]} {
+        error "$command: -tail '$tail' is not [join [dict keys $tails] { or }]"
+    }
+    set cell [dict get $tails $tail]
+
+    # Work out every part before a cell is drawn, so that a bad size leaves no file
+    set parts [blockgeom::parts $command $cell $tail]
+    dict for {part spec} $parts {
+        megro::[dict get $spec kind] [dict get $spec cell] {*}[dict get $spec options]
+    }
+    output::begin $cell
+    set drawn [blockgeom::draw $cell $tail $parts]
+    output::finish $command $cell [blockgeom::spice $cell $tail $parts] \
+        [blockgeom::manifest $cell $tail $parts $drawn]
+    return $cell
+}
+
+# Check that SIZE / SHARE is a finger megro can draw of DEV; KEY names the size for an error
+proc megro::blockgeom::finger {command dev key size share} {
+    set finger [expr {$size * $share}]
+    set steps [expr {$finger / $::megro::rules::grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error [format "%s: sizes.%s of %g um gives fingers of %g um, off the %g um grid" \
+                   $command $key $size $finger $::megro::rules::grid]
+    }
+    set entry [megro::devices::get $command $dev]
+    if {$finger < [dict get $entry wmin] - 1e-9} {
+        error [format "%s: sizes.%s of %g um gives fingers of %g um, under the least %g um of %s" \
+                   $command $key $size $finger [dict get $entry wmin] $dev]
+    }
+    return [megro::output::number $finger]
+}
+
+# The subcells of the block, by part: kind, cell name, options, and for a pair its pattern
+proc megro::blockgeom::parts {command cell tail} {
+    set s {}
+    foreach key {in_l tail_x tail_l lim_l rst_w rst_l lin_w lin_l xn_w xn_l xp_w xp_l
+                 lrst_w lrst_l inv_n_w inv_p_w inv_l clk_n_w clk_p_w} {
+        dict set s $key [megro::sizes::number $command sizes $key]
+    }
+    set input [megro::sizes::input_row $command]
+    dict with s {}
+    set tail_finger [finger $command pfet_01v8_lvt tail_x $tail_x 0.125]
+    set parts {}
+    dict set parts input [dict create kind pair cell dtcomp_input options \
+        [list -dev [dict get $input dev] -w [dict get $input w] -l $in_l \
+             -pattern [dict get $input pattern] -dummies [dict get $input dummies]]]
+    if {$tail eq "limited"} {
+        dict set parts tail [dict create kind pair cell ${cell}_tail options \
+            [list -dev pfet_01v8_lvt -w $tail_finger -l $tail_l -pattern ABBAABBA -dummies 1]]
+        dict set parts limiters [dict create kind pair cell ${cell}_limiters options \
+            [list -dev pfet_01v8_lvt -w $tail_finger -l $lim_l -pattern ABBAABBA -dummies 1]]
+    } else {
+        dict set parts tail [dict create kind pair cell ${cell}_tail options \
+            [list -dev pfet_01v8_lvt -w $tail_finger -l $tail_l -pattern ABBA -dummies 1]]
+    }
+    dict set parts latch_inputs [dict create kind pair cell dtcomp_latch_inputs options \
+        [list -dev nfet_01v8_lvt -w [finger $command nfet_01v8_lvt lin_w $lin_w 0.25] -l $lin_l \
+             -pattern ABBA -dummies 1]]
+    dict set parts latch [dict create kind xlatch cell dtcomp_latch options \
+        [list -n nfet_01v8_lvt -p pfet_01v8_lvt -wn [finger $command nfet_01v8_lvt xn_w $xn_w 0.5] \
+             -wp [finger $command pfet_01v8_lvt xp_w $xp_w 0.5] -ln $xn_l -lp $xp_l]]
+    foreach {part dev w l} [list reset_n nfet_01v8 $rst_w $rst_l reset_p pfet_01v8 $lrst_w $lrst_l \
+                                clock_n nfet_01v8 $clk_n_w $inv_l clock_p pfet_01v8 $clk_p_w $inv_l \
+                                output_n nfet_01v8 $inv_n_w $inv_l output_p pfet_01v8 $inv_p_w $inv_l] {
+        dict set parts $part [dict create kind device cell dtcomp_$part options [list -dev $dev -w $w -l $l]]
+    }
+    return $parts
+}
+
+proc megro::blockgeom::manifest_of {cell} {
+    set chan [open [file join $megro::build mag $cell.json]]
+    set data [json::json2dict [read $chan]]
+    close $chan
+    return $data
+}
+
+# Bus centres of a part in its own frame, net -> {y x0 x1}, and its box
+proc megro::blockgeom::frame {part spec} {
+    set cell [dict get $spec cell]
+    set data [manifest_of $cell]
+    set box [dict get $data box]
+    set o [dict get $spec options]
+    set buses {}
+    switch [dict get $spec kind] {
+        pair {
+            set dev [megro::devices::get megro::block [dict get $o -dev]]
+            set w [dict get $o -w]
+            set geo [megro::rows::geometry $dev $w [dict get $o -l]]
+            dict with geo {}
+            set ngates [expr {2 * [string length [dict get $o -pattern]] + 2 * [dict get $o -dummies]}]
+            set width [megro::rows::width $geo $ngates]
+            set x0 [expr {$sd / 2.0 - $bus_end}]
+            set x1 [expr {$width - $sd / 2.0 + $bus_end}]
+            foreach {net y} [list GB [expr {$w + $g_c}] DA [expr {$w + $d_c}] S_top [expr {$w + $s_c}] \
+                                 GA [expr {-$g_c}] DB [expr {-$d_c}] S_bottom [expr {-$s_c}]] {
+                dict set buses $net [list $y $x0 $x1]
+            }
+        }
+        device {
+            set dev [megro::devices::get megro::block [dict get $o -dev]]
+            set device [dict get [dict get $data devices] M]
+            set b [megro::devicegeom::buses $dev [dict get $device w] [dict get $device l] [dict get $device fingers]]
+            foreach net {G D S} {
+                dict set buses $net [list [dict get $b $net] [dict get $b x0] [dict get $b x1]]
+            }
+        }
+        xlatch {
+            set devn [megro::devices::get megro::block [dict get $o -n]]
+            set devp [megro::devices::get megro::block [dict get $o -p]]
+            set wn [dict get $o -wn]
+            set wp [dict get $o -wp]
+            set gn [megro::rows::geometry $devn $wn [dict get $o -ln]]
+            set gp [megro::rows::geometry $devp $wp [dict get $o -lp]]
+            set bus_pitch [expr {[dict get $gn bus_h] + $::megro::rules::m2_2}]
+            set end [dict get $gn bus_end]
+            set island_w [megro::rows::width $gn 4]
+            set row_w [megro::rows::width $gp 6]
+            set xl [expr {-$::megro::rules::difftap_3 / 2.0 - $island_w}]
+            set xp [expr {-$row_w / 2.0}]
+            set sdn [dict get $gn sd]
+            set sdp [dict get $gp sd]
+            set n_g [expr {$wn + [dict get $gn g_c]}]
+            set p_top [expr {$n_g + 3 * $bus_pitch + [dict get $gp g_c] + $wp}]
+            set a_n [expr {$xl + 2 * [dict get $gn pitch] + $sdn / 2.0}]
+            set outer [expr {max(-$a_n, 3 * [dict get $gn m3_pitch] / 2.0)}]
+            dict set buses SQ [list [expr {-[dict get $gn s_c]}] [expr {$xl + $sdn / 2.0 - $end}] \
+                                   [expr {$xl + $island_w - $sdn / 2.0 + $end}]]
+            dict set buses VDD [list [expr {$p_top + [dict get $gp s_c]}] [expr {$xp + $sdp / 2.0 - $end}] \
+                                    [expr {-$xp - $sdp / 2.0 + $end}]]
+            # the drain tracks, metal 3, as x and their y span
+            dict set buses Q_track [list [expr {-$outer}] [expr {-[dict get $gn d_c]}] [expr {$p_top + [dict get $gp d_c]}]]
+        }
+    }
+    return [dict create box $box buses $buses]
+}
+
+# Place PART's cell with its origin at X, Y, flipped by ORIENT (h about x = X, v about y = Y)
+proc megro::blockgeom::place {inst part spec x y {orient {}}} {
+    variable placed
+    set x [megro::draw::grid $x]
+    set y [megro::draw::grid $y]
+    set frame [frame $part $spec]
+    box values 0 0 0 0
+    set turn [dict get {{} {} h h v v hv 180} $orient]
+    if {$turn eq ""} {
+        getcell [dict get $spec cell] child 0 0 parent [megro::draw::um $x] [megro::draw::um $y]
+    } else {
+        getcell [dict get $spec cell] $turn child 0 0 parent [megro::draw::um $x] [megro::draw::um $y]
+    }
+    dict set placed $inst [dict create x $x y $y orient $orient frame $frame]
+}
+
+# Give a point of INST's frame in the block
+proc megro::blockgeom::at {inst px py} {
+    variable placed
+    set p [dict get $placed $inst]
+    set sx [expr {[string match *h* [dict get $p orient]] ? -1 : 1}]
+    set sy [expr {[string match *v* [dict get $p orient]] ? -1 : 1}]
+    return [list [expr {[dict get $p x] + $sx * $px}] [expr {[dict get $p y] + $sy * $py}]]
+}
+
+# INST's box in the block
+proc megro::blockgeom::box_of {inst} {
+    variable placed
+    lassign [dict get $placed $inst frame box] x0 y0 x1 y1
+    lassign [at $inst $x0 $y0] a b
+    lassign [at $inst $x1 $y1] c d
+    return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
+}
+
+# INST's bus NET in the block: y, x0, x1
+proc megro::blockgeom::bus {inst net} {
+    variable placed
+    lassign [dict get $placed $inst frame buses $net] y x0 x1
+    lassign [at $inst $x0 $y] a yb
+    lassign [at $inst $x1 $y] c
+    return [list $yb [expr {min($a, $c)}] [expr {max($a, $c)}]]
+}
+
+# Wires and vias
+proc megro::blockgeom::m4 {x y0 y1} {
+    variable lane_w
+    set h [expr {$lane_w / 2.0}]
+    megro::draw::rect m4 [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+proc megro::blockgeom::m3 {y x0 x1} {
+    variable lane_w
+    set h [expr {$lane_w / 2.0}]
+    megro::draw::rect m3 [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+}
+
+# A via2 onto a metal 2 bus at X, Y with its metal 3 pad
+proc megro::blockgeom::down {x y} {
+    variable pad
+    set h [expr {$pad / 2.0}]
+    megro::draw::square v2 $x $y $::megro::rules::v2_size
+    megro::draw::rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# A via3 from metal 3 to metal 4 at X, Y with a metal 4 pad
+proc megro::blockgeom::up {x y} {
+    variable lane_w
+    set h [expr {$lane_w / 2.0}]
+    megro::draw::square v3 $x $y 0.32
+    megro::draw::rect m4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    megro::draw::rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# A metal 2 bus at X, Y up to metal 4
+proc megro::blockgeom::stack {x y} {
+    down $x $y
+    up $x $y
+}
+
+# A via1 from a metal 1 ring side to metal 2 at X, Y, with its metal 2 pad
+proc megro::blockgeom::ring_via {x y} {
+    set v1 $::megro::rules::v1_size
+    megro::draw::square v1 $x $y $v1
+    set h [expr {$v1 / 2.0 + $::megro::rules::v1_m1_extra}]
+    megro::draw::rect m2 [expr {$x - $h}] [expr {$y - $v1 / 2.0}] [expr {$x + $h}] [expr {$y + $v1 / 2.0}]
+    megro::draw::rect m1 [expr {$x - $h}] [expr {$y - $v1 / 2.0}] [expr {$x + $h}] [expr {$y + $v1 / 2.0}]
+}
+
+# A metal 2 line of a bus's height at Y from X0 to X1
+proc megro::blockgeom::m2 {y x0 x1} {
+    set h [expr {$::megro::rules::v2_size / 2.0}]
+    megro::draw::rect m2 [expr {min($x0, $x1)}] [expr {$y - $h}] [expr {max($x0, $x1)}] [expr {$y + $h}]
+}
+
+# A metal 2 strap of a bus's width at X from Y0 to Y1
+proc megro::blockgeom::m2v {x y0 y1} {
+    set h [expr {$::megro::rules::v2_size / 2.0}]
+    megro::draw::rect m2 [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+}
+
+# Extend INST's bus NET on metal 2 to reach X, if it does not
+proc megro::blockgeom::reach {inst net x} {
+    lassign [bus $inst $net] y x0 x1
+    set end [expr {$::megro::rules::v2_size / 2.0 + $::megro::rules::v2_m2_extra}]
+    if {$x - $end < $x0} {
+        m2 $y [expr {$x - $end}] $x0
+    } elseif {$x + $end > $x1} {
+        m2 $y $x1 [expr {$x + $end}]
+    }
+    return $y
+}
+
+# A device's drain strip and gate contact in its own frame
+proc megro::blockgeom::device_x {frames part} {
+    lassign [dict get $frames $part buses D] y x0 x1
+    set width [expr {$x1 + $x0}]
+    set fingers [dict get [manifest_of dtcomp_$part] devices M fingers]
+    set sd $::megro::rules::sd_width
+    if {$fingers == 2} {
+        return [list [expr {$width / 2.0}] [expr {$width / 2.0}]]
+    }
+    set l [dict get [manifest_of dtcomp_$part] devices M l]
+    set gate [expr {floor(($sd + $l / 2.0) / $::megro::rules::grid + 1e-9) * $::megro::rules::grid}]
+    return [list [expr {$width - $sd / 2.0}] $gate]
+}
+
+# Draw the block: the parts placed, the two rings, the wiring and the ports
+proc megro::blockgeom::draw {cell tail parts} {
+    variable placed {}
+    variable row_gap
+    variable lane_in
+    variable lane_o1
+    variable lane_t
+    variable lane_sq
+    variable lane_w
+    variable ring_width
+    namespace upvar ::megro::rules ring_gap gap difftap_10 well_tap
+    set limited [expr {$tail eq "limited"}]
+    set frames {}
+    dict for {part spec} $parts {
+        dict set frames $part [frame $part $spec]
+    }
+    set space [expr {$lane_w + 0.3}]
+
+    # Column of the input pair, the tail and the limiters, each centred on the axis
+    set cursor 0
+    foreach part {input tail limiters} {
+        set top [expr {$part eq "input" ? 0 : $cursor - $row_gap}]
+        if {$part eq "limiters" && !$limited} {
+            # Keep the limiters' room, so that both blocks share one floorplan
+            lassign [dict get $frames tail box] x0 y0 x1 y1
+            set cursor [expr {$top - ($y1 - $y0)}]
+            continue
+        }
+        lassign [dict get $frames $part box] x0 y0 x1 y1
+        place $part $part [dict get $parts $part] [expr {-($x0 + $x1) / 2.0}] [expr {$top - $y1}]
+        set cursor [lindex [box_of $part] 1]
+    }
+
+    # Two metal 3 tracks under the limiters, CLKD above CLKB
+    set track_clkd [expr {$cursor - 0.585}]
+    set track_clkb [expr {$track_clkd - $space}]
+
+    # The p devices in one row, their diffusions level, mirrored about the axis: the latch
+    # resets with their drains over the latch's drain tracks, then CK2 and the output inverters
+    set row_top [expr {$track_clkb - 0.61}]
+    set tallest 0
+    foreach part {reset_p clock_p output_p} {
+        set tallest [expr {max($tallest, [lindex [dict get $frames $part box] 3])}]
+    }
+    set p_origin [expr {$row_top - $tallest}]
+    set latch_track [expr {-[lindex [dict get $frames latch buses Q_track] 0]}]
+    lassign [device_x $frames reset_p] drain_x gate_x
+    set origin(reset) [expr {$latch_track - $drain_x}]
+    lassign [device_x $frames reset_n] drain_x
+    set origin(reset_n) [expr {$lane_o1 - $drain_x}]
+    # Each inverter's drains and gates are joined by two lanes a lane apart, the drains'
+    # over the inner end of the buses
+    set inner [expr {[lindex [dict get $frames clock_p buses D] 1] + $::megro::rules::v2_size / 2.0
+                     + $::megro::rules::v2_m2_extra}]
+    set origin(clock) [expr {max($lane_o1 + $space - $inner,
+                                 $origin(reset_n) + [lindex [dict get $frames reset_n box] 2] + 0.3
+                                 - [lindex [dict get $frames clock_n box] 0])}]
+    set clock_d [expr {$origin(clock) + $inner}]
+    set clock_g [expr {$clock_d + $space}]
+    set origin(output) [expr {max($clock_g + $space - $inner,
+                                  $origin(clock) + [lindex [dict get $frames clock_n box] 2] + 0.3
+                                  - [lindex [dict get $frames output_n box] 0],
+                                  $origin(clock) + [lindex [dict get $frames clock_p box] 2] + 0.3
+                                  - [lindex [dict get $frames output_p box] 0])}]
+    set output_d [expr {$origin(output) + $inner}]
+    set output_g [expr {$output_d + $space}]
+    foreach {part key} {reset_p reset clock_p clock output_p output} {
+        place ${part}_right $part [dict get $parts $part] $origin($key) $p_origin
+        place ${part}_left $part [dict get $parts $part] [expr {-$origin($key)}] $p_origin h
+    }
+    set n_bottom $p_origin
+    foreach inst {reset_p_right clock_p_right output_p_right} {
+        set n_bottom [expr {min($n_bottom, [lindex [box_of $inst] 1])}]
+    }
+
+    # The core's half width: the widest part, or the outer lane with room for its pad
+    set half [expr {$output_g + $::megro::rules::v2_size / 2.0 + 0.185}]
+    foreach part {input tail latch_inputs} {
+        lassign [dict get $frames $part box] x0 y0 x1 y1
+        set half [expr {max($half, ($x1 - $x0) / 2.0)}]
+    }
+    set half [megro::draw::grid [expr {ceil($half / 0.005) * 0.005}]]
+
+    # The n-tap ring, and under it the p-tap ring, outside the n-tap ring's well by the
+    # n-diffusion to n-well spacing
+    set n_top [lindex [box_of input] 3]
+    set n_box [list [expr {-$half}] $n_bottom $half $n_top]
+    set n_ring [megro::ringgeom::draw ntap $ring_width $n_box VDD 1]
+    set well_edge [expr {[lindex [dict get $n_ring outer] 1] - $well_tap}]
+    set p_top [expr {$well_edge - $::megro::rules::difftap_9 - $ring_width - $gap}]
+
+    # The n devices under their p partners, flipped so that their sources face the ring
+    set tallest 0
+    foreach part {reset_n clock_n output_n} {
+        set tallest [expr {max($tallest, -[lindex [dict get $frames $part box] 1])}]
+    }
+    set n_origin [expr {$p_top - $tallest}]
+    foreach {part key} {reset_n reset_n clock_n clock output_n output} {
+        place ${part}_right $part [dict get $parts $part] $origin($key) $n_origin v
+        place ${part}_left $part [dict get $parts $part] [expr {-$origin($key)}] $n_origin hv
+    }
+    set row_bottom $n_origin
+    foreach inst {reset_n_right clock_n_right output_n_right} {
+        set row_bottom [expr {min($row_bottom, [lindex [box_of $inst] 1])}]
+    }
+
+    # Two tracks under them, LP and LM beside each other over CLK, then the latch, kept
+    # from the ring's well by the n-well spacing, and the latch inputs
+    set track_latch [expr {$row_bottom - 0.61}]
+    set track_clk [expr {$track_latch - $space}]
+    set latch_top [expr {min($track_clk - 0.5, $well_edge - 1.27)}]
+    lassign [dict get $frames latch box] x0 y0 x1 y1
+    place latch latch [dict get $parts latch] 0 [expr {$latch_top - $y1}]
+    lassign [dict get $frames latch_inputs box] x0 y0 x1 y1
+    place latch_inputs latch_inputs [dict get $parts latch_inputs] [expr {-($x0 + $x1) / 2.0}] \
+        [expr {[lindex [box_of latch] 1] - $row_gap - $y1}]
+    set p_bottom [expr {[lindex [box_of latch_inputs] 1] - 0.11}]
+    set p_box [list [expr {-$half}] $p_bottom $half $p_top]
+    set p_ring [megro::ringgeom::draw ptap $ring_width $p_box VSS 2]
+
+    wiring $limited $half $n_ring $p_ring [dict create clkd $track_clkd clkb $track_clkb \
+        latch $track_latch clk $track_clk clock_d $clock_d clock_g $clock_g \
+        output_d $output_d output_g $output_g latch_track $latch_track \
+        reset_g [expr {$origin(reset) + [lindex [device_x $frames reset_p] 1]}]]
+
+    lassign [dict get $n_ring outer] x0 y0 x1 y1
+    lassign [dict get $p_ring outer] a b c d
+    set box [list [expr {$x0 - $well_tap}] $b [expr {$x1 + $well_tap}] [expr {$y1 + $well_tap}]]
+    return [dict create box $box n_ring $n_ring p_ring $p_ring]
+}
+
+# Label port NET on LAYER where a lane at X meets the edge at Y
+proc megro::blockgeom::edge_port {net layer index x y} {
+    variable lane_w
+    set h [expr {$lane_w / 2.0}]
+    set inward [expr {$y > 0 ? -$lane_w : $lane_w}]
+    megro::draw::port $net $layer $index [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + $inward}]
+}
+
+# Land a lane at X on INST's bus NET, reaching the bus out to X where it stops short
+proc megro::blockgeom::land {inst net x} {
+    set y [reach $inst $net $x]
+    stack $x $y
+    return $y
+}
+
+# The supplies, on metal 2 to the rings' sides, and every signal on metal 4 lanes, with
+# metal 3 tracks across
+proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
+    variable lane_in
+    variable lane_o1
+    variable lane_t
+    variable lane_sq
+    variable lane_w
+    variable ring_width
+    dict with t {}
+    set well_tap $::megro::rules::difftap_10
+    set n_side [expr {[lindex [dict get $n_ring inner] 2] + $ring_width / 2.0}]
+    set p_side [expr {[lindex [dict get $p_ring inner] 2] + $ring_width / 2.0}]
+    set top [expr {[lindex [dict get $n_ring outer] 3] + $well_tap}]
+    set bottom [lindex [dict get $p_ring outer] 1]
+    set left [expr {[lindex [dict get $n_ring outer] 0] - $well_tap}]
+
+    # VDD: the sources of the limiters, or of the conventional tail, and of the p row
+    set vdd [expr {$limited ? "limiters" : "tail"}]
+    foreach net {S_top S_bottom} {
+        lassign [bus $vdd $net] y x0 x1
+        m2 $y [expr {-$n_side}] $n_side
+        ring_via [expr {-$n_side}] $y
+        ring_via $n_side $y
+    }
+    lassign [bus reset_p_right S] rail
+    m2 $rail [expr {-$n_side}] $n_side
+    ring_via [expr {-$n_side}] $rail
+    ring_via $n_side $rail
+    lassign [bus latch VDD] y
+    m2v 0 $y $rail
+
+    # VSS: the sources of the latch inputs and of the n row, each half of it to its side
+    foreach net {S_top S_bottom} {
+        lassign [bus latch_inputs $net] y
+        m2 $y [expr {-$p_side}] $p_side
+        ring_via [expr {-$p_side}] $y
+        ring_via $p_side $y
+    }
+    lassign [bus reset_n_right S] y x0
+    m2 $y $x0 $p_side
+    m2 $y [expr {-$p_side}] [expr {-$x0}]
+    ring_via [expr {-$p_side}] $y
+    ring_via $p_side $y
+
+    # INP and INN from the input pair's gates to the top edge
+    foreach {net x} [list GA [expr {-$lane_in}] GB $lane_in] {
+        set y [land input $net $x]
+        m4 $x $y $top
+    }
+    foreach {net x index} [list INP [expr {-$lane_in}] 4 INN $lane_in 5] {
+        edge_port $net m4 $index $x $top
+    }
+
+    # O1P and O1M down the block, over lanes of equal length
+    lassign [bus input DA] from
+    lassign [bus latch_inputs GA] to
+    foreach {x side gate_in gate_lim gate_lin} [list [expr {-$lane_o1}] left DA GB GB $lane_o1 right DB GA GA] {
+        land input $gate_in $x
+        if {$limited} {
+            land limiters $gate_lim $x
+        }
+        land latch_inputs $gate_lin $x
+        land reset_n_$side D $x
+        m4 $x $from $to
+    }
+
+    # CS from the input pair's sources to the tail's drains
+    set x [expr {-$lane_in}]
+    set from [land input S_bottom $x]
+    land tail DA $x
+    set to [land tail DB $x]
+    m4 $x $from $to
+
+    # t between the tail and the limiters
+    if {$limited} {
+        foreach x [list [expr {-$lane_t}] $lane_t] {
+            set from [land tail S_bottom $x]
+            land limiters DA $x
+            set to [land limiters DB $x]
+            m4 $x $from $to
+        }
+    }
+
+    # CLKB: the tail's gates, the O1 resets, CK1's drains and CK2's gates, across on one track
+    set from [land tail GB $lane_in]
+    land tail GA $lane_in
+    set to [land reset_n_right G $lane_in]
+    m4 $lane_in $from $to
+    set to [land reset_n_left G [expr {-$lane_in}]]
+    m4 [expr {-$lane_in}] $clkb $to
+    land clock_p_left D [expr {-$clock_d}]
+    set to [land clock_n_left D [expr {-$clock_d}]]
+    m4 [expr {-$clock_d}] $clkb $to
+    land clock_p_right G $clock_g
+    set to [land clock_n_right G $clock_g]
+    m4 $clock_g $clkb $to
+    m3 $clkb [expr {-$clock_d}] $clock_g
+    foreach x [list [expr {-$clock_d}] [expr {-$lane_in}] $lane_in $clock_g] {
+        up $x $clkb
+    }
+
+    # CLKD: CK2's drains to the latch resets' gates
+    land clock_p_right D $clock_d
+    set to [land clock_n_right D $clock_d]
+    m4 $clock_d $clkd $to
+    set gate_x $reset_g
+    foreach x [list [expr {-$gate_x}] $gate_x] side {left right} {
+        set to [land reset_p_$side G $x]
+        m4 $x $clkd $to
+    }
+    m3 $clkd [expr {-$gate_x}] $clock_d
+    foreach x [list [expr {-$gate_x}] $gate_x $clock_d] {
+        up $x $clkd
+    }
+
+    # LP and LM: the latch's drain tracks to the resets' drains and the output inverters' gates
+    lassign [dict get $::megro::blockgeom::placed latch frame buses Q_track] qx qy0 qy1
+    foreach sign {-1 1} side {left right} {
+        set x [expr {$sign * $latch_track}]
+        lassign [at latch [expr {$sign * -$qx}] $qy1] xq yq
+        up $x $yq
+        set to [land reset_p_$side D $x]
+        m4 $x $yq $to
+        set gx [expr {$sign * $output_g}]
+        set from [land output_p_$side G $gx]
+        land output_n_$side G $gx
+        m4 $gx $from $latch
+        m3 $latch $x $gx
+        up $x $latch
+        up $gx $latch
+    }
+
+    # OUTP and OUTN from the output inverters' drains to the bottom edge
+    foreach sign {-1 1} side {left right} {
+        set x [expr {$sign * $output_d}]
+        set from [land output_p_$side D $x]
+        land output_n_$side D $x
+        m4 $x $from $bottom
+        edge_port [expr {$sign < 0 ? "OUTP" : "OUTN"}] m4 [expr {$sign < 0 ? 6 : 7}] $x $bottom
+    }
+
+    # CLK from CK1's gates to the left edge
+    set x [expr {-$clock_g}]
+    set from [land clock_p_left G $x]
+    land clock_n_left G $x
+    m4 $x $from $clk
+    up $x $clk
+    m3 $clk $left $x
+    set h [expr {$lane_w / 2.0}]
+    megro::draw::port CLK m3 3 $left [expr {$clk - $h}] [expr {$left + $lane_w}] [expr {$clk + $h}]
+
+    # SP and SM: the latch's sources to the latch inputs' drains, by a jog out of the latch
+    lassign [bus latch SQ] y x0
+    set x [expr {$x0 + 0.225}]
+    foreach sign {-1 1} net {DA DB} {
+        down [expr {$sign * -$x}] $y
+        m3 $y [expr {$sign * -$x}] [expr {$sign * $lane_sq}]
+        up [expr {$sign * $lane_sq}] $y
+        set to [land latch_inputs $net [expr {$sign * $lane_sq}]]
+        m4 [expr {$sign * $lane_sq}] $y $to
+    }
+}
+
+# The block's netlist: each part's subcircuit, then the block of them
+proc megro::blockgeom::spice {cell tail parts} {
+    set text ""
+    dict for {part spec} $parts {
+        set chan [open [file join $megro::build spice [dict get $spec cell].spice]]
+        append text [read $chan]
+        close $chan
+    }
+    set tail_source [expr {$tail eq "limited" ? "T" : "VDD"}]
+    set lines [list ".subckt $cell VDD VSS CLK INP INN OUTP OUTN"]
+    foreach {inst part nets} [list \
+            input input {O1P O1M INP INN CS VDD} \
+            tail tail [list CS CS CLKB CLKB $tail_source VDD] \
+            limiters limiters {T T O1M O1P VDD VDD} \
+            latch_inputs latch_inputs {SP SM O1M O1P VSS VSS} \
+            latch latch {LP LM SP SM VDD VSS} \
+            reset_n_left reset_n {O1P CLKB VSS VSS} reset_n_right reset_n {O1M CLKB VSS VSS} \
+            reset_p_left reset_p {LP CLKD VDD VDD} reset_p_right reset_p {LM CLKD VDD VDD} \
+            clock_n_left clock_n {CLKB CLK VSS VSS} clock_p_left clock_p {CLKB CLK VDD VDD} \
+            clock_n_right clock_n {CLKD CLKB VSS VSS} clock_p_right clock_p {CLKD CLKB VDD VDD} \
+            output_n_left output_n {OUTP LP VSS VSS} output_p_left output_p {OUTP LP VDD VDD} \
+            output_n_right output_n {OUTN LM VSS VSS} output_p_right output_p {OUTN LM VDD VDD}] {
+        if {[dict exists $parts $part]} {
+            lappend lines "X$inst $nets [dict get $parts $part cell]"
+        }
+    }
+    lappend lines ".ends $cell" ""
+    return "* $cell: block written by megro::block (-tail $tail)\n$text[join $lines \n]"
+}
+
+proc megro::blockgeom::manifest {cell tail parts drawn} {
+    variable placed
+    set instances {}
+    dict for {inst p} $placed {
+        lappend instances $inst [json::write object \
+            cell [json::write string [dict get $parts [instance_part $inst] cell]] \
+            x [megro::output::number [dict get $p x]] y [megro::output::number [dict get $p y]] \
+            orient [json::write string [dict get $p orient]]]
+    }
+    set rings {}
+    foreach {key type} {n_ring ntap p_ring ptap} {
+        set ring [dict get $drawn $key]
+        lappend rings [json::write object type [json::write string $type] \
+            width $::megro::blockgeom::ring_width \
+            inner [json::write array {*}[megro::output::numbers [dict get $ring inner]]] \
+            outer [json::write array {*}[megro::output::numbers [dict get $ring outer]]]]
+    }
+    json::write indented true
+    return [json::write object \
+        kind [json::write string block] \
+        name [json::write string $cell] \
+        tail [json::write string $tail] \
+        instances [json::write object {*}$instances] \
+        box [json::write array {*}[megro::output::numbers [dict get $drawn box]]] \
+        rings [json::write array {*}$rings] \
+        ring null]
+}
+
+# The part that instance INST places: reset_n_left places reset_n
+proc megro::blockgeom::instance_part {inst} {
+    regsub {_(left|right)$} $inst {} part
+    return $part
+}
