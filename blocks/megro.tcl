@@ -4,6 +4,7 @@
 set pair_p [dict create dev [megro::sizes::get blocks/megro.tcl pair_p dev] \
     w [megro::sizes::number blocks/megro.tcl sizes in_w] l [megro::sizes::number blocks/megro.tcl sizes in_l] \
     pattern [megro::sizes::get blocks/megro.tcl pair_p pattern] dummies [megro::sizes::get blocks/megro.tcl pair_p dummies]]
+set pair_p_row [megro::sizes::input_row blocks/megro.tcl]
 foreach key {xn_w xn_l xp_w xp_l} {
     megro::sizes::number blocks/megro.tcl sizes $key
 }
@@ -17,8 +18,14 @@ megro::pair pair_p -dev [dict get $pair_p dev] -w [dict get $pair_p w] -l [dict 
     -pattern [dict get $pair_p pattern] -dummies [dict get $pair_p dummies]
 megro::guardring pair_p -type ntap -width 0.5
 
+# pair_p_row: the same pair folded into one row, as dtcomp places it
+megro::pair pair_p_row -dev [dict get $pair_p_row dev] -w [dict get $pair_p_row w] -l [dict get $pair_p_row l] \
+    -pattern [dict get $pair_p_row pattern] -dummies [dict get $pair_p_row dummies]
+megro::guardring pair_p_row -type ntap -width 0.5
+
 megro::gds pair_n
 megro::gds pair_p
+megro::gds pair_p_row
 
 # Generator coverage, signed off for DRC and LVS beside the library cells: each device
 # flavour, the least W, L and ring width, 0 to 3 dummies, one to three rows.

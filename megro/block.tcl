@@ -4,10 +4,10 @@ namespace eval megro::blockgeom {
     variable blocks {dtcomp {limited dtcomp conventional dtcomp_conv}}
     variable ports {VDD VSS CLK INP INN OUTP OUTN}
     variable ring_width 0.29
-    variable row_gap 0.7
+    variable row_gap 0.45
     variable device_gap 0.6
     # m4 lanes and the pads of the via stacks that land them on m2 buses
-    variable lane_w 0.4
+    variable lane_w 0.34
     variable pad 0.5
     # lanes, by their distance from the axis
     variable lane_in 2.3
@@ -233,9 +233,11 @@ proc megro::blockgeom::down {x y} {
 proc megro::blockgeom::up {x y} {
     variable lane_w
     set h [expr {$lane_w / 2.0}]
+    # metal 3 reaches 0.03 um past the via along x (via3.5)
+    set wide [expr {0.16 + 0.03}]
     megro::draw::square v3 $x $y 0.32
     megro::draw::rect m4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    megro::draw::rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    megro::draw::rect m3 [expr {$x - $wide}] [expr {$y - $h}] [expr {$x + $wide}] [expr {$y + $h}]
 }
 
 # A metal 2 bus at X, Y up to metal 4
@@ -324,13 +326,9 @@ proc megro::blockgeom::draw {cell tail parts} {
         set cursor [lindex [box_of $part] 1]
     }
 
-    # Two metal 3 tracks under the limiters, CLKD above CLKB
-    set track_clkd [expr {$cursor - 0.585}]
-    set track_clkb [expr {$track_clkd - $space}]
-
     # The p devices in one row, their diffusions level, mirrored about the axis: the latch
     # resets with their drains over the latch's drain tracks, then CK2 and the output inverters
-    set row_top [expr {$track_clkb - 0.61}]
+    set row_top [expr {$cursor - $row_gap}]
     set tallest 0
     foreach part {reset_p clock_p output_p} {
         set tallest [expr {max($tallest, [lindex [dict get $frames $part box] 3])}]
@@ -339,22 +337,18 @@ proc megro::blockgeom::draw {cell tail parts} {
     set latch_track [expr {-[lindex [dict get $frames latch buses Q_track] 0]}]
     lassign [device_x $frames reset_p] drain_x gate_x
     set origin(reset) [expr {$latch_track - $drain_x}]
-    lassign [device_x $frames reset_n] drain_x
-    set origin(reset_n) [expr {$lane_o1 - $drain_x}]
     # Each inverter's drains and gates are joined by two lanes a lane apart, the drains'
     # over the inner end of the buses
     set inner [expr {[lindex [dict get $frames clock_p buses D] 1] + $::megro::rules::v2_size / 2.0
                      + $::megro::rules::v2_m2_extra}]
-    set origin(clock) [expr {max($lane_o1 + $space - $inner,
-                                 $origin(reset_n) + [lindex [dict get $frames reset_n box] 2] + 0.3
-                                 - [lindex [dict get $frames clock_n box] 0])}]
+    set origin(clock) [expr {$lane_o1 + $space - $inner}]
     set clock_d [expr {$origin(clock) + $inner}]
     set clock_g [expr {$clock_d + $space}]
     set origin(output) [expr {max($clock_g + $space - $inner,
-                                  $origin(clock) + [lindex [dict get $frames clock_n box] 2] + 0.3
-                                  - [lindex [dict get $frames output_n box] 0],
-                                  $origin(clock) + [lindex [dict get $frames clock_p box] 2] + 0.3
-                                  - [lindex [dict get $frames output_p box] 0])}]
+                                  $origin(clock) + [lindex [dict get $frames clock_n buses D] 2] + 0.19
+                                  - [lindex [dict get $frames output_n buses D] 1],
+                                  $origin(clock) + [lindex [dict get $frames clock_p buses D] 2] + 0.19
+                                  - [lindex [dict get $frames output_p buses D] 1])}]
     set output_d [expr {$origin(output) + $inner}]
     set output_g [expr {$output_d + $space}]
     foreach {part key} {reset_p reset clock_p clock output_p output} {
@@ -367,7 +361,9 @@ proc megro::blockgeom::draw {cell tail parts} {
     }
 
     # The core's half width: the widest part, or the outer lane with room for its pad
-    set half [expr {$output_g + $::megro::rules::v2_size / 2.0 + 0.185}]
+    set half [expr {max($output_g + $::megro::rules::v2_size / 2.0 + $::megro::rules::v2_m2_extra,
+                        $origin(output) + [lindex [dict get $frames output_p buses D] 2],
+                        $origin(output) + [lindex [dict get $frames output_n buses D] 2])}]
     foreach part {input tail latch_inputs} {
         lassign [dict get $frames $part box] x0 y0 x1 y1
         set half [expr {max($half, ($x1 - $x0) / 2.0)}]
@@ -382,44 +378,52 @@ proc megro::blockgeom::draw {cell tail parts} {
     set well_edge [expr {[lindex [dict get $n_ring outer] 1] - $well_tap}]
     set p_top [expr {$well_edge - $::megro::rules::difftap_9 - $ring_width - $gap}]
 
-    # The n devices under their p partners, flipped so that their sources face the ring
-    set tallest 0
-    foreach part {reset_n clock_n output_n} {
-        set tallest [expr {max($tallest, -[lindex [dict get $frames $part box] 1])}]
-    }
-    set n_origin [expr {$p_top - $tallest}]
-    foreach {part key} {reset_n reset_n clock_n clock output_n output} {
+    # Three metal 3 tracks between the rings: LP and LM side by side, CLKD, CLKB
+    set rail [lindex [bus reset_p_right S] 0]
+    set track_latch [expr {$rail - 0.13 - $lane_w / 2.0}]
+    set track_clkd [expr {$track_latch - $space}]
+    set track_clkb [expr {$track_clkd - $space}]
+
+    # The inverters' n devices under their p partners, beside the latch, flipped so that
+    # their sources face the ring; the O1 resets under the clock inverter's
+    set n_rail [expr {min($p_top - $::megro::rules::v2_size / 2.0, $track_clkb - $lane_w / 2.0 - 0.3 - 0.17)}]
+    set n_origin [expr {$n_rail + [lindex [dict get $frames clock_n buses S] 0]}]
+    foreach {part key} {clock_n clock output_n output} {
         place ${part}_right $part [dict get $parts $part] $origin($key) $n_origin v
         place ${part}_left $part [dict get $parts $part] [expr {-$origin($key)}] $n_origin hv
     }
-    set row_bottom $n_origin
-    foreach inst {reset_n_right clock_n_right output_n_right} {
-        set row_bottom [expr {min($row_bottom, [lindex [box_of $inst] 1])}]
-    }
+    set reset_top [expr {min([lindex [box_of clock_n_right] 1], [lindex [box_of output_n_right] 1]) - 0.3}]
+    set reset_origin [expr {$reset_top + [lindex [dict get $frames reset_n box] 1]}]
+    place reset_n_right reset_n [dict get $parts reset_n] $origin(clock) $reset_origin v
+    place reset_n_left reset_n [dict get $parts reset_n] [expr {-$origin(clock)}] $reset_origin hv
 
-    # Two tracks under them, LP and LM beside each other over CLK, then the latch, kept
-    # from the ring's well by the n-well spacing, and the latch inputs
-    set track_latch [expr {$row_bottom - 0.61}]
-    set track_clk [expr {$track_latch - $space}]
-    set latch_top [expr {min($track_clk - 0.5, $well_edge - 1.27)}]
+    # The latch, kept from the ring's well by the n-well spacing, and the latch inputs
+    set latch_top [expr {$well_edge - 1.27}]
     lassign [dict get $frames latch box] x0 y0 x1 y1
     place latch latch [dict get $parts latch] 0 [expr {$latch_top - $y1}]
+    set above [expr {min([lindex [box_of latch] 1], [lindex [box_of reset_n_right] 1] - 0.11)}]
     lassign [dict get $frames latch_inputs box] x0 y0 x1 y1
     place latch_inputs latch_inputs [dict get $parts latch_inputs] [expr {-($x0 + $x1) / 2.0}] \
-        [expr {[lindex [box_of latch] 1] - $row_gap - $y1}]
+        [expr {$above - $row_gap - $y1}]
     set p_bottom [expr {[lindex [box_of latch_inputs] 1] - 0.11}]
     set p_box [list [expr {-$half}] $p_bottom $half $p_top]
     set p_ring [megro::ringgeom::draw ptap $ring_width $p_box VSS 2]
 
     wiring $limited $half $n_ring $p_ring [dict create clkd $track_clkd clkb $track_clkb \
-        latch $track_latch clk $track_clk clock_d $clock_d clock_g $clock_g \
+        latch $track_latch clock_d $clock_d clock_g $clock_g \
         output_d $output_d output_g $output_g latch_track $latch_track \
-        reset_g [expr {$origin(reset) + [lindex [device_x $frames reset_p] 1]}]]
+        reset_g [expr {$latch_track - $space}]]
 
     lassign [dict get $n_ring outer] x0 y0 x1 y1
     lassign [dict get $p_ring outer] a b c d
     set box [list [expr {$x0 - $well_tap}] $b [expr {$x1 + $well_tap}] [expr {$y1 + $well_tap}]]
     return [dict create box $box n_ring $n_ring p_ring $p_ring]
+}
+
+# Name an inner net by a label on its metal 4 lane at X, Y, so that benches can probe it
+proc megro::blockgeom::name_net {net x y} {
+    megro::draw::setbox $x $y $x $y
+    label $net c m4
 }
 
 # Label port NET on LAYER where a lane at X meets the edge at Y
@@ -476,11 +480,13 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         ring_via [expr {-$p_side}] $y
         ring_via $p_side $y
     }
-    lassign [bus reset_n_right S] y x0
-    m2 $y $x0 $p_side
-    m2 $y [expr {-$p_side}] [expr {-$x0}]
-    ring_via [expr {-$p_side}] $y
-    ring_via $p_side $y
+    foreach inst {clock_n_right reset_n_right} {
+        lassign [bus $inst S] y x0
+        m2 $y $x0 $p_side
+        m2 $y [expr {-$p_side}] [expr {-$x0}]
+        ring_via [expr {-$p_side}] $y
+        ring_via $p_side $y
+    }
 
     # INP and INN from the input pair's gates to the top edge
     foreach {net x} [list GA [expr {-$lane_in}] GB $lane_in] {
@@ -502,6 +508,7 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         land latch_inputs $gate_lin $x
         land reset_n_$side D $x
         m4 $x $from $to
+        name_net [expr {$side eq "left" ? "O1P" : "O1M"}] $x [expr {($from + $to) / 2.0}]
     }
 
     # CS from the input pair's sources to the tail's drains
@@ -510,6 +517,7 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
     land tail DA $x
     set to [land tail DB $x]
     m4 $x $from $to
+    name_net CS $x [expr {($from + $to) / 2.0}]
 
     # t between the tail and the limiters
     if {$limited} {
@@ -519,30 +527,32 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
             set to [land limiters DB $x]
             m4 $x $from $to
         }
+        name_net T $lane_t [expr {($from + $to) / 2.0}]
     }
 
     # CLKB: the tail's gates, the O1 resets, CK1's drains and CK2's gates, across on one track
     set from [land tail GB $lane_in]
     land tail GA $lane_in
-    set to [land reset_n_right G $lane_in]
-    m4 $lane_in $from $to
-    set to [land reset_n_left G [expr {-$lane_in}]]
-    m4 [expr {-$lane_in}] $clkb $to
-    land clock_p_left D [expr {-$clock_d}]
-    set to [land clock_n_left D [expr {-$clock_d}]]
-    m4 [expr {-$clock_d}] $clkb $to
-    land clock_p_right G $clock_g
-    set to [land clock_n_right G $clock_g]
-    m4 $clock_g $clkb $to
+    m4 $lane_in $from $clkb
+    name_net CLKB $lane_in [expr {($from + $clkb) / 2.0}]
+    set from [land clock_p_left D [expr {-$clock_d}]]
+    land clock_n_left D [expr {-$clock_d}]
+    set to [land reset_n_left G [expr {-$clock_d}]]
+    m4 [expr {-$clock_d}] $from $to
+    set from [land clock_p_right G $clock_g]
+    land clock_n_right G $clock_g
+    set to [land reset_n_right G $clock_g]
+    m4 $clock_g $from $to
     m3 $clkb [expr {-$clock_d}] $clock_g
-    foreach x [list [expr {-$clock_d}] [expr {-$lane_in}] $lane_in $clock_g] {
+    foreach x [list [expr {-$clock_d}] $lane_in $clock_g] {
         up $x $clkb
     }
 
     # CLKD: CK2's drains to the latch resets' gates
-    land clock_p_right D $clock_d
+    set from [land clock_p_right D $clock_d]
     set to [land clock_n_right D $clock_d]
-    m4 $clock_d $clkd $to
+    m4 $clock_d $from $to
+    name_net CLKD $clock_d [expr {($from + $to) / 2.0}]
     set gate_x $reset_g
     foreach x [list [expr {-$gate_x}] $gate_x] side {left right} {
         set to [land reset_p_$side G $x]
@@ -561,10 +571,11 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         up $x $yq
         set to [land reset_p_$side D $x]
         m4 $x $yq $to
+        name_net [expr {$sign < 0 ? "LP" : "LM"}] $x [expr {($yq + $to) / 2.0}]
         set gx [expr {$sign * $output_g}]
         set from [land output_p_$side G $gx]
-        land output_n_$side G $gx
-        m4 $gx $from $latch
+        set to [land output_n_$side G $gx]
+        m4 $gx $from $to
         m3 $latch $x $gx
         up $x $latch
         up $gx $latch
@@ -579,15 +590,12 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         edge_port [expr {$sign < 0 ? "OUTP" : "OUTN"}] m4 [expr {$sign < 0 ? 6 : 7}] $x $bottom
     }
 
-    # CLK from CK1's gates to the left edge
+    # CLK from CK1's gates to the bottom edge
     set x [expr {-$clock_g}]
     set from [land clock_p_left G $x]
     land clock_n_left G $x
-    m4 $x $from $clk
-    up $x $clk
-    m3 $clk $left $x
-    set h [expr {$lane_w / 2.0}]
-    megro::draw::port CLK m3 3 $left [expr {$clk - $h}] [expr {$left + $lane_w}] [expr {$clk + $h}]
+    m4 $x $from $bottom
+    edge_port CLK m4 3 $x $bottom
 
     # SP and SM: the latch's sources to the latch inputs' drains, by a jog out of the latch
     lassign [bus latch SQ] y x0
@@ -598,6 +606,7 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         up [expr {$sign * $lane_sq}] $y
         set to [land latch_inputs $net [expr {$sign * $lane_sq}]]
         m4 [expr {$sign * $lane_sq}] $y $to
+        name_net [expr {$sign < 0 ? "SP" : "SM"}] [expr {$sign * $lane_sq}] [expr {($y + $to) / 2.0}]
     }
 }
 
