@@ -489,9 +489,10 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
     }
 
     # INP and INN from the input pair's gates to the top edge
+    lassign [bus input GA] low
     foreach {net x} [list GA [expr {-$lane_in}] GB $lane_in] {
-        set y [land input $net $x]
-        m4 $x $y $top
+        land input $net $x
+        m4 $x $low $top
     }
     foreach {net x index} [list INP [expr {-$lane_in}] 4 INN $lane_in 5] {
         edge_port $net m4 $index $x $top
@@ -511,8 +512,8 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         name_net [expr {$side eq "left" ? "O1P" : "O1M"}] $x [expr {($from + $to) / 2.0}]
     }
 
-    # CS from the input pair's sources to the tail's drains
-    set x [expr {-$lane_in}]
+    # CS from the input pair's sources to the tail's drains, on the axis
+    set x 0
     set from [land input S_bottom $x]
     land tail DA $x
     set to [land tail DB $x]
@@ -531,35 +532,38 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
     }
 
     # CLKB: the tail's gates, the O1 resets, CK1's drains and CK2's gates, across on one track
-    set from [land tail GB $lane_in]
-    land tail GA $lane_in
-    m4 $lane_in $from $clkb
+    # CLKB: the tail's gates, CK1's drains, CK2's gates and the O1 resets' gates. Every
+    # clock route runs in mirror pairs about the axis, CLKB nearest the O1 lanes on both
+    # sides, so that the clock edges couple into O1P and O1M alike.
+    foreach x [list [expr {-$lane_in}] $lane_in] {
+        set from [land tail GB $x]
+        land tail GA $x
+        m4 $x $from $clkb
+    }
     name_net CLKB $lane_in [expr {($from + $clkb) / 2.0}]
-    set from [land clock_p_left D [expr {-$clock_d}]]
-    land clock_n_left D [expr {-$clock_d}]
-    set to [land reset_n_left G [expr {-$clock_d}]]
-    m4 [expr {-$clock_d}] $from $to
-    set from [land clock_p_right G $clock_g]
-    land clock_n_right G $clock_g
-    set to [land reset_n_right G $clock_g]
-    m4 $clock_g $from $to
-    m3 $clkb [expr {-$clock_d}] $clock_g
-    foreach x [list [expr {-$clock_d}] $lane_in $clock_g] {
+    foreach x [list [expr {-$clock_d}] $clock_d] side {left right} net {D G} {
+        set from [land clock_p_$side $net $x]
+        land clock_n_$side $net $x
+        set to [land reset_n_$side G $x]
+        m4 $x $from $to
+    }
+    m3 $clkb [expr {-$clock_d}] $clock_d
+    foreach x [list [expr {-$clock_d}] [expr {-$lane_in}] $lane_in $clock_d] {
         up $x $clkb
     }
 
-    # CLKD: CK2's drains to the latch resets' gates
-    set from [land clock_p_right D $clock_d]
-    set to [land clock_n_right D $clock_d]
-    m4 $clock_d $from $to
-    name_net CLKD $clock_d [expr {($from + $to) / 2.0}]
+    # CLKD: CK2's drains to the latch resets' gates, its track as long on both sides
+    set from [land clock_p_right D $clock_g]
+    set to [land clock_n_right D $clock_g]
+    m4 $clock_g $from $to
+    name_net CLKD $clock_g [expr {($from + $to) / 2.0}]
     set gate_x $reset_g
     foreach x [list [expr {-$gate_x}] $gate_x] side {left right} {
         set to [land reset_p_$side G $x]
         m4 $x $clkd $to
     }
-    m3 $clkd [expr {-$gate_x}] $clock_d
-    foreach x [list [expr {-$gate_x}] $gate_x $clock_d] {
+    m3 $clkd [expr {-$clock_g}] $clock_g
+    foreach x [list [expr {-$gate_x}] $gate_x $clock_g] {
         up $x $clkd
     }
 
@@ -604,7 +608,8 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         down [expr {$sign * -$x}] $y
         m3 $y [expr {$sign * -$x}] [expr {$sign * $lane_sq}]
         up [expr {$sign * $lane_sq}] $y
-        set to [land latch_inputs $net [expr {$sign * $lane_sq}]]
+        land latch_inputs $net [expr {$sign * $lane_sq}]
+        set to [lindex [bus latch_inputs DB] 0]
         m4 [expr {$sign * $lane_sq}] $y $to
         name_net [expr {$sign < 0 ? "SP" : "SM"}] [expr {$sign * $lane_sq}] [expr {($y + $to) / 2.0}]
     }

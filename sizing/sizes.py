@@ -30,6 +30,15 @@ STUDY_KEYS = ("made_by", "commit", "seconds", "specification", "choices", "offse
               "attempts", "unmet", "tail", "floor", "headroom_v", "eq7_pct", "mirrors", "corners",
               "devices")
 INPUT_DEVICE = dict(core.LENGTH_DEVICES)["in_l"]
+
+# Fingers that megro::block draws, as key, device, share of the size and part. The latch's
+# halves of xn_w and xp_w are in core.WIDTH_DEVICES already, and the input pair folded into
+# one row is held apart because its share is the pattern's row count.
+LAYOUT_FINGERS = (
+    ("tail_x", "pfet_01v8_lvt", 0.125, "the tail and limiters"),
+    ("lin_w", "nfet_01v8_lvt", 0.25, "the latch inputs"),
+)
+INPUT_ROW = "the input pair folded into one row"
 BYTE_ORDER_MARK = b"\xef\xbb\xbf"
 
 # megro's own size limits, as its options apply them
@@ -174,22 +183,47 @@ def device_bounds():
     return bounds, grid
 
 
+def fault(value, device, least, most, grid):
+    """Why VALUE cannot be drawn on DEVICE, or None."""
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        return f"off the {grid:g} um grid"
+    if value < least - 1e-9:
+        return f"under the least {least:g} um of {device}"
+    if value > most + 1e-9:
+        return f"over the greatest {most:g} um of {device}"
+    return None
+
+
 def drawn(data, file, key, device, share, least, most, grid):
     """Refuse a size whose drawn part is off the grid or outside LEAST .. MOST of DEVICE."""
     value = number(data, file, "sizes", key) * share
     what = f"sizes.{key} {data['sizes'][key]:g}" + (f" draws {value:g} um, which" if share != 1 else "")
-    steps = value / grid
-    if abs(steps - round(steps)) > 1e-6:
-        raise SizesError(f"{file}: {what} is off the {grid:g} um grid")
-    if value < least - 1e-9:
-        raise SizesError(f"{file}: {what} is under the least {least:g} um of {device}")
-    if value > most + 1e-9:
-        raise SizesError(f"{file}: {what} is over the greatest {most:g} um of {device}")
+    why = fault(value, device, least, most, grid)
+    if why:
+        raise SizesError(f"{file}: {what} is {why}")
+
+
+def finger(data, file, key, device, share, part, bounds, grid):
+    """Refuse a size whose fingers in PART of the block are not a legal width of DEVICE."""
+    size = number(data, file, "sizes", key)
+    value = size * share
+    least, most, _, _ = bounds[device]
+    why = fault(value, device, least, most, grid)
+    if why:
+        raise SizesError(f"{file}: sizes.{key} of {size:g} um gives fingers of {value:g} um for {part}, {why}")
+
+
+def common_centroid(row):
+    """True where A and B come equally often in ROW and at the same mean position."""
+    places = {letter: [x for x, found in enumerate(row) if found == letter] for letter in "AB"}
+    return len(places["A"]) == len(places["B"]) and sum(places["A"]) == sum(places["B"])
 
 
 def check(data, file):
     """Refuse DATA, read from FILE, unless every key is known and given once, every size is a
-    number on the grid within its device's limits, and pair_p draws the fingers of the sizes."""
+    number on the grid within its device's limits, pair_p draws the fingers of the sizes, and
+    megro::block can draw every finger of its parts."""
     exact_keys(data, file, TOP_KEYS)
     if not isinstance(data["generated_by"], str) or not data["generated_by"].strip():
         raise SizesError(f"{file}: generated_by is not a text")
@@ -207,6 +241,8 @@ def check(data, file):
     for key, device, share in core.WIDTH_DEVICES:
         least, most, _, _ = bounds[device]
         drawn(data, file, key, device, share, least, most, grid)
+    for key, device, share, part in LAYOUT_FINGERS:
+        finger(data, file, key, device, share, part, bounds, grid)
 
     # pair_p
     exact_keys(data, file, PAIR_P_KEYS, "pair_p")
@@ -220,6 +256,14 @@ def check(data, file):
         raise SizesError(f"{file}: pair_p.pattern {pattern} draws {2 * pattern.count('A')} and "
                          f"{2 * pattern.count('B')} fingers, but sizes.in_fingers is {fingers}")
     count(data, file, "pair_p", "dummies", least=0)
+
+    # input pair of the block
+    rows = pattern.split("/")
+    if not common_centroid(rows[0]):
+        raise SizesError(f"{file}: megro::block draws the first row {rows[0]} of pair_p.pattern {pattern} as its "
+                         f"input pair, and that row is not common-centroid (A and B need equal counts and the "
+                         f"same mean position)")
+    finger(data, file, "in_w", INPUT_DEVICE, len(rows), INPUT_ROW, bounds, grid)
 
     # check and study
     if not isinstance(data["check"], dict):

@@ -261,7 +261,10 @@ def latch_inputs(spec, sizes, avts, jobs):
     lin_area = models.gate_area(avt_lin, models.design_sigma(latch_limit, spec["offset_samples"]))
     lin_least = models.finger_width(lin_area, sizes["lin_l"], 1)
 
-    widths = [w for w in LATCH_INPUT_WS if w >= lin_least] or [lin_least]
+    # megro::block draws the latch inputs as four fingers, so a width of its own must split
+    # into four on the grid
+    drawn_least = round(4 * models.finger_width(lin_area, sizes["lin_l"], 4), 6)
+    widths = [w for w in LATCH_INPUT_WS if w >= lin_least] or [drawn_least]
     runs = pool_map(lambda w: tran_point(dict(sizes, tail_x=FIRST_X, lin_w=w), "ss", RUNS / f"latch_{w:g}_ss"),
                     [(w,) for w in widths], jobs)
     sweep = {w: r for w, r in zip(widths, runs)}

@@ -52,6 +52,10 @@ def pair_p(**kwargs):
     return stand_in("pair_p", "pfet_01v8_lvt", 8, 2.0, **kwargs)
 
 
+def pair_p_row(**kwargs):
+    return stand_in("pair_p_row", "pfet_01v8_lvt", 4, 4.0, **kwargs)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -90,13 +94,14 @@ def run_bench(case, cells):
 
 
 CASES = {
-    "matched": pair_n() + pair_p(),
-    "offset_on_a": pair_n(offset_on="A") + pair_p(offset_on="A"),
-    "offset_on_b": pair_n(offset_on="B") + pair_p(offset_on="B"),
+    "matched": pair_n() + pair_p() + pair_p_row(),
+    "offset_on_a": pair_n(offset_on="A") + pair_p(offset_on="A") + pair_p_row(offset_on="A"),
+    "offset_on_b": pair_n(offset_on="B") + pair_p(offset_on="B") + pair_p_row(offset_on="B"),
     "off_grid_offset_on_a": (pair_n(offset_on="A", offset_mv=0.1234)
-                             + pair_p(offset_on="A", offset_mv=0.1234)),
-    "narrow_b": pair_n(w_b=3.6) + pair_p(w_b=1.8),
-    "dead_b_in_pair_n": pair_n(dead="B") + pair_p(),
+                             + pair_p(offset_on="A", offset_mv=0.1234)
+                             + pair_p_row(offset_on="A", offset_mv=0.1234)),
+    "narrow_b": pair_n(w_b=3.6) + pair_p(w_b=1.8) + pair_p_row(w_b=3.6),
+    "dead_b_in_pair_n": pair_n(dead="B") + pair_p() + pair_p_row(),
 }
 
 
@@ -109,12 +114,12 @@ def logs():
 
 
 def offsets(log):
-    return read_figure(log, "vos_n_mv"), read_figure(log, "vos_p_mv")
+    return read_figure(log, "vos_n_mv"), read_figure(log, "vos_p_mv"), read_figure(log, "vos_prow_mv")
 
 
 def test_matched_pairs_read_zero(logs):
-    vos_n, vos_p = offsets(logs["matched"])
-    assert abs(vos_n) < 1e-4 and abs(vos_p) < 1e-4  # 0.1 uV
+    vos_n, vos_p, vos_prow = offsets(logs["matched"])
+    assert abs(vos_n) < 1e-4 and abs(vos_p) < 1e-4 and abs(vos_prow) < 1e-4  # 0.1 uV
 
 
 @pytest.mark.parametrize("case,expected", [("offset_on_a", 1.0), ("offset_on_b", -1.0),
@@ -123,9 +128,10 @@ def test_series_gate_offset_reads_back_within_1uv(logs, case, expected):
     # The device behind the source sees that much less drive, so its own gate must
     # stand that much higher: + behind A, - behind B, for NMOS and PMOS alike.
     # 1 mV is a whole number of sweep steps; 0.1234 mV is not, and tests the interpolation.
-    vos_n, vos_p = offsets(logs[case])
+    vos_n, vos_p, vos_prow = offsets(logs[case])
     assert vos_n == pytest.approx(expected, abs=1e-3)
     assert vos_p == pytest.approx(expected, abs=1e-3)
+    assert vos_prow == pytest.approx(expected, abs=1e-3)
 
 
 def test_narrower_b_has_the_derived_sign_and_size(logs):
@@ -134,11 +140,12 @@ def test_narrower_b_has_the_derived_sign_and_size(logs):
     # The gate step for a current ratio 1/0.9 is the integral of dln(I) / (gm/Id):
     # gm/Id <= q/kT bounds it below by kT/q ln(1/0.9) = 2.72 mV at 27 C, and
     # gm/Id >= 5 /V in moderate inversion bounds it above by 21 mV.
-    vos_n, vos_p = offsets(logs["narrow_b"])
+    vos_n, vos_p, vos_prow = offsets(logs["narrow_b"])
     kt_q = 1.380649e-23 * 300.15 / 1.602176634e-19
     least, most = kt_q * math.log(1 / 0.9) * 1e3, math.log(1 / 0.9) / 5.0 * 1e3
     assert -most < vos_n < -least
     assert least < vos_p < most
+    assert least < vos_prow < most
 
 
 def test_a_pair_with_no_balance_fails_its_figure(logs):
@@ -147,13 +154,15 @@ def test_a_pair_with_no_balance_fails_its_figure(logs):
         read_figure(log, "vos_n_mv")
     assert "failed" in log
     assert abs(read_figure(log, "vos_p_mv")) < 1e-4
+    assert abs(read_figure(log, "vos_prow_mv")) < 1e-4
 
 
 def test_reported_gates_balance_the_currents_in_an_op(logs):
     """The gate voltages the bench reports, each on its own gate in an .op, give iref
     in every device to within 1 uV of gate drive (current error over gm)."""
     log = logs["narrow_b"]
-    gates = {name: read_figure(log, name) for name in ("vga_n", "vgb_n", "vga_p", "vgb_p")}
+    gates = {name: read_figure(log, name)
+             for name in ("vga_n", "vgb_n", "vga_p", "vgb_p", "vga_prow", "vgb_prow")}
     cells = CASES["narrow_b"]
     text = (f"* op replay of the narrow_b balance\n"
             f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
@@ -163,15 +172,22 @@ def test_reported_gates_balance_the_currents_in_an_op(logs):
             f"Vgan gan 0 {gates['vga_n']!r}\nVgbn gbn 0 {gates['vgb_n']!r}\n"
             f"Xp dap dbp gap gbp vdd vdd pair_p\nVdap dap 0 {VDD / 2}\nVdbp dbp 0 {VDD / 2}\n"
             f"Vgap gap 0 {gates['vga_p']!r}\nVgbp gbp 0 {gates['vgb_p']!r}\n"
+            f"Xprow daprow dbprow gaprow gbprow vdd vdd pair_p_row\n"
+            f"Vdaprow daprow 0 {VDD / 2}\nVdbprow dbprow 0 {VDD / 2}\n"
+            f"Vgaprow gaprow 0 {gates['vga_prow']!r}\nVgbprow gbprow 0 {gates['vgb_prow']!r}\n"
             ".control\nset numdgt=10\nop\n"
             "let ia_n = -i(vdan)\nlet ib_n = -i(vdbn)\nlet ia_p = i(vdap)\nlet ib_p = i(vdbp)\n"
+            "let ia_prow = i(vdaprow)\nlet ib_prow = i(vdbprow)\n"
             "let gma_n = 4 * @m.xn.xa1.msky130_fd_pr__nfet_01v8_lvt[gm]\n"
             "let gmb_n = 4 * @m.xn.xb1.msky130_fd_pr__nfet_01v8_lvt[gm]\n"
             "let gma_p = 8 * @m.xp.xa1.msky130_fd_pr__pfet_01v8_lvt[gm]\n"
             "let gmb_p = 8 * @m.xp.xb1.msky130_fd_pr__pfet_01v8_lvt[gm]\n"
-            "print ia_n ib_n ia_p ib_p gma_n gmb_n gma_p gmb_p\n.endc\n.end\n")
+            "let gma_prow = 4 * @m.xprow.xa1.msky130_fd_pr__pfet_01v8_lvt[gm]\n"
+            "let gmb_prow = 4 * @m.xprow.xb1.msky130_fd_pr__pfet_01v8_lvt[gm]\n"
+            "print ia_n ib_n ia_p ib_p ia_prow ib_prow gma_n gmb_n gma_p gmb_p gma_prow gmb_prow\n"
+            ".endc\n.end\n")
     out = ngspice(RUNS / "narrow_b_op", text)
-    for device in ("a_n", "b_n", "a_p", "b_p"):
+    for device in ("a_n", "b_n", "a_p", "b_p", "a_prow", "b_prow"):
         current = read_figure(out, f"i{device}")
         gm = read_figure(out, f"gm{device}")
         assert gm > 0

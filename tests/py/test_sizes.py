@@ -342,6 +342,75 @@ def test_the_finger_count_is_the_patterns(tmp_path, pattern, fingers, match):
         sizing_sizes.load(path)
 
 
+# the block's fingers
+
+def assert_checked(tmp_path, data, match):
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    if match is None:
+        sizing_sizes.load(path)
+        return
+    with pytest.raises(sizing_sizes.SizesError, match=re.escape(match)) as error:
+        sizing_sizes.load(path)
+    print(error.value)
+
+
+@pytest.mark.parametrize("key,value,match", [
+    ("tail_x", 7.04, None), ("tail_x", 7.035, "sizes.tail_x of 7.035 um gives fingers of 0.879375 um for the tail "
+                                               "and limiters, off the 0.005 um grid"),
+    ("tail_x", 3.36, None), ("tail_x", 3.32, "sizes.tail_x of 3.32 um gives fingers of 0.415 um for the tail and "
+                                             "limiters, under the least 0.42 um of pfet_01v8_lvt"),
+    ("lin_w", 6.02, None), ("lin_w", 6.01, "sizes.lin_w of 6.01 um gives fingers of 1.5025 um for the latch "
+                                           "inputs, off the 0.005 um grid"),
+    ("lin_w", 1.68, None), ("lin_w", 1.66, "sizes.lin_w of 1.66 um gives fingers of 0.415 um for the latch "
+                                           "inputs, under the least 0.42 um of nfet_01v8_lvt"),
+])
+def test_each_block_finger_on_both_sides(tmp_path, key, value, match):
+    data = committed()
+    data["sizes"][key] = value
+    assert_checked(tmp_path, data, match)
+
+
+@pytest.mark.parametrize("pattern,fingers,in_w,match", [
+    ("ABBAABBA/BAABBAAB", 16, 50, None),
+    ("ABBAABBA/BAABBAAB", 16, 50.005, "sizes.in_w of 50.005 um gives fingers of 100.01 um for the input pair "
+                                      "folded into one row, over the greatest 100 um of pfet_01v8_lvt"),
+    ("ABBA/BAAB/ABBA/BAAB", 16, 25, None), ("ABBA/BAAB/ABBA/BAAB", 16, 25.005, "fingers of 100.02 um"),
+    ("ABBA", 4, 100, None),
+])
+def test_the_input_pair_is_folded_into_one_row(tmp_path, pattern, fingers, in_w, match):
+    data = committed()
+    data["pair_p"]["pattern"] = pattern
+    data["sizes"]["in_fingers"] = fingers
+    data["sizes"]["in_w"] = in_w
+    assert_checked(tmp_path, data, match)
+
+
+@pytest.mark.parametrize("pattern,fingers,match", [
+    ("ABABBABA/BABAABAB", 16, None),
+    ("AABBAABB/BBAABBAA", 16, "first row AABBAABB of pair_p.pattern AABBAABB/BBAABBAA as its input pair, and that "
+                              "row is not common-centroid"),
+    ("ABAB/BABA", 8, "first row ABAB"), ("AAAB/BBBA", 8, "first row AAAB"),
+])
+def test_the_first_row_of_the_pattern_is_common_centroid(tmp_path, pattern, fingers, match):
+    data = committed()
+    data["pair_p"]["pattern"] = pattern
+    data["sizes"]["in_fingers"] = fingers
+    assert_checked(tmp_path, data, match)
+
+
+def test_the_check_command_names_the_block_finger(tmp_path):
+    data = committed()
+    data["sizes"]["tail_x"] = 7.01
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    done = check_command(path)
+    print(done.stderr)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr == (f"sizes: {path}: sizes.tail_x of 7.01 um gives fingers of 0.87625 um for the tail and "
+                           "limiters, off the 0.005 um grid\n")
+
+
 @pytest.mark.parametrize("where,key", [((), "generated_By"), (("pair_p",), "dummies_"),
                                        (("study",), "unmet_"), (("check",), "vth_extra")])
 def test_an_unknown_key_at_any_level_is_refused(tmp_path, where, key):

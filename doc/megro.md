@@ -1,7 +1,7 @@
 # megro library cells: figures
 
-The library cells `pair_n`, `pair_p`, `tailm` and `lat` of `blocks/megro.tcl`, and the
-generator-coverage cells beside them. Limits are the project's own (`signoff/megro.toml`),
+The library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm` and `lat` of `blocks/megro.tcl`, and
+the generator-coverage cells beside them. Limits are the project's own (`signoff/megro.toml`),
 derived by the sizing study.
 
 Runs named below:
@@ -29,6 +29,10 @@ Runs named below:
   four placements of the metal 3 tracks of the present layout: the drain tracks 0.945, 1.575
   and 2.205 um off the axis with the gate tracks at 0.315 um, and 2.205 um with the gate tracks
   at 0.945 um.
+- **L1**: `signoff run signoff/megro.toml` on the working tree with `pair_p_row`, its bench
+  instances and its three rows added, 8 cores shared with a run of `signoff/dtcomp.toml`:
+  `SIGNOFF PASS megro`, 22 cells in drc, lvs and pex, spec 16 of 16 items, 118 s. The other
+  cells and rows give the figures of R1, R6, R9 and R11.
 - **R7**: `tests/py/test_pelgrom.py` on commit 45c25d9 (`sizing.avt` on one 7.04 x 0.35 um
   finger pair of `pfet_01v8_lvt`, seeds 1 to 40).
 - **R2**: `python3 -m sizing.avt --dev nfet_01v8_lvt --w 4 --l 0.5 --samples 40 --corner tt` and
@@ -42,6 +46,7 @@ Runs named below:
 |---|---|---|---|---|---|---|---|
 | `pair_n` | nfet_01v8_lvt | 4 x 0.5 | ABBA | 1 | ptap 0.5 | 84.0 | 18.8 |
 | `pair_p` | pfet_01v8_lvt | 7.04 x 0.35 (R6) | ABBAABBA/BAABBAAB | 1 | ntap 0.5 | 400.6 (R6) | 155.6 (R6) |
+| `pair_p_row` | pfet_01v8_lvt | 14.08 x 0.35 (L1) | ABBAABBA | 1 | ntap 0.5 | 262.1 (L1) | 100.1 (L1) |
 | `pair_nfet_min` | nfet_01v8 | 0.42 x 0.15 | ABBA/BAAB | 2 | ptap 0.29 | 86.5 | 32.2 |
 | `pair_pfet_min` | pfet_01v8 | 0.42 x 0.15 | ABBAABBA | 0 | ntap 0.29 | 41.7 | 21.5 |
 | `pair_phvt_3row` | pfet_01v8_hvt | 1 x 0.15 | ABBA/BAAB/ABBA | 1 | ntap 0.5 | 146.3 | 71.5 |
@@ -54,6 +59,11 @@ Runs named below:
 | `pair_nlvt_max_w` | nfet_01v8_lvt | 100 x 0.15 | ABBA | 1 | ptap 0.5 | 684.5 | 205.0 |
 | `pair_plvt_max_l` | pfet_01v8_lvt | 1 x 20.2 | ABBA/BAAB | 1 | ntap 0.5 | 1884.9 | 612.9 |
 
+`pair_p_row` is `pair_p` folded into one row, as `dtcomp` places its input pair. It takes the
+first row of the study's pattern with fingers twice as wide, so that each device keeps its
+112.64 um of gate width. A block that needs a pattern that no signed-off cell has must first
+sign it off here as a library cell, with its own sys, dcd and sigma rows.
+
 The mirrors (R8), whose letters R and O are the reference and the output:
 
 | cell | device | finger W x L, um | ratio, row | dummies a row end | ring | area, um2 | wiring, fF |
@@ -63,16 +73,16 @@ The mirrors (R8), whose letters R and O are the reference and the output:
 
 Both mirrors are judged by the bench `mirror` (below), with limits that the sizing study derives.
 
-All thirteen pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in R5, the
-first seven in R1 too. Area is the bounding box with the ring. The four cells with odd counts
-of the 5 nm grid hold dummy bars and ring sides whose middle falls between two grid points;
-before their contacts were put on the grid, `pair_nlvt_odd_l` and `pair_nfet_odd_2row` failed
-lvs with a floating dummy gate (`signoff run signoff/megro.toml --only drc,lvs` on commit
-e7b33c6 with these cells added). The last two hold the largest W and the largest L of the
-model bins. The bench rows below are on `pair_n` and `pair_p`, extracted with
-wire resistance (`parasitics = "rc"`).
+The thirteen cells of R5 pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex
+in R5, the first seven in R1 too, and `pair_p_row` passes them in L1. Area is the bounding box
+with the ring. The four cells with odd counts of the 5 nm grid hold dummy bars and ring sides
+whose middle falls between two grid points; before their contacts were put on the grid,
+`pair_nlvt_odd_l` and `pair_nfet_odd_2row` failed lvs with a floating dummy gate
+(`signoff run signoff/megro.toml --only drc,lvs` on commit e7b33c6 with these cells added). The
+last two hold the largest W and the largest L of the model bins. The bench rows below are on
+`pair_n`, `pair_p` and `pair_p_row`, extracted with wire resistance (`parasitics = "rc"`).
 
-## Offset of the layout with no mismatch (rows `pair_n_sys`, `pair_p_sys`, limit +-0.1 mV)
+## Offset of the layout with no mismatch (rows `pair_n_sys`, `pair_p_sys`, `pair_p_row_sys`, limit +-0.1 mV)
 
 Bench `pair`: each device at 10 uA, drains at vdd/2; V(GA) - V(GB) that balances them.
 
@@ -80,13 +90,16 @@ Bench `pair`: each device at 10 uA, drains at vdd/2; V(GA) - V(GB) that balances
 |---|---|---|---|
 | `pair_n`, mV (R1) | -0.0350 | -0.0350 | -0.0349 |
 | `pair_p`, mV (R6) | 0.000048 | 0.000053 | 0.000044 |
+| `pair_p_row`, mV (L1) | 0.00970 | 0.00979 | 0.00958 |
 
 With capacitance alone the extracted pairs read 0: a DC bench sees the layout only through wire
 resistance. On `pair_n`'s one row the A and B fingers stand at different places (A at the row
 ends, B at the centre), so the wire resistance from the ports to them differs, and 10 uA across
 it gives -35 uV; on `pair_p` the second row, with A and B swapped, brings it under a uV.
+`pair_p_row` has no second row to cancel the difference, and its DA and DB ports are labelled on
+the buses above and below the row. It reads 10 uV, a tenth of the limit.
 
-## Drain capacitance balance (rows `pair_n_dcd`, `pair_p_dcd`, limit +-0.03 fF)
+## Drain capacitance balance (rows `pair_n_dcd`, `pair_p_dcd`, `pair_p_row_dcd`, limit +-0.03 fF)
 
 Bench `pair_cap`: a 1 MHz AC source on one drain at a time, every other node held; C(DA) - C(DB).
 The limit: the design review of the plan (finding O4) measured 3 to 4 fF more on one pre-amp
@@ -97,6 +110,7 @@ difference may be 0.033 fF.
 |---|---|---|---|---|
 | `pair_n`, C(DA) - C(DB), fF (R1) | 13.2 | -0.0145 | -0.0147 | -0.0141 |
 | `pair_p`, C(DA) - C(DB), fF (R6) | 71.3 | 0.0175 | 0.0159 | 0.0180 |
+| `pair_p_row`, C(DA) - C(DB), fF (L1) | 56.3 | 0.0061 | 0.0084 | 0.0079 |
 
 The placement of the metal 3 tracks that join a net's buses sets this balance. In R3 (tracks
 over the rows: S on the centre line, the other nets in mirror pairs next to it) `pair_n` read
@@ -118,13 +132,15 @@ same on a copy with `parasitics = "c"`, on the tree before commit 45c25d9 moved 
 Each net is now labelled where the flip that swaps A and B puts its partner's label: the trial
 pair then read 0.037 fF, and R6 reads 0.018 fF for `pair_p`.
 
-## Mismatch (rows `pair_n_sigma`, `pair_p_sigma`)
+## Mismatch (rows `pair_n_sigma`, `pair_p_sigma`, `pair_p_row_sigma`)
 
-Both rows are binding. Their limits are the shares of dtcomp's 3 mV offset sigma that the sizing
-study leaves to each pair (*Sizing study*, offset to W/L): 2.84 mV for the input pair and 5.98 mV
-for an `nfet_01v8_lvt` latch input pair. R6 reads 2.378 mV for `pair_p` and 2.782 mV for
-`pair_n`. Against Pelgrom's law, `pair_p` reads 0.917 of Avt / sqrt(W L): Avt 16.28 mV um (R7)
-over sqrt(16 x 7.04 x 0.35 um2) gives 2.592 mV.
+The three rows are binding. Their limits are the shares of dtcomp's 3 mV offset sigma that the
+sizing study leaves to each pair (*Sizing study*, offset to W/L): 2.84 mV for the input pair, in
+either placement, and 5.98 mV for an `nfet_01v8_lvt` latch input pair. R6 reads 2.378 mV for
+`pair_p` and 2.782 mV for `pair_n`. Against Pelgrom's law, `pair_p` reads 0.917 of
+Avt / sqrt(W L): Avt 16.28 mV um (R7) over sqrt(16 x 7.04 x 0.35 um2) gives 2.592 mV.
+`pair_p_row` has the same gate area in 8 fingers of 14.08 um, and L1 reads 2.212 mV for it,
+0.853 of the same 2.592 mV.
 
 The table below is of R1 and R2, at `pair_p`'s earlier 2 x 0.5 um size.
 
