@@ -35,7 +35,7 @@ empty :=
 space := $(empty) $(empty)
 
 # The cells each block script makes.
-CELLS_megro := pair_n pair_p pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
+CELLS_megro := pair_n pair_p pair_p_row pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
@@ -84,11 +84,26 @@ netlist:
 	        || { mv -f $(NETLISTS)/$$bench.spice $(NETLISTS)/$$bench.spice.failed 2>/dev/null; exit 1; }; \
 	done
 
+# With neither BLOCK nor CONFIG given, lvs and pex run every configuration in turn and stop at
+# the first failure. BLOCK or CONFIG from the command line or the environment picks one.
+CONFIGS := megro dtcomp
+ifeq ($(origin BLOCK) $(origin CONFIG),file file)
+CHECKED := $(CONFIGS)
+else
+CHECKED := $(CONFIG)
+endif
+
 lvs:
-	signoff run signoff/$(CONFIG).toml --only drc,lvs
+	@for config in $(CHECKED); do \
+	    echo "signoff run signoff/$$config.toml --only drc,lvs"; \
+	    signoff run signoff/$$config.toml --only drc,lvs || exit $$?; \
+	done
 
 pex:
-	signoff extract signoff/$(CONFIG).toml
+	@for config in $(CHECKED); do \
+	    echo "signoff extract signoff/$$config.toml"; \
+	    signoff extract signoff/$$config.toml || exit $$?; \
+	done
 
 # Fails on SIGNOFF FAIL or ERROR (non-zero exit); OPEN and PASS both exit 0 and are printed.
 signoff:
@@ -128,6 +143,7 @@ test-py: venv
 test: test-tcl
 	$(MAKE) sizing-check
 	$(MAKE) gds BLOCK=megro
+	$(MAKE) gds BLOCK=dtcomp
 	$(MAKE) netlist
 	$(MAKE) signoff BLOCK=megro
 	$(MAKE) signoff BLOCK=dtcomp

@@ -32,6 +32,17 @@ Runs named here:
 - **C4**: ``.ci/run`` on a clean clone of commit a7562a8 with an empty HOME, under
   ``taskset -c 0,1``, green in 850 s (*megro library cells*, section Times).
 
+- **L1**: ``signoff run signoff/megro.toml`` on the working tree of commit dc15a1f, with the
+  one-row input pair ``pair_p_row``: ``SIGNOFF PASS megro``, its offset 0.01 mV, its drain
+  capacitance difference 0.008 fF and its sigma 2.21 mV.
+- **L2**: ``signoff run signoff/dtcomp.toml`` on commit d33a7e4, the first placement of
+  ``dtcomp`` and ``dtcomp_conv`` (770 um2), 8 cores: DRC and LVS pass, the spec rows judged
+  after extraction.
+- **L3**: the same on the working tree of commit dc15a1f, the placement of 597.76 um2 with the
+  clock routes in mirror pairs, 8 cores, 215 s with its four fault entries.
+- **L4**: ``signoff sim signoff/dtcomp.toml tran`` at tt on a copy patched with
+  ``tests/faults/open_limiter_gate.patch`` and rebuilt.
+
 Design review of the plan
 -------------------------
 
@@ -54,8 +65,9 @@ Design review of the plan
        ``tests/py/test_offset_bench.py`` holds to stand-in comparators (an offset just outside
        the bracket and a ramp with no flip give no figure); the fault entry of
        ``tests/faults/halve_input_w.patch`` (``fails = "spec:offset_ss"``) in
-       ``signoff/dtcomp.toml`` comes with the faults
-     - bench done on the schematic: B3; fault not filed yet
+       ``signoff/dtcomp.toml``, whose patch halves M4 in the layout and the schematic alike
+     - done: B3 on the schematic; the fault entry caught ``spec:offset_ss`` after extraction in
+       L3
    * - L2: Magic exits 0 after a Tcl error, so a refused option, a crashed test or a failed
        build passes and the old .mag is judged
      - high
@@ -69,8 +81,12 @@ Design review of the plan
      - The cut where the gate's route leaves O1; an ``lvs`` entry always; the ``spec:saving``
        entry shown by a run of the patched copy, kept as a listed miss if that run shows no
        failure
-     - the run of the copy patched with ``tests/faults/open_limiter_gate.patch``
-     - open: not filed yet (needs the layout)
+     - the run of the copy patched with ``tests/faults/open_limiter_gate.patch``: in L4 the
+       patched ``dtcomp`` decides -1.2 V in every period at tt, so the tran testbench prints no
+       saving there, where the block reads 23.6 % (L3)
+     - lvs entry done: L3. The ``spec:saving`` entry is a listed miss on ``signoff/pending``,
+       because the row has no figure at ss without the fault (L3), so signoff can credit it
+       with nothing yet
    * - O2, B3: with a single-bias C on O1 the energy-model ratio lands anywhere from 0.5 to 5.9
      - high
      - C is the charge-equivalent capacitance over the swing the limiter removes, from a C(v)
@@ -244,8 +260,10 @@ Round 2: the study's second round, the block floorplan and the CI budget
        1 min a corner, and ``signoff run signoff/dtcomp.toml`` with its faults at most 25 min
        on 2 cores (``taskset -c 0,1``), so that ``.ci/run`` is planned for 45 min
      - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
-       layout faults, the time recorded with its run
-     - open
+       layout faults, the time recorded with its run: one extracted offset sample at ss takes
+       5.1 s on one core (run L6 of *dtcomp*, Times), and the whole
+       sign-off with its faults 496 s on 2 cores (run L5 of *dtcomp*, Times)
+     - done: L5, L6
    * - R2-2: a pair sized to 2.7 mV on 500 samples leaves no margin for the 40 samples of the
        offset row, whose sigma has an 11 % standard error, so a true 2.97 mV after extraction
        reads over 3 mV with a probability of 0.44
@@ -265,8 +283,9 @@ Round 2: the study's second round, the block floorplan and the CI budget
        equal length. The area budget is the drawn box of the first layout at round 1's sizes,
        and if no placement fits, the area row is recorded out of reach with three placements
      - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
-       layout faults, the area row judged on it
-     - open
+       layout faults, the area row judged on it: 597.76 um2 on the drawn box in L3, after
+       placements of 770, 692.66 and 630.45 um2 (*dtcomp*, Floorplan)
+     - done: L3
    * - R2-4: the delay derating lets the ss row miss. The extracted latch adds 0.58 ns at ss,
        taking 2.47 ns to 3.05 ns inside a 1.25 aim, and a derating of the whole delay by the
        latch's 2.1 leaves no point
@@ -317,7 +336,7 @@ Round 3: the new order of work
        named
      - the fault run of the opened limiter gate, which comes with the first layout of dtcomp
        and dtcomp_conv, its timed sign-off run and its three layout faults
-     - open
+     - done: the entry is written and listed as a miss with runs L3 and L4
    * - R3-2: with the faults planned after the layout that they test, the block's 25-min run
        would be timed without the halved-W fault's 40 ss samples (about 400 s on a one-core
        share) and the other rebuilds, and the later fault work would take CI to about 52 min
@@ -327,7 +346,7 @@ Round 3: the new order of work
        check
      - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
        layout faults
-     - open
+     - done: L3, timed with its faults in L5
    * - R3-3: the rule for round 2's point left out the area row. The best budget was
        589.5 um2 before the p-implant grew, and every knob that buys the 0.35 ns needed at ss
        adds area, so a redraw can lose the row that the first layout met

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,8 @@ LIBRARY = ROOT / "build" / "lib"
 USER = ROOT / "build"
 TIMEOUT_S = 300
 USER_CELLS = ["inpair", "tailm", "lat"]
+# The block's own build, which the typed block line rewrites and leaves in place
+BLOCK_FILES = [USER / "mag" / "dtcomp.mag", USER / "mag" / "dtcomp.json", USER / "spice" / "dtcomp.spice"]
 
 
 def example_lines():
@@ -61,6 +64,7 @@ def test_the_example_lines_leave_the_library_alone():
     typed = "\n".join(example_lines() + ["quit -noprompt"]) + "\n"
     env = {key: value for key, value in os.environ.items() if key not in ("MEGRO_BUILD", "TCLLIBPATH", "MEGRO_SIZES")}
     print("readme lines: magic in the project's root", flush=True)
+    started = time.time()
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole"], cwd=ROOT, env=env, input=typed,
                               capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -69,11 +73,15 @@ def test_the_example_lines_leave_the_library_alone():
     output = done.stdout + done.stderr
     print(output[-3000:])
 
-    # The library is as make gds wrote it, and the user's cells stand in build/
+    # The library is as make gds wrote it, and the user's cells and the block stand in build/
     try:
         assert library_files() == before, "a typed line changed the library's cells"
         for name in USER_CELLS:
             assert (USER / "mag" / f"{name}.mag").is_file(), f"{name} was not written under {USER}"
-        assert not re.search(r"megro::(pair|mirror|xlatch|guardring):", output), output[-2000:]
+        for path in BLOCK_FILES:
+            assert path.is_file(), f"megro::block did not write {path}"
+            assert path.stat().st_mtime >= started - 1, f"megro::block left {path} as it was"
+        assert not re.search(r"megro::(pair|mirror|xlatch|guardring|block):", output), output[-2000:]
+        assert "invalid command name" not in output, output[-2000:]
     finally:
         remove_user_cells()

@@ -12,15 +12,16 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 
 | what | where | state |
 |---|---|---|
-| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `gds` built; `block` not yet |
-| library cells `pair_n`, `pair_p`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p` and `lat` at the sizes of `sizing/sizes.json`), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
+| Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `block`, `gds` built |
+| library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p`, its one-row fold `pair_p_row` that dtcomp places, and `lat` at the sizes of `sizing/sizes.json`), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
-| `dtcomp`, `dtcomp_conv` | `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | schematics judged on the tran bench; no layout yet: see `signoff/pending` |
+| `dtcomp`, `dtcomp_conv` | `blocks/dtcomp.tcl` (layout), `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | laid out by `make gds BLOCK=dtcomp` into `build/mag/` and judged after extraction by `signoff run signoff/dtcomp.toml`, with the open rows in `signoff/pending` |
 | schematics of `dtcomp` and `dtcomp_conv`, tran and offset testbenches | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; on the schematic the delay, saving and offset rows are met, the energy row is out of reach and the energy model is missed at tt and ss |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
 | figures of the library cells | `doc/megro.md` | each with the run that made it |
+| the comparator's floorplan, its figures after extraction, its faults and times | `doc/dtcomp.md` | each with the run that made it |
 
 ## Set-up on a fresh machine
 
@@ -29,8 +30,9 @@ The machine kind `chip` has Magic, ngspice, netgen, KLayout, the sky130A kit and
     make gds BLOCK=megro     # the main job: draws the library cells into build/lib/
     make test                # the tests
 
-`make test` runs the Tcl tests, the study's short form (`make sizing-check`), builds the cells,
-netlists the schematics, runs `signoff run` on `signoff/megro.toml` and `signoff/dtcomp.toml`,
+`make test` runs the Tcl tests, the study's short form (`make sizing-check`), builds the
+library's cells and the comparator (`make gds BLOCK=dtcomp`, into `build/mag/`), netlists the
+schematics, runs `signoff run` on `signoff/megro.toml` and `signoff/dtcomp.toml`,
 then the Python tests, two test files at a time, in a venv that it makes with pytest and
 pytest-xdist. CI runs `.ci/run`, which also installs any missing Debian package the tests use
 (tcllib) and prints `signoff/pending`.
@@ -61,8 +63,9 @@ sets `TCLLIBPATH`, so megro is found from any folder; with `-rcfile` Magic reads
 
 Each command writes `build/mag/NAME.mag`, `build/spice/NAME.spice` (the subcircuit, one line per
 drawn finger) and the manifest `build/mag/NAME.json`; `$MEGRO_BUILD` moves `build/`. A bad option
-is an error naming the problem, and no file is written. `megro::block` is not built yet, so the
-last line gives Tcl's `invalid command name` for now.
+is an error naming the problem, and no file is written. The last line draws the comparator and
+its subcells into `build/mag/`, where `make gds BLOCK=dtcomp` puts them and the sign-off reads
+them. At the same sizes it writes the same drawing.
 
 The library's own cells, which `make gds BLOCK=megro` draws and the sign-off judges, stand in
 `build/lib/`. The lines above make cells of the same names (`tailm`, `lat`) in `build/`, and
@@ -153,6 +156,49 @@ own tap. `-width` defaults to 0.5 um, least 0.29 um (a
 contact with its enclosure). The cell must have been made in this session or be on disk with its
 manifest, and have no ring yet. A ring whose contacts would not reach every diffusion of the
 cell (LU.2, LU.3) is refused.
+
+### megro::block NAME -tail limited|conventional
+
+Draws a whole block from megro's cells. The one block built is the comparator `dtcomp`. The input
+pair, the tail and the limiters are placed in a column about the vertical axis inside an n-tap
+ring on VDD, with the p devices of the latch resets and the inverters in a row under them. The
+latch, the latch inputs and the n devices are placed inside a p-tap ring on VSS below. The
+supplies run on metal 2 to the rings' sides, and the signals on metal 4 lanes mirrored about the
+axis, with metal 3 tracks across.
+
+| option | meaning | default |
+|---|---|---|
+| `NAME` | `dtcomp`, the one block megro builds | required |
+| `-tail` | `limited` draws `dtcomp`, `conventional` draws the reference `dtcomp_conv` | required |
+
+The block takes no size options. Every size is read from `sizing/sizes.json` (or `$MEGRO_SIZES`),
+the file that the schematics are drawn from. The command writes these cells, each as the usual
+three files:
+
+| cell | drawn by | written for |
+|---|---|---|
+| `dtcomp`, `dtcomp_conv` | `megro::block` | `-tail limited`, `-tail conventional` |
+| `dtcomp_input`, `dtcomp_latch_inputs` | `megro::pair` | both |
+| `dtcomp_latch` | `megro::xlatch` | both |
+| `dtcomp_reset_n`, `dtcomp_reset_p`, `dtcomp_clock_n`, `dtcomp_clock_p`, `dtcomp_output_n`, `dtcomp_output_p` | `megro::device` | both |
+| `dtcomp_tail`, `dtcomp_limiters` | `megro::pair` | `-tail limited` |
+| `dtcomp_conv_tail` | `megro::pair` | `-tail conventional` |
+
+The conventional block keeps the limiters' room empty, so that both blocks share one floorplan.
+Ports `VDD VSS CLK INP INN OUTP OUTN` are those of the schematics. INP and INN are labelled on
+metal 4 at the top edge, and CLK, OUTP and OUTN at the bottom edge. VDD and VSS are labelled on
+the rings. The inner nets O1P, O1M, CS, CLKB, CLKD, LP, LM, SP and SM (and T of the limited tail)
+are labelled on their lanes, so that the benches can probe them. An unknown block, a missing or
+unknown `-tail`, and a missing sizes file are errors naming the problem, and no file is written.
+
+### megro::device NAME -dev DEV -w W -l L
+
+Draws one transistor without a ring, for the resets and inverters of a block. A device of width
+W is drawn as one unit of two fingers of W/2 around its drain where W/2 is a legal finger (on the
+grid and no narrower than the device allows), and as one finger of W otherwise. Its gate bus G
+runs above the diffusion, and its drain bus D and source bus S below it, the source outermost.
+`-dev`, `-w` (the whole device's width) and `-l` take the values and limits of `megro::pair`. The
+subcircuit has the ports `D G S B`.
 
 ### megro::gds NAME
 
@@ -314,10 +360,11 @@ O1M in its top cell for the bench to reach them. The measures are written by
 | target | does |
 |---|---|
 | `make gds BLOCK=megro` | deletes the block's cells in `build/lib/`, checks the sizes file, then runs `blocks/BLOCK.tcl` in Magic through `megro/run.tcl`, which exits non-zero on any Tcl error; `MEGRO_BUILD=DIR` moves the cells |
+| `make gds BLOCK=dtcomp` | the same for `blocks/dtcomp.tcl`, which draws `dtcomp` and `dtcomp_conv` with their subcells into `build/mag/` and their GDS into `build/gds/` |
 | `make sizes-check` | checks `sizing/sizes.json` (or `$MEGRO_SIZES`) as every reader does |
 | `make budget` | dtcomp's area budget from megro cells drawn at the study's sizes in `build/budget/` (`BUDGET_BUILD=DIR` moves them); its last line says whether the least total is within the area row |
-| `make lvs CONFIG=megro` | `signoff run signoff/CONFIG.toml --only drc,lvs` |
-| `make pex CONFIG=megro` | `signoff extract signoff/CONFIG.toml` |
+| `make lvs` | `signoff run signoff/megro.toml --only drc,lvs`, then the same for `signoff/dtcomp.toml`, stopping at the first failure; `CONFIG=NAME` or `BLOCK=NAME` runs one |
+| `make pex` | `signoff extract` on `signoff/megro.toml`, then on `signoff/dtcomp.toml`, stopping at the first failure; `CONFIG=NAME` or `BLOCK=NAME` runs one |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
 | `make sizing` | the whole sizing study, 280 s on 8 cores (run S3 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
 | `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
