@@ -108,5 +108,10 @@ read no figure at tt, where the block reads 23.6 %.
 | L6: `signoff sim signoff/dtcomp.toml offset --corner ss --samples 2 -j 1`, extraction included, under `taskset -c 7` | 1 | 10.0 s |
 | L5: `signoff run signoff/dtcomp.toml` with its four fault entries, commit dc15a1f, under `taskset -c 0,1` | 2 | 496 s |
 | L3: the same on 8 cores shared with other runs | 8 | 215 s |
+| C5: `.ci/run` on a clean clone of commit 442e792, empty HOME, under `taskset -c 0,1`, while a sizing study ran on the other six cores | 2 | 1265 s |
+| of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 357 s |
+| of which its four fault entries | 2 | 170 s |
+| of which `make sizing-check` | 2 | 100 s |
+| of which the Python tests (662), two files at a time | 2 | 193 s |
 
-One extracted offset sample takes 5.1 s on one core, within its 10 s.
+One extracted offset sample takes 5.1 s on one core, within its 10 s, and CI takes 21 minutes on 2 cores, within its 45.
