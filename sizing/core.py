@@ -43,11 +43,14 @@ WIDTH_DEVICES = (
 
 
 def mos(name, drain, gate, source, body, device, w, l, fingers=1):
-    """One kit device as FINGERS instances W wide, each with half a shared strip a side."""
+    """One kit device as FINGERS instances W wide, each with half a shared strip a side.
+
+    The kit's models take the perimeter with the gate edge (permod = 1), so pd and ps are the
+    finger's width and both ends of its half strip, as Magic extracts a megro finger."""
     subckt, _ = spice.device(device)
     finger = w
     area = finger * STRIP_UM / 2
-    perimeter = STRIP_UM
+    perimeter = finger + STRIP_UM
     return [f"X{name}_{k} {drain} {gate} {source} {body} {subckt} W={finger:.4g} L={l:.4g} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
             for k in range(1, fingers + 1)]

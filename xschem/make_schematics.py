@@ -121,14 +121,15 @@ def label(x, y, net, right, index):
 def device_lines(device, x, y, start):
     """A kit device at (X, Y), a short wire and a label on each terminal.
 
-    Each instance has half a shared diffusion strip a side, as in the sizing study's core."""
+    Each instance has half a shared diffusion strip a side, as in the sizing study's core, and
+    its perimeters take the gate edge, as Magic extracts a megro finger."""
     drain, gate, source = device["nets"]
     kind = device["device"]
     body = "VDD" if kind.startswith("pfet") else "VSS"
     w, l = device["w"], device["l"]
     area = number(w * STRIP_UM / 2)
     attributes = (f"name={device['name']} W={w:g} L={l:g} nf=1 mult=1 "
-                  f"ad={area} as={area} pd={number(STRIP_UM)} ps={number(STRIP_UM)} "
+                  f"ad={area} as={area} pd={number(w + STRIP_UM)} ps={number(w + STRIP_UM)} "
                   f"model={kind} spiceprefix=X\nformat=\"{FORMAT}\"")
     lines = [f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}}}"]
 

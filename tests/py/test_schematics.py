@@ -323,9 +323,10 @@ def test_a_changed_circuit_differs_from_the_core(netlists, sizes, change, match)
 
 def test_a_device_on_the_kits_own_format_differs_from_the_core(tmp_path, sizes):
     folder = copy_schematics(tmp_path / "xschem")
-    old = f'ps=0.29 model=pfet_01v8 spiceprefix=X\nformat="{FORMAT}"}}\nN 1480'
+    perimeter = f"{sizes['lrst_w'] + 0.29:.4g}"
+    old = f'ps={perimeter} model=pfet_01v8 spiceprefix=X\nformat="{FORMAT}"}}\nN 1480'
     planted(SCHEMATICS / "dtcomp_latch.sch", folder / "dtcomp_latch.sch", old,
-            "ps=0.29 model=pfet_01v8 spiceprefix=X}\nN 1480", "MRM without its own format line")
+            f"ps={perimeter} model=pfet_01v8 spiceprefix=X}}\nN 1480", "MRM without its own format line")
     status, logs = xschem(folder, "dtcomp", tmp_path / "out")
     netlist = tmp_path / "out" / "dtcomp.spice"
     assert not check_netlist.problems(netlist, "dtcomp", PORTS, status, logs)
