@@ -43,7 +43,7 @@ CELLS_dtcomp := dtcomp dtcomp_conv dtcomp_input dtcomp_tail dtcomp_conv_tail dtc
                 dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock_n \
                 dtcomp_clock_p dtcomp_output_n dtcomp_output_p
 
-.PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist test test-tcl test-py venv clean mc
+.PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist picture test test-tcl test-py venv clean mc
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -108,6 +108,11 @@ pex:
 # Fails on SIGNOFF FAIL or ERROR (non-zero exit); OPEN and PASS both exit 0 and are printed.
 signoff:
 	signoff run signoff/$(BLOCK).toml
+
+# A picture of a block's layout for its datasheet, from the GDS that make gds wrote
+picture:
+	@test -n "$$PYTHON_EXE" || { echo "make picture: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE views/picture.py $(MEGRO_BUILD)/gds/$(BLOCK).gds doc/$(BLOCK)_layout.png
 
 test-tcl:
 	$(MAGIC) tests/tcl/all.tcl </dev/null

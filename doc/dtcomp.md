@@ -60,8 +60,8 @@ Run L3 (`signoff run signoff/dtcomp.toml` on the working tree of commit dc15a1f,
 At ss the first period is still undecided at the end of evaluation (0.47 V of the 0.54 V that
 the testbench needs), so the tran testbench prints no figure there, and the late decisions
 carry into the next period, so that 21 of the 40 ss samples of the offset testbench disagree
-by more than 0.5 mV. The cause is the capacitance on O1. Extraction puts 36.6 fF of wiring on
-O1P and 36.1 fF on O1M, 16.5 fF of each to CS between the input pair's 14.08 um drain and source
+by more than 0.5 mV. The cause is the capacitance on O1. Extraction puts 37.2 fF of wiring on
+O1P and on O1M, 16.2 fF of each to CS between the input pair's 14.08 um drain and source
 strips, and the tran testbench reads 72.9 fF on O1 at tt against 47.9 to 53.6 fF on the
 schematic. The rows missed after extraction stand in `signoff/pending` with these figures.
 
