@@ -146,6 +146,98 @@ Eq. 7's 22 to 25 % counts the pre-amp alone. With the latch, clock and outputs c
 conventional block spends them, eq. 5 and 6 predict a saving of 44.3 to 50.3 %, against 26.4 to
 39.1 % simulated (S2). The row stays open on `signoff/pending` with these figures.
 
+## Energy by node
+
+The tables at the end of this page split the energy by supply pin: pre-amp, clock, latch and
+outputs. To see which node or device takes each part's charge, you run `make energy`. It runs
+the limited core at tt, ss and ff with a 0 V source in series with every terminal of every
+device and with each 10 fF load, prints the tables below and writes every branch's figures to
+`build/sizing/energy/energy.json`. The deck is the tran deck's limited block, flattened, on the
+same supplies, clock, inputs and loads. The conventional block is left out because it shares
+no branch with the limited one. Each source's charge is integrated over the tran deck's window
+(the eight whole periods after the first) in all, while CLK is high (evaluation) and while it
+is low (reset).
+
+Every branch on a supply pin or on CLK belongs to one account, and the account's energy is the
+charge of its branches times VDD (at the CLK pin, the integral of v(CLK) i). The parts of an
+account are the charges that the devices on a node take while that node rises, times VDD, and
+the last part of each account is what its listed parts leave. In the pre-amp, the charge that
+M5 passes to CS in evaluation divides at the input pair into the charge that reaches O1+ and
+O1- and the charge that the pair keeps against its n-well and its gates. What reaches each
+output divides among the latch input, the limiter and the reset on it. As M5 turns off in
+reset, it lets its channel charge and that of T onto CS, and this charge leaves through the
+pair and the resets. Since each part follows from the currents at one node or device, the
+pre-amp's last part stays within 0.01 fJ of zero. The run refuses a corner whose branches do
+not sum to the tran deck's energy within 5 %, and an output that lacks any branch's figure.
+
+Energy per comparison, in fJ and in % of the sum of the branches:
+
+| group | part | tt, fJ | tt, % | ss, fJ | ss, % | ff, fJ | ff, % |
+|---|---|---|---|---|---|---|---|
+| pre-amp | O1+, latch input gate (MIM) | 19.7 | 7.5 | 15.0 | 7.1 | 24.5 | 7.8 |
+| pre-amp | O1+, limiter gate (M15) | 17.6 | 6.7 | 13.2 | 6.3 | 22.2 | 7.0 |
+| pre-amp | O1+, reset drain (M6) | 1.3 | 0.5 | 1.1 | 0.5 | 1.5 | 0.5 |
+| pre-amp | O1-, latch input gate (MIP) | 19.7 | 7.5 | 15.0 | 7.1 | 24.5 | 7.8 |
+| pre-amp | O1-, limiter gate (M14) | 17.6 | 6.7 | 13.2 | 6.3 | 22.2 | 7.0 |
+| pre-amp | O1-, reset drain (M7) | 1.3 | 0.5 | 1.1 | 0.5 | 1.5 | 0.5 |
+| pre-amp | input pair to its n-well | 76.0 | 28.8 | 64.3 | 30.7 | 83.3 | 26.4 |
+| pre-amp | input pair to its gates | 8.7 | 3.3 | 6.2 | 2.9 | 10.8 | 3.4 |
+| pre-amp | CS from M5 and T in reset | 16.7 | 6.4 | 12.8 | 6.1 | 21.9 | 6.9 |
+| pre-amp | pre-amp, rest | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| clock | CLKB, M5 gate | 27.4 | 10.4 | 21.6 | 10.3 | 34.4 | 10.9 |
+| clock | CLKB, O1 reset gates | 4.0 | 1.5 | 3.1 | 1.5 | 5.0 | 1.6 |
+| clock | CLKB, second clock inverter's gates | 5.1 | 1.9 | 4.0 | 1.9 | 6.3 | 2.0 |
+| clock | CLKB, first clock inverter | 2.1 | 0.8 | 1.9 | 0.9 | 2.3 | 0.7 |
+| clock | CLKD, latch reset gates | 1.2 | 0.4 | 0.9 | 0.4 | 1.4 | 0.5 |
+| clock | CLKD, second clock inverter | 2.4 | 0.9 | 2.0 | 1.0 | 2.6 | 0.8 |
+| clock | CLK pin, first clock inverter's gates | 0.7 | 0.3 | 0.6 | 0.3 | 0.8 | 0.2 |
+| latch | LP, LM through the latch resets | 23.1 | 8.8 | 18.9 | 9.0 | 27.1 | 8.6 |
+| latch | LP, LM through the cross-coupled PMOS | 3.2 | 1.2 | 2.2 | 1.0 | 4.6 | 1.5 |
+| outputs | OUTP, OUTN loads | 14.4 | 5.5 | 11.7 | 5.6 | 17.4 | 5.5 |
+| outputs | output inverters | 1.3 | 0.5 | 1.1 | 0.5 | 1.5 | 0.5 |
+| wells | n-wells, net | -0.1 | 0.0 | 0.0 | 0.0 | -0.1 | 0.0 |
+| sum | every supply branch | 263.5 | 100.0 | 209.6 | 100.0 | 315.9 | 100.0 |
+
+Run E1: `make energy JOBS=3` on the sizes of run S4. At every corner the branches sum to the
+tran deck's energy, which equals S4's (263.5, 209.6 and 315.9 fJ).
+
+The largest part at every corner is the input pair's charge to its n-well: 76.0, 64.3 and
+83.3 fJ at tt, ss and ff, or 43, 45 and 39 % of the pre-amp. It holds the charge of the pair's
+drain and source junctions and the body charge under its channel, which the split does not
+tell apart. The pair's charge against its gates, where its channel charge shows, is only 8.7,
+6.2 and 10.8 fJ. This is a cause other than the one that *What the study found* gives, where
+the pre-amp's energy grows with the gate area because the pair's channel charge joins O1 in
+triode. The pair's size still sets its share, but the split puts that share on the n-well and
+not on the channel.
+
+The charge that reaches O1 is 77.3, 58.6 and 96.5 fJ for both outputs together. Nearly all of
+it lands on the latch inputs' gates (39.4, 29.9 and 49.0 fJ) and on the limiters' gates (35.2,
+26.4 and 44.5 fJ), and 2.3 to 3.1 fJ on the resets.
+
+*Models against the bench* names the tail's own nodes as the first candidate for the charge
+that the pre-amp draws beyond eq. 5. They take 16.7, 12.8 and 21.9 fJ, which is 31, 25 and
+38 % of that gap (53.9, 50.6 and 57.9 fJ). The rest of the gap passes through the input pair in
+evaluation. Eq. 5's C is taken on O1 with the pair and CS following, so eq. 5 stands for the
+charge that reaches O1 and for the pair's charge to its n-well and gates, 162.0, 129.0 and
+190.6 fJ. Eq. 5 reads 0.77, 0.71 and 0.81 of them.
+
+The clock's largest load is M5's gate, 27.4, 21.6 and 34.4 fJ, or 63 to 65 % of the clock's
+energy. The two 10 fF loads take 91 to 92 % of the outputs' energy, and the charge that the
+latch resets put back on LP and LM takes 85 to 90 % of the latch's.
+
+Eq. 5 extended is the study's eq. 5, 2 C VDD (VDD - |Vthp|) with the C(v) and |Vthp| of the
+same run, plus every part that eq. 5 does not stand for: the tail in reset, the clock, the
+latch, the outputs and the n-wells' net charge. It reads 0.859, 0.820 and 0.886 of the bench,
+outside the aim of 10 % at every corner. The added parts are measured, so the whole shortfall
+is eq. 5's own, 37.1, 37.8 and 36.0 fJ under the parts it stands for. E1 gives eq. 5 as S4
+does (124.9, 91.2 and 154.6 fJ).
+
+| corner | sum of branches, fJ | bench, fJ | sum / bench | abs(Vthp), V | eq. 5, fJ | parts eq. 5 stands for, fJ | eq. 5 / those parts | parts eq. 5 leaves out, fJ | eq. 5 extended, fJ | extended / bench | within 10 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 263.5 | 263.5 | 1.000 | 0.268 | 124.9 | 162.0 | 0.77 | 101.5 | 226.4 | 0.859 | no |
+| ss | 209.6 | 209.6 | 1.000 | 0.275 | 91.2 | 129.0 | 0.71 | 80.6 | 171.8 | 0.820 | no |
+| ff | 315.9 | 315.9 | 1.000 | 0.286 | 154.6 | 190.6 | 0.81 | 125.2 | 279.8 | 0.886 | no |
+
 ## Delay model
 
 The double-tail analysis puts t0 = 2 Vthn C_Lout / I_tail2, for a latch with its own clocked
