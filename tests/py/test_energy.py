@@ -8,12 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sizing import core, energy, spice  # noqa: E402
+from test_core import PLANNED  # noqa: E402
 
 RUNS = ROOT / "build" / "tests" / "energy"
-PLANNED = dict(core.DEFAULT_SIZES, in_w=6.77, in_fingers=16, in_l=0.35, tail_x=4, lim_l=0.35,
-               lin_l=0.5, lin_w=2)
 VDD = 1.2
 
 
