@@ -16,20 +16,36 @@ MEASURES = """.tran 5p {9 / fclk}
 * Nine evaluations, Vid positive in the first. The energy is taken over the eight whole
 * periods after the first, since a run that starts in reset recharges no latch node in
 * its first period. A wrong or undecided period leaves every figure unprinted.
+* The delay is split where abs(V(LP) - V(LM)) rises through dV0 = 20 mV for the last time
+* before the outputs are VDD/2 apart. dV0 is the sizing study's at tt (18 to 24 mV over the
+* corners), so t_dv0, from CLK's edge to there, holds the study's t_clock, t_charge and
+* t_fall, and t_regen, on to the outputs' VDD/2, holds t_latch and t_out, the part that the
+* latch's own extracted-to-schematic ratio derates. The last crossing is taken because the
+* clock edge can kick the extracted latch nodes more than dV0 apart for a moment. Each part
+* is taken from its own slowest period.
 .control
 run
 let rail = v(vddl)[0]
 let period = v(period)[0]
 let half = rail / 2
+let dv0 = 20m
 let swing_lim = v(outpl) - v(outnl)
 let swing_conv = v(outpc) - v(outnc)
 let apart_lim = abs(swing_lim)
 let apart_conv = abs(swing_conv)
+let latch_lim = abs(v(xlim.lp) - v(xlim.lm))
+let latch_conv = abs(v(xconv.lp) - v(xconv.lm))
 let power_lim = -v(vddl) * i(vddl) - v(clkl) * i(vclkl)
 let power_conv = -v(vddc) * i(vddc) - v(clkc) * i(vclkc)
 let wrong = 0
+let unsplit_lim = 0
+let unsplit_conv = 0
 let delay_lim = 0
 let delay_conv = 0
+let dv0_lim = 0
+let dv0_conv = 0
+let regen_lim = 0
+let regen_conv = 0
 let sign = 1
 let sample = period - 100p
 repeat 9
@@ -51,6 +67,32 @@ repeat 9
   if crossed_conv - edge gt delay_conv
     let delay_conv = crossed_conv - edge
   end
+
+  * split at dV0; zero first, since a failed measure keeps its old value
+  let split_lim = 0
+  let split_conv = 0
+  meas tran split_lim when latch_lim=$&dv0 rise=last from=$&edge to=$&crossed_lim
+  meas tran split_conv when latch_conv=$&dv0 rise=last from=$&edge to=$&crossed_conv
+  if (split_lim gt edge) and (split_lim lt crossed_lim)
+    if split_lim - edge gt dv0_lim
+      let dv0_lim = split_lim - edge
+    end
+    if crossed_lim - split_lim gt regen_lim
+      let regen_lim = crossed_lim - split_lim
+    end
+  else
+    let unsplit_lim = unsplit_lim + 1
+  end
+  if (split_conv gt edge) and (split_conv lt crossed_conv)
+    if split_conv - edge gt dv0_conv
+      let dv0_conv = split_conv - edge
+    end
+    if crossed_conv - split_conv gt regen_conv
+      let regen_conv = crossed_conv - split_conv
+    end
+  else
+    let unsplit_conv = unsplit_conv + 1
+  end
   let sign = -sign
   let sample = sample + period
 end
@@ -58,6 +100,28 @@ let stop = 9 * period
 meas tran spent_lim integ power_lim from=$&period to=$&stop
 meas tran spent_conv integ power_conv from=$&period to=$&stop
 let saved = (spent_conv - spent_lim) / 8
+
+* O1 at the last sample: the higher of the two sides
+let last = stop - 100p
+let o1p_lim = 0
+let o1m_lim = 0
+let o1p_conv = 0
+let o1m_conv = 0
+meas tran o1p_lim find v(xlim.o1p) at=$&last
+meas tran o1m_lim find v(xlim.o1m) at=$&last
+meas tran o1p_conv find v(xconv.o1p) at=$&last
+meas tran o1m_conv find v(xconv.o1m) at=$&last
+let o1_lim = o1p_lim
+if o1m_lim gt o1p_lim
+  let o1_lim = o1m_lim
+end
+let o1_conv = o1p_conv
+if o1m_conv gt o1p_conv
+  let o1_conv = o1m_conv
+end
+let o1_found = (o1p_lim gt 0) and (o1m_lim gt 0) and (o1p_conv gt 0) and (o1m_conv gt 0)
+set o1_found = "$&o1_found"
+set o1_lim = "$&o1_lim"
 set saved = "$&saved"
 set rail = "$&rail"
 set wrong = "$&wrong"
@@ -72,6 +136,13 @@ if wrong eq 0
   echo energy_conv_fj = $&value
   let value = 100 * (1 - spent_lim / spent_conv)
   echo saving_pct = $&value
+SPLIT_PRINTS
+  if o1_found
+    echo o1_end_v = $&o1_lim
+    echo o1_end_conv_v = $&o1_conv
+  else
+    echo no O1 level at the last sample: no o1_end_v printed
+  end
 else
   echo $&wrong wrong or undecided periods, no figure printed
 end
@@ -80,8 +151,13 @@ end
 * with abs(Vds) = VDD/2
 dc Vgth 0 1.8 2m
 let source_gate = v(vddth) - v(gth)
+let vthp = 0
 meas dc vthp find source_gate when i(vdth)=LIMITER_CURRENT
 set vthp = "$&vthp"
+if ($wrong eq 0) and ($o1_found eq 1) and ($vthp gt 0)
+  let value = $o1_lim - ($rail - $vthp)
+  echo o1_margin_v = $&value
+end
 
 * C on O1+ of a third dtcomp held in evaluation, both outputs driven, at O1 = 0 and over the
 * swing that the limiters remove, VDD - abs(Vthp) .. VDD, in 16 steps; the mean of C over
@@ -111,7 +187,7 @@ repeat 17
   set level = "$&level"
 end
 let c_removed = ($total - ($c_first + $c_last) / 2) / 16
-if (c_removed gt 0) and ($c_single gt 0) and ($wrong eq 0)
+if (c_removed gt 0) and ($c_single gt 0) and ($vthp gt 0) and ($wrong eq 0)
   let value = $saved / (2 * c_removed * $rail * $vthp)
   echo model_ratio = $&value
   let value = c_removed * 1e15
@@ -120,9 +196,22 @@ if (c_removed gt 0) and ($c_single gt 0) and ($wrong eq 0)
   echo c_single_ff = $&value
   echo vthp_v = $vthp
 else
-  echo no capacitance on O1+, or no decisions: no model_ratio printed
+  echo no capacitance on O1+, no threshold, or no decisions: no model_ratio printed
 end
 .endc"""
+
+# Print each block's split, or say why there is none
+SPLIT_PRINT = """  if unsplit_{run} eq 0
+    let value = dv0_{run} * 1e9
+    echo t_dv0{suffix}_ns = $&value
+    let value = regen_{run} * 1e9
+    echo t_regen{suffix}_ns = $&value
+  else
+    echo {cell}: $&unsplit_{run} periods without a dV0 crossing before the decision: no split printed
+  end"""
+MEASURES = MEASURES.replace("SPLIT_PRINTS", "\n".join(
+    SPLIT_PRINT.format(run=run, suffix=suffix, cell=cell)
+    for run, suffix, cell in (("lim", "", "dtcomp"), ("conv", "_conv", "dtcomp_conv"))))
 
 # the limiter's copy for abs(Vthp): the study's W and current density, the limiters' L
 LIMITER_W_UM = 2.0

@@ -341,6 +341,10 @@ supplies vdd, vcm, fclk, cload and vid. It prints:
 | figure | meaning |
 |---|---|
 | `delay_ns`, `delay_conv_ns` | from CLK's rising 50 % crossing to abs(V(OUTP) - V(OUTN)) = VDD/2, the larger of nine evaluations |
+| `t_dv0_ns`, `t_dv0_conv_ns` | the first part of that delay, from CLK's crossing to the last rise of abs(V(LP) - V(LM)) through dV0 = 20 mV before the outputs are VDD/2 apart, the larger of nine evaluations. dV0 is the sizing study's at tt, so this part holds the delay model's t_clock, t_charge and t_fall |
+| `t_regen_ns`, `t_regen_conv_ns` | the rest, from that rise to abs(V(OUTP) - V(OUTN)) = VDD/2 (the model's t_latch and t_out), the larger of nine evaluations. Each part comes from its own slowest evaluation, so the two can add up to more than the delay. A block whose latch nodes never rise through dV0 before its decision prints no split |
+| `o1_end_v`, `o1_end_conv_v` | the higher of V(O1P) and V(O1M) 0.1 ns before CLK falls in the last evaluation |
+| `o1_margin_v` | o1_end_v - (VDD - vthp_v), negative where O1 stops under VDD - abs(Vthp) |
 | `energy_fj`, `energy_conv_fj` | energy from the block's VDD and CLK sources over the eight periods after the first, per comparison |
 | `saving_pct` | 100 (1 - energy_fj / energy_conv_fj) |
 | `model_ratio` | the saving energy_conv_fj - energy_fj over eq. 6 minus eq. 5, 2 C VDD abs(Vthp) |
@@ -349,8 +353,9 @@ supplies vdd, vcm, fclk, cload and vid. It prints:
 
 A period whose decision is wrong, or less than VDD/2 at the end of evaluation, leaves every
 figure unprinted, so the sign-off reads a miss and never a number. The C(v) sweep drives the
-third block's internal nets `xcv.o1p` and `xcv.o1m`, so a layout of `dtcomp` must label O1P and
-O1M in its top cell for the bench to reach them. The measures are written by
+third block's internal nets `xcv.o1p` and `xcv.o1m`, and the split and the end level of O1 read
+LP, LM, O1P and O1M of `xlim` and `xconv`, so a layout of `dtcomp` must label O1P, O1M, LP and LM
+in its top cell for the bench to reach them (`megro::block` does). The measures are written by
 `xschem/make_tb_tran.py`: change them there and run it. To try the bench on the schematics:
 
     signoff sim signoff/dtcomp.toml tran --schematic
