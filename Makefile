@@ -37,7 +37,7 @@ space := $(empty) $(empty)
 # The cells each block script makes.
 CELLS_megro := pair_n pair_p pair_p_row pair_nfet_min pair_pfet_min pair_phvt_3row pair_nlvt_3dum pair_plvt_min \
                pair_nlvt_odd_l pair_nfet_odd_2row pair_plvt_odd_2row pair_phvt_odd_1row \
-               pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat \
+               pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat lat_2x lat_4x lat_8x \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 CELLS_dtcomp := dtcomp dtcomp_conv dtcomp_input dtcomp_tail dtcomp_conv_tail dtcomp_limiters \
                 dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock_n \
@@ -139,6 +139,12 @@ sizing: venv
 
 sizing-check: venv
 	$(PYTHON) -m sizing.check --jobs $(JOBS)
+
+# Energy by node of the limited core at tt, ss and ff. The tables go to stdout and the figures
+# to build/sizing/energy/energy.json.
+.PHONY: energy
+energy: venv
+	$(PYTHON) -m sizing.energy --jobs $(JOBS)
 
 # Run two test files at a time. Most tests wait on Magic, make or one ngspice run, and a file
 # stays on one worker so that its shared runs are made once.

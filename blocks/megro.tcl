@@ -68,6 +68,16 @@ megro::xlatch lat -n nfet_01v8_lvt -p pfet_01v8_lvt
 megro::guardring lat -type ptap -width 0.5
 megro::gds lat
 
+# lat_2x, lat_4x, lat_8x: the same latch at two, four and eight times the study's widths
+foreach scale {2 4 8} {
+    set name lat_${scale}x
+    megro::xlatch $name -n nfet_01v8_lvt -p pfet_01v8_lvt \
+        -wn [expr {[megro::sizes::number blocks/megro.tcl sizes xn_w] * $scale / 2.0}] \
+        -wp [expr {[megro::sizes::number blocks/megro.tcl sizes xp_w] * $scale / 2.0}]
+    megro::guardring $name -type ptap -width 0.5
+    megro::gds $name
+}
+
 # Latch coverage: no dummies and three, the least and odd sizes, other flavours, the largest L
 megro::xlatch xlatch_nodum -n nfet_01v8_lvt -p pfet_01v8_lvt -wn 0.5 -wp 0.42 -ln 0.15 -lp 0.35 -dummies 0
 megro::guardring xlatch_nodum -type ptap -width 0.29

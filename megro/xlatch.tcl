@@ -70,8 +70,10 @@ proc megro::xlatch {name args} {
 # face out, so that the channel holds nothing but Q and QB. Each bus is split at x = 0
 # into the left (P1, N1, drain Q) and the right (P2, N2, drain QB) half. Two cross-coupling
 # lines in the channel, X1 (Q) and X2 (QB), are joined by metal 3 tracks in mirror pairs to
-# their drains, over the whole cell, and to the other half's gates, over the channel. The
-# two lines are as long as each other and each crosses one track of the other net.
+# their drains, over the whole cell. Each line lies beside one of its own gate buses and is
+# joined to it in metal 2, and a short metal 3 track takes it across the other line to its
+# far gate bus. The two lines are as long as each other and each crosses one track of the
+# other net.
 proc megro::xlatchgeom::draw {command name devn devp sizes dummies} {
     namespace upvar ::megro::rules difftap_3 gap difftap_8 well_p difftap_10 well_tap \
         licon_1 licon_1 licon_5c licon_5c licon_7 licon_7 ring_min tap_w lu_2 reach
@@ -174,22 +176,30 @@ proc megro::xlatchgeom::draw {command name devn devp sizes dummies} {
         megro::draw::rect m2 [expr {$a - $end}] [expr {$y - $bus_h / 2.0}] [expr {$b + $end}] [expr {$y + $bus_h / 2.0}]
     }
 
-    # metal 3 tracks: a drain's from the n drains' bus to the p drains' bus, a gate's over
-    # the channel
+    # metal 3 tracks: a drain's from the n drains' bus to the p drains' bus, a gate's from
+    # its line across the other line to the far gate bus
     set v2 [dict get $gn v2]
     set m3_w [dict get $gn m3_w]
     set encl [expr {$v2 / 2.0 + $::megro::rules::v2_m3_encl}]
-    foreach {net drain_x gate_x line} [list Q -$outer $inner x1 QB $outer -$inner x2] {
+    foreach {net drain_x gate_x line near far} [list Q -$outer $inner x1 p_g n_g QB $outer -$inner x2 n_g p_g] {
         megro::draw::rect m3 [expr {$drain_x - $m3_w / 2.0}] [expr {[dict get $levels n_d] - $encl}] \
             [expr {$drain_x + $m3_w / 2.0}] [expr {[dict get $levels p_d] + $encl}]
-        megro::draw::rect m3 [expr {$gate_x - $m3_w / 2.0}] [expr {[dict get $levels n_g] - $encl}] \
-            [expr {$gate_x + $m3_w / 2.0}] [expr {[dict get $levels p_g] + $encl}]
+        set y0 [expr {min([dict get $levels $line], [dict get $levels $far])}]
+        set y1 [expr {max([dict get $levels $line], [dict get $levels $far])}]
+        megro::draw::rect m3 [expr {$gate_x - $m3_w / 2.0}] [expr {$y0 - $encl}] \
+            [expr {$gate_x + $m3_w / 2.0}] [expr {$y1 + $encl}]
         foreach level [list p_d $line n_d] {
             megro::draw::square v2 $drain_x [dict get $levels $level] $v2
         }
-        foreach level [list p_g $line n_g] {
+        foreach level [list $line $far] {
             megro::draw::square v2 $gate_x [dict get $levels $level] $v2
         }
+
+        # Join the line to the gate bus beside it in metal 2. A gate track over the whole
+        # channel would lie beside the other one there and add 0.12 fF between Q and QB.
+        set y0 [expr {min([dict get $levels $line], [dict get $levels $near])}]
+        set y1 [expr {max([dict get $levels $line], [dict get $levels $near])}]
+        megro::draw::rect m2 [expr {$gate_x - $end}] $y0 [expr {$gate_x + $end}] $y1
     }
 
     # ports

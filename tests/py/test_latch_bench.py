@@ -1,7 +1,7 @@
-"""The latch benches (benches/latch.sp, benches/latch_imbalance.sp) on lat's generator
-schematic and on stand-ins, assembled as signoff assembles a run.
+"""The latch benches (benches/latch.sp, benches/latch_imbalance.sp) on the latches'
+generator schematics and on stand-ins, assembled as signoff assembles a run.
 
-Second method at one point: the fitted time constant against C / gm from one AC analysis
+Second method at one point: each fitted time constant against C / gm from one AC analysis
 of the same latch and loads, and the imbalance against a known source in series with one
 latch input.
 """
@@ -26,31 +26,42 @@ from test_pair_bench import VDD, ngspice, pdk_root  # noqa: E402
 TAU_DECK = ROOT / "benches" / "latch.sp"
 IMBALANCE_DECK = ROOT / "benches" / "latch_imbalance.sp"
 RUNS = ROOT / "build" / "tests" / "latch_bench"
-LAT = ROOT / "build" / "lib" / "spice" / "lat.spice"
-MANIFEST = ROOT / "build" / "lib" / "mag" / "lat.json"
+LIBRARY = ROOT / "build" / "lib"
 FREQUENCY = 1e6
 
-
-def lat_schematic():
-    if not LAT.is_file():
-        pytest.fail(f"no {LAT}: run `make gds BLOCK=megro` first")
-    return LAT.read_text()
+# each latch of the tau bench: its figure, and its widths over the study's
+LATCHES = {"lat": ("tau_ps", 1), "lat_2x": ("tau_2x_ps", 2), "lat_4x": ("tau_4x_ps", 4),
+           "lat_8x": ("tau_8x_ps", 8)}
 
 
-def linear_latch(gm, c, feedback=1):
-    """A stand-in lat of two cross-coupled transconductances about VDD/2, linear within
+def latch_schematics():
+    texts = []
+    for cell in LATCHES:
+        path = LIBRARY / "spice" / f"{cell}.spice"
+        if not path.is_file():
+            pytest.fail(f"no {path}: run `make gds BLOCK=megro` first")
+        texts.append(path.read_text())
+    return "".join(texts)
+
+
+def linear_latch(gm, c, feedback=1, name="lat"):
+    """A stand-in latch of two cross-coupled transconductances about VDD/2, linear within
     tens of mV and saturating at 0.3 V, each output with C to ground: the difference grows
     as exp(t (gm - g0) / C); feedback=-1 makes it decay instead."""
     g0 = gm / 3
     swing = 0.3
     return "\n".join([
-        ".subckt lat Q QB SQ SQB VDD VSS",
+        f".subckt {name} Q QB SQ SQB VDD VSS",
         "Vmid mid VSS {vdd / 2}",
         f"Bq Q mid I={feedback * gm:g} * {swing:g} * tanh((v(QB) - v(mid)) / {swing:g})",
         f"Bqb QB mid I={feedback * gm:g} * {swing:g} * tanh((v(Q) - v(mid)) / {swing:g})",
         f"Rq Q mid {1 / g0:g}", f"Rqb QB mid {1 / g0:g}",
         f"Cq Q VSS {c:g}", f"Cqb QB VSS {c:g}",
-        ".ends lat", ""])
+        f".ends {name}", ""])
+
+
+def linear_latches(feedback=1):
+    return "".join(linear_latch(LINEAR_GM, LINEAR_C, feedback, name) for name in LATCHES)
 
 
 def assemble(deck, case, cells, corner="tt", vdd=VDD, temp=27, patch=None):
@@ -87,11 +98,11 @@ LINEAR_C = 100e-15
 def run_case(case):
     deck, stand_in, patch = CASES[case]
     if stand_in == "linear":
-        cells = linear_latch(LINEAR_GM, LINEAR_C)
+        cells = linear_latches()
     elif stand_in == "decaying":
-        cells = linear_latch(LINEAR_GM, LINEAR_C, feedback=-1)
+        cells = linear_latches(feedback=-1)
     else:
-        cells = lat_schematic()
+        cells = latch_schematics()
     return assemble(deck, case, cells, patch=patch)
 
 
@@ -106,25 +117,56 @@ def logs():
 
 # time constant
 
-def hand_tau(cells, case):
-    """C / gm of the latch with the bench's loads, from an AC source on each output in
+def latch_blocks(text):
+    """The tau deck's paragraphs ahead of the release: the latches' own by cell name,
+    and the ones they share."""
+    bench = text.split("\n", 1)[1]
+    own, shared = {}, []
+    for paragraph in bench[:bench.index("* Q held")].strip().split("\n\n"):
+        header = paragraph.split("\n", 1)[0]
+        if header[2:] in LATCHES:
+            own[header[2:]] = paragraph
+        else:
+            shared.append(paragraph)
+    return own, "\n\n".join(shared)
+
+
+def load_differences(text):
+    """The latches whose loads in the tau deck are not lat's, each against lat's with its
+    name and node suffix taken out; a latch the deck lacks counts too."""
+    own, _ = latch_blocks(text)
+    differ = []
+    for cell in LATCHES:
+        suffix = cell[len("lat_"):] if cell != "lat" else ""
+        block = own.get(cell, "").replace(cell, "lat")
+        if suffix:
+            block = block.replace(suffix, "")
+        if block != own.get("lat"):
+            differ.append(cell)
+    return differ
+
+
+def hand_tau(cells, case, cell="lat"):
+    """C / gm of CELL with the bench's loads, from an AC source on each output in
     opposite phase at its metastable point: the admittance's imaginary part is the
     differential C, and its real part, negative, the net positive feedback gm - g0."""
-    bench = TAU_DECK.read_text().split("\n", 1)[1]
-    loads = bench[:bench.index("* Q held")]
+    own, shared = latch_blocks(TAU_DECK.read_text())
+    loads = shared + "\n" + own[cell] + "\n"
+    q = own[cell].split("\n")[1].split()[1]
+    qb = own[cell].split("\n")[1].split()[2]
     head = (f"* latch hand calculation, {case}\n"
             f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".param vdd={VDD}\n.temp 27\n")
 
     # metastable point: the outputs joined
-    log = ngspice(RUNS / f"{case}_op", head + cells + loads + "Vjoin q qb 0\n"
-                  ".control\nop\nlet middle = v(q)\necho middle_v = $&middle\n.endc\n.end\n")
+    log = ngspice(RUNS / f"{case}_op", head + cells + loads + f"Vjoin {q} {qb} 0\n"
+                  f".control\nop\nlet middle = v({q})\necho middle_v = $&middle\n.endc\n.end\n")
     middle = read_figure(log, "middle_v")
     assert 0.2 * VDD < middle < 0.8 * VDD
 
     # admittance in opposite phase
     log = ngspice(RUNS / f"{case}_ac", head + cells + loads +
-                  f"Vq q 0 dc {middle!r} ac 1 0\nVqb qb 0 dc {middle!r} ac 1 180\n"
+                  f"Vq {q} 0 dc {middle!r} ac 1 0\nVqb {qb} 0 dc {middle!r} ac 1 180\n"
                   f".control\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
                   "let admittance = -i(vq)\n"
                   f"let c = imag(admittance) / (2 * 3.141592653589793 * {FREQUENCY:g})\n"
@@ -135,23 +177,44 @@ def hand_tau(cells, case):
     return c / -g * 1e12
 
 
-def test_linear_latch_reads_its_time_constant(logs):
+@pytest.mark.parametrize("cell", LATCHES)
+def test_linear_latch_reads_its_time_constant(logs, cell):
     # C / (gm - g0) with the stand-in's own C; the kit's loads on each output add a few fF
-    tau = read_figure(logs["tau_linear"], "tau_ps")
+    tau = read_figure(logs["tau_linear"], LATCHES[cell][0])
     expected = LINEAR_C / (LINEAR_GM - LINEAR_GM / 3) * 1e12
     assert expected < tau < expected * 1.1
 
 
-def test_decaying_difference_gives_no_figure(logs):
+@pytest.mark.parametrize("cell", LATCHES)
+def test_decaying_difference_gives_no_figure(logs, cell):
     with pytest.raises(AvtError):
-        read_figure(logs["tau_decaying"], "tau_ps")
+        read_figure(logs["tau_decaying"], LATCHES[cell][0])
 
 
-def test_time_constant_against_hand_calculation(logs):
-    tau = read_figure(logs["tau_schematic"], "tau_ps")
-    hand = hand_tau(lat_schematic(), "tau_hand")
-    print(f"lat at tt: fitted tau {tau:.2f} ps, C / gm {hand:.2f} ps")
+@pytest.mark.parametrize("cell", LATCHES)
+def test_time_constant_against_hand_calculation(logs, cell):
+    tau = read_figure(logs["tau_schematic"], LATCHES[cell][0])
+    hand = hand_tau(latch_schematics(), f"tau_hand_{cell}", cell)
+    print(f"{cell} at tt: fitted tau {tau:.2f} ps, C / gm {hand:.2f} ps")
     assert 0.7 < tau / hand < 1.4
+
+
+def test_every_latch_has_lats_loads():
+    assert load_differences(TAU_DECK.read_text()) == []
+
+
+def test_a_changed_load_is_found():
+    # deliberate test bug: one inverter of lat_4x made wider
+    text = TAU_DECK.read_text()
+    line = "XIq4xp oq4x q4x vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15"
+    assert text.count(line) == 1
+    assert load_differences(text.replace(line, line.replace("W=0.84", "W=0.85"))) == ["lat_4x"]
+
+
+def test_a_missing_latch_is_found():
+    text = TAU_DECK.read_text()
+    own, _ = latch_blocks(text)
+    assert load_differences(text.replace(own["lat_8x"], "* spare")) == ["lat_8x"]
 
 
 # imbalance
@@ -195,15 +258,26 @@ def test_bench_devices_are_the_studys(deck, instance, w, l):
     assert device_size(deck, instance) == pytest.approx((sizes[w], sizes[l]))
 
 
-def test_lat_holds_the_studys_latch():
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_holds_the_studys_latch_at_its_scale(cell):
     sizes = study_sizes()
-    if not MANIFEST.is_file():
-        pytest.fail(f"no {MANIFEST}: run `make gds BLOCK=megro` first")
-    devices = json.loads(MANIFEST.read_text())["devices"]
+    scale = LATCHES[cell][1]
+    manifest = LIBRARY / "mag" / f"{cell}.json"
+    if not manifest.is_file():
+        pytest.fail(f"no {manifest}: run `make gds BLOCK=megro` first")
+    devices = json.loads(manifest.read_text())["devices"]
     for device, w, l in (("N1", "xn_w", "xn_l"), ("P1", "xp_w", "xp_l")):
         drawn = devices[device]
-        assert float(drawn["w"]) * int(drawn["fingers"]) == pytest.approx(sizes[w])
+        assert float(drawn["w"]) * int(drawn["fingers"]) == pytest.approx(scale * sizes[w])
         assert float(drawn["l"]) == pytest.approx(sizes[l])
+
+
+@pytest.mark.parametrize("cell", [cell for cell in LATCHES if cell != "lat"])
+def test_each_wider_latch_has_its_row(cell):
+    text = (ROOT / "signoff" / "megro.toml").read_text()
+    block = text[text.index(f'name = "{cell}_tau"'):].split("[[spec]]")[0]
+    assert f'figure = "latch.{LATCHES[cell][0]}"' in block
+    assert f'cell = "{cell}"' in block
 
 
 def typed_limit(row, key):

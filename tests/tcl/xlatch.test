@@ -44,6 +44,37 @@ proc megrotest::with_sizes {text script} {
     return $result
 }
 
+# Give the centre of each port label of cell NAME's drawing, in Magic's 5 nm units
+proc megrotest::label_centres {name} {
+    set chan [open [file join $::megro::build mag $name.mag]]
+    set text [read $chan]
+    close $chan
+    set centres {}
+    foreach {- x0 y0 x1 y1 net} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set centres $net [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    }
+    return $centres
+}
+
+# Give the lowest and highest y of the metal 3 and via2 that cross x in NAME's drawing
+proc megrotest::m3_column {name x} {
+    set chan [open [file join $::megro::build mag $name.mag]]
+    set text [read $chan]
+    close $chan
+    set ys {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line - layer]} {
+            continue
+        }
+        if {$layer in {metal3 via2} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - x0 y0 x1 y1]
+                && $x0 < $x && $x < $x1} {
+            lappend ys $y0 $y1
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
 test xlatch-user-example {the user's example latch works as typed, at the committed sizes} -body {
     set chan [open $::megro::sizes::file]
     set sizes [dict get [json::json2dict [read $chan]] sizes]
@@ -134,6 +165,20 @@ test xlatch-ports {the SPICE subcircuit has the latch's ports, in order} -body {
         [regexp -all -line {^XN1_\d Q QB SQ VSS } $text] [regexp -all -line {^XN2_\d QB Q SQB VSS } $text] \
         [regexp -all -line {^XP1_\d Q QB VDD VDD } $text] [regexp -all -line {^XP2_\d QB Q VDD VDD } $text]
 } -result {1 2 2 2 2}
+
+test xlatch-gate-tracks {each gate track crosses the other line and stops at its own} -body {
+    megrotest::accepted {megro::xlatch lat_tracks -n nfet_01v8_lvt -p pfet_01v8_lvt} lat_tracks
+    set centres [megrotest::label_centres lat_tracks]
+    lassign [dict get $centres Q] q_x q_y
+    lassign [dict get $centres QB] qb_x qb_y
+    set half [expr {($::megro::rules::v2_size + $::megro::rules::m2_2) / 2.0 / $::megro::rules::grid}]
+
+    # each gate track stands at the mirror of its own label's x
+    lassign [megrotest::m3_column lat_tracks [expr {-$q_x}]] q_bottom q_top
+    lassign [megrotest::m3_column lat_tracks [expr {-$qb_x}]] qb_bottom qb_top
+    list [expr {$q_bottom < $qb_y - $half}] [expr {$q_top < $q_y + $half}] \
+        [expr {$qb_top > $q_y + $half}] [expr {$qb_bottom > $qb_y - $half}]
+} -result {1 1 1 1}
 
 test xlatch-nokit {an unknown device is refused} -body {
     megrotest::refused {megro::xlatch bad_dev -n nokit -p pfet_01v8_lvt} {{^megro::xlatch: } nokit device}

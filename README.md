@@ -13,7 +13,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | what | where | state |
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `block`, `gds` built |
-| library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm`, `lat` | `blocks/megro.tcl` (`pair_p`, its one-row fold `pair_p_row` that dtcomp places, and `lat` at the sizes of `sizing/sizes.json`), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
+| library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm`, `lat`, `lat_2x`, `lat_4x`, `lat_8x` | `blocks/megro.tcl` (`pair_p`, its one-row fold `pair_p_row` that dtcomp places, and `lat` at the sizes of `sizing/sizes.json`, the wider latches at 2, 4 and 8 times its widths), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |

@@ -187,31 +187,153 @@ between the ports and the fingers. Against the study's predictions of 9.76 and 4
 of the *Sizing study*), the sigmas read 0.85 and 0.84, inside the 0.7 .. 1.4 that
 `tests/py/test_mirror_bench.py` holds them to.
 
-## Latches (rows `lat_tau`, `lat_sys`)
+## Latches (rows `lat_tau`, `lat_2x_tau`, `lat_4x_tau`, `lat_8x_tau`, `lat_sys`)
 
-| cell | n device, finger W x L, um | p device, finger W x L, um | dummies | ring | area, um2 (R11) |
+| cell | n device, finger W x L, um | p device, finger W x L, um | dummies | ring | area, um2 |
 |---|---|---|---|---|---|
-| `lat` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 1 | ptap 0.5 | 48.8 |
-| `xlatch_nodum` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 0 | ptap 0.29 | 33.7 |
-| `xlatch_min_3dum` | nfet_01v8, 0.42 x 0.15 | pfet_01v8, 0.42 x 0.15 | 3 | ptap 0.29 | 67.9 |
-| `xlatch_odd` | nfet_01v8_lvt, 0.425 x 0.155 | pfet_01v8_lvt, 1.005 x 0.355 | 1 | ptap 0.295 | 46.4 |
-| `xlatch_phvt_big` | nfet_01v8_lvt, 5 x 1 | pfet_01v8_hvt, 8 x 2 | 1 | ptap 1 | 358.2 |
-| `xlatch_max_l` | nfet_01v8_lvt, 0.42 x 20.2 | pfet_01v8_lvt, 0.42 x 20.2 | 1 | ptap 0.5 | 1281.5 |
+| `lat` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 1 | ptap 0.5 | 48.8 (R11) |
+| `lat_2x` | nfet_01v8_lvt, 1 x 0.15 | pfet_01v8_lvt, 0.84 x 0.35 | 1 | ptap 0.5 | 54.6 (T1) |
+| `lat_4x` | nfet_01v8_lvt, 2 x 0.15 | pfet_01v8_lvt, 1.68 x 0.35 | 1 | ptap 0.5 | 66.1 (T1) |
+| `lat_8x` | nfet_01v8_lvt, 4 x 0.15 | pfet_01v8_lvt, 3.36 x 0.35 | 1 | ptap 0.5 | 89.2 (T1) |
+| `xlatch_nodum` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 0 | ptap 0.29 | 33.7 (R11) |
+| `xlatch_min_3dum` | nfet_01v8, 0.42 x 0.15 | pfet_01v8, 0.42 x 0.15 | 3 | ptap 0.29 | 67.9 (R11) |
+| `xlatch_odd` | nfet_01v8_lvt, 0.425 x 0.155 | pfet_01v8_lvt, 1.005 x 0.355 | 1 | ptap 0.295 | 46.4 (R11) |
+| `xlatch_phvt_big` | nfet_01v8_lvt, 5 x 1 | pfet_01v8_hvt, 8 x 2 | 1 | ptap 1 | 358.2 (R11) |
+| `xlatch_max_l` | nfet_01v8_lvt, 0.42 x 20.2 | pfet_01v8_lvt, 0.42 x 20.2 | 1 | ptap 0.5 | 1281.5 (R11) |
 
-`lat` is drawn at the sizing study's latch devices (two fingers a device). All six pass drc,
-lvs and pex in R11. The benches and the derivation of both limits are in the *Sizing study*
-(latch limits).
+`lat` is drawn at the sizing study's latch devices (two fingers a device). `lat_2x`, `lat_4x`
+and `lat_8x` are the same latch at two, four and eight times its widths, with the same lengths,
+and show how the extracted time constant departs from the schematic's with size. All nine pass
+drc, lvs and pex in T1. The benches and the derivation of the limits of `lat_tau` and `lat_sys`
+are in the *Sizing study* (latch limits). The wider latches are in no block, so their rows hold
+each of them to its T1 figure at ss with the margin that `lat_tau` has there (2.8 %), and a
+drawing change that slows one of them shows.
+
+Runs named here:
+- **T1**: `signoff run signoff/megro.toml -j 3` on the working tree with the three wider
+  latches, their rows and the present gate tracks: `SIGNOFF PASS megro`, 25 cells in drc, lvs
+  and pex, spec 19 of 19 items in 305 s.
+- **T2**: `signoff sim signoff/megro.toml latch --schematic -j 3`, same tree, with its output
+  in a scratch folder.
+- **T3**: `signoff sim CONFIG latch -j 3` and the same with `--schematic`, where CONFIG is a copy
+  of `signoff/megro.toml` that lists the four latches drawn with the gate tracks of R11, once
+  with `parasitics = "rc"` and once with `"c"`.
+- **T4**: the deck of each corner of T3, and of T1, rerun by ngspice on that run's extracted
+  netlists with chosen wiring capacitors deleted, the wiring resistors set to 1 mOhm, or ad,
+  as, pd and ps set to 0; and the deck of T3's schematics with ad, as, pd and ps added as
+  Magic extracts them (W x 0.145 um2 and W + 0.29 um a side of each finger).
+- **T5**: C and gm - g0 of each output, with the other output in opposite phase and the
+  bench's loads, at tt, by the AC method of the latch bench's test, on T2's schematics and
+  T1's netlists.
+- **T6**: Magic's extraction with capacitance alone of `lat` as drawn in R11, with every
+  via2 replaced by metal 2 and metal 3, so that each track, line and bus is a node of its own.
+- **T7**: T3 on `megro::xlatch` drawings changed in a scratch copy.
+- **T8**: `signoff run CONFIG --only drc,lvs -j 3`, where CONFIG is a copy of
+  `signoff/dtcomp.toml` that reads `dtcomp` and `dtcomp_conv` drawn with the present
+  `megro::xlatch` into a scratch build: both cells pass.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `lat_tau`, ps (R11) | 320 | 121.5 | 318.5 | 55.6 |
-| the same on the schematic, ps (R12) | | 59.0 | 148.6 | 27.0 |
-| `lat_sys`, mV (R11) | +-0.61 | 0.249 | 0.293 | 0.245 |
+| `lat_tau`, ps (T1) | 320 | 118.9 | 311.3 | 54.5 |
+| `lat_2x_tau`, ps (T1) | 203 | 87.1 | 197.8 | 45.8 |
+| `lat_4x_tau`, ps (T1) | 147 | 68.7 | 142.7 | 37.2 |
+| `lat_8x_tau`, ps (T1) | 124 | 60.6 | 120.7 | 34.7 |
+| `lat_sys`, mV (T1) | +-0.61 | -0.110 | -0.081 | -0.125 |
 
-The extracted latch regenerates about 2.1 times as slowly as its schematic at every corner,
-because its wiring adds 3.7 fF to each output, 1.7 fF of it to the other output, which counts
-twice in the difference that regenerates. The row holds with 0.5 % to spare. `dtcomp`'s delay
-at ss will see the same capacitance, and the layout of the block must be judged with it.
+### Extracted against schematic
+
+The schematic is megro's SPICE of each cell, the one that lvs compares, run on the same deck.
+
+| cell | tt, schematic (T2) | tt, extracted (T1) | ratio | ss, schematic | ss, extracted | ratio | ff, schematic | ff, extracted | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| `lat`, ps | 59.0 | 118.9 | 2.01 | 148.7 | 311.3 | 2.09 | 27.0 | 54.5 | 2.01 |
+| `lat_2x`, ps | 51.8 | 87.1 | 1.68 | 113.8 | 197.8 | 1.74 | 27.2 | 45.8 | 1.68 |
+| `lat_4x`, ps | 46.3 | 68.7 | 1.49 | 95.0 | 142.7 | 1.50 | 24.6 | 37.2 | 1.51 |
+| `lat_8x`, ps | 42.9 | 60.6 | 1.41 | 86.4 | 120.7 | 1.40 | 23.6 | 34.7 | 1.47 |
+
+The ratio falls with size because the wiring grows far more slowly than the devices. From
+`lat` to `lat_8x` the wiring on each output doubles while the schematic's C of each output
+grows 5.5 times, and gm - g0 stays within 2.2 % of the schematic's at every size (T5).
+
+| cell | wiring on Q, fF (T1) | of it to QB, fF (T1) | C of Q, schematic, fF (T5) | C of Q, extracted, fF (T5) | gm - g0, schematic, uS (T5) | gm - g0, extracted, uS (T5) |
+|---|---|---|---|---|---|---|
+| `lat` | 3.59 | 1.53 | 7.05 | 12.51 | 96.9 | 95.0 |
+| `lat_2x` | 4.08 | 1.66 | 11.46 | 17.87 | 193.2 | 189.6 |
+| `lat_4x` | 5.08 | 1.89 | 20.66 | 29.63 | 411.1 | 403.1 |
+| `lat_8x` | 7.05 | 2.36 | 38.45 | 55.46 | 854.6 | 836.3 |
+
+QB carries the same wiring as Q within 0.01 fF at every size.
+
+### Where the factor of 2.1 comes from
+
+On `lat` as drawn in R11, which read 2.06 at tt and 2.14 at ss, the wiring capacitance of Q and
+QB accounts for 84 to 92 % of the difference. Deleted, it brings the extracted latch to within
+5 ps of the schematic at tt. The rest is the wire resistance, and the drain junctions that the
+schematic lacks, since megro's SPICE gives no ad, as, pd or ps. With them added the schematic
+equals the extracted netlist with its wiring deleted, to 0.01 ps at every corner.
+
+| netlist of `lat` drawn as in R11 | tt, ps | ss, ps | ff, ps |
+|---|---|---|---|
+| schematic (T3) | 59.0 | 148.7 | 27.0 |
+| schematic with ad, as, pd and ps (T4) | 61.9 | 158.0 | 28.1 |
+| extracted with capacitance alone, `"c"` (T3) | 117.4 | 313.9 | 52.0 |
+| extracted with resistance, `"rc"` (T3) | 121.5 | 318.5 | 55.6 |
+| `"rc"`, every wiring capacitor deleted (T4) | 64.0 | 160.3 | 30.0 |
+| `"rc"`, every wiring resistor at 1 mOhm (T4) | 117.4 | 313.9 | 52.0 |
+| `"rc"`, wiring capacitors deleted and resistors at 1 mOhm (T4) | 61.9 | 158.0 | 28.1 |
+| `"rc"`, ad, as, pd and ps at 0 (T4) | 118.4 | 308.9 | 54.5 |
+| `"rc"`, the capacitors between Q and QB deleted (T4) | 85.9 | 220.6 | 39.8 |
+| `"rc"`, each capacitor between Q and QB moved to VSS on both sides (T4) | 103.7 | 269.5 | 47.7 |
+| `"rc"`, the capacitors from Q and QB to VDD, VSS, SQ and SQB deleted (T4) | 99.6 | 258.2 | 45.9 |
+| `"rc"`, the capacitors that touch neither Q nor QB deleted (T4) | 121.5 | 318.5 | 55.6 |
+
+The largest part is the 1.66 fF between Q and QB, which carries 57 % of the difference at tt,
+half of it because a capacitor between the outputs counts twice in the difference that
+regenerates. The 2.0 fF from each output to VDD, VSS, SQ and SQB carries another 35 %.
+The capacitance among the source nets plays no part in this bench, whose sources are on VSS.
+On the present drawing (T1) deleting the wiring capacitors gives the same 64.0 ps at tt, and
+deleting those between Q and QB gives 86.0 ps (T4). On the drawing of R11, T6 splits the
+1.66 fF as follows:
+- 0.52 fF between the four metal 3 tracks. The two gate tracks, 0.3 um apart over the whole
+  channel, gave 0.17 fF, and each drain track 0.13 fF to the other net's gate track.
+- 0.54 fF between the cross-coupling lines and the gate buses of the other net beside them in
+  the channel, all at the least metal 2 spacing.
+- 0.20 fF where a metal 3 track crosses metal 2 of the other net.
+- 0.39 fF between each device's gate, its poly and bus, and its own drain strips, and 0.02 fF
+  between the two halves' drain buses.
+
+### What the drawing can change
+
+Of the 1.66 fF, the tracks and lines that megro places make 1.25 fF, and the devices' own
+strips and gate bars the rest. Both already stand at the least spacings, and of the drawings
+in T7 only one helps. Each cross-coupling line now lies beside one of its own gate buses (X1
+beside P2's, X2 beside N1's) and is joined to it in metal 2, so that each gate track crosses
+only the other line instead of the whole channel. Q to QB falls from 1.66 to 1.53 fF and tau by 2.1 to
+2.3 % on `lat` (121.5, 318.5 and 55.6 ps in T3 against 118.9, 311.3 and 54.5 ps in T1), and by
+0.4 to 1.6 % on the wider latches. The imbalance moves from 0.249 to -0.110 mV at tt and from
+0.293 to -0.081 mV at ss. This is the present drawing, which every latch cell of T1 carries.
+
+| drawing of `megro::xlatch` (T7) | `lat` tt, ps | `lat` ss, ps | `lat` ff, ps |
+|---|---|---|---|
+| gate tracks over the whole channel, as in R11 | 121.5 | 318.5 | 55.6 |
+| the same with the channel's buses 0.14 um further apart | 122.4 | 320.9 | 56.0 |
+| the same with the channel's buses 0.28 um further apart | 124.1 | 325.6 | 56.8 |
+| each line joined to its near gate bus (present) | 118.9 | 311.3 | 54.5 |
+| the present with the drain tracks 1.575 um off the axis | 118.5 | 310.3 | 54.3 |
+| the present with the drain tracks 2.205 um off the axis | 119.3 | 312.5 | 54.6 |
+| the present with the gate tracks 0.63 um off the axis | 118.6 | 310.5 | 54.4 |
+
+Spreading the channel lengthens the tracks by more than it saves between the lines, and the
+placements of the tracks move tau by less than 0.4 % beyond the present drawing, as in R14.
+The factor of 2 is therefore a property of a latch this small and not a fault of its drawing.
+If you size a latch for `megro::xlatch`, count about 3.6 fF of wiring on each output at the
+study's sizes, 1.5 fF of it to the other output, which counts twice. That and the drain
+junctions take C from 7.05 to 12.51 fF, and at eight times the widths from 38.45 to 55.46 fF.
+
+`dtcomp` places the same generator's latch, so its latch carries the new gate tracks as well,
+and T8 passes drc and lvs on both blocks. The figures of *dtcomp* were taken with the earlier
+gate tracks. `dtcomp`'s delay at ss sees the same wiring, and the layout of the block must be
+judged with it.
 
 The first layout of `lat` (R13) ran the source buses of both rows between them, beside the
 cross-coupling lines, and all four metal 3 tracks over the whole cell. It read 155, 412 and
