@@ -1,14 +1,117 @@
-# dtcomp: layout and extracted figures
+# dtcomp datasheet
 
 `dtcomp` is the tail-limited double-tail comparator, and `dtcomp_conv` its reference with the
 conventional tail. `megro::block dtcomp -tail limited` and `-tail conventional` draw both from
 `sizing/sizes.json` by one code path, so the two layouts differ only in the tail. You build
 them with `make gds BLOCK=dtcomp` and judge them with `signoff run signoff/dtcomp.toml`, which
-extracts both layouts and runs every row of the specification on the extracted netlists.
+extracts both layouts and runs every row of the specification on the extracted netlists. The
+rows that the extracted block misses stand in `signoff/pending` with their figures.
+
+![dtcomp layout](dtcomp_layout.png)
+
+The picture is drawn by `make picture BLOCK=dtcomp` (`views/picture.py`) from the GDS that
+`make gds BLOCK=dtcomp` writes.
+
+## Pins
+
+| pin | edge | layer | function |
+|---|---|---|---|
+| VDD | left, on the n-tap ring | metal 1 | supply, 1.2 V nominal |
+| VSS | left, on the p-tap ring | metal 1 | ground |
+| CLK | bottom | metal 4 | high evaluates, low resets |
+| INP, INN | top | metal 4 | inputs at Vcm = 0.6 V |
+| OUTP, OUTN | bottom | metal 4 | low in reset, the winning side rises |
+
+The inner nets O1P, O1M, CS, CLKB, CLKD, LP, LM, SP, SM and (in `dtcomp`) T are labelled in
+the top cell, so that a testbench can probe them.
+
+## Schematic against extracted
+
+The schematic figures are run K1 (`signoff sim signoff/dtcomp.toml tran --schematic` and
+`offset --schematic --samples 40` on commit 9d46698, after the sizing study's run S4). The
+extracted figures are run L8 (`signoff run signoff/dtcomp.toml` on commit 0e1c76c, 8 cores).
+
+| figure | tt, sch. | tt, ext. | ratio | ss, sch. | ss, ext. | ratio | ff, sch. | ff, ext. | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| delay, ns | 1.363 | 2.598 | 1.91 | 2.482 | none | | 0.816 | 1.506 | 1.85 |
+| energy, fJ | 263.5 | 452.8 | 1.72 | 209.6 | none | | 315.8 | 551.2 | 1.75 |
+| saving, % | 32.7 | 23.6 | 0.72 | 26.5 | none | | 39.1 | 28.2 | 0.72 |
+| energy model ratio | 0.696 | 0.583 | 0.84 | 0.588 | none | | 0.762 | 0.657 | 0.86 |
+| offset sigma, 40 samples, mV | 1.874 | 2.408 | 1.28 | 1.915 | 2.448 | 1.28 | 1.836 | 2.372 | 1.29 |
+| offset mean, mV | 0.21 | 0.28 | | 0.21 | 0.27 | | 0.20 | 0.29 | |
+| offset agreement, worst sample, mV | 0.2 | 0.2 | | 0.2 | 1.8 | | 0.2 | 0.2 | |
+
+The limits are 3 ns, 200 fJ, 15 %, 0.7 to 1.4, 3 mV and 0.5 mV. At ss the extracted block's
+first period is still undecided when the testbench samples it (0.47 V of the 0.54 V needed), so
+the tran testbench prints nothing there. Rerun with the testbench's check of wrong periods
+left out (run L9, ngspice on a copy of L8's ss deck), the ss figures read a delay of 4.93 ns
+(the first period, which crosses VDD/2 after the sample), an energy of 355.3 fJ, a saving of
+17.0 % and an energy model ratio of 0.412.
+
+The extracted block is about 1.9 times as slow as its schematic and takes 1.7 times its
+energy. Run L7 below traces both to the wiring on O1, CS and the latch's nodes. At ss the O1
+resets also fall behind: O1 still stands at 0.83 V a nanosecond into reset, so the latch
+starts each evaluation 15 to 29 mV apart (run D3 of the tran testbench's split, below). This
+memory is what the ramp and the bisection of the offset testbench disagree on at ss.
+
+## The split delay
+
+The tran testbench splits each period's delay where |V(LP) - V(LM)| last rises through
+dV0 = 20 mV, the study's dV0 at tt. `t_dv0_ns` runs from CLK's edge to that instant and
+`t_regen_ns` from there to the outputs' VDD/2, each the slowest of the nine periods.
+
+| corner | run | t_dv0, ns | t_regen, ns | delay, ns |
+|---|---|---|---|---|
+| tt | K1, schematic | 0.993 | 0.382 | 1.363 |
+| tt | L8, extracted | 1.815 | 0.819 | 2.598 |
+| tt | ratio | 1.83 | 2.14 | 1.91 |
+| ss | K1, schematic | 1.869 | 0.639 | 2.482 |
+| ss | D3, extracted, periods 2 to 9 with Vid < 0 | 2.967 | 1.401 | 4.365 |
+| ss | ratio | 1.59 | 2.19 | 1.76 |
+| ff | K1, schematic | 0.566 | 0.256 | 0.816 |
+| ff | L8, extracted | 1.030 | 0.489 | 1.506 |
+| ff | ratio | 1.82 | 1.91 | 1.85 |
+
+The regeneration's ratio, 1.9 to 2.2, is that of the latch alone (*megro library cells*,
+Latches: 2.01 at tt and 2.09 at ss for `lat`, falling to 1.41 and 1.40 for a latch eight times
+as wide). Run D3 reran the ss deck of an extracted run on the layout before the latch's last
+drawing change (commit 7845234), by ngspice with the testbench's check of wrong periods left
+out. In its periods with Vid > 0 the latch already stands more than dV0 apart at the start of
+evaluation, so only the periods with Vid < 0 give a clean split.
+
+## End level of O1
+
+| corner | run | O1 at the end of evaluation, V | VDD - abs(Vthp), V | margin, mV |
+|---|---|---|---|---|
+| tt | K1, schematic | 0.907 | 0.932 | -25.4 |
+| tt | L8, extracted | 0.925 | 0.932 | -6.8 |
+| ss | K1, schematic | 0.800 | 0.805 | -5.9 |
+| ss | L9, extracted | 0.767 | 0.805 | -38.5 |
+| ff | K1, schematic | 0.995 | 1.034 | -38.7 |
+| ff | L8, extracted | 1.018 | 1.034 | -15.8 |
+
+O1 stops below VDD - abs(Vthp) at every corner, so the limiters' saving model, which takes
+O1 to that level, over-counts the charge the limiters remove (*Sizing study*, Energy model and
+Energy by node).
+
+## Capacitance balance
+
+Run K3 (`signoff sim signoff/dtcomp.toml balance`, on the layout of L8) holds O1P, O1M, LP and
+LM at VDD/2 with the block in evaluation and reads each net's capacitance by a 1 MHz AC source:
+
+| corner | O1P, fF | O1M, fF | O1P - O1M, % | LP, fF | LM, fF | LP - LM, % |
+|---|---|---|---|---|---|---|
+| tt | 84.03 | 84.09 | -0.065 | 32.27 | 32.40 | -0.39 |
+| ss | 83.49 | 83.54 | -0.064 | 13.45 | 13.42 | 0.24 |
+| ff | 84.31 | 84.37 | -0.066 | 25.14 | 25.17 | -0.11 |
+
+Both pairs stay within the layout's aim of 0.5 %. As a second method, the extracted netlist's
+wiring capacitors sum to 37.20 fF on O1P and 37.23 fF on O1M, a difference of -0.04 fF against
+the -0.055 fF that the AC source reads at tt.
 
 ## Floorplan
 
-The block's bounding box is 597.76 um2 (signoff's figure `dtcomp.area_um2`, run L3). The p devices stand
+The block's bounding box is 597.76 um2 (signoff's figure `dtcomp.area_um2`, runs L3 and L8). The p devices stand
 in one n-well with one n-tap ring, above the n devices in one p-tap ring. From the top:
 
 | part | cell | placed |
@@ -42,28 +145,13 @@ Four placements were drawn before the area row was met:
 | P3 | the n devices beside the latch | 630.45 |
 | P4, commit efa3fab | the tracks between the two rings, lanes 0.34 um wide | 597.76 |
 
-## Figures after extraction
+## Where the extracted block loses
 
-Run L3 (`signoff run signoff/dtcomp.toml` on the working tree of commit dc15a1f, 8 cores):
-
-| row | tt | ss | ff | limit | schematic |
-|---|---|---|---|---|---|
-| offset sigma, 40 samples, mV | 2.41 | 2.45 | 2.37 | 3 | 1.88, 1.91, 1.83 |
-| offset mean, mV | 0.28 | 0.28 | 0.29 | | |
-| offset agreement, worst sample, mV | 0.2 | 1.8 | 0.2 | 0.5 | 0.2 |
-| delay, ns | 2.61 | none | 1.51 | 3 | 1.36, 2.47, 0.81 |
-| energy, fJ | 453 | none | 552 | 200 | 262, 209, 315 |
-| saving, % | 23.6 | none | 28.2 | 15 | 32.7, 26.4, 39.1 |
-| energy model ratio | 0.583 | none | 0.657 | 0.7 to 1.4 | 0.696, 0.588, 0.762 |
-| area, um2 | | 597.76 | | 600 | |
-
-At ss the first period is still undecided at the end of evaluation (0.47 V of the 0.54 V that
-the testbench needs), so the tran testbench prints no figure there, and the late decisions
-carry into the next period, so that 21 of the 40 ss samples of the offset testbench disagree
-by more than 0.5 mV. The cause is the capacitance on O1. Extraction puts 37.2 fF of wiring on
-O1P and on O1M, 16.2 fF of each to CS between the input pair's 14.08 um drain and source
-strips, and the tran testbench reads 72.9 fF on O1 at tt against 47.9 to 53.6 fF on the
-schematic. The rows missed after extraction stand in `signoff/pending` with these figures.
+The first extracted run of the present placement, L3 (`signoff run signoff/dtcomp.toml` on the
+working tree of commit dc15a1f, before the latch's last drawing change), read the figures of L8
+to within 0.5 %. Extraction puts 37.2 fF of wiring on O1P and on O1M, 16.2 fF of each to CS
+between the input pair's 14.08 um drain and source strips, and 61.7 fF on CS, and the tran
+testbench reads 72.9 fF on O1 at tt against 47.9 to 53.6 fF on the schematic.
 
 Run L7 reran the ss tran deck of L3 in ngspice with chosen wiring capacitors (the `C` lines of
 the extracted netlists) deleted, the devices kept as extracted:
@@ -108,6 +196,7 @@ read no figure at tt, where the block reads 23.6 %.
 | L6: `signoff sim signoff/dtcomp.toml offset --corner ss --samples 2 -j 1`, extraction included, under `taskset -c 7` | 1 | 10.0 s |
 | L5: `signoff run signoff/dtcomp.toml` with its four fault entries, commit dc15a1f, under `taskset -c 0,1` | 2 | 496 s |
 | L3: the same on 8 cores shared with other runs | 8 | 215 s |
+| L8: the same on commit 0e1c76c, with the tran testbench's split, 8 cores shared with other runs | 8 | 269 s |
 | C5: `.ci/run` on a clean clone of commit 442e792, empty HOME, under `taskset -c 0,1`, while a sizing study ran on the other six cores | 2 | 1265 s |
 | of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 357 s |
 | of which its four fault entries | 2 | 170 s |
