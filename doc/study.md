@@ -37,8 +37,9 @@ none of five attempts does either, the pair sized to its limit with no margin in
 attempts). The energy row is recorded out of reach on `signoff/pending` with those figures.
 The study sizes the tail for the delay row instead.
 
-The pre-amp's energy grows with its gate area, because near VDD the pair is in triode and its
-channel charge joins O1, while the offset sigma falls with the square root of that area.
+The pre-amp's energy grows with its gate area, while the offset sigma falls with the square
+root of that area. The largest share of it is the input pair's charge against its n-well, its
+junctions and the body under its channel, 39 to 45 % of the pre-amp (*Energy by node*, run E1).
 Halving the energy at ff would take about a quarter of the gate, which doubles the sigma.
 
 All other rows that the schematic can judge are met at the chosen size, except the energy model
@@ -205,10 +206,9 @@ The largest part at every corner is the input pair's charge to its n-well: 76.0,
 83.3 fJ at tt, ss and ff, or 43, 45 and 39 % of the pre-amp. It holds the charge of the pair's
 drain and source junctions and the body charge under its channel, which the split does not
 tell apart. The pair's charge against its gates, where its channel charge shows, is only 8.7,
-6.2 and 10.8 fJ. This is a cause other than the one that *What the study found* gives, where
-the pre-amp's energy grows with the gate area because the pair's channel charge joins O1 in
-triode. The pair's size still sets its share, but the split puts that share on the n-well and
-not on the channel.
+6.2 and 10.8 fJ. The study's earlier account held that the pair's channel charge joins O1 in
+triode near VDD; the split puts the pair's share on the n-well instead, and *What the study
+found* now says so. The pair's size still sets that share.
 
 The charge that reaches O1 is 77.3, 58.6 and 96.5 fJ for both outputs together. Nearly all of
 it lands on the latch inputs' gates (39.4, 29.9 and 49.0 fJ) and on the limiters' gates (35.2,
