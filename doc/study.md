@@ -207,7 +207,7 @@ The largest part at every corner is the input pair's charge to its n-well: 76.0,
 drain and source junctions and the body charge under its channel, which the split does not
 tell apart. The pair's charge against its gates, where its channel charge shows, is only 8.7,
 6.2 and 10.8 fJ. The study's earlier account held that the pair's channel charge joins O1 in
-triode near VDD; the split puts the pair's share on the n-well instead, and *What the study
+triode near VDD. The split puts the pair's share on the n-well instead, and *What the study
 found* now says so. The pair's size still sets that share.
 
 The charge that reaches O1 is 77.3, 58.6 and 96.5 fJ for both outputs together. Nearly all of
