@@ -90,9 +90,10 @@ evaluation, so only the periods with Vid < 0 give a clean split.
 | ff | K1, schematic | 0.995 | 1.034 | -38.7 |
 | ff | L8, extracted | 1.018 | 1.034 | -15.8 |
 
-O1 stops below VDD - abs(Vthp) at every corner, so the limiters' saving model, which takes
-O1 to that level, over-counts the charge the limiters remove (*Sizing study*, Energy model and
-Energy by node).
+O1 stops below VDD - abs(Vthp) at every corner, because the limiters are in subthreshold by
+then and CLK falls before O1 gets there. On its own that would raise the energy model's ratio.
+What holds the ratio under 0.7 is the limiters' own charge, which `dtcomp_conv` never pays
+(*Sizing study*, Attempts on the energy model row).
 
 ## Capacitance balance
 

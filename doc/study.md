@@ -238,6 +238,91 @@ does (124.9, 91.2 and 154.6 fJ).
 | ss | 209.6 | 209.6 | 1.000 | 0.275 | 91.2 | 129.0 | 0.71 | 80.6 | 171.8 | 0.820 | no |
 | ff | 315.9 | 315.9 | 1.000 | 0.286 | 154.6 | 190.6 | 0.81 | 125.2 | 279.8 | 0.886 | no |
 
+## Attempts on the energy model row
+
+The limiters stop O1 a little short of VDD - |Vthp|, not beyond it. Sampled 0.1 ns before CLK
+falls in periods 2 to 9, O1P and O1M end 26, 8 and 39 mV under VDD - |Vthp| at tt, ss and ff on
+the schematic (run EM1), and 7, 41 and 16 mV under it after extraction (run EM2), where |Vthp| is
+the testbench's own `vthp_v`. By then the limiters are in subthreshold, so O1 creeps toward the
+stop at 9 to 27 mV/ns and CLK falls before it gets there. After extraction at ss, O1 is still
+rising at 69 mV/ns, because the wiring on O1 slows the whole evaluation. A lower stop removes more
+of the swing than eq. 5 assumes and would raise the ratio, so the end level is not what holds it
+under 0.7.
+
+The shortfall is the limiters' own charge. The testbench takes C(v) from a third `dtcomp` for eq.
+5 and eq. 6 alike, so the limiters' gates on O1 cancel in the difference, but `dtcomp_conv` has no
+limiters and never pays for them. The energy of `dtcomp` grows with the limiters' width by 7.2,
+5.9 and 8.3 fJ per um at tt, ss and ff, in a straight line within 0.4 fJ from 3.6 to 7 um (runs
+EM1, EM7 and EM9 to EM12), while C removed hardly moves. Extrapolated to limiters of no width, the
+ratio would read 0.99, 0.92 and 1.00. Most of this charge is drawn after CLK falls. When the O1
+resets pull the limiters' gates to ground, their channels and node T refill from VDD, and part of
+the charge passes EM5 into CS before EM5 turns off (run EM24). In the study's core the limited
+pre-amplifier draws 34, 26 and 44 fJ from VDD in the reset, while the conventional one returns 9,
+6 and 11 fJ (run EM22). With 4.0 um limiters the draw falls to 21, 15 and 26 fJ (run EM23).
+
+| run | change from the present sizes | netlist | model_ratio | energy, fJ | delay, ns | saving, % | O1 end less VDD - abs(Vthp), mV |
+|---|---|---|---|---|---|---|---|
+| EM1 | none | schematic | 0.696 / 0.588 / 0.762 | 263.5 / 209.6 / 315.8 | 1.36 / 2.48 / 0.82 | 32.7 / 26.5 / 39.1 | -26 / -8 / -39 |
+| EM2 | none | extracted | 0.583 / none / 0.657 | 453.0 / none / 551.5 | 2.61 / none / 1.51 | 23.6 / none / 28.2 | -7 / -41 / -16 |
+| EM4 | limiter L 0.4 um | schematic | 0.686 / 0.591 / 0.749 | 254.5 / 203.7 / 303.3 | 1.46 / 2.67 / 0.87 | 35.0 / 28.6 / 41.5 | -15 / -11 / -26 |
+| EM5 | limiter L 0.45 um | schematic | 0.677 / 0.590 / 0.737 | 249.4 / 200.1 / 296.5 | 1.57 / 2.87 / 0.93 | 36.3 / 29.8 / 42.8 | -11 / -17 / -18 |
+| EM6 | limiter L 0.5 um | schematic | 0.667 / 0.587 / 0.727 | 246.7 / 197.9 / 292.6 | 1.68 / 3.06 / 0.99 | 37.0 / 30.6 / 43.6 | -12 / -24 / -14 |
+| EM7 | limiter W 3.6 um | schematic | 0.840 / 0.751 / 0.876 | 238.9 / 189.5 / 287.7 | 1.64 / 2.99 / 0.98 | 39.0 / 33.5 / 44.5 | -50 / -58 / -56 |
+| EM12 | limiter W 4.0 um | schematic | 0.822 / 0.728 / 0.863 | 241.9 / 192.3 / 290.9 | 1.58 / 2.88 / 0.94 | 38.2 / 32.6 / 43.9 | -46 / -49 / -54 |
+| EM9 | limiter W 4.4 um | schematic | 0.805 / 0.708 / 0.850 | 244.8 / 194.8 / 294.0 | 1.53 / 2.79 / 0.91 | 37.5 / 31.7 / 43.3 | -43 / -41 / -52 |
+| EM10 | limiter W 4.8 um | schematic | 0.789 / 0.689 / 0.838 | 247.5 / 197.1 / 297.0 | 1.49 / 2.72 / 0.89 | 36.8 / 30.9 / 42.7 | -40 / -34 / -51 |
+| EM11 | limiter W 5.6 um | schematic | 0.754 / 0.651 / 0.810 | 253.4 / 201.8 / 303.9 | 1.43 / 2.61 / 0.85 | 35.3 / 29.2 / 41.4 | -34 / -23 / -46 |
+| EM8 | limiter W 14 um | schematic | 0.424 / 0.298 / 0.533 | 311.9 / 246.5 / 373.9 | 1.28 / 2.32 / 0.77 | 20.4 / 13.6 / 27.9 | +4 / +32 / -11 |
+| EM13 | O1 resets W 0.42 um | schematic | 0.770 / 0.648 / 0.826 | 267.2 / 213.6 / 318.9 | 1.35 / 2.46 / 0.81 | 34.6 / 28.0 / 40.8 | -25 / -7 / -39 |
+| EM14 | O1 resets W 2.0 um | schematic | 0.672 / 0.563 / 0.740 | 267.4 / 212.8 / 320.7 | 1.39 / 2.53 / 0.83 | 31.7 / 25.4 / 38.1 | -26 / -10 / -39 |
+| EM15 | latch inputs L 0.75 um | schematic | 0.728 / 0.627 / 0.785 | 281.2 / 222.8 / 338.1 | 1.49 / 2.69 / 0.89 | 33.1 / 27.5 / 39.0 | -34 / -29 / -45 |
+| EM17 | limiter W 4.0 um | extracted | 0.718 / none / 0.763 | 422.0 / none / 519.1 | 2.97 / none / 1.69 | 28.8 / none / 32.4 | -41 / -126 / -32 |
+| EM16 | limiter W 4.4 um | extracted | 0.701 / none / 0.748 | 425.6 / none / 523.8 | 2.88 / none / 1.65 | 28.2 / none / 31.8 | -35 / -108 / -29 |
+
+Each cell gives tt / ss / ff. The present limiters are 7 um wide (`tail_x`) and 0.35 um long.
+
+A longer limiter raises |Vthp| and the saving, but the saving that eq. 5 and 6 predict grows in
+about the same proportion, so the ratio stays at 0.59 at ss, and at 0.5 um the delay at ss passes
+3 ns. A narrower limiter lifts the ratio at every corner. At 4.0 and 4.4 um the schematic meets
+the row, with 0.728 and 0.708 at ss, while the delay at ss stays at 2.88 and 2.79 ns and the
+saving at 32.6 and 31.7 %. With 4.0 um limiters the schematic's offset rows hold, at a sigma of
+1.89, 1.93 and 1.83 mV, a worst agreement of 0.2 mV and 5.99 mV for |mean| + 3 sigma at ss (run
+EM18). The layout passes DRC and LVS at 592.45 um2 (run EM20), and at 593.16 um2 with 4.4 um (run
+EM21). Limiters twice as wide let O1 run past the stop at tt and ss, and the ratio falls to 0.30 at
+ss with a saving of 13.6 %. Narrower O1 resets raise the ratio to 0.65 at ss, mostly because the
+conventional block then spends 12 to 20 fJ more, which saves nothing in `dtcomp`. Longer latch
+inputs put more gate on O1 and reach 0.63 at ss, at a cost of 13 to 22 fJ and 0.21 ns at ss.
+
+After extraction the narrower limiters bring tt and ff into the range, at 0.718 and 0.763 with 4.0
+um and 0.701 and 0.748 with 4.4 um (runs EM17 and EM16). At ss the testbench prints nothing, as it
+does for the present block, because the evaluation there is too slow already and narrower limiters
+slow it further. With 4.0 um limiters no period at ss reaches the 0.54 V that the testbench needs
+by the end of evaluation (0.16 to 0.33 V, and -0.03 V in the first period). In 7 of the 40 offset
+samples at ss the slow ramp never flips, so they print no offset, and the other 33 give a sigma of
+3.14 mV (run EM19). At tt the delay grows from 2.61 to 2.97 ns. No attempt therefore meets the row
+at all three corners after extraction, and the row stays out of reach with these attempts as its
+record. The limiters' width is the size that moves the ratio, and it must be traded against the
+delay at ss, which the extracted block has to win back first (*dtcomp datasheet*, section
+*Where the extracted block loses*).
+
+### Runs
+
+Runs EM1 and EM2 were made on a clone of commit 9d46698 as committed. Every other run was made on
+the same clone with the limiters' width as a size of its own, `lim_w`, read by `sizing/core.py`,
+`xschem/make_schematics.py` and `megro::block`. At 7 um it gives the present schematics and
+layout, and run EM3 repeats EM1 to the last digit. The tran testbench's limiter copy takes the
+limiters' L, so that `vthp_v` belongs to the limiters that are drawn.
+
+| run | what |
+|---|---|
+| EM1, EM3 to EM15 | the attempt's sizes in `sizing/sizes.json`, `python3 xschem/make_schematics.py`, `make netlist`, then `signoff sim signoff/dtcomp.toml tran --schematic -j 3` |
+| EM2, EM16, EM17 | the same, then `make gds BLOCK=dtcomp` and `signoff sim signoff/dtcomp.toml tran -j 3` |
+| O1 levels | each run's deck (`spec/tran/CORNER_vid_0.001/run.sp`) copied with `meas tran ... find v(xlim.o1p) at=...` for O1P and O1M, 0.1 ns before each falling CLK edge, and rerun in ngspice |
+| EM18, EM19 | `signoff sim signoff/dtcomp.toml offset --schematic -j 3` with 4.0 um limiters, and the same on the extracted block |
+| EM20, EM21 | `signoff run signoff/dtcomp.toml --only drc,lvs` with 4.0 and 4.4 um limiters |
+| EM22, EM23 | the study's core tran deck (`core.tran_deck`) at tt, ss and ff with each supply pin integrated over the first nanosecond after CLK falls, the rest of the reset and the evaluation, at the present sizes and with 4.0 um limiters |
+| EM24 | the same deck at the present sizes with 0 V sources in series with EM5's drain, the input pair's drains and the O1 resets |
+
 ## Delay model
 
 The double-tail analysis puts t0 = 2 Vthn C_Lout / I_tail2, for a latch with its own clocked
