@@ -14,7 +14,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 |---|---|---|
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `block`, `gds` built |
 | library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm`, `lat`, `lat_2x`, `lat_4x`, `lat_8x` | `blocks/megro.tcl` (`pair_p`, its one-row fold `pair_p_row` that dtcomp places, and `lat` at the sizes of `sizing/sizes.json`, the wider latches at 2, 4 and 8 times its widths), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
-| benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latch's time constant and imbalance |
+| benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latches' time constants and imbalance, and dtcomp's capacitance balance (`balance.sp`: O1P against O1M, LP against LM) |
 | sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
 | `dtcomp`, `dtcomp_conv` | `blocks/dtcomp.tcl` (layout), `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | laid out by `make gds BLOCK=dtcomp` into `build/mag/` and judged after extraction by `signoff run signoff/dtcomp.toml`, with the open rows in `signoff/pending` |
@@ -371,7 +371,9 @@ in its top cell for the bench to reach them (`megro::block` does). The measures 
 | `make lvs` | `signoff run signoff/megro.toml --only drc,lvs`, then the same for `signoff/dtcomp.toml`, stopping at the first failure; `CONFIG=NAME` or `BLOCK=NAME` runs one |
 | `make pex` | `signoff extract` on `signoff/megro.toml`, then on `signoff/dtcomp.toml`, stopping at the first failure; `CONFIG=NAME` or `BLOCK=NAME` runs one |
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
-| `make sizing` | the whole sizing study, 280 s on 8 cores (run S3 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
+| `make energy` | the energy by node of the study's core at tt, ss and ff (*Sizing study*, Energy by node): prints its tables and writes `build/sizing/energy/energy.json` |
+| `make picture BLOCK=dtcomp` | draws `doc/BLOCK_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE` must have the klayout module) |
+| `make sizing` | the whole sizing study, 305 s on 8 cores (run S4 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
 | `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
 | `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |
