@@ -79,6 +79,29 @@ drawing change (commit 7845234), by ngspice with the testbench's check of wrong 
 out. In its periods with Vid > 0 the latch already stands more than dV0 apart at the start of
 evaluation, so only the periods with Vid < 0 give a clean split.
 
+## The latch's time constant
+
+The latch's regeneration time constant, schematic against extracted, from the latch bench of
+*megro library cells* (Latches, runs LT1 and LT2), for `lat` at the study's widths and for
+latches drawn by `megro::xlatch` at two, four and eight times them:
+
+| cell | tt, sch., ps | tt, ext., ps | ratio | ss, sch., ps | ss, ext., ps | ratio | ff, sch., ps | ff, ext., ps | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| `lat` (the block's) | 59.0 | 118.9 | 2.01 | 148.7 | 311.3 | 2.09 | 27.0 | 54.5 | 2.01 |
+| `lat_2x` | 51.8 | 87.1 | 1.68 | 113.8 | 197.8 | 1.74 | 27.2 | 45.8 | 1.68 |
+| `lat_4x` | 46.3 | 68.7 | 1.49 | 95.0 | 142.7 | 1.50 | 24.6 | 37.2 | 1.51 |
+| `lat_8x` | 42.9 | 60.6 | 1.41 | 86.4 | 120.7 | 1.40 | 23.6 | 34.7 | 1.47 |
+
+The 2.1x of `lat` is the wiring capacitance on Q and QB. With every wiring capacitor deleted
+from its extracted netlist, its tau comes within 5 % of the schematic's with the drains'
+junctions added. Of the gap, the 1.66 fF between Q and QB carries 57 % at tt (a capacitor
+between the two outputs counts twice in their difference), and the 2.0 fF from each output to
+VDD, VSS and the latch's sources another 35 %. The wiring on each output only doubles from `lat`
+to `lat_8x` while the devices' own capacitance grows 5.5 times, so the ratio falls with the
+latch's size. `megro::xlatch` now joins each cross-coupling line to the gate bus beside it in
+metal 2, which took the coupling between Q and QB from 1.66 to 1.53 fF and 2 % off `lat`'s tau.
+The rest lies at the rules' least spacing, and wider channels made the tau worse.
+
 ## End level of O1
 
 | corner | run | O1 at the end of evaluation, V | VDD - abs(Vthp), V | margin, mV |

@@ -192,9 +192,9 @@ of the *Sizing study*), the sigmas read 0.85 and 0.84, inside the 0.7 .. 1.4 tha
 | cell | n device, finger W x L, um | p device, finger W x L, um | dummies | ring | area, um2 |
 |---|---|---|---|---|---|
 | `lat` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 1 | ptap 0.5 | 48.8 (R11) |
-| `lat_2x` | nfet_01v8_lvt, 1 x 0.15 | pfet_01v8_lvt, 0.84 x 0.35 | 1 | ptap 0.5 | 54.6 (T1) |
-| `lat_4x` | nfet_01v8_lvt, 2 x 0.15 | pfet_01v8_lvt, 1.68 x 0.35 | 1 | ptap 0.5 | 66.1 (T1) |
-| `lat_8x` | nfet_01v8_lvt, 4 x 0.15 | pfet_01v8_lvt, 3.36 x 0.35 | 1 | ptap 0.5 | 89.2 (T1) |
+| `lat_2x` | nfet_01v8_lvt, 1 x 0.15 | pfet_01v8_lvt, 0.84 x 0.35 | 1 | ptap 0.5 | 54.6 (LT1) |
+| `lat_4x` | nfet_01v8_lvt, 2 x 0.15 | pfet_01v8_lvt, 1.68 x 0.35 | 1 | ptap 0.5 | 66.1 (LT1) |
+| `lat_8x` | nfet_01v8_lvt, 4 x 0.15 | pfet_01v8_lvt, 3.36 x 0.35 | 1 | ptap 0.5 | 89.2 (LT1) |
 | `xlatch_nodum` | nfet_01v8_lvt, 0.5 x 0.15 | pfet_01v8_lvt, 0.42 x 0.35 | 0 | ptap 0.29 | 33.7 (R11) |
 | `xlatch_min_3dum` | nfet_01v8, 0.42 x 0.15 | pfet_01v8, 0.42 x 0.15 | 3 | ptap 0.29 | 67.9 (R11) |
 | `xlatch_odd` | nfet_01v8_lvt, 0.425 x 0.155 | pfet_01v8_lvt, 1.005 x 0.355 | 1 | ptap 0.295 | 46.4 (R11) |
@@ -204,47 +204,47 @@ of the *Sizing study*), the sigmas read 0.85 and 0.84, inside the 0.7 .. 1.4 tha
 `lat` is drawn at the sizing study's latch devices (two fingers a device). `lat_2x`, `lat_4x`
 and `lat_8x` are the same latch at two, four and eight times its widths, with the same lengths,
 and show how the extracted time constant departs from the schematic's with size. All nine pass
-drc, lvs and pex in T1. The benches and the derivation of the limits of `lat_tau` and `lat_sys`
+drc, lvs and pex in LT1. The benches and the derivation of the limits of `lat_tau` and `lat_sys`
 are in the *Sizing study* (latch limits). The wider latches are in no block, so their rows hold
-each of them to its T1 figure at ss with the margin that `lat_tau` has there (2.8 %), and a
+each of them to its LT1 figure at ss with the margin that `lat_tau` has there (2.8 %), and a
 drawing change that slows one of them shows.
 
 Runs named here:
-- **T1**: `signoff run signoff/megro.toml -j 3` on the working tree with the three wider
+- **LT1**: `signoff run signoff/megro.toml -j 3` on the working tree with the three wider
   latches, their rows and the present gate tracks: `SIGNOFF PASS megro`, 25 cells in drc, lvs
   and pex, spec 19 of 19 items in 305 s.
-- **T2**: `signoff sim signoff/megro.toml latch --schematic -j 3`, same tree, with its output
+- **LT2**: `signoff sim signoff/megro.toml latch --schematic -j 3`, same tree, with its output
   in a scratch folder.
-- **T3**: `signoff sim CONFIG latch -j 3` and the same with `--schematic`, where CONFIG is a copy
+- **LT3**: `signoff sim CONFIG latch -j 3` and the same with `--schematic`, where CONFIG is a copy
   of `signoff/megro.toml` that lists the four latches drawn with the gate tracks of R11, once
   with `parasitics = "rc"` and once with `"c"`.
-- **T4**: the deck of each corner of T3, and of T1, rerun by ngspice on that run's extracted
+- **LT4**: the deck of each corner of LT3, and of LT1, rerun by ngspice on that run's extracted
   netlists with chosen wiring capacitors deleted, the wiring resistors set to 1 mOhm, or ad,
-  as, pd and ps set to 0; and the deck of T3's schematics with ad, as, pd and ps added as
+  as, pd and ps set to 0; and the deck of LT3's schematics with ad, as, pd and ps added as
   Magic extracts them (W x 0.145 um2 and W + 0.29 um a side of each finger).
-- **T5**: C and gm - g0 of each output, with the other output in opposite phase and the
-  bench's loads, at tt, by the AC method of the latch bench's test, on T2's schematics and
-  T1's netlists.
-- **T6**: Magic's extraction with capacitance alone of `lat` as drawn in R11, with every
+- **LT5**: C and gm - g0 of each output, with the other output in opposite phase and the
+  bench's loads, at tt, by the AC method of the latch bench's test, on LT2's schematics and
+  LT1's netlists.
+- **LT6**: Magic's extraction with capacitance alone of `lat` as drawn in R11, with every
   via2 replaced by metal 2 and metal 3, so that each track, line and bus is a node of its own.
-- **T7**: T3 on `megro::xlatch` drawings changed in a scratch copy.
-- **T8**: `signoff run CONFIG --only drc,lvs -j 3`, where CONFIG is a copy of
+- **LT7**: LT3 on `megro::xlatch` drawings changed in a scratch copy.
+- **LT8**: `signoff run CONFIG --only drc,lvs -j 3`, where CONFIG is a copy of
   `signoff/dtcomp.toml` that reads `dtcomp` and `dtcomp_conv` drawn with the present
   `megro::xlatch` into a scratch build: both cells pass.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `lat_tau`, ps (T1) | 320 | 118.9 | 311.3 | 54.5 |
-| `lat_2x_tau`, ps (T1) | 203 | 87.1 | 197.8 | 45.8 |
-| `lat_4x_tau`, ps (T1) | 147 | 68.7 | 142.7 | 37.2 |
-| `lat_8x_tau`, ps (T1) | 124 | 60.6 | 120.7 | 34.7 |
-| `lat_sys`, mV (T1) | +-0.61 | -0.110 | -0.081 | -0.125 |
+| `lat_tau`, ps (LT1) | 320 | 118.9 | 311.3 | 54.5 |
+| `lat_2x_tau`, ps (LT1) | 203 | 87.1 | 197.8 | 45.8 |
+| `lat_4x_tau`, ps (LT1) | 147 | 68.7 | 142.7 | 37.2 |
+| `lat_8x_tau`, ps (LT1) | 124 | 60.6 | 120.7 | 34.7 |
+| `lat_sys`, mV (LT1) | +-0.61 | -0.110 | -0.081 | -0.125 |
 
 ### Extracted against schematic
 
 The schematic is megro's SPICE of each cell, the one that lvs compares, run on the same deck.
 
-| cell | tt, schematic (T2) | tt, extracted (T1) | ratio | ss, schematic | ss, extracted | ratio | ff, schematic | ff, extracted | ratio |
+| cell | tt, schematic (LT2) | tt, extracted (LT1) | ratio | ss, schematic | ss, extracted | ratio | ff, schematic | ff, extracted | ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | `lat`, ps | 59.0 | 118.9 | 2.01 | 148.7 | 311.3 | 2.09 | 27.0 | 54.5 | 2.01 |
 | `lat_2x`, ps | 51.8 | 87.1 | 1.68 | 113.8 | 197.8 | 1.74 | 27.2 | 45.8 | 1.68 |
@@ -253,9 +253,9 @@ The schematic is megro's SPICE of each cell, the one that lvs compares, run on t
 
 The ratio falls with size because the wiring grows far more slowly than the devices. From
 `lat` to `lat_8x` the wiring on each output doubles while the schematic's C of each output
-grows 5.5 times, and gm - g0 stays within 2.2 % of the schematic's at every size (T5).
+grows 5.5 times, and gm - g0 stays within 2.2 % of the schematic's at every size (LT5).
 
-| cell | wiring on Q, fF (T1) | of it to QB, fF (T1) | C of Q, schematic, fF (T5) | C of Q, extracted, fF (T5) | gm - g0, schematic, uS (T5) | gm - g0, extracted, uS (T5) |
+| cell | wiring on Q, fF (LT1) | of it to QB, fF (LT1) | C of Q, schematic, fF (LT5) | C of Q, extracted, fF (LT5) | gm - g0, schematic, uS (LT5) | gm - g0, extracted, uS (LT5) |
 |---|---|---|---|---|---|---|
 | `lat` | 3.59 | 1.53 | 7.05 | 12.51 | 96.9 | 95.0 |
 | `lat_2x` | 4.08 | 1.66 | 11.46 | 17.87 | 193.2 | 189.6 |
@@ -274,25 +274,25 @@ equals the extracted netlist with its wiring deleted, to 0.01 ps at every corner
 
 | netlist of `lat` drawn as in R11 | tt, ps | ss, ps | ff, ps |
 |---|---|---|---|
-| schematic (T3) | 59.0 | 148.7 | 27.0 |
-| schematic with ad, as, pd and ps (T4) | 61.9 | 158.0 | 28.1 |
-| extracted with capacitance alone, `"c"` (T3) | 117.4 | 313.9 | 52.0 |
-| extracted with resistance, `"rc"` (T3) | 121.5 | 318.5 | 55.6 |
-| `"rc"`, every wiring capacitor deleted (T4) | 64.0 | 160.3 | 30.0 |
-| `"rc"`, every wiring resistor at 1 mOhm (T4) | 117.4 | 313.9 | 52.0 |
-| `"rc"`, wiring capacitors deleted and resistors at 1 mOhm (T4) | 61.9 | 158.0 | 28.1 |
-| `"rc"`, ad, as, pd and ps at 0 (T4) | 118.4 | 308.9 | 54.5 |
-| `"rc"`, the capacitors between Q and QB deleted (T4) | 85.9 | 220.6 | 39.8 |
-| `"rc"`, each capacitor between Q and QB moved to VSS on both sides (T4) | 103.7 | 269.5 | 47.7 |
-| `"rc"`, the capacitors from Q and QB to VDD, VSS, SQ and SQB deleted (T4) | 99.6 | 258.2 | 45.9 |
-| `"rc"`, the capacitors that touch neither Q nor QB deleted (T4) | 121.5 | 318.5 | 55.6 |
+| schematic (LT3) | 59.0 | 148.7 | 27.0 |
+| schematic with ad, as, pd and ps (LT4) | 61.9 | 158.0 | 28.1 |
+| extracted with capacitance alone, `"c"` (LT3) | 117.4 | 313.9 | 52.0 |
+| extracted with resistance, `"rc"` (LT3) | 121.5 | 318.5 | 55.6 |
+| `"rc"`, every wiring capacitor deleted (LT4) | 64.0 | 160.3 | 30.0 |
+| `"rc"`, every wiring resistor at 1 mOhm (LT4) | 117.4 | 313.9 | 52.0 |
+| `"rc"`, wiring capacitors deleted and resistors at 1 mOhm (LT4) | 61.9 | 158.0 | 28.1 |
+| `"rc"`, ad, as, pd and ps at 0 (LT4) | 118.4 | 308.9 | 54.5 |
+| `"rc"`, the capacitors between Q and QB deleted (LT4) | 85.9 | 220.6 | 39.8 |
+| `"rc"`, each capacitor between Q and QB moved to VSS on both sides (LT4) | 103.7 | 269.5 | 47.7 |
+| `"rc"`, the capacitors from Q and QB to VDD, VSS, SQ and SQB deleted (LT4) | 99.6 | 258.2 | 45.9 |
+| `"rc"`, the capacitors that touch neither Q nor QB deleted (LT4) | 121.5 | 318.5 | 55.6 |
 
 The largest part is the 1.66 fF between Q and QB, which carries 57 % of the difference at tt,
 half of it because a capacitor between the outputs counts twice in the difference that
 regenerates. The 2.0 fF from each output to VDD, VSS, SQ and SQB carries another 35 %.
 The capacitance among the source nets plays no part in this bench, whose sources are on VSS.
-On the present drawing (T1) deleting the wiring capacitors gives the same 64.0 ps at tt, and
-deleting those between Q and QB gives 86.0 ps (T4). On the drawing of R11, T6 splits the
+On the present drawing (LT1) deleting the wiring capacitors gives the same 64.0 ps at tt, and
+deleting those between Q and QB gives 86.0 ps (LT4). On the drawing of R11, LT6 splits the
 1.66 fF as follows:
 - 0.52 fF between the four metal 3 tracks. The two gate tracks, 0.3 um apart over the whole
   channel, gave 0.17 fF, and each drain track 0.13 fF to the other net's gate track.
@@ -306,14 +306,14 @@ deleting those between Q and QB gives 86.0 ps (T4). On the drawing of R11, T6 sp
 
 Of the 1.66 fF, the tracks and lines that megro places make 1.25 fF, and the devices' own
 strips and gate bars the rest. Both already stand at the least spacings, and of the drawings
-in T7 only one helps. Each cross-coupling line now lies beside one of its own gate buses (X1
+in LT7 only one helps. Each cross-coupling line now lies beside one of its own gate buses (X1
 beside P2's, X2 beside N1's) and is joined to it in metal 2, so that each gate track crosses
 only the other line instead of the whole channel. Q to QB falls from 1.66 to 1.53 fF and tau by 2.1 to
-2.3 % on `lat` (121.5, 318.5 and 55.6 ps in T3 against 118.9, 311.3 and 54.5 ps in T1), and by
+2.3 % on `lat` (121.5, 318.5 and 55.6 ps in LT3 against 118.9, 311.3 and 54.5 ps in LT1), and by
 0.4 to 1.6 % on the wider latches. The imbalance moves from 0.249 to -0.110 mV at tt and from
-0.293 to -0.081 mV at ss. This is the present drawing, which every latch cell of T1 carries.
+0.293 to -0.081 mV at ss. This is the present drawing, which every latch cell of LT1 carries.
 
-| drawing of `megro::xlatch` (T7) | `lat` tt, ps | `lat` ss, ps | `lat` ff, ps |
+| drawing of `megro::xlatch` (LT7) | `lat` tt, ps | `lat` ss, ps | `lat` ff, ps |
 |---|---|---|---|
 | gate tracks over the whole channel, as in R11 | 121.5 | 318.5 | 55.6 |
 | the same with the channel's buses 0.14 um further apart | 122.4 | 320.9 | 56.0 |
@@ -331,7 +331,7 @@ study's sizes, 1.5 fF of it to the other output, which counts twice. That and th
 junctions take C from 7.05 to 12.51 fF, and at eight times the widths from 38.45 to 55.46 fF.
 
 `dtcomp` places the same generator's latch, so its latch carries the new gate tracks as well,
-and T8 passes drc and lvs on both blocks. The figures of *dtcomp* were taken with the earlier
+and LT8 passes drc and lvs on both blocks. The figures of *dtcomp* were taken with the earlier
 gate tracks. `dtcomp`'s delay at ss sees the same wiring, and the layout of the block must be
 judged with it.
 
