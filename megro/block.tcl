@@ -297,10 +297,7 @@ proc megro::blockgeom::device_x {frames part} {
 proc megro::blockgeom::draw {cell tail parts} {
     variable placed {}
     variable row_gap
-    variable lane_in
     variable lane_o1
-    variable lane_t
-    variable lane_sq
     variable lane_w
     variable ring_width
     namespace upvar ::megro::rules ring_gap gap difftap_10 well_tap
@@ -444,12 +441,8 @@ proc megro::blockgeom::land {inst net x} {
 # The supplies, on metal 2 to the rings' sides, and every signal on metal 4 lanes, with
 # metal 3 tracks across
 proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
-    variable lane_in
-    variable lane_o1
-    variable lane_t
-    variable lane_sq
-    variable lane_w
-    variable ring_width
+    namespace upvar [namespace current] lane_in lane_in lane_o1 lane_o1 lane_t lane_t lane_sq lane_sq \
+        ring_width ring_width
     dict with t {}
     set well_tap $::megro::rules::difftap_10
     set n_side [expr {[lindex [dict get $n_ring inner] 2] + $ring_width / 2.0}]

@@ -82,13 +82,7 @@ proc megro::devicegeom::draw {dev w l count} {
         set half [expr {($pc + 2 * $::megro::rules::licon_8a) / 2.0}]
         set yc [expr {$w + $g_c}]
         megro::draw::rect poly [expr {$xc - $half}] [expr {$w + $bar_in}] [expr {$xc + $half}] [expr {$w + $bar_out}]
-        megro::draw::rect li [expr {$xc - $lipad_w / 2.0}] [expr {$yc - $pc / 2.0}] \
-            [expr {$xc + $lipad_w / 2.0}] [expr {$yc + $pc / 2.0}]
-        megro::draw::square pc $xc $yc $pc
-        megro::draw::square mcon $xc $yc $pc
-        megro::draw::rect m1 [expr {$xc - $v1 / 2.0}] [expr {$yc - $m1pad_h / 2.0}] \
-            [expr {$xc + $v1 / 2.0}] [expr {$yc + $m1pad_h / 2.0}]
-        megro::draw::square v1 $xc $yc $v1
+        megro::rows::gate_contact $geo $xc $yc
     }
     megro::rows::strips $geo $dev 0 $w $regions {DA below} 0 below
 

@@ -91,14 +91,21 @@ proc megro::rows::unit_gates {geo y0 y1 gates dummies sides {x0 0}} {
             set yc [expr {$y1 + $g_c}]
             megro::draw::rect poly $ux0 [expr {$y1 + $bar_in}] $ux1 [expr {$y1 + $bar_out}]
         }
-        megro::draw::rect li [expr {$xc - $lipad_w / 2.0}] [expr {$yc - $pc / 2.0}] \
-            [expr {$xc + $lipad_w / 2.0}] [expr {$yc + $pc / 2.0}]
-        megro::draw::square pc $xc $yc $pc
-        megro::draw::square mcon $xc $yc $pc
-        megro::draw::rect m1 [expr {$xc - $v1 / 2.0}] [expr {$yc - $m1pad_h / 2.0}] \
-            [expr {$xc + $v1 / 2.0}] [expr {$yc + $m1pad_h / 2.0}]
-        megro::draw::square v1 $xc $yc $v1
+        gate_contact $geo $xc $yc
     }
+}
+
+# A gate bar's contact at XC, YC: poly contact, li and metal 1 pads and a via1 to the metal 2
+# gate bus
+proc megro::rows::gate_contact {geo xc yc} {
+    dict with geo {}
+    megro::draw::rect li [expr {$xc - $lipad_w / 2.0}] [expr {$yc - $pc / 2.0}] \
+        [expr {$xc + $lipad_w / 2.0}] [expr {$yc + $pc / 2.0}]
+    megro::draw::square pc $xc $yc $pc
+    megro::draw::square mcon $xc $yc $pc
+    megro::draw::rect m1 [expr {$xc - $v1 / 2.0}] [expr {$yc - $m1pad_h / 2.0}] \
+        [expr {$xc + $v1 / 2.0}] [expr {$yc + $m1pad_h / 2.0}]
+    megro::draw::square v1 $xc $yc $v1
 }
 
 # The dummy fingers of each row end joined by a bar above the row, with a poly contact

@@ -73,26 +73,7 @@ repeat 9
   let split_conv = 0
   meas tran split_lim when latch_lim=$&dv0 rise=last from=$&edge to=$&crossed_lim
   meas tran split_conv when latch_conv=$&dv0 rise=last from=$&edge to=$&crossed_conv
-  if (split_lim gt edge) and (split_lim lt crossed_lim)
-    if split_lim - edge gt dv0_lim
-      let dv0_lim = split_lim - edge
-    end
-    if crossed_lim - split_lim gt regen_lim
-      let regen_lim = crossed_lim - split_lim
-    end
-  else
-    let unsplit_lim = unsplit_lim + 1
-  end
-  if (split_conv gt edge) and (split_conv lt crossed_conv)
-    if split_conv - edge gt dv0_conv
-      let dv0_conv = split_conv - edge
-    end
-    if crossed_conv - split_conv gt regen_conv
-      let regen_conv = crossed_conv - split_conv
-    end
-  else
-    let unsplit_conv = unsplit_conv + 1
-  end
+SPLIT_KEEPS
   let sign = -sign
   let sample = sample + period
 end
@@ -200,6 +181,20 @@ else
 end
 .endc"""
 
+# Keep each block's slowest parts, or count a period without a split
+SPLIT_KEEP = """  if (split_{run} gt edge) and (split_{run} lt crossed_{run})
+    if split_{run} - edge gt dv0_{run}
+      let dv0_{run} = split_{run} - edge
+    end
+    if crossed_{run} - split_{run} gt regen_{run}
+      let regen_{run} = crossed_{run} - split_{run}
+    end
+  else
+    let unsplit_{run} = unsplit_{run} + 1
+  end"""
+BLOCKS = (("lim", "", "dtcomp"), ("conv", "_conv", "dtcomp_conv"))
+MEASURES = MEASURES.replace("SPLIT_KEEPS", "\n".join(SPLIT_KEEP.format(run=run) for run, _, _ in BLOCKS))
+
 # Print each block's split, or say why there is none
 SPLIT_PRINT = """  if unsplit_{run} eq 0
     let value = dv0_{run} * 1e9
@@ -211,7 +206,7 @@ SPLIT_PRINT = """  if unsplit_{run} eq 0
   end"""
 MEASURES = MEASURES.replace("SPLIT_PRINTS", "\n".join(
     SPLIT_PRINT.format(run=run, suffix=suffix, cell=cell)
-    for run, suffix, cell in (("lim", "", "dtcomp"), ("conv", "_conv", "dtcomp_conv"))))
+    for run, suffix, cell in BLOCKS))
 
 # the limiter's copy for abs(Vthp): the study's W and current density, the limiters' L
 LIMITER_W_UM = 2.0

@@ -18,13 +18,6 @@ SWING_V = 0.27
 PINS = "vdd vss clk inp inn outp outn o1p o1m lp lm clkb vclk vpre vlat vout"
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    (tmp_path / "sky130A").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tmp_path
-
-
 def instances(lines):
     """The kit instances of a subcircuit, by device name, one entry a finger."""
     found = {}

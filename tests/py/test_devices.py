@@ -12,13 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from sizing import devices, spice  # noqa: E402
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    (tmp_path / "sky130A").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tmp_path
-
-
 def good_output(dev, shift=0.0, scale=1.0, cc=0.45):
     lines = []
     for l in devices.lengths(dev):

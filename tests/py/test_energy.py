@@ -17,13 +17,6 @@ RUNS = ROOT / "build" / "tests" / "energy"
 VDD = 1.2
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    (tmp_path / "sky130A").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tmp_path
-
-
 def measure_names(deck):
     return [line.split()[2] for line in deck.splitlines() if line.startswith("meas tran ")]
 
