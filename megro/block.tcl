@@ -2,10 +2,8 @@
 
 namespace eval megro::blockgeom {
     variable blocks {dtcomp {limited dtcomp conventional dtcomp_conv}}
-    variable ports {VDD VSS CLK INP INN OUTP OUTN}
-    variable ring_width 0.29
+    variable ring_width $::megro::rules::ring_min
     variable row_gap 0.45
-    variable device_gap 0.6
     # m4 lanes and the pads of the via stacks that land them on m2 buses
     variable lane_w 0.34
     variable pad 0.5
@@ -15,7 +13,6 @@ namespace eval megro::blockgeom {
     variable lane_t 4.1
     variable lane_sq 2.35
     variable placed {}
-    variable buses {}
 }
 
 proc megro::block {name args} {
@@ -233,9 +230,10 @@ proc megro::blockgeom::down {x y} {
 proc megro::blockgeom::up {x y} {
     variable lane_w
     set h [expr {$lane_w / 2.0}]
-    # metal 3 reaches 0.03 um past the via along x (via3.5)
-    set wide [expr {0.16 + 0.03}]
-    megro::draw::square v3 $x $y 0.32
+    # metal 3 reaches past the via along x (via3.5)
+    set v3 $::megro::rules::v3_size
+    set wide [expr {$v3 / 2.0 + $::megro::rules::v3_m3_extra}]
+    megro::draw::square v3 $x $y $v3
     megro::draw::rect m4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     megro::draw::rect m3 [expr {$x - $wide}] [expr {$y - $h}] [expr {$x + $wide}] [expr {$y + $h}]
 }
@@ -306,7 +304,7 @@ proc megro::blockgeom::draw {cell tail parts} {
     dict for {part spec} $parts {
         dict set frames $part [frame $part $spec]
     }
-    set space [expr {$lane_w + 0.3}]
+    set space [expr {$lane_w + $::megro::rules::m4_2}]
 
     # Column of the input pair, the tail and the limiters, each centred on the axis
     set cursor 0
@@ -395,7 +393,7 @@ proc megro::blockgeom::draw {cell tail parts} {
     place reset_n_left reset_n [dict get $parts reset_n] [expr {-$origin(clock)}] $reset_origin hv
 
     # The latch, kept from the ring's well by the n-well spacing, and the latch inputs
-    set latch_top [expr {$well_edge - 1.27}]
+    set latch_top [expr {$well_edge - $::megro::rules::nwell_2a}]
     lassign [dict get $frames latch box] x0 y0 x1 y1
     place latch latch [dict get $parts latch] 0 [expr {$latch_top - $y1}]
     set above [expr {min([lindex [box_of latch] 1], [lindex [box_of reset_n_right] 1] - 0.11)}]

@@ -63,8 +63,16 @@ namespace eval megro::rules {
     variable m3_2        0.30  ;# metal 3 spacing (met3.2)
     variable m3_4        0.065 ;# metal 3 enclosure of via2 (met3.4)
 
+    # via 3 and metal 4
+    variable via3_1      0.20  ;# via3 size (via3.1)
+    variable via3_4      0.06  ;# metal 3 enclosure of via3 (via3.4)
+    variable via3_5      0.09  ;# metal 3 enclosure of via3, one direction (via3.5)
+    variable m4_1        0.30  ;# metal 4 width (met4.1)
+    variable m4_2        0.30  ;# metal 4 spacing (met4.2)
+
     # n-well
     variable nwell_1     0.84  ;# n-well width (nwell.1)
+    variable nwell_2a    1.27  ;# n-well spacing (nwell.2a)
 
     # latch-up: diffusion to tap, as the kit's Magic rules grow it from the tap contacts
     variable lu_2        14.915 ;# n-diffusion to p-tap (LU.2), p-diffusion to n-tap (LU.3)
@@ -84,6 +92,10 @@ namespace eval megro::rules {
     variable v2_m2_extra [expr {$via2_4a - $via2_4}]
     # metal 3 around Magic's via2 (met3.4 less via2.4)
     variable v2_m3_encl [expr {$m3_4 - $via2_4}]
+    # a via3 as Magic draws it (cut and metal 3 enclosure)
+    variable v3_size    [expr {$via3_1 + 2 * $via3_4}]
+    # metal 3 past Magic's via3, in one direction (via3.5 less via3.4)
+    variable v3_m3_extra [expr {$via3_5 - $via3_4}]
     # least guard-ring width: a tap contact with its one-direction enclosure on both sides
     variable ring_min   [expr {$licon_1 + 2 * $licon_5c}]
     # a guard ring's inner edge past the box of what it surrounds
