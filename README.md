@@ -373,7 +373,7 @@ in its top cell for the bench to reach them (`megro::block` does). The measures 
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
 | `make energy` | the energy by node of the study's core at tt, ss and ff (*Sizing study*, Energy by node): prints its tables and writes `build/sizing/energy/energy.json` |
 | `make picture BLOCK=dtcomp` | draws `doc/BLOCK_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE` must have the klayout module) |
-| `make sizing` | the whole sizing study, 305 s on 8 cores (run S4 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
+| `make sizing` | the whole sizing study, 336 s on 8 cores (run S4 of *Sizing study*): rewrites `sizing/sizes.json` and the tables of `doc/study.md`, `JOBS` ngspice runs at a time (default: the cores) |
 | `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
 | `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |

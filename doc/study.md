@@ -17,10 +17,10 @@ every figure of the tables as S2 did, and so did a run of the older code on comm
 The tables come from run S4, whose commit and time their first line gives: the core's drain
 and source perimeters written with the gate edge, as Magic extracts a megro finger (pd = W +
 0.29 um in place of 0.29 um). S4 gave every size of S3, and moved the tran figures by at most
-0.6 % (the delay at ss from 2.469 to 2.482 ns, the energy at ff from 314.5 to 315.9 fJ). The
-working tree of S4 differed from its commit only in files that the study does not read (a fault
-patch, the tran testbench's generator and the Makefile). Figures in the text below that name
-an earlier run are that run's.
+0.6 % (the delay at ss from 2.469 to 2.482 ns, the energy at ff from 314.5 to 315.9 fJ). A
+first run of the same code on commit 2ffc660, with files that the study does not read changed
+in its tree, gave the same figures to the last digit. Figures in the text below that name an
+earlier run are that run's.
 
 CI does not run the whole study. `make sizing-check` runs its short form on the same stages
 (the threshold voltages at tt of the devices the core uses, Avt of the input device from 40
@@ -643,7 +643,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 2ffc660 with changes in 305 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
+Made by `make sizing` on commit ab8b5f3 in 336 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
