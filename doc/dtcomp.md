@@ -226,5 +226,11 @@ read no figure at tt, where the block reads 23.6 %.
 | of which its four fault entries | 2 | 170 s |
 | of which `make sizing-check` | 2 | 100 s |
 | of which the Python tests (662), two files at a time | 2 | 193 s |
+| C6: `.ci/run` on a clean clone of commit bca435f, empty HOME, under `taskset -c 0,1`, with the library's 25 cells, the balance bench and the split delay, while the Python tests ran on other cores for its first 5 minutes | 2 | 1354 s |
+| of which `signoff run signoff/megro.toml`, spec group | 2 | 404 s |
+| of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 345 s |
+| of which its four fault entries | 2 | 188 s |
+| of which `make sizing-check` | 2 | 108 s |
+| of which the Python tests (777), two files at a time | 2 | 286 s |
 
-One extracted offset sample takes 5.1 s on one core, within its 10 s, and CI takes 21 minutes on 2 cores, within its 45.
+One extracted offset sample takes 5.1 s on one core, within its 10 s, and CI takes 23 minutes on 2 cores (C6), within its 45.

@@ -348,8 +348,8 @@ the drain buses cross no source strip.
 ## Times
 
 `.ci/run` must end within 15 minutes on 2 cores until the extracted benches of `dtcomp` come
-in, and within 60 minutes (planned for 45) after. Since they came in, CI takes 1265 s on 2 cores
-(run C5 of *dtcomp*, Times). Since the sizes are committed in
+in, and within 60 minutes (planned for 45) after. Since they came in, CI takes 1265 to 1354 s on 2 cores
+(runs C5 and C6 of *dtcomp datasheet*, Times). Since the sizes are committed in
 `sizing/sizes.json`, CI runs the study's short form, `make sizing-check`, in place of the whole
 study, and the Pelgrom test takes Avt from the study's record. Runs named here:
 
