@@ -261,8 +261,8 @@ Round 2: the study's second round, the block floorplan and the CI budget
        on 2 cores (``taskset -c 0,1``), so that ``.ci/run`` is planned for 45 min
      - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
        layout faults, the time recorded with its run: one extracted offset sample at ss takes
-       5.1 s on one core (run L6 of *dtcomp*, Times), and the whole
-       sign-off with its faults 496 s on 2 cores (run L5 of *dtcomp*, Times)
+       5.1 s on one core (run L6 of *dtcomp datasheet*, Times), and the whole
+       sign-off with its faults 496 s on 2 cores (run L5 of *dtcomp datasheet*, Times)
      - done: L5, L6
    * - R2-2: a pair sized to 2.7 mV on 500 samples leaves no margin for the 40 samples of the
        offset row, whose sigma has an 11 % standard error, so a true 2.97 mV after extraction
@@ -284,7 +284,7 @@ Round 2: the study's second round, the block floorplan and the CI budget
        and if no placement fits, the area row is recorded out of reach with three placements
      - the first layout of dtcomp and dtcomp_conv, with its timed sign-off run and its three
        layout faults, the area row judged on it: 597.76 um2 on the drawn box in L3, after
-       placements of 770, 692.66 and 630.45 um2 (*dtcomp*, Floorplan)
+       placements of 770, 692.66 and 630.45 um2 (*dtcomp datasheet*, Floorplan)
      - done: L3
    * - R2-4: the delay derating lets the ss row miss. The extracted latch adds 0.58 ns at ss,
        taking 2.47 ns to 3.05 ns inside a 1.25 aim, and a derating of the whole delay by the

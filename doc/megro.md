@@ -331,9 +331,8 @@ study's sizes, 1.5 fF of it to the other output, which counts twice. That and th
 junctions take C from 7.05 to 12.51 fF, and at eight times the widths from 38.45 to 55.46 fF.
 
 `dtcomp` places the same generator's latch, so its latch carries the new gate tracks as well,
-and LT8 passes drc and lvs on both blocks. The figures of *dtcomp* were taken with the earlier
-gate tracks. `dtcomp`'s delay at ss sees the same wiring, and the layout of the block must be
-judged with it.
+and LT8 passes drc and lvs on both blocks. Run L8 of *dtcomp datasheet* judges the block with
+them, and its figures lie within 0.5 % of those of L3, drawn with the earlier gate tracks.
 
 The first layout of `lat` (R13) ran the source buses of both rows between them, beside the
 cross-coupling lines, and all four metal 3 tracks over the whole cell. It read 155, 412 and
