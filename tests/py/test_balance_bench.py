@@ -72,3 +72,14 @@ def test_a_net_the_block_lacks_prints_nothing():
     for name in FIGURES:
         with pytest.raises(Exception):
             read_figure(log, name)
+
+
+@pytest.mark.parametrize("lm,printed", [(0.09, False), (0.11, True)])
+def test_the_least_capacitance_that_counts_as_a_net(lm, printed):
+    # a net under 0.1 fF reads as one that the block does not have
+    log = run(f"lm_{lm}", block(lm=lm))
+    if printed:
+        assert read_figure(log, "c_lm_ff") == pytest.approx(lm, rel=1e-2)
+    else:
+        with pytest.raises(Exception):
+            read_figure(log, "c_lm_ff")
