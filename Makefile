@@ -40,8 +40,8 @@ CELLS_megro := pair_n pair_p pair_p_row pair_nfet_min pair_pfet_min pair_phvt_3r
                pair_nlvt_max_w pair_plvt_max_l tailm mirror_nlvt_2to6 lat lat_2x lat_4x lat_8x \
                xlatch_nodum xlatch_min_3dum xlatch_odd xlatch_phvt_big xlatch_max_l
 CELLS_dtcomp := dtcomp dtcomp_conv dtcomp_input dtcomp_tail dtcomp_conv_tail dtcomp_limiters \
-                dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock_n \
-                dtcomp_clock_p dtcomp_output_n dtcomp_output_p
+                dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock1_n \
+                dtcomp_clock1_p dtcomp_clock2_n dtcomp_clock2_p dtcomp_output_n dtcomp_output_p
 
 .PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist picture test test-tcl test-py venv clean mc
 
@@ -133,8 +133,11 @@ mc: venv netlist
 	$(PYTHON) -m sizing.mc_report build/mc --samples $(N) --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
 
 # The study's ngspice runs go JOBS at a time, one thread each. The whole study rewrites
-# sizing/sizes.json and the tables of doc/study.md, which are committed; CI runs the short form.
+# sizing/sizes.json, the tables of doc/study.md and doc/study_front.png, which are committed;
+# CI runs the short form. Round 2 reads sizing/first_layout.json, which python3 -m
+# sizing.first_layout wrote from the first layout's tree.
 sizing: venv
+	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) -m sizing.study --jobs $(JOBS)
 
 sizing-check: venv

@@ -9,7 +9,7 @@ namespace eval budget {
     # a measurement
     variable allowance 0.20
     variable sizes_needed {in_w in_l in_fingers tail_x tail_l lim_l rst_w rst_l lin_w lin_l
-        xn_w xn_l xp_w xp_l lrst_w lrst_l inv_n_w inv_p_w inv_l clk_n_w clk_p_w}
+        xn_w xn_l xp_w xp_l lrst_w lrst_l inv_n_w inv_p_w inv_l clk1_n_w clk1_p_w clk2_n_w clk2_p_w}
 }
 
 # Print a part's box as "budget: NAME W H AREA KIND" and keep it for the totals
@@ -224,8 +224,8 @@ budget::ring latch ptap
 puts "dtcomp_budget: estimating the resets and inverters"
 budget::estimate o1_resets ptap [list [list nfet_01v8 $rst_w $rst_l] [list nfet_01v8 $rst_w $rst_l]]
 budget::estimate latch_resets ntap [list [list pfet_01v8 $lrst_w $lrst_l] [list pfet_01v8 $lrst_w $lrst_l]]
-budget::estimate clock_n ptap [list [list nfet_01v8 $clk_n_w $inv_l] [list nfet_01v8 $clk_n_w $inv_l]]
-budget::estimate clock_p ntap [list [list pfet_01v8 $clk_p_w $inv_l] [list pfet_01v8 $clk_p_w $inv_l]]
+budget::estimate clock_n ptap [list [list nfet_01v8 $clk1_n_w $inv_l] [list nfet_01v8 $clk2_n_w $inv_l]]
+budget::estimate clock_p ntap [list [list pfet_01v8 $clk1_p_w $inv_l] [list pfet_01v8 $clk2_p_w $inv_l]]
 budget::estimate output_n ptap [list [list nfet_01v8 $inv_n_w $inv_l] [list nfet_01v8 $inv_n_w $inv_l]]
 budget::estimate output_p ntap [list [list pfet_01v8 $inv_p_w $inv_l] [list pfet_01v8 $inv_p_w $inv_l]]
 

@@ -62,7 +62,7 @@ proc megro::blockgeom::finger {command dev key size share} {
 proc megro::blockgeom::parts {command cell tail} {
     set s {}
     foreach key {in_l tail_x tail_l lim_l rst_w rst_l lin_w lin_l xn_w xn_l xp_w xp_l
-                 lrst_w lrst_l inv_n_w inv_p_w inv_l clk_n_w clk_p_w} {
+                 lrst_w lrst_l inv_n_w inv_p_w inv_l clk1_n_w clk1_p_w clk2_n_w clk2_p_w} {
         dict set s $key [megro::sizes::number $command sizes $key]
     }
     set input [megro::sizes::input_row $command]
@@ -88,7 +88,8 @@ proc megro::blockgeom::parts {command cell tail} {
         [list -n nfet_01v8_lvt -p pfet_01v8_lvt -wn [finger $command nfet_01v8_lvt xn_w $xn_w 0.5] \
              -wp [finger $command pfet_01v8_lvt xp_w $xp_w 0.5] -ln $xn_l -lp $xp_l]]
     foreach {part dev w l} [list reset_n nfet_01v8 $rst_w $rst_l reset_p pfet_01v8 $lrst_w $lrst_l \
-                                clock_n nfet_01v8 $clk_n_w $inv_l clock_p pfet_01v8 $clk_p_w $inv_l \
+                                clock1_n nfet_01v8 $clk1_n_w $inv_l clock1_p pfet_01v8 $clk1_p_w $inv_l \
+                                clock2_n nfet_01v8 $clk2_n_w $inv_l clock2_p pfet_01v8 $clk2_p_w $inv_l \
                                 output_n nfet_01v8 $inv_n_w $inv_l output_p pfet_01v8 $inv_p_w $inv_l] {
         dict set parts $part [dict create kind device cell dtcomp_$part options [list -dev $dev -w $w -l $l]]
     }
@@ -277,6 +278,12 @@ proc megro::blockgeom::reach {inst net x} {
     return $y
 }
 
+# Where a lane lands over the inner end of PART's drain bus, from the part's origin
+proc megro::blockgeom::inner_end {frames part} {
+    return [expr {[lindex [dict get $frames $part buses D] 1] + $::megro::rules::v2_size / 2.0
+                  + $::megro::rules::v2_m2_extra}]
+}
+
 # A device's drain strip and gate contact in its own frame
 proc megro::blockgeom::device_x {frames part} {
     lassign [dict get $frames $part buses D] y x0 x1
@@ -322,36 +329,46 @@ proc megro::blockgeom::draw {cell tail parts} {
     }
 
     # The p devices in one row, their diffusions level, mirrored about the axis: the latch
-    # resets with their drains over the latch's drain tracks, then CK2 and the output inverters
+    # resets with their drains over the latch's drain tracks, then CK1 on the left and CK2 on
+    # the right, then the output inverters
     set row_top [expr {$cursor - $row_gap}]
     set tallest 0
-    foreach part {reset_p clock_p output_p} {
+    foreach part {reset_p clock1_p clock2_p output_p} {
         set tallest [expr {max($tallest, [lindex [dict get $frames $part box] 3])}]
     }
     set p_origin [expr {$row_top - $tallest}]
     set latch_track [expr {-[lindex [dict get $frames latch buses Q_track] 0]}]
     lassign [device_x $frames reset_p] drain_x gate_x
     set origin(reset) [expr {$latch_track - $drain_x}]
+
     # Each inverter's drains and gates are joined by two lanes a lane apart, the drains'
-    # over the inner end of the buses
-    set inner [expr {[lindex [dict get $frames clock_p buses D] 1] + $::megro::rules::v2_size / 2.0
-                     + $::megro::rules::v2_m2_extra}]
-    set origin(clock) [expr {$lane_o1 + $space - $inner}]
-    set clock_d [expr {$origin(clock) + $inner}]
+    # over the inner end of the buses. CK1 and CK2 keep the lanes at the same distance from
+    # the axis whatever their sizes, so each stands at its own origin.
+    set clock_d [expr {$lane_o1 + $space}]
     set clock_g [expr {$clock_d + $space}]
-    set origin(output) [expr {max($clock_g + $space - $inner,
-                                  $origin(clock) + [lindex [dict get $frames clock_n buses D] 2] + 0.19
-                                  - [lindex [dict get $frames output_n buses D] 1],
-                                  $origin(clock) + [lindex [dict get $frames clock_p buses D] 2] + 0.19
-                                  - [lindex [dict get $frames output_p buses D] 1])}]
-    set output_d [expr {$origin(output) + $inner}]
+    foreach key {clock1 clock2} {
+        set origin($key) [expr {$clock_d - [inner_end $frames ${key}_p]}]
+    }
+
+    # The output inverters clear the wider clock inverter, on both sides alike
+    set origin(output) [expr {$clock_g + $space - [inner_end $frames output_p]}]
+    foreach key {clock1 clock2} {
+        foreach type {n p} {
+            set origin(output) [expr {max($origin(output), $origin($key)
+                + [lindex [dict get $frames ${key}_$type buses D] 2] + 0.19
+                - [lindex [dict get $frames output_$type buses D] 1])}]
+        }
+    }
+    set output_d [expr {$origin(output) + [inner_end $frames output_p]}]
     set output_g [expr {$output_d + $space}]
-    foreach {part key} {reset_p reset clock_p clock output_p output} {
-        place ${part}_right $part [dict get $parts $part] $origin($key) $p_origin
-        place ${part}_left $part [dict get $parts $part] [expr {-$origin($key)}] $p_origin h
+    foreach {inst part key orient} {reset_p_right reset_p reset {} reset_p_left reset_p reset h
+                                    clock2_p clock2_p clock2 {} clock1_p clock1_p clock1 h
+                                    output_p_right output_p output {} output_p_left output_p output h} {
+        set x [expr {$orient eq "h" ? -$origin($key) : $origin($key)}]
+        place $inst $part [dict get $parts $part] $x $p_origin $orient
     }
     set n_bottom $p_origin
-    foreach inst {reset_p_right clock_p_right output_p_right} {
+    foreach inst {reset_p_right clock1_p clock2_p output_p_right} {
         set n_bottom [expr {min($n_bottom, [lindex [box_of $inst] 1])}]
     }
 
@@ -359,7 +376,10 @@ proc megro::blockgeom::draw {cell tail parts} {
     set half [expr {max($output_g + $::megro::rules::v2_size / 2.0 + $::megro::rules::v2_m2_extra,
                         $origin(output) + [lindex [dict get $frames output_p buses D] 2],
                         $origin(output) + [lindex [dict get $frames output_n buses D] 2])}]
-    foreach part {input tail latch_inputs} {
+    foreach part {input tail limiters latch_inputs} {
+        if {![dict exists $frames $part]} {
+            continue
+        }
         lassign [dict get $frames $part box] x0 y0 x1 y1
         set half [expr {max($half, ($x1 - $x0) / 2.0)}]
     }
@@ -382,15 +402,20 @@ proc megro::blockgeom::draw {cell tail parts} {
     # The inverters' n devices under their p partners, beside the latch, flipped so that
     # their sources face the ring; the O1 resets under the clock inverter's
     set n_rail [expr {min($p_top - $::megro::rules::v2_size / 2.0, $track_clkb - $lane_w / 2.0 - 0.3 - 0.17)}]
-    set n_origin [expr {$n_rail + [lindex [dict get $frames clock_n buses S] 0]}]
-    foreach {part key} {clock_n clock output_n output} {
-        place ${part}_right $part [dict get $parts $part] $origin($key) $n_origin v
-        place ${part}_left $part [dict get $parts $part] [expr {-$origin($key)}] $n_origin hv
+    foreach {inst part key orient} {clock2_n clock2_n clock2 v clock1_n clock1_n clock1 hv
+                                    output_n_right output_n output v output_n_left output_n output hv} {
+        set x [expr {$orient eq "hv" ? -$origin($key) : $origin($key)}]
+        set n_origin [expr {$n_rail + [lindex [dict get $frames $part buses S] 0]}]
+        place $inst $part [dict get $parts $part] $x $n_origin $orient
     }
-    set reset_top [expr {min([lindex [box_of clock_n_right] 1], [lindex [box_of output_n_right] 1]) - 0.3}]
+
+    # The O1 resets stay a mirror pair under the lower of the two clock inverters
+    set reset_top [expr {min([lindex [box_of clock1_n] 1], [lindex [box_of clock2_n] 1],
+                             [lindex [box_of output_n_right] 1]) - 0.3}]
     set reset_origin [expr {$reset_top + [lindex [dict get $frames reset_n box] 1]}]
-    place reset_n_right reset_n [dict get $parts reset_n] $origin(clock) $reset_origin v
-    place reset_n_left reset_n [dict get $parts reset_n] [expr {-$origin(clock)}] $reset_origin hv
+    set origin(o1_reset) [expr {$clock_d - [inner_end $frames reset_n]}]
+    place reset_n_right reset_n [dict get $parts reset_n] $origin(o1_reset) $reset_origin v
+    place reset_n_left reset_n [dict get $parts reset_n] [expr {-$origin(o1_reset)}] $reset_origin hv
 
     # The latch, kept from the ring's well by the n-well spacing, and the latch inputs
     set latch_top [expr {$well_edge - $::megro::rules::nwell_2a}]
@@ -471,12 +496,13 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         ring_via [expr {-$p_side}] $y
         ring_via $p_side $y
     }
-    foreach inst {clock_n_right reset_n_right} {
-        lassign [bus $inst S] y x0
+    foreach {left right} {clock1_n clock2_n reset_n_left reset_n_right} {
+        lassign [bus $right S] y x0
         m2 $y $x0 $p_side
-        m2 $y [expr {-$p_side}] [expr {-$x0}]
-        ring_via [expr {-$p_side}] $y
         ring_via $p_side $y
+        lassign [bus $left S] y x0 x1
+        m2 $y [expr {-$p_side}] $x1
+        ring_via [expr {-$p_side}] $y
     }
 
     # INP and INN from the input pair's gates to the top edge
@@ -522,7 +548,6 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         name_net T $lane_t [expr {($from + $to) / 2.0}]
     }
 
-    # CLKB: the tail's gates, the O1 resets, CK1's drains and CK2's gates, across on one track
     # CLKB: the tail's gates, CK1's drains, CK2's gates and the O1 resets' gates. Every
     # clock route runs in mirror pairs about the axis, CLKB nearest the O1 lanes on both
     # sides, so that the clock edges couple into O1P and O1M alike.
@@ -532,9 +557,9 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
         m4 $x $from $clkb
     }
     name_net CLKB $lane_in [expr {($from + $clkb) / 2.0}]
-    foreach x [list [expr {-$clock_d}] $clock_d] side {left right} net {D G} {
-        set from [land clock_p_$side $net $x]
-        land clock_n_$side $net $x
+    foreach x [list [expr {-$clock_d}] $clock_d] side {left right} inverter {clock1 clock2} net {D G} {
+        set from [land ${inverter}_p $net $x]
+        land ${inverter}_n $net $x
         set to [land reset_n_$side G $x]
         m4 $x $from $to
     }
@@ -544,8 +569,8 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
     }
 
     # CLKD: CK2's drains to the latch resets' gates, its track as long on both sides
-    set from [land clock_p_right D $clock_g]
-    set to [land clock_n_right D $clock_g]
+    set from [land clock2_p D $clock_g]
+    set to [land clock2_n D $clock_g]
     m4 $clock_g $from $to
     name_net CLKD $clock_g [expr {($from + $to) / 2.0}]
     set gate_x $reset_g
@@ -587,8 +612,8 @@ proc megro::blockgeom::wiring {limited half n_ring p_ring t} {
 
     # CLK from CK1's gates to the bottom edge
     set x [expr {-$clock_g}]
-    set from [land clock_p_left G $x]
-    land clock_n_left G $x
+    set from [land clock1_p G $x]
+    land clock1_n G $x
     m4 $x $from $bottom
     edge_port CLK m4 3 $x $bottom
 
@@ -624,8 +649,8 @@ proc megro::blockgeom::spice {cell tail parts} {
             latch latch {LP LM SP SM VDD VSS} \
             reset_n_left reset_n {O1P CLKB VSS VSS} reset_n_right reset_n {O1M CLKB VSS VSS} \
             reset_p_left reset_p {LP CLKD VDD VDD} reset_p_right reset_p {LM CLKD VDD VDD} \
-            clock_n_left clock_n {CLKB CLK VSS VSS} clock_p_left clock_p {CLKB CLK VDD VDD} \
-            clock_n_right clock_n {CLKD CLKB VSS VSS} clock_p_right clock_p {CLKD CLKB VDD VDD} \
+            clock1_n clock1_n {CLKB CLK VSS VSS} clock1_p clock1_p {CLKB CLK VDD VDD} \
+            clock2_n clock2_n {CLKD CLKB VSS VSS} clock2_p clock2_p {CLKD CLKB VDD VDD} \
             output_n_left output_n {OUTP LP VSS VSS} output_p_left output_p {OUTP LP VDD VDD} \
             output_n_right output_n {OUTN LM VSS VSS} output_p_right output_p {OUTN LM VDD VDD}] {
         if {[dict exists $parts $part]} {

@@ -9,6 +9,9 @@ EDGE_PS = 20
 STRIP_UM = 0.29
 SUPPLIES = ("vclk", "vpre", "vlat", "vout")
 
+# The latch nodes' split of the delay, as the tran testbench takes it
+DV0_V = 0.02
+
 # A first cut of every size, um; the study replaces the pre-amp's and the knobs' values.
 # Each latch device is one unit of two fingers of at least 0.42 um, the least that
 # megro::xlatch draws.
@@ -20,7 +23,7 @@ DEFAULT_SIZES = {
     "xn_w": 1.0, "xn_l": 0.15, "xp_w": 0.84, "xp_l": 0.35,
     "lrst_w": 0.42, "lrst_l": 0.15,
     "inv_n_w": 0.42, "inv_p_w": 0.84, "inv_l": 0.15,
-    "clk_n_w": 1.0, "clk_p_w": 2.0,
+    "clk1_n_w": 1.0, "clk1_p_w": 2.0, "clk2_n_w": 1.0, "clk2_p_w": 2.0,
 }
 
 # The flavour of each gate length of the core
@@ -38,7 +41,8 @@ WIDTH_DEVICES = (
     ("xn_w", "nfet_01v8_lvt", 1), ("xn_w", "nfet_01v8_lvt", 0.5),
     ("xp_w", "pfet_01v8_lvt", 1), ("xp_w", "pfet_01v8_lvt", 0.5),
     ("lrst_w", "pfet_01v8", 1), ("inv_n_w", "nfet_01v8", 1), ("inv_p_w", "pfet_01v8", 1),
-    ("clk_n_w", "nfet_01v8", 1), ("clk_p_w", "pfet_01v8", 1),
+    ("clk1_n_w", "nfet_01v8", 1), ("clk1_p_w", "pfet_01v8", 1),
+    ("clk2_n_w", "nfet_01v8", 1), ("clk2_p_w", "pfet_01v8", 1),
 )
 
 
@@ -72,8 +76,8 @@ def subcircuit(name, sizes, tail):
     lines = [f".subckt {name} vdd vss clk inp inn outp outn o1p o1m lp lm clkb {' '.join(SUPPLIES)}"]
 
     # clock inverters
-    lines += inverter("ck1", "clkb", "clk", s, s["clk_n_w"], s["clk_p_w"], "vclk")
-    lines += inverter("ck2", "clkd", "clkb", s, s["clk_n_w"], s["clk_p_w"], "vclk")
+    lines += inverter("ck1", "clkb", "clk", s, s["clk1_n_w"], s["clk1_p_w"], "vclk")
+    lines += inverter("ck2", "clkd", "clkb", s, s["clk2_n_w"], s["clk2_p_w"], "vclk")
 
     # tail and limiters
     if tail == "limited":
@@ -162,11 +166,18 @@ def tran_deck(sizes, corner, vid_mv=1.0, periods=8):
         lines.append(f"meas tran energy_{label}_j integ v(pwr{tag}) from={period:g}n to={stop:g}n")
         for part in SUPPLIES + ("clkpin",):
             lines.append(f"meas tran energy_{label}_{part}_j integ v(p{part}{tag}) from={period:g}n to={stop:g}n")
+        lines.append(f"let latch_{label} = abs(v(lp{tag}) - v(lm{tag}))")
         for k in range(periods + 1):
             lines.append(f"meas tran delay_{label}_{k}_s trig v(clk{tag}) val={vdd / 2:g} rise={k + 1} "
                          f"targ v(dif{tag}) val={vdd / 2:g} rise={k + 1}")
             sample = (k + 1) * period - 0.1
             lines.append(f"meas tran dec_{label}_{k}_v find v(dec{tag}) at={sample:g}n")
+
+            # split where the latch nodes last leave DV0 apart before the decision
+            lines += [f"meas tran edge_{label}_{k}_s when v(clk{tag})={vdd / 2:g} rise={k + 1}",
+                      f"meas tran crossed_{label}_{k}_s when v(dif{tag})={vdd / 2:g} rise={k + 1}",
+                      f"meas tran split_{label}_{k}_s when latch_{label}={DV0_V:g} rise=last "
+                      f"from=$&edge_{label}_{k}_s to=$&crossed_{label}_{k}_s"]
         lines.append(f"meas tran o1_end_{label}_v find v(o1p{tag}) at={stop - 0.1:g}n")
     lines += ["echo done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -177,13 +188,20 @@ def read_tran(log, corner, vid_mv=1.0, periods=8):
     _, vdd, _ = spice.corner(corner)
     out = {}
     for label in ("lim", "conv"):
-        delays = []
+        delays, before, after = [], [], []
         for k, sign in enumerate(vid_signs(periods + 1)):
             decision = spice.figure(log, f"dec_{label}_{k}_v")
             if abs(decision) < vdd / 2 or (decision > 0) != (sign > 0):
                 raise spice.SpiceError(f"{label}: period {k + 1} decided {decision:+.3f} V for Vid "
                                        f"{sign * vid_mv:+g} mV")
             delays.append(spice.figure(log, f"delay_{label}_{k}_s") * 1e9)
+            edge, split, crossed = (spice.figure(log, f"{name}_{label}_{k}_s")
+                                    for name in ("edge", "split", "crossed"))
+            if not edge < split < crossed:
+                raise spice.SpiceError(f"{label}: period {k + 1} split at {split * 1e9:.4f} ns, outside "
+                                       f"{edge * 1e9:.4f} .. {crossed * 1e9:.4f} ns")
+            before.append((split - edge) * 1e9)
+            after.append((crossed - split) * 1e9)
         energy = spice.figure(log, f"energy_{label}_j") / periods * 1e15
         if not energy > 0:
             raise spice.SpiceError(f"{label}: energy per comparison {energy} fJ is not positive")
@@ -191,7 +209,8 @@ def read_tran(log, corner, vid_mv=1.0, periods=8):
                  for part in SUPPLIES + ("clkpin",)}
         parts["wells"] = energy - sum(parts.values())
         out[label] = {"delay_ns": max(delays), "delays_ns": delays, "energy_fj": energy, "parts_fj": parts,
-                      "o1_end_v": spice.figure(log, f"o1_end_{label}_v")}
+                      "o1_end_v": spice.figure(log, f"o1_end_{label}_v"),
+                      "t_dv0_ns": max(before), "t_regen_ns": max(after)}
     return {
         "delay_ns": out["lim"]["delay_ns"], "delay_conv_ns": out["conv"]["delay_ns"],
         "energy_fj": out["lim"]["energy_fj"], "energy_conv_fj": out["conv"]["energy_fj"],
@@ -199,6 +218,8 @@ def read_tran(log, corner, vid_mv=1.0, periods=8):
         "delays_ns": out["lim"]["delays_ns"], "delays_conv_ns": out["conv"]["delays_ns"],
         "parts_fj": out["lim"]["parts_fj"], "parts_conv_fj": out["conv"]["parts_fj"],
         "o1_end_v": out["lim"]["o1_end_v"], "o1_end_conv_v": out["conv"]["o1_end_v"],
+        "t_dv0_ns": out["lim"]["t_dv0_ns"], "t_regen_ns": out["lim"]["t_regen_ns"],
+        "t_dv0_conv_ns": out["conv"]["t_dv0_ns"], "t_regen_conv_ns": out["conv"]["t_regen_ns"],
     }
 
 

@@ -197,9 +197,103 @@ def size_table(result):
         ["latch PMOS", "pfet_01v8_lvt", s["xp_w"], s["xp_l"]],
         ["latch resets", "pfet_01v8", s["lrst_w"], s["lrst_l"]],
         ["output inverters", "nfet_01v8 / pfet_01v8", f"{s['inv_n_w']} / {s['inv_p_w']}", s["inv_l"]],
-        ["clock inverters", "nfet_01v8 / pfet_01v8", f"{s['clk_n_w']} / {s['clk_p_w']}", s["inv_l"]],
+        ["clock inverter CK1 (CLK to CLKB)", "nfet_01v8 / pfet_01v8", f"{s['clk1_n_w']} / {s['clk1_p_w']}", s["inv_l"]],
+        ["clock inverter CK2 (CLKB to CLKD)", "nfet_01v8 / pfet_01v8", f"{s['clk2_n_w']} / {s['clk2_p_w']}", s["inv_l"]],
     ]
     return table(["device", "flavour", "W, um", "L, um"], rows)
+
+
+def knob_text(knobs):
+    ck1, ck2 = knobs["ck1"], knobs["ck2"]
+    return (f"X {knobs['tail_x']:g}, lim. L {knobs['lim_l']:g}, latch x{knobs['latch']}, lat. in. {knobs['lin_w']:g}, "
+            f"rst. {knobs['rst_w']:g}, CK1 {ck1[0]:g}/{ck1[1]:g}, CK2 {ck2[0]:g}/{ck2[1]:g}")
+
+
+def figure_or_none(figures, key, digits=3):
+    if not figures or "missed" in figures or key not in figures:
+        return "none"
+    return f(figures[key], digits)
+
+
+def calibration_table(result):
+    cal = result["front"]["first_layout"]
+    rows = []
+    for c in ("tt", "ss", "ff"):
+        split = cal["split"][c]
+        sch, ext = split["schematic"], split["extracted"]
+        check = cal["check"][c]
+        rows.append([c, f(sch["t_dv0_ns"]), f(ext["t_dv0_ns"]), f(ext["t_dv0_ns"] / sch["t_dv0_ns"], 2),
+                     f(sch["t_regen_ns"]), f(ext["t_regen_ns"]), f(check["latch_ratio"], 2),
+                     f(check["derated_ns"]), f(ext["delay_ns"]), f"{check['error_pct']:+.1f} %"])
+    head = ["corner", "t_dv0 sch., ns", "t_dv0 ext., ns", "ratio", "t_regen sch., ns", "t_regen ext., ns",
+            "lat's tau ratio", "derated, ns", "extracted, ns", "error"]
+    latch_rows = [[f"`{cell}`", entry["scale"]] + [f(entry[c]["extracted_ps"] / entry[c]["schematic_ps"], 2)
+                                                    for c in ("tt", "ss", "ff")]
+                  for cell, entry in cal["latch"].items()]
+    return [f"From `sizing/first_layout.json` ({cal['generated_by']}):", table(head, rows),
+            table(["latch", "scale", "tau ratio tt", "ss", "ff"], latch_rows)]
+
+
+def pair_sigma_table(result):
+    rows = [[key.split()[0], key.split()[1], entry["in_w"], entry["samples"], f(entry["mean_mv"]),
+             f(entry["sigma_mv"]), f(entry["agree_worst_mv"], 2)]
+            for key, entry in result["front"]["pairs"].items()]
+    return table(["pair area", "L, um", "W a finger, um", "samples", "mean, mV", "sigma, mV", "worst agreement, mV"],
+                 rows)
+
+
+def front_table(result):
+    record = result["front"]
+    points = record["points"]
+    rows = []
+    for key, names in record["fronts"].items():
+        for name in names:
+            p = points[name]
+            ss, ff, tt = p["corners"].get("ss"), p["corners"].get("ff"), p["corners"].get("tt")
+            rows.append([key.split()[0], key.split()[1], knob_text(p["knobs"]),
+                         figure_or_none(ss, "delay_ns"), f(p["derated_ss_ns"]), figure_or_none(ff, "energy_fj", 1),
+                         figure_or_none(tt, "saving_pct", 1), figure_or_none(ss, "saving_pct", 1),
+                         figure_or_none(ff, "saving_pct", 1),
+                         "none" if p["area_um2"] is None else f(p["area_um2"], 1),
+                         "; ".join(p["misses"]) or "none"])
+    return table(["pair area", "L, um", "other knobs, um", "ss delay, ns", "derated, ns", "ff energy, fJ",
+                  "saving tt, %", "ss, %", "ff, %", "box, um2", "rules missed"], rows)
+
+
+def point_tables(result):
+    point = result["point"]
+    record = result["front"]
+    chosen = record["points"][record["chosen"]]
+    rows = []
+    for c in ("tt", "ss", "ff"):
+        t = result["corners"][c]["tran"]
+        o = point["offset"][c]
+        rows.append([c, f(t["delay_ns"]), f(point["derated_ns"][c]), f(t["energy_fj"], 1), f(t["saving_pct"], 1),
+                     o["samples"], f(o["mean_mv"]), f(o["sigma_mv"]), f(o["agree_worst_mv"], 2), o["agree_over"]])
+    text = (f"The chosen point: pair area x{chosen['knobs']['area']:g} at L = {chosen['knobs']['in_l']:g} um, "
+            f"{knob_text(chosen['knobs'])}; predicted box {f(chosen['area_um2'], 1)} um2. "
+            + ("It meets every rule of the point." if record["aim_met"] else
+               "No point of the front meets the delay aim, so this is the fastest at ss of those that meet the "
+               "other rules."))
+    return [text, table(["corner", "delay, ns", "derated, ns", "energy, fJ", "saving, %", "samples", "mean, mV",
+                         "sigma, mV", "worst agreement, mV", "over 0.5 mV"], rows)]
+
+
+def energy_attempt_table(result):
+    rows = []
+    for name, a in result["point"]["energy_attempts"].items():
+        cells = [name, a["about"]]
+        for c in ("tt", "ss", "ff"):
+            figures = a["corners"].get(c)
+            cells.append(figure_or_none(figures, "energy_fj", 1))
+        cells += [f(a["derated_ss_ns"]) if a["derated_ss_ns"] else "none", "; ".join(a["misses"]) or "none"]
+        rows.append(cells)
+    cost = result["point"]["offset_cost"]
+    text = (f"The least energy at ff of each pair area falls by {f(cost['slope_fj'], 1)} fJ for each tenth of the "
+            f"present gate area taken off; 200 fJ at ff would need a pair area of x{cost['area_at_limit']:.2f}, "
+            f"where the pair's sigma scales to about {f(cost['sigma_at_limit_mv'], 2)} mV at tt.")
+    return [table(["attempt", "what moved together", "energy tt, fJ", "ss, fJ", "ff, fJ", "derated ss delay, ns",
+                   "rules missed"], rows), text]
 
 
 def tables(result):
@@ -212,6 +306,11 @@ def tables(result):
              "### The chosen size at the three corners", *corner_tables(result),
              "### Models against the bench", model_bench_table(result),
              "### Attempts on the unmet rows", attempt_table(result),
+             "### Round 2: the first layout's ratios", *calibration_table(result),
+             "### Round 2: sigma of each pair", pair_sigma_table(result),
+             "### Round 2: the front", front_table(result),
+             "### Round 2: the chosen point", *point_tables(result),
+             "### Round 2: combined attempts on the energy row", *energy_attempt_table(result),
              "### Mirror limits", *mirror_tables(result),
              "### Device table", *device_tables(result)]
     return "\n\n".join(parts)

@@ -19,7 +19,7 @@ DEFAULT = ROOT / "sizing" / "sizes.json"
 # Every size of dtcomp and dtcomp_conv, um, and the input pair's finger count
 SIZE_KEYS = ("in_w", "in_l", "in_fingers", "tail_x", "tail_l", "lim_l", "rst_w", "rst_l",
              "lin_w", "lin_l", "xn_w", "xn_l", "xp_w", "xp_l", "lrst_w", "lrst_l",
-             "inv_n_w", "inv_p_w", "inv_l", "clk_n_w", "clk_p_w")
+             "inv_n_w", "inv_p_w", "inv_l", "clk1_n_w", "clk1_p_w", "clk2_n_w", "clk2_p_w")
 
 # The layout choices of the library cell pair_p; its W and L are in_w and in_l
 PAIR_P_KEYS = ("dev", "pattern", "dummies")
@@ -28,7 +28,7 @@ PAIR_P_KEYS = ("dev", "pattern", "dummies")
 TOP_KEYS = ("generated_by", "sizes", "pair_p", "check", "study")
 STUDY_KEYS = ("made_by", "commit", "seconds", "specification", "choices", "offset", "latch_sweep",
               "attempts", "unmet", "tail", "floor", "headroom_v", "eq7_pct", "mirrors", "corners",
-              "devices")
+              "devices", "front", "point")
 INPUT_DEVICE = dict(core.LENGTH_DEVICES)["in_l"]
 
 # Fingers that megro::block draws, as key, device, share of the size and part. The latch's

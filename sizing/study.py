@@ -1,6 +1,7 @@
 """The sizing study of dtcomp."""
 
 import argparse
+import hashlib
 import json
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sizing import avt, core, devices, mirrors, models, report, spice
+from sizing import avt, box, core, devices, first_layout, front, mirrors, models, offset_mc, report, spice
 from sizing import sizes as sizing_sizes
 
 ROOT = spice.ROOT
@@ -31,6 +32,10 @@ LATCH_INPUT_WS = (2.0, 3.0, 4.0, 6.0)
 MARGIN_AIM = 0.15
 LATCH_LENGTHS = (0.35, 0.5, 0.75, 1.0)
 VID_MV = 1.0
+PAIR_SAMPLES = 200
+POINT_SAMPLES = 500
+POINT_TRIES = 3
+FIGURE = ROOT / "doc" / "study_front.png"
 
 
 def say(text):
@@ -177,7 +182,7 @@ def attempt_variants(sizes, avt_in, pair_limit):
     return {
         "least_latch": {"about": "latch at the least that megro::xlatch draws, resets and clock inverters at their least widths",
                         "sizes": dict(sizes, lin_w=2.0, xn_w=0.84, xp_w=0.84, lrst_w=0.42, rst_w=0.42,
-                                      clk_n_w=0.42, clk_p_w=0.84)},
+                                      clk1_n_w=0.42, clk1_p_w=0.84, clk2_n_w=0.42, clk2_p_w=0.84)},
         "limiter_0.5": {"about": "limiter L 0.5 um, a larger abs(Vthp) that stops O1 lower",
                         "sizes": dict(sizes, lim_l=0.5)},
         "limiter_1": {"about": "limiter L 1 um", "sizes": dict(sizes, lim_l=1.0)},
@@ -305,9 +310,9 @@ def chosen(sizes, vths, jobs, trans):
         "figures": figures,
         "energy": energy_rows(sizes, figures, vths),
         "delays": {c: delay_model(sizes, c, vths, figures[c]["cv"], figures[c]["bias"]) for c in corners},
-        "headroom": {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, INPUT_L),
+        "headroom": {c: models.headroom(spice.corner(c)[1], core.VCM, vth(vths, "pfet_01v8_lvt", c, sizes["in_l"]),
                                         spice.corner(c)[1] - b["cs_v"]) for c, b in biases.items()},
-        "eq7": {c: models.eq7(vth(vths, "pfet_01v8_lvt", c, LIMITER_L), spice.corner(c)[1])
+        "eq7": {c: models.eq7(vth(vths, "pfet_01v8_lvt", c, sizes["lim_l"]), spice.corner(c)[1])
                 for c in spice.ALL_CORNERS},
         "gains": {c: g["gain"] for c, g in zip(corners, gains)},
     }
@@ -329,6 +334,191 @@ def attempts(sizes, unmet, pair, jobs):
     return found
 
 
+# round 2: the front, calibrated on the first layout
+
+def with_clock_pair(sizes):
+    """Sizes of the first layout, whose two clock inverters shared clk_n_w and clk_p_w."""
+    sizes = dict(sizes)
+    if "clk_n_w" in sizes:
+        n, p = sizes.pop("clk_n_w"), sizes.pop("clk_p_w")
+        sizes.update(clk1_n_w=n, clk1_p_w=p, clk2_n_w=n, clk2_p_w=p)
+    return sizes
+
+
+def offsets(sizes, corner, samples, jobs, label):
+    """The schematic's offset over SAMPLES mismatch samples at SIZES; a run is kept under the
+    digest of its sizes and of the schematics' generators, and never made twice. The copy
+    rewrites every schematic from the sizes, so the committed ones do not count."""
+    sources = sorted((ROOT / "xschem").glob("*.py"))
+    digest = hashlib.sha1(json.dumps(sizes, sort_keys=True).encode()
+                          + b"".join(path.read_bytes() for path in sources)).hexdigest()[:12]
+    folder = RUNS / "offset" / f"{label}_{corner}_{samples}_{digest}"
+    kept = folder / "figures.json"
+    if kept.exists():
+        say(f"offset: {label} at {corner} kept from {folder.relative_to(ROOT)}")
+        return json.loads(kept.read_text())
+    return offset_mc.sigma(sizes, corner, samples, jobs, folder)
+
+
+def slim_offset(figures, sizes=None):
+    kept = {k: figures[k] for k in ("samples", "mean_mv", "sigma_mv", "agree_worst_mv", "agree_over")}
+    if sizes:
+        kept.update(in_w=sizes["in_w"], in_l=sizes["in_l"])
+    return kept
+
+
+def pair_offsets(base, jobs):
+    """Sigma at tt from PAIR_SAMPLES samples for each pair area and L of the front, the rest at BASE."""
+    found = {}
+    for key in front.pairs():
+        area, length = (float(v) for v in key.split())
+        sizes = front.sizes_of(dict(front.knobs_of(base), area=area, in_l=length), base)
+        say(f"offset: pair area x{area:g} at L = {length:g} um, {PAIR_SAMPLES} samples at tt")
+        found[key] = slim_offset(offsets(sizes, "tt", PAIR_SAMPLES, jobs, f"pair_{area:g}_{length:g}"), sizes)
+    return found
+
+
+def derating_check(calibration):
+    """The first layout's schematic derated against its extracted delay, each corner."""
+    checks = {}
+    for c in spice.CORNERS:
+        split = calibration["split"][c]
+        derated = front.derated(split["schematic"], calibration, c, 1)
+        _, latch = front.ratios(calibration, c, 1)
+        extracted = split["extracted"]["delay_ns"]
+        checks[c] = {"derated_ns": derated, "latch_ratio": latch,
+                     "error_pct": 100 * (derated / extracted - 1)}
+    return checks
+
+
+def offset_cost(points, pair_sigmas, limit_fj):
+    """What the energy row would cost in offset: the least energy at ff of each pair area at
+    round 1's L, carried on a straight line to LIMIT_FJ, and the pair's sigma there from
+    sigma^2 = a / area + b through the measured pairs."""
+    least = {}
+    for p in points:
+        if p["knobs"]["in_l"] != INPUT_L or not p["corners"].get("ff", {}).get("energy_fj"):
+            continue
+        area = p["knobs"]["area"]
+        least[area] = min(least.get(area, float("inf")), p["corners"]["ff"]["energy_fj"])
+    areas = sorted(least)
+    if len(areas) < 2:
+        raise front.FrontError("the front has fewer than two pair areas with an energy at ff")
+    mean_a = sum(areas) / len(areas)
+    mean_e = sum(least[a] for a in areas) / len(areas)
+    slope = (sum((a - mean_a) * (least[a] - mean_e) for a in areas)
+             / sum((a - mean_a) ** 2 for a in areas))
+    area_at_limit = mean_a + (limit_fj - mean_e) / slope if slope > 0 else float("inf")
+
+    # sigma^2 = a / area + b, least squares through the pairs at round 1's L
+    measured = {float(k.split()[0]): v["sigma_mv"] for k, v in pair_sigmas.items()
+                if float(k.split()[1]) == INPUT_L}
+    xs = [1 / a for a in measured]
+    ys = [s ** 2 for s in measured.values()]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    a = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    b = mean_y - a * mean_x
+    sigma = (a / area_at_limit + b) ** 0.5 if area_at_limit > 0 and a / area_at_limit + b > 0 else float("inf")
+    return {"least_ff_fj": {f"{k:g}": v for k, v in least.items()}, "slope_fj": slope / 10,
+            "area_at_limit": area_at_limit, "sigma_at_limit_mv": sigma, "fit": {"a": a, "b": b}}
+
+
+def energy_attempts(points, calibration, jobs):
+    """Three combined attempts on the energy row: the lightest point at ff of each pair area at
+    round 1's L, whatever its other rules."""
+    found = {}
+    for area in front.KNOBS["area"]:
+        own = [p for p in points if p["knobs"]["area"] == area and p["knobs"]["in_l"] == INPUT_L
+               and "energy_fj" in p["corners"].get("ff", {})]
+        if own:
+            found[f"lightest_x{area:g}"] = front.least_energy(own)
+    missing = [p for p in found.values() if "tt" not in p["corners"]]
+    if missing:
+        front.evaluate(missing, ("tt",), None, calibration, pool_map, jobs)
+    return {name: {"about": f"pair area x{p['knobs']['area']:g}: " + report.knob_text(p["knobs"]),
+                   "knobs": p["knobs"], "corners": p["corners"], "derated_ss_ns": p.get("derated_ss_ns"),
+                   "misses": p["misses"]}
+            for name, p in found.items()}
+
+
+def latch_variance(lin_w, model, corner):
+    """The latch inputs' offset variance referred to the input, mV^2."""
+    sigma = model["avt_mv_um"] / (lin_w * model["lin_l"]) ** 0.5
+    return (sigma / model["gain"][corner]) ** 2
+
+
+def carried_sigma(tried, candidate, pairs, model):
+    """The sigma at each corner that the samples of the point TRIED predict for CANDIDATE: the
+    latch inputs' share by Pelgrom over their width, the pair's by the ratio of the two pairs'
+    sigmas at tt with round 1's latch inputs taken out."""
+    point, measured = tried
+    base = model["lin_w"]
+
+    def pair_only(key):
+        return pairs[key]["sigma_mv"] ** 2 - latch_variance(base, model, "tt")
+
+    scale = pair_only(front.pair_key(candidate["knobs"])) / pair_only(front.pair_key(point["knobs"]))
+    carried = {}
+    for corner, figures in measured.items():
+        own = figures["sigma_mv"] ** 2 - latch_variance(point["knobs"]["lin_w"], model, corner)
+        carried[corner] = (own * scale + latch_variance(candidate["knobs"]["lin_w"], model, corner)) ** 0.5
+    return carried
+
+
+def round_two(spec, base, vths, jobs, latch_model):
+    """The front over the knobs moved together, the point it chooses and that point's checks."""
+    calibration = first_layout.load()
+    first = with_clock_pair(calibration["sizes"])
+    first_box = box.drawn_box(first, RUNS / "box" / "first")
+    say(f"round 2: the first layout's box {first_box[0]:.3f} x {first_box[1]:.3f} um")
+    pairs = pair_offsets(base, jobs)
+
+    def boxes(many):
+        return pool_map(lambda k, s: box.predict(s, first, first_box, RUNS / "box" / f"point_{k}").area,
+                        list(enumerate(many)), jobs)
+
+    points, fronts = front.sweep(base, calibration, {k: v["sigma_mv"] for k, v in pairs.items()}, boxes,
+                                 pool_map, jobs, say)
+
+    # the first ranked point that also holds its offset over POINT_SAMPLES at every corner;
+    # after a miss, skip the points that the missed one's samples predict over the rule
+    tries, skipped, last = [], [], None
+    for candidate in front.ranked(points):
+        if len(tries) == POINT_TRIES:
+            break
+        if last:
+            predicted = carried_sigma(last, candidate, pairs, latch_model)
+            if max(predicted.values()) > front.SIGMA_MV:
+                skipped.append({"name": candidate["name"], "predicted_mv": predicted})
+                continue
+        say(f"round 2: point {candidate['name']}, {POINT_SAMPLES} samples at each corner")
+        checked = {c: slim_offset(offsets(candidate["sizes"], c, POINT_SAMPLES, jobs, "point"))
+                   for c in spice.CORNERS}
+        misses = [f"sigma {o['sigma_mv']:.3f} mV at {c}" for c, o in checked.items() if o["sigma_mv"] > front.SIGMA_MV]
+        misses += [f"{o['agree_over']} samples disagree at {c}" for c, o in checked.items() if o["agree_over"]]
+        tries.append({"name": candidate["name"], "offset": checked, "misses": misses})
+        if not misses:
+            break
+        last = (candidate, checked)
+    if not tries or tries[-1]["misses"]:
+        raise front.FrontError(f"no ranked point holds its offset over {POINT_SAMPLES} samples: "
+                               + "; ".join(f"{t['name']}: {', '.join(t['misses'])}" for t in tries))
+    chosen = next(p for p in points if p["name"] == tries[-1]["name"])
+    aim_met = not chosen["misses"]
+    say(f"round 2: chose {chosen['name']} ({'every rule met' if aim_met else 'delay aim missed'})")
+
+    record = front.record(points, fronts, chosen, aim_met, calibration,
+                          {k: v["sigma_mv"] for k, v in pairs.items()})
+    record["first_layout"] = {"generated_by": calibration["generated_by"], "split": calibration["split"],
+                              "latch": calibration["latch"], "check": derating_check(calibration),
+                              "box_um": list(first_box)}
+    record["pairs"] = pairs
+    point = {"offset": tries[-1]["offset"], "tries": tries, "skipped": skipped,
+             "energy_attempts": energy_attempts(points, calibration, jobs),
+             "offset_cost": offset_cost(points, pairs, spec["energy_fj"])}
+    return chosen["sizes"], record, point
+
+
 # report
 
 def record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried, mirror_limits, floors, seconds):
@@ -337,7 +527,7 @@ def record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried
     figures, gains = final["figures"], final["gains"]
     gain_corner, gain = models.worst({c: {"gain": g} for c, g in gains.items()}, "gain", highest=False)
     avt_in, avt_lin = pair["avt_input_mv_um"], latch["avt_latch_mv_um"]
-    pair_sigma = models.pelgrom_sigma(avt_in, sizes["in_w"] * INPUT_FINGERS * INPUT_L)
+    pair_sigma = models.pelgrom_sigma(avt_in, sizes["in_w"] * INPUT_FINGERS * sizes["in_l"])
     latch_sigma = models.pelgrom_sigma(avt_lin, sizes["lin_w"] * sizes["lin_l"])
     return {
         "made_by": "make sizing (sizing/study.py)", "commit": commit(), "seconds": seconds,
@@ -351,7 +541,7 @@ def record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried
                    "latch_sigma_mv": latch_sigma, "pair_sigma_mv": pair_sigma,
                    "predicted_sigma_mv": {c: (pair_sigma ** 2 + (latch_sigma / g) ** 2) ** 0.5
                                           for c, g in gains.items()}},
-        "pair_p": {"dev": "pfet_01v8_lvt", "w": sizes["in_w"], "l": INPUT_L, "pattern": INPUT_PATTERN, "dummies": 1},
+        "pair_p": {"dev": "pfet_01v8_lvt", "w": sizes["in_w"], "l": sizes["in_l"], "pattern": INPUT_PATTERN, "dummies": 1},
         "sizes": sizes,
         "latch_sweep": {f"{w:g}": {k: r[k] for k in ("delay_ns", "energy_fj")} for w, r in latch_sweep.items()},
         "attempts": tried, "unmet": tail["unmet"],
@@ -389,13 +579,23 @@ def study(jobs=2, reuse_devices=False):
     sizes["lin_w"], latch, latch_sweep = latch_inputs(spec, sizes, avts, jobs)
     tail = tail_width(spec, sizes, jobs)
     sizes["tail_x"] = tail["picked"]
-    final = chosen(sizes, vths, jobs, {c: tail["sweep"][tail["picked"]][c] for c in ("ss", "ff")})
     tried = attempts(sizes, tail["unmet"], pair, jobs)
+
+    # round 2 moves the knobs together from round 1's choice
+    latch_model = {"avt_mv_um": latch["avt_latch_mv_um"], "lin_l": sizes["lin_l"], "lin_w": sizes["lin_w"],
+                   "gain": latch["gain_first"]}
+    sizes, front_record, point = round_two(spec, sizes, vths, jobs, latch_model)
+    final = chosen(sizes, vths, jobs, {})
+    point["derated_ns"] = {c: front.derated(final["figures"][c]["tran"], first_layout.load(), c,
+                                            front_record["points"][front_record["chosen"]]["knobs"]["latch"])
+                           for c in spice.CORNERS}
 
     result = record(spec, sizes, vths, avts, pair, latch, latch_sweep, tail, final, tried, mirror_limits, floors,
                     round(time.time() - started))
+    result["front"], result["point"] = front_record, point
+    front.plot(front_record, FIGURE)
     sizing_sizes.write(committed(result, vths, avts), SIZES)
-    say(f"wrote {SIZES.relative_to(ROOT)} in {result['seconds']} s")
+    say(f"wrote {SIZES.relative_to(ROOT)} and {FIGURE.relative_to(ROOT)} in {result['seconds']} s")
     return result
 
 

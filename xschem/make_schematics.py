@@ -42,10 +42,10 @@ def parts(s):
             "title": "clock inverters: CLK to CLKB to CLKD",
             "left": ["VDD", "VSS", "CLK"], "right": ["CLKB", "CLKD"],
             "devices": [
-                fet("CK1N", "nfet_01v8", "CLKB", "CLK", "VSS", s["clk_n_w"], s["inv_l"]),
-                fet("CK1P", "pfet_01v8", "CLKB", "CLK", "VDD", s["clk_p_w"], s["inv_l"]),
-                fet("CK2N", "nfet_01v8", "CLKD", "CLKB", "VSS", s["clk_n_w"], s["inv_l"]),
-                fet("CK2P", "pfet_01v8", "CLKD", "CLKB", "VDD", s["clk_p_w"], s["inv_l"]),
+                fet("CK1N", "nfet_01v8", "CLKB", "CLK", "VSS", s["clk1_n_w"], s["inv_l"]),
+                fet("CK1P", "pfet_01v8", "CLKB", "CLK", "VDD", s["clk1_p_w"], s["inv_l"]),
+                fet("CK2N", "nfet_01v8", "CLKD", "CLKB", "VSS", s["clk2_n_w"], s["inv_l"]),
+                fet("CK2P", "pfet_01v8", "CLKD", "CLKB", "VDD", s["clk2_p_w"], s["inv_l"]),
             ]},
         "dtcomp_tail_limited": {
             "title": "limited tail: M5 of 2X in series with M14 || M15 of X",

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from sizing import first_layout, study
+
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "blocks" / "dtcomp_budget.tcl"
 RULES = ROOT / "megro" / "rules.tcl"
@@ -81,11 +83,18 @@ def parse(stdout):
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
+    # The budget below was run at round 1's sizes, which the first layout took
     build = tmp_path_factory.mktemp("budget")
-    done = run_budget(build)
+    data = json.loads((ROOT / "sizing" / "sizes.json").read_text())
+    data["sizes"] = study.with_clock_pair(first_layout.load()["sizes"])
+    data["check"] = {}
+    data["generated_by"] = "tests/py/test_area_budget.py: the committed file at round 1's sizes"
+    sizes = build / "round_one.json"
+    sizes.write_text(json.dumps(data, indent=1) + "\n")
+    done = run_budget(build, sizes)
     assert done.returncode == 0, f"the budget script failed:\n{(done.stdout + done.stderr)[-3000:]}"
     parts, totals = parse(done.stdout)
-    return {"build": build, "parts": parts, "totals": totals, "stdout": done.stdout}
+    return {"build": build, "parts": parts, "totals": totals, "stdout": done.stdout, "sizes": data["sizes"]}
 
 
 def section():
@@ -289,7 +298,7 @@ def assert_box(part, width, height, name):
 
 def test_latch_inputs_box_from_fingers_and_rules(run):
     rule = rules()
-    sizes = json.loads(SIZES.read_text())["sizes"]
+    sizes = run["sizes"]
     row = n_row(rule)
 
     # ABBA of two units a device, two fingers a unit, and a dummy at each end
@@ -300,7 +309,7 @@ def test_latch_inputs_box_from_fingers_and_rules(run):
 
 
 def test_o1_resets_box_from_fingers_and_rules(run):
-    sizes = json.loads(SIZES.read_text())["sizes"]
+    sizes = run["sizes"]
     width, height = estimate_box(rules(), sizes["rst_w"], sizes["rst_l"])
     assert_box(run["parts"]["o1_resets"], width, height, "o1_resets")
 

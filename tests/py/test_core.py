@@ -180,6 +180,11 @@ def tran_log(kit):
                 values[name] = f"{delay:.6e} targ=  {6.01e-09:.6e} trig=  {5.01e-09:.6e}"
             elif name.startswith("o1_end_"):
                 values[name] = "1.000000e+00"
+            elif name.startswith(("edge_", "split_", "crossed_")):
+                delay = 1.0e-9 if label == "lim" else 0.8e-9
+                edge = 5e-9 + 10e-9 * int(index)
+                at = {"edge": edge, "split": edge + 0.7 * delay, "crossed": edge + delay}[name.split("_")[0]]
+                values[name] = f"{at:.6e}"
             else:
                 assert name.startswith("dec_") and kind == "find", name
                 values[name] = "1.200000e+00" if int(index) % 2 == 0 else "-1.200000e+00"
@@ -187,6 +192,27 @@ def tran_log(kit):
         lines = [f"{name:<20}=  {text}" for name, text in values.items() if text is not None]
         return "\n".join(["No. of Data Rows : 4017", *lines, "done = 1"]) + "\n"
     return make
+
+
+def test_split_parts_come_from_their_own_slowest_periods(tran_log):
+    # period 1 is slowest before dV0, period 2 after it
+    changes = {"split_lim_0_s": f"{5e-9 + 0.9e-9:.6e}", "split_lim_1_s": f"{15e-9 + 0.3e-9:.6e}"}
+    result = core.read_tran(tran_log(changes=changes), "tt", periods=2)
+    assert result["t_dv0_ns"] == pytest.approx(0.9)
+    assert result["t_regen_ns"] == pytest.approx(0.7)
+    assert result["t_dv0_conv_ns"] == pytest.approx(0.56)
+    assert result["t_regen_conv_ns"] == pytest.approx(0.24)
+
+
+@pytest.mark.parametrize("at", [4.99e-9, 6.01e-9])
+def test_split_outside_its_period_fails(tran_log, at):
+    with pytest.raises(spice.SpiceError, match="split at"):
+        core.read_tran(tran_log(changes={"split_lim_0_s": f"{at:.6e}"}), "tt", periods=2)
+
+
+def test_missing_split_fails(tran_log):
+    with pytest.raises(spice.SpiceError, match="split_conv_1_s"):
+        core.read_tran(tran_log(changes={"split_conv_1_s": None}), "tt", periods=2)
 
 
 def names(periods, start):

@@ -62,10 +62,10 @@ def expected_devices(sizes):
     s = sizes
     x = s["tail_x"]
     inverters = {
-        ("dtcomp_clock", "CK1N"): ("nfet_01v8", s["clk_n_w"], s["inv_l"]),
-        ("dtcomp_clock", "CK1P"): ("pfet_01v8", s["clk_p_w"], s["inv_l"]),
-        ("dtcomp_clock", "CK2N"): ("nfet_01v8", s["clk_n_w"], s["inv_l"]),
-        ("dtcomp_clock", "CK2P"): ("pfet_01v8", s["clk_p_w"], s["inv_l"]),
+        ("dtcomp_clock", "CK1N"): ("nfet_01v8", s["clk1_n_w"], s["inv_l"]),
+        ("dtcomp_clock", "CK1P"): ("pfet_01v8", s["clk1_p_w"], s["inv_l"]),
+        ("dtcomp_clock", "CK2N"): ("nfet_01v8", s["clk2_n_w"], s["inv_l"]),
+        ("dtcomp_clock", "CK2P"): ("pfet_01v8", s["clk2_p_w"], s["inv_l"]),
         ("dtcomp_output", "OPN"): ("nfet_01v8", s["inv_n_w"], s["inv_l"]),
         ("dtcomp_output", "OPP"): ("pfet_01v8", s["inv_p_w"], s["inv_l"]),
         ("dtcomp_output", "OMN"): ("nfet_01v8", s["inv_n_w"], s["inv_l"]),
@@ -152,14 +152,16 @@ def test_every_typed_size_is_the_studys(sizes):
 
 
 @pytest.mark.parametrize("schematic,old,new,match", [
-    ("dtcomp_latch", "name=MIP W=6 ", "name=MIP W=5 ", "MIP has W=5"),
-    ("dtcomp_tail_limited", "name=M15 W=7 L=0.35", "name=M15 W=7 L=0.5", "M15 has L=0.5"),
+    ("dtcomp_latch", "name=MIP W={lin_w:g} ", "name=MIP W=5.5 ", "MIP has W=5.5"),
+    ("dtcomp_tail_limited", "name=M15 W={tail_x:g} L={lim_l:g}", "name=M15 W={tail_x:g} L=0.75",
+     "M15 has L=0.75"),
     ("dtcomp_preamp", "name=M4[15:0]", "name=M4[14:0]", "M4 has 15 instances"),
     ("dtcomp_latch", "nfet_01v8_lvt.sym} 500", "nfet_01v8.sym} 500", "MXNP is nfet_01v8 "),
     ("dtcomp_output", "name=OMP W=0.84 L=0.15 nf=1 mult=1", "name=OMP W=0.84 L=0.15 nf=1 mult=2",
      "OMP has mult=2"),
 ])
 def test_a_size_typed_wrong_is_caught(sizes, tmp_path, schematic, old, new, match):
+    old, new = old.format(**sizes), new.format(**sizes)
     for path in SCHEMATICS.glob("*.sch"):
         shutil.copy(path, tmp_path)
     planted(SCHEMATICS / f"{schematic}.sch", tmp_path / f"{schematic}.sch", old, new,

@@ -184,7 +184,8 @@ def test_predicted_saving_within_2_of_the_bench(result, rerun):
 def test_tail_pick_follows_the_margins(result):
     margins = {float(x): m for x, m in result["tail"]["margins"].items()}
     picked, rows, _ = models.pick_tail(margins, result["choices"]["margin_aim"])
-    assert picked == result["tail"]["picked"] == result["sizes"]["tail_x"]
+    assert picked == result["tail"]["picked"]
+    assert result["tail"]["picked"] == result["front"]["points"][result["front"]["start"]]["knobs"]["tail_x"]
     assert rows == result["tail"]["picked_for"]
 
 
@@ -228,3 +229,39 @@ def test_model_bench_table_without_a_corner_fails():
     corner = {"tran": {}, "energy": {}, "delay_model": {}}
     with pytest.raises(KeyError):
         report.model_bench_table({"corners": {"tt": corner}})
+
+
+# round 2: the offset carried from a tried point
+
+LATCH_MODEL = {"avt_mv_um": 9.0, "lin_l": 0.5, "lin_w": 6.0, "gain": {"tt": 6.4, "ss": 6.2, "ff": 7.2}}
+PAIR_SIGMAS = {"1 0.35": {"sigma_mv": 2.0}, "0.8 0.35": {"sigma_mv": 2.2}}
+
+
+def tried_point(area=1.0, lin_w=6.0):
+    return {"knobs": {"area": area, "in_l": 0.35, "lin_w": lin_w}}
+
+
+TRIED_SIGMAS = {c: {"sigma_mv": s} for c, s in (("tt", 2.15), ("ss", 2.205), ("ff", 2.1))}
+
+
+def test_the_tried_point_carries_to_its_own_figures():
+    carried = study.carried_sigma((tried_point(), TRIED_SIGMAS), tried_point(), PAIR_SIGMAS, LATCH_MODEL)
+    for corner, figures in TRIED_SIGMAS.items():
+        assert carried[corner] == pytest.approx(figures["sigma_mv"])
+
+
+def test_wider_latch_inputs_take_their_share_down_by_pelgrom():
+    carried = study.carried_sigma((tried_point(), TRIED_SIGMAS), tried_point(lin_w=12.0), PAIR_SIGMAS, LATCH_MODEL)
+    share = study.latch_variance(6.0, LATCH_MODEL, "ss")
+    assert carried["ss"] ** 2 == pytest.approx(2.205 ** 2 - share / 2)
+
+
+@pytest.mark.parametrize("tried,candidate,lower", [(1.0, 0.8, False), (0.8, 1.0, True)])
+def test_a_pair_carries_by_the_ratio_of_the_pairs_own_sigmas(tried, candidate, lower):
+    carried = study.carried_sigma((tried_point(tried), TRIED_SIGMAS), tried_point(candidate), PAIR_SIGMAS, LATCH_MODEL)
+    assert (carried["ss"] < 2.205) == lower
+
+
+def test_a_pair_without_its_run_fails():
+    with pytest.raises(KeyError):
+        study.carried_sigma((tried_point(), TRIED_SIGMAS), tried_point(area=0.64), PAIR_SIGMAS, LATCH_MODEL)

@@ -70,7 +70,8 @@ test block-conventional {the conventional block writes dtcomp_conv, its subcells
     }
     set subcells {}
     foreach cell {dtcomp_input dtcomp_conv_tail dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n
-                  dtcomp_reset_p dtcomp_clock_n dtcomp_clock_p dtcomp_output_n dtcomp_output_p} {
+                  dtcomp_reset_p dtcomp_clock1_n dtcomp_clock1_p dtcomp_clock2_n dtcomp_clock2_p
+                  dtcomp_output_n dtcomp_output_p} {
         set state [megrotest::outputs_made $build $cell]
         if {$state ne "ok"} {lappend subcells "$cell: $state"}
     }
@@ -97,5 +98,76 @@ test block-subcells-beside {the block names its subcells without a folder, so th
     set with_folder [lsearch -all -inline -regexp $uses {^use \S+ +\S+ +\S}]
     list [expr {$placed >= 17}] $with_folder
 } -result {1 {}}
+
+test block-clock-sizes {CK1 and CK2 are drawn at their own sizes, CK1 on the left and CK2 on the right} -body {
+    set chan [open $::megro::sizes::file]
+    set text [read $chan]
+    close $chan
+    set start [string first "\"sizes\": \{" $text]
+    set end [string first "\}" $text $start]
+    set sizes [string range $text $start $end]
+    foreach {key value} {clk1_n_w 2.0 clk1_p_w 4.0 clk2_n_w 0.42 clk2_p_w 0.84} {
+        regsub "\"$key\": \[^,\n\]+" $sizes "\"$key\": $value" sizes
+    }
+    set committed $::megro::sizes::file
+    megrotest::in_fresh_build block_clock_sizes {
+        set ::megro::sizes::file [file join $::megro::build clock_sizes.json]
+        set chan [open $::megro::sizes::file w]
+        puts -nonewline $chan [string replace $text $start $end $sizes]
+        close $chan
+        try {
+            set made [megrotest::accepted {megro::block dtcomp -tail limited} dtcomp]
+        } finally {
+            set ::megro::sizes::file $committed
+        }
+        set widths {}
+        foreach cell {dtcomp_clock1_n dtcomp_clock1_p dtcomp_clock2_n dtcomp_clock2_p} {
+            set chan [open [file join $::megro::build mag $cell.json]]
+            set device [dict get [json::json2dict [read $chan]] devices M]
+            close $chan
+            lappend widths [format %g [expr {[dict get $device w] * [dict get $device fingers]}]]
+        }
+        set chan [open [file join $::megro::build mag dtcomp.json]]
+        set instances [dict get [json::json2dict [read $chan]] instances]
+        close $chan
+    }
+    set sides {}
+    foreach inst {clock1_p clock1_n clock2_p clock2_n} {
+        set x [dict get $instances $inst x]
+        lappend sides [expr {$x < 0 ? "left" : "right"}]
+    }
+    list $made $widths $sides
+} -result {ok {2 4 0.42 0.84} {left left right right}}
+
+test block-long-limiters {limiters longer than the tail stay inside the n-tap ring} -body {
+    set chan [open $::megro::sizes::file]
+    set text [read $chan]
+    close $chan
+    set start [string first "\"sizes\": \{" $text]
+    set end [string first "\}" $text $start]
+    set sizes [string range $text $start $end]
+    regsub "\"lim_l\": \[^,\n\]+" $sizes "\"lim_l\": 0.5" sizes
+    set committed $::megro::sizes::file
+    megrotest::in_fresh_build block_long_limiters {
+        set ::megro::sizes::file [file join $::megro::build long_limiters.json]
+        set chan [open $::megro::sizes::file w]
+        puts -nonewline $chan [string replace $text $start $end $sizes]
+        close $chan
+        try {
+            set made [megrotest::accepted {megro::block dtcomp -tail limited} dtcomp]
+        } finally {
+            set ::megro::sizes::file $committed
+        }
+        set chan [open [file join $::megro::build mag dtcomp.json]]
+        set block [json::json2dict [read $chan]]
+        close $chan
+        set chan [open [file join $::megro::build mag dtcomp_limiters.json]]
+        set limiters [dict get [json::json2dict [read $chan]] box]
+        close $chan
+    }
+    lassign [dict get [lindex [dict get $block rings] 0] inner] x0 y0 x1 y1
+    set half [expr {([lindex $limiters 2] - [lindex $limiters 0]) / 2.0}]
+    list $made [expr {$half <= $x1 + 1e-9 && -$half >= $x0 - 1e-9}]
+} -result {ok 1}
 
 ::tcltest::cleanupTests

@@ -15,7 +15,8 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | Magic Tcl package `megro` | `megro/` (`rules.tcl`: every design-rule number, by rule name) | `pair`, `mirror`, `xlatch`, `guardring`, `block`, `gds` built |
 | library cells `pair_n`, `pair_p`, `pair_p_row`, `tailm`, `lat`, `lat_2x`, `lat_4x`, `lat_8x` | `blocks/megro.tcl` (`pair_p`, its one-row fold `pair_p_row` that dtcomp places, and `lat` at the sizes of `sizing/sizes.json`, the wider latches at 2, 4 and 8 times its widths), built into `build/lib/` | signed off: `signoff run signoff/megro.toml` |
 | benches | `benches/` | the pairs' offset and drain capacitances, the mirrors' ratio, the latches' time constants and imbalance, and dtcomp's capacitance balance (`balance.sp`: O1P against O1M, LP against LM) |
-| sizing study | `sizing/`, run by `make sizing`; report `doc/study.md` | device table, offset to W/L, supply floor, energy and delay models on the core schematic |
+| sizing study | `sizing/`, run by `make sizing`; report `doc/study.md`, plot `doc/study_front.png` | device table, offset to W/L, supply floor, energy and delay models on the core schematic; round 2, the front of energy at ff against the delay at ss derated to the layout, and the point it chooses |
+| the first layout's ratios | `sizing/first_layout.json`, written by `python3 -m sizing.first_layout TREE` from a built tree of the first layout | its extracted-to-schematic delay split at tt, ss and ff and the latch cells' tau ratios, from which round 2 derates |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
 | `dtcomp`, `dtcomp_conv` | `blocks/dtcomp.tcl` (layout), `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | laid out by `make gds BLOCK=dtcomp` into `build/mag/` and judged after extraction by `signoff run signoff/dtcomp.toml`, with the open rows in `signoff/pending` |
 | schematics of `dtcomp` and `dtcomp_conv`, tran and offset testbenches | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; on the schematic the delay, saving and offset rows are met, the energy row is out of reach and the energy model is missed at tt and ss |
@@ -180,7 +181,7 @@ three files:
 | `dtcomp`, `dtcomp_conv` | `megro::block` | `-tail limited`, `-tail conventional` |
 | `dtcomp_input`, `dtcomp_latch_inputs` | `megro::pair` | both |
 | `dtcomp_latch` | `megro::xlatch` | both |
-| `dtcomp_reset_n`, `dtcomp_reset_p`, `dtcomp_clock_n`, `dtcomp_clock_p`, `dtcomp_output_n`, `dtcomp_output_p` | `megro::device` | both |
+| `dtcomp_reset_n`, `dtcomp_reset_p`, `dtcomp_clock1_n`, `dtcomp_clock1_p`, `dtcomp_clock2_n`, `dtcomp_clock2_p`, `dtcomp_output_n`, `dtcomp_output_p` | `megro::device` | both |
 | `dtcomp_tail`, `dtcomp_limiters` | `megro::pair` | `-tail limited` |
 | `dtcomp_conv_tail` | `megro::pair` | `-tail conventional` |
 

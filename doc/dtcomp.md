@@ -143,8 +143,8 @@ in one n-well with one n-tap ring, above the n devices in one p-tap ring. From t
 | input pair M3, M4 | `dtcomp_input` (the library's `pair_p_row`, without its ring) | on the axis |
 | tail M5 | `dtcomp_tail` (16 fingers), `dtcomp_conv_tail` (8 fingers) | on the axis |
 | limiters M14, M15 | `dtcomp_limiters` (8 fingers each); left empty in `dtcomp_conv` | on the axis |
-| latch resets, clock and output inverters, p side | `dtcomp_reset_p`, `dtcomp_clock_p`, `dtcomp_output_p` | one row, in mirror pairs |
-| clock and output inverters, n side, and the O1 resets M6, M7 | `dtcomp_clock_n`, `dtcomp_output_n`, `dtcomp_reset_n` | beside the latch, under their p partners |
+| latch resets, clock and output inverters, p side | `dtcomp_reset_p`, `dtcomp_clock1_p` (CK1, left), `dtcomp_clock2_p` (CK2, right), `dtcomp_output_p` | one row, in mirror pairs |
+| clock and output inverters, n side, and the O1 resets M6, M7 | `dtcomp_clock1_n`, `dtcomp_clock2_n`, `dtcomp_output_n`, `dtcomp_reset_n` | beside the latch, under their p partners |
 | latch | `dtcomp_latch` (`megro::xlatch` at the study's latch sizes) | on the axis |
 | latch inputs | `dtcomp_latch_inputs` | on the axis |
 
