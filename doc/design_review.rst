@@ -43,6 +43,16 @@ Runs named here:
 - **L4**: ``signoff sim signoff/dtcomp.toml tran`` at tt on a copy patched with
   ``tests/faults/open_limiter_gate.patch`` and rebuilt.
 
+- **FL1**: ``python3 -m sizing.first_layout`` on a built tree of commit 14f5e4f, the first
+  layout: its delay split schematic against extracted at tt, ss and ff and the tau ratios of
+  ``lat``, ``lat_2x``, ``lat_4x`` and ``lat_8x``, in ``sizing/first_layout.json``.
+- **BX1**: ``python3 -m sizing.box`` at 17 points of round 2's knobs, the predicted box
+  against the block drawn at each.
+- **S5**: ``make sizing`` on commit 6a07e19, round 2 of the study: the front, the chosen
+  point and its 500 samples at each corner (*Sizing study*, Round 2).
+- **L10**: ``signoff run signoff/dtcomp.toml`` on the same commit with the block redrawn at
+  S5's point, 2 cores shared with S5.
+
 Design review of the plan
 -------------------------
 
@@ -271,9 +281,10 @@ Round 2: the study's second round, the block floorplan and the CI budget
      - The pair is held at a 500-sample sigma of at most 2.2 mV at the worst corner, about a
        2 % chance of a miss on 40 samples. The present pair is kept, and energy and area are
        taken from the other knobs
-     - round 2 of the sizing study on the extracted block: 500 samples at each corner at the
-       chosen point
-     - open
+     - S5: 500 samples at each corner at the chosen point read 2.141, 2.182 and 2.097 mV at
+       tt, ss and ff, where round 1's point read 2.205 mV at ss and was passed over; L10: 40
+       extracted samples read 1.86, 1.99 and 1.82 mV
+     - done: S5, L10
    * - R2-3: a column with every primitive on the axis does not fit 600 um2. The budget's own
        boxes with one ring a well stack to 747 um2 with the ABBAABBA pair and 659 um2 with
        ABBA, before M5, the clock inverters and routing
@@ -293,9 +304,12 @@ Round 2: the study's second round, the block floorplan and the CI budget
      - The regeneration is derated by the extracted-to-schematic ratio of the chosen latch,
        taken from at least three latch sizes drawn and extracted. The chosen point must reach
        2.7 ns at ss once derated, the block's delay aim after layout
-     - round 2 of the sizing study on the extracted block: the sweep's table and the extracted
-       block's delay at ss
-     - open
+     - FL1 gives the tau ratios of ``lat``, ``lat_2x``, ``lat_4x`` and ``lat_8x``, and S5's
+       front derates each point by its own latch's. No point of the front reaches 2.7 ns at ss
+       derated: the fastest that holds the offset and area rows reads 4.76 ns and the chosen
+       point 5.44 ns, and L10's extracted block leaves 5 of 9 periods at ss undecided
+     - open: the delay row stays on ``signoff/pending``, out of reach within the offset and
+       area rows (S5, L10)
    * - R2-5: ``make sizing`` leaves CI before its output is committed. A clean clone then has
        no sizes, so ``make sizing-check`` has nothing to reproduce, ``pair_p`` is drawn at
        typed sizes and the area budget fails
@@ -353,18 +367,20 @@ Round 3: the new order of work
      - high
      - The chosen point must also have a predicted box of at most 600 um2, the first layout's
        box plus the change in its parts' boxes at the new sizes, and the redraw confirms it
-     - round 2 of the sizing study on the extracted block: the area row on the redraw
-     - open
+     - S5: the chosen point's predicted box is 597.76 um2; BX1: the prediction equals the
+       drawn box at 16 of 17 points and found the limiters drawn through the ring at the 17th,
+       now mended; L10: the area row reads 597.76 um2 on the redraw
+     - done: S5, BX1, L10
    * - R3-4: derating the regeneration by the latch's ratio and the rest by the whole block's
        ratio counts the latch twice, and gives 3.51 ns at ss for a layout whose extracted delay
        is about 3.05 ns
      - high
      - The delay is split at the dV0 crossing on the schematic and on the first layout, and
        each part is derated by its own ratio
-     - round 2 of the sizing study on the extracted block: the derating applied to the first
-       layout's schematic gives its extracted delay within 5 % at each corner, a test of the
-       study
-     - open
+     - FL1: the derating applied to the first layout's schematic gives its extracted delay
+       within -0.5, -2.4 and +2.6 % at tt, ss and ff, held within 5 % by
+       ``tests/py/test_front.py``
+     - done: FL1
    * - R3-5: two passages of *megro: architecture* were stale. Section 3.1 still had round 2
        settle the window before the layout, and section 4.1 still had typed sizes and
        ``build/sizing.json``
@@ -498,3 +514,27 @@ Repairs of the sizes file's readers
      - ``tests/py/test_readme_lines.py`` types the README's lines in the project's root and
        finds every file of ``build/lib/`` unchanged
      - done: T4, C4
+
+Repairs of the block's floorplan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - Limiters longer than the tail were drawn through the n-tap ring: at ``lim_l`` 0.5 um
+       the limiters are 14.87 um wide inside a ring whose outer edge stands at 7.0 um from
+       the axis, and Magic's DRC finds metal and local interconnect errors. The rings took
+       their half width from the input pair, the tail, the latch inputs and the device row,
+       but not from the limiters
+     - medium
+     - The rings now take the limiters' width too, so that every point of round 2's front is
+       drawn legal and its predicted box is that of a legal block
+     - BX1 found it; ``tests/tcl/block.test`` (``block-long-limiters``) draws the block at
+       ``lim_l`` 0.5 um and holds the limiters inside the n-tap ring
+     - done: BX1, L10

@@ -8,19 +8,25 @@ with its O1-gated inputs in series below the cross-coupled NMOS, the latch reset
 inverters and the clock inverter pair. Each part draws from its own supply pin, so that the
 energy splits into pre-amp, clock, latch and outputs.
 
-You run the study with `make sizing` (280 s on 8 cores in run S3). It writes the sizes and the
-study's record into `sizing/sizes.json` and rewrites the tables at the end of this page, and you
-commit both. Every figure below is called S2: the run on commit 81fdb85 with the mirror step
+You run the study with `make sizing`. It writes the sizes and the study's record into
+`sizing/sizes.json`, rewrites the tables at the end of this page and the plot of round 2's
+front, `doc/study_front.png`, and you commit all three. Round 2 also reads
+`sizing/first_layout.json`, the first layout's ratios. Its runs are kept under `build/sizing/`
+by the digest of their decks (the front) or of their sizes and the schematics' generators (the
+offsets), so that a second run of the same study makes none of them again.
+
+Every figure of round 1 below is called S2: the run on commit 81fdb85 with the mirror step
 and the latch PMOS of 0.84 um added. The run before it, S1 on commit 0b7441c, had a latch PMOS
 of 0.42 um. Run S3 split the study into its stages and wrote `sizing/sizes.json`. S3 gave every size and
 every figure of the tables as S2 did, and so did a run of the older code on commit eadb0ed.
-The tables come from run S4, whose commit and time their first line gives: the core's drain
+Round 1's tables come from run S4: the core's drain
 and source perimeters written with the gate edge, as Magic extracts a megro finger (pd = W +
 0.29 um in place of 0.29 um). S4 gave every size of S3, and moved the tran figures by at most
 0.6 % (the delay at ss from 2.469 to 2.482 ns, the energy at ff from 314.5 to 315.9 fJ). A
 first run of the same code on commit 2ffc660, with files that the study does not read changed
-in its tree, gave the same figures to the last digit. Figures in the text below that name an
-earlier run are that run's.
+in its tree, gave the same figures to the last digit. Run S5 added round 2 and wrote the
+tables at the end of this page, whose first line gives its commit and time. Round 1's sizes and
+figures in S5 are S4's. Figures in the text below that name an earlier run are that run's.
 
 CI does not run the whole study. `make sizing-check` runs its short form on the same stages
 (the threshold voltages at tt of the devices the core uses, Avt of the input device from 40
@@ -42,9 +48,130 @@ root of that area. The largest share of it is the input pair's charge against it
 junctions and the body under its channel, 39 to 45 % of the pre-amp (*Energy by node*, run E1).
 Halving the energy at ff would take about a quarter of the gate, which doubles the sigma.
 
-All other rows that the schematic can judge are met at the chosen size, except the energy model
+All other rows that the schematic can judge are met at round 1's size, except the energy model
 at tt and ss (below): delay 1.36 to 2.47 ns against 3 ns, saving 26.4 to 39.1 % against 15 %,
 and a predicted offset sigma of 2.66 to 2.69 mV against 3 mV (S2).
+
+Round 2, on the first layout's ratios, finds no point whose delay at ss reaches the layout's
+aim of 2.7 ns once derated: the fastest points that hold the offset and the area rows read
+4.8 ns. It keeps the pair and the latch, and takes a narrower tail, wider latch inputs and the
+least CK2, which saves 20 fJ at ff and holds the offset's 500-sample sigma under 2.2 mV at
+every corner (S5).
+
+## Round 2: the point on the first layout
+
+Round 1 sized the core on its schematic. The first layout of `dtcomp` then showed how much the
+layout costs (*dtcomp datasheet*, runs L3 and L8): the extracted block is about 1.9 times as slow
+as its schematic and takes 1.7 times its energy. Round 2 moves the knobs together over a front
+of energy at ff against the delay at ss, with that delay derated to what the layout would
+read, and chooses the point that `megro::block` redraws. The figures below are run S5
+(`make sizing` on commit 6a07e19), whose tables close this page.
+
+### Derating the delay
+
+The core's tran deck splits each delay where abs(V(LP) - V(LM)) last rises through dV0 =
+20 mV before the outputs are VDD/2 apart, as the tran testbench does. The part before dV0
+(the clock, O1's rise and the latch's fall) is derated by that part's own extracted-to-schematic
+ratio on the first layout, and the regeneration after dV0 by the extracted-to-schematic ratio of
+the time constant of the latch that the point uses. Both come from run FL1 (`python3 -m
+sizing.first_layout` on a tree of commit 14f5e4f, which holds the first layout), which
+`sizing/first_layout.json` records:
+
+| corner | t_dv0 ratio | `lat` | `lat_2x` | `lat_4x` | `lat_8x` |
+|---|---|---|---|---|---|
+| tt | 1.83 | 2.01 | 1.68 | 1.49 | 1.41 |
+| ss | 1.86 | 2.09 | 1.74 | 1.50 | 1.40 |
+| ff | 1.82 | 2.01 | 1.68 | 1.51 | 1.47 |
+
+Applied to the first layout's own schematic, the derating gives its extracted delay within
+-0.5 % at tt, -2.4 % at ss and +2.6 % at ff (`tests/py/test_front.py` holds it within 5 %).
+The extracted block at ss leaves its first period undecided at the testbench's sample, so FL1
+reruns that deck with the testbench's check of wrong periods left out and records that it did.
+Its t_dv0 at ss, 3.47 ns, is that first period's. The periods with Vid < 0 split cleanly at a
+t_dv0 ratio of 1.59 and a regeneration ratio of 2.16, so 1.86 is the harder of the two, and a
+point that the front passes at 1.86 passes at 1.59 too.
+
+### Offset of each pair
+
+The offset rule of the point is a 500-sample sigma of at most 2.2 mV at every corner, so that
+40 extracted samples stay under 3 mV with about 2 % risk. Each pair area of the front is first
+run for 200 samples at tt on the schematic (`sizing/offset_mc.py`, the offset testbench in a
+scratch copy of the project at those sizes), and a pair over 2.2 mV leaves the front's
+candidates. The table *Round 2: sigma of each pair* gives the six pairs. Only the present gate
+area holds the rule at L = 0.35 um (2.02 mV), and at 0.8 of it only L = 0.5 um does (2.19 mV).
+A second run of four of the same sizes through the module's command line (runs OA1 to OA4)
+read the same sigmas to the last digit.
+
+### The front
+
+The knobs are the pair's gate area (0.64, 0.8 and 1.0 of round 1's), its L at fixed area (0.35
+and 0.5 um), the tail width X (5 to 10 um), the limiters' L (0.35 and 0.5 um), the latch at
+1, 2 and 4 times round 1's widths, the latch inputs' width (6, 8 and 10 um, all above the least
+that their offset share allows), the O1 resets' width (0.42, 1 and 2 um), and CK1 and CK2 each
+at 0.42/0.84, 1/2 or 2/4 um (CK2 not at 2/4). The front starts from round 1's point and 180
+points drawn from the grid by a fixed seed. Twice, 12 neighbours of each of the four best points
+(two or three knobs moved one step together) are added. Each point runs at ss and ff with
+five periods, and the points that hold their pair's sigma and save 15 % at ss and ff also run
+at tt and have their box predicted. That makes 268 points, 140 of them at all three corners.
+
+![energy at ff against derated delay at ss](study_front.png)
+
+The plot gives every point in grey and the lower edge of each pair in colour. The dashed line
+is the delay aim of 2.7 ns, the solid lines the delay row's 3 ns and the energy row's 200 fJ.
+No point of the front reaches the delay aim, nor the delay row. The fastest point, 3.83 ns,
+has 0.64 of the pair's gate area, X = 10 um and the latch at twice its width, and it misses the
+offset rule (2.45 mV) and the saving at ss (12.6 %). With the present pair, the points under
+4.5 ns take X of 8 to 10 um, CK1 at 2/4 um or a wider latch, and every one of them is over
+600 um2 (611.9 to 661.7 um2). The part before dV0 sets the floor: at ss it is 1.87 ns on
+round 1's schematic and 3.47 ns derated, and the front takes it down to 1.45 ns at best, by 22 %.
+
+### The box
+
+The predicted box is the first layout's box (14.17 x 42.185 um, 597.76 um2) plus the change
+in its parts' boxes at the new sizes (`sizing/box.py`): the parts are drawn by megro alone,
+and the stack and the widest row of `megro::blockgeom::draw` carry their changes to the
+block. Run BX1 drew the whole block at 17 points spread over the knobs and read the
+prediction equal to the drawn box at 16 of them. At the 17th, limiters of L = 0.5 um were
+drawn through the n-tap ring, which `megro::blockgeom::draw` did not widen for them. The
+rings now take the limiters' width too, and BX1's prediction of 689.7 um2 for that point is
+the block as it is now drawn.
+
+### The point
+
+No point meets every rule, so the rule falls back on the delay aim: among the points that
+meet every other rule, those within 5 % of the fastest (the derating's own test tolerance)
+rank first, lightest at ff first, and the rest follow fastest first. Nine points meet every
+rule but the delay aim, from 4.76 to 7.47 ns. The lightest within 5 % is round 1's own point
+(4.81 ns, 315.8 fJ at ff), and its 500 samples read 2.159, 2.205 and 2.115 mV at tt, ss and
+ff, 0.005 mV over the rule at ss. Its neighbour with 0.42 um O1 resets (4.76 ns) was skipped,
+since the same samples predict it at 2.205 mV too. The next point, with X = 5 um, latch inputs
+of 8 um and CK2 at its least width, reads 2.141, 2.182 and 2.097 mV over 500 samples, and
+0.2 mV at most between ramp and bisection in every sample. It is the chosen point:
+
+| size | round 1 | round 2 |
+|---|---|---|
+| tail X, um | 7 | 5 |
+| latch inputs, um | 6 | 8 |
+| CK2, n / p, um | 1 / 2 | 0.42 / 0.84 |
+
+Every other size is round 1's. Its derated delay is 2.92, 5.44 and 1.73 ns at tt, ss and ff,
+against 2.58, 4.81 and 1.54 ns for round 1's point, and it takes 295.7 fJ at ff on the
+schematic against 315.8 fJ, with a saving of 32.0 % at ss. The box is the first layout's,
+597.76 um2, because the narrower tail gives back the height that the wider latch inputs take.
+The point trades 0.6 ns of derated delay at ss, which no point within the offset and area
+rules could have brought under 4.7 ns, for 20 fJ at ff and 0.02 mV of offset at ss.
+
+### The energy row
+
+The energy row stays out of reach. The three combined attempts of *Round 2: combined
+attempts on the energy row* are the lightest points at ff of each pair area, each with its
+knobs moved together. The lightest, 0.64 of the pair's area with X = 5 um, limiters of L =
+0.5 um and CK1 at 2/4 um, takes 206.9, 165.5 and 246.4 fJ at tt, ss and ff on the schematic,
+and misses the offset rule (2.45 mV), the delay aim (5.88 ns) and the box (615.2 um2). The
+least energy at ff of each area falls by only 8.3 fJ for each tenth of the gate area taken off,
+so a straight line through them reaches 200 fJ at about 0.08 of the present area, where the
+pair's sigma would be about 6.8 mV. That is far past the front and past the offset row, and
+it holds on the schematic alone: the first layout took 1.75 times its schematic's energy at ff.
 
 ## Device table
 
@@ -645,7 +772,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 14f5e4f with changes in 652 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
+Made by `make sizing` on commit 6a07e19 with changes in 723 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
