@@ -160,9 +160,23 @@ def pair_key(knobs):
     return f"{knobs['area']:g} {knobs['in_l']:g}"
 
 
-def verdict(point, sigmas, corners=("tt", "ss", "ff")):
+def latch_slack(figures, corner, latch_scale, budget, calibration):
+    """What the library's latch budget leaves at CORNER, ps: the tau that the delay's margin
+    allows the latch (its schematic tau and the margin over ln((VDD/2) / dV0), as the library's
+    lat_tau row derives it) less the latch's extracted tau and the row's rounding."""
+    if not budget or corner not in budget:
+        return None
+    cell = calibration["latch"][LATCH_CELLS[latch_scale]][corner]
+    scale = cell["schematic_ps"] / calibration["latch"]["lat"][corner]["schematic_ps"]
+    allowed = (budget[corner]["tau_ps"] * scale
+               + (budget["delay_limit_ns"] - figures["delay_ns"]) * 1000 / budget[corner]["log"])
+    return allowed - cell["extracted_ps"] - budget["rounding_ps"]
+
+
+def verdict(point, sigmas, corners=("tt", "ss", "ff"), budget=None, calibration=None):
     """Which of the point's rules it misses: sigma of its pair, derated delay at ss, saving,
-    predicted box. A rule without a figure yet is missed with its reason."""
+    the library's latch budget, predicted box. A rule without a figure yet is missed with its
+    reason."""
     misses = []
     sigma = sigmas.get(pair_key(point["knobs"]))
     if sigma is None:
@@ -182,6 +196,12 @@ def verdict(point, sigmas, corners=("tt", "ss", "ff")):
             misses.append(f"saving: no decision at {corner}")
         elif figures["saving_pct"] < SAVING_PCT:
             misses.append(f"saving {figures['saving_pct']:.1f} % at {corner}")
+    for corner in corners:
+        figures = point["corners"].get(corner)
+        if figures and "missed" not in figures:
+            slack = latch_slack(figures, corner, point["knobs"]["latch"], budget, calibration)
+            if slack is not None and slack < 0:
+                misses.append(f"latch budget {slack:.0f} ps at {corner}")
     area = point.get("area_um2")
     if area is None:
         misses.append("box: not predicted")
@@ -230,7 +250,7 @@ def point(knobs, base):
     return {"name": name_of(knobs), "knobs": knobs, "sizes": sizes_of(knobs, base), "corners": {}}
 
 
-def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print):
+def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print, budget=None):
     """The front: a seeded sample of the knobs, then points around the lightest that meet
     the rules at ss and ff, then tt and the box of every candidate."""
     start = [knobs_of(base)] + sample(SAMPLES)
@@ -244,7 +264,7 @@ def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print):
 
     # refine around the best points at ss and ff, twice
     for round_ in range(REFINE_ROUNDS):
-        best = promising(points, sigmas)[:REFINED]
+        best = promising(points, sigmas, budget, calibration)[:REFINED]
         added = []
         for rank, start in enumerate(best):
             for knobs in neighbours(start["knobs"], NEIGHBOURS, SEED + 100 * (round_ + 1) + rank):
@@ -257,20 +277,21 @@ def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print):
 
     # tt and the box of every point that holds its sigma and saves at ss and ff, and of the front
     fronts = {key: pareto([p for p in points if pair_key(p["knobs"]) == key]) for key in pairs()}
-    wanted = {p["name"]: p for p in promising(points, sigmas) + [p for front in fronts.values() for p in front]}
+    wanted = {p["name"]: p for p in promising(points, sigmas, budget, calibration)
+              + [p for front in fronts.values() for p in front]}
     say(f"front: tt and box of {len(wanted)} points")
     evaluate(list(wanted.values()), ("tt",), base, calibration, pool_map, jobs)
     for p, area in zip(wanted.values(), boxes([p["sizes"] for p in wanted.values()])):
         p["area_um2"] = area
     for p in points:
-        p["misses"] = verdict(p, sigmas)
+        p["misses"] = verdict(p, sigmas, budget=budget, calibration=calibration)
     return points, fronts
 
 
-def promising(points, sigmas):
-    """The points that meet their pair's sigma and the saving at ss and ff: those within the
-    delay aim lightest first, then the rest fastest first."""
-    usable = [p for p in points if not [m for m in verdict(p, sigmas, ("ss", "ff"))
+def promising(points, sigmas, budget=None, calibration=None):
+    """The points that meet their pair's sigma, the saving and the latch budget at ss and ff:
+    those within the delay aim lightest first, then the rest fastest first."""
+    usable = [p for p in points if not [m for m in verdict(p, sigmas, ("ss", "ff"), budget, calibration)
                                         if not m.startswith(("box", "delay "))]]
     within = sorted((p for p in usable if p["derated_ss_ns"] <= DELAY_AIM_NS), key=energy_ff)
     beyond = sorted((p for p in usable if p["derated_ss_ns"] > DELAY_AIM_NS), key=lambda p: p["derated_ss_ns"])

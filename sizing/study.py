@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import json
+import math
 import subprocess
 import sys
 import time
@@ -36,6 +37,8 @@ PAIR_SAMPLES = 200
 POINT_SAMPLES = 500
 POINT_TRIES = 3
 FIGURE = ROOT / "doc" / "study_front.png"
+LIBRARY = ROOT / "signoff" / "megro.toml"
+LATCH_ROUNDING_PS = 10
 
 
 def say(text):
@@ -465,7 +468,34 @@ def carried_sigma(tried, candidate, pairs, model):
     return carried
 
 
-def round_two(spec, base, vths, jobs, latch_model):
+def library_limit(row, key="max"):
+    """A limit of the library's sign-off, which a point may not ease."""
+    rows = {entry["name"]: entry for entry in tomllib.loads(LIBRARY.read_text()).get("spec", [])}
+    try:
+        return rows[row][key]
+    except KeyError:
+        raise spice.SpiceError(f"{LIBRARY} has no {key} of the row {row}") from None
+
+
+def latch_budget(spec, final):
+    """Round 1's latch and its delay model at each corner, from which the front works out the
+    tau that each point's delay margin leaves the library's latch."""
+    budget = {"delay_limit_ns": spec["delay_ns"], "rounding_ps": LATCH_ROUNDING_PS,
+              "typed_ps": library_limit("lat_tau")}
+    for c in spice.CORNERS:
+        bias, model = final["figures"][c]["bias"], final["delays"][c]
+        vdd = spice.corner(c)[1]
+        budget[c] = {"tau_ps": bias["c_latch_ff"] / bias["gm_latch_s"] * 1e-3,
+                     "log": math.log(vdd / 2 / model["dv0"])}
+    return budget
+
+
+def least_missing(tries):
+    """The tried point whose worst corner's sigma is least; ties go to the first tried."""
+    return min(tries, key=lambda tried: max(o["sigma_mv"] for o in tried["offset"].values()))
+
+
+def round_two(spec, base, vths, jobs, latch_model, budget):
     """The front over the knobs moved together, the point it chooses and that point's checks."""
     calibration = first_layout.load()
     first = with_clock_pair(calibration["sizes"])
@@ -478,7 +508,7 @@ def round_two(spec, base, vths, jobs, latch_model):
                         list(enumerate(many)), jobs)
 
     points, fronts = front.sweep(base, calibration, {k: v["sigma_mv"] for k, v in pairs.items()}, boxes,
-                                 pool_map, jobs, say)
+                                 pool_map, jobs, say, budget)
 
     # the first ranked point that also holds its offset over POINT_SAMPLES at every corner;
     # after a miss, skip the points that the missed one's samples predict over the rule
@@ -500,12 +530,15 @@ def round_two(spec, base, vths, jobs, latch_model):
         if not misses:
             break
         last = (candidate, checked)
-    if not tries or tries[-1]["misses"]:
-        raise front.FrontError(f"no ranked point holds its offset over {POINT_SAMPLES} samples: "
-                               + "; ".join(f"{t['name']}: {', '.join(t['misses'])}" for t in tries))
-    chosen = next(p for p in points if p["name"] == tries[-1]["name"])
-    aim_met = not chosen["misses"]
-    say(f"round 2: chose {chosen['name']} ({'every rule met' if aim_met else 'delay aim missed'})")
+    # failing every try, the point that misses the offset rule by the least
+    if not tries:
+        raise front.FrontError("the front ranks no point to try")
+    held = not tries[-1]["misses"]
+    picked = tries[-1] if held else least_missing(tries)
+    chosen = next(p for p in points if p["name"] == picked["name"])
+    aim_met = not chosen["misses"] and held
+    missed = ", ".join(chosen["misses"] + picked["misses"]) or "none"
+    say(f"round 2: chose {chosen['name']}, rules missed: {missed}")
 
     record = front.record(points, fronts, chosen, aim_met, calibration,
                           {k: v["sigma_mv"] for k, v in pairs.items()})
@@ -513,7 +546,8 @@ def round_two(spec, base, vths, jobs, latch_model):
                               "latch": calibration["latch"], "check": derating_check(calibration),
                               "box_um": list(first_box)}
     record["pairs"] = pairs
-    point = {"offset": tries[-1]["offset"], "tries": tries, "skipped": skipped,
+    point = {"offset": picked["offset"], "offset_held": held, "tries": tries, "skipped": skipped,
+             "latch_budget": budget,
              "energy_attempts": energy_attempts(points, calibration, jobs),
              "offset_cost": offset_cost(points, pairs, spec["energy_fj"])}
     return chosen["sizes"], record, point
@@ -581,11 +615,15 @@ def study(jobs=2, reuse_devices=False):
     sizes["tail_x"] = tail["picked"]
     tried = attempts(sizes, tail["unmet"], pair, jobs)
 
+    first_final = chosen(sizes, vths, jobs, {c: tail["sweep"][tail["picked"]][c] for c in ("ss", "ff")})
+
     # round 2 moves the knobs together from round 1's choice
     latch_model = {"avt_mv_um": latch["avt_latch_mv_um"], "lin_l": sizes["lin_l"], "lin_w": sizes["lin_w"],
                    "gain": latch["gain_first"]}
-    sizes, front_record, point = round_two(spec, sizes, vths, jobs, latch_model)
-    final = chosen(sizes, vths, jobs, {})
+    round_one = dict(sizes)
+    sizes, front_record, point = round_two(spec, sizes, vths, jobs, latch_model,
+                                           latch_budget(spec, first_final))
+    final = first_final if sizes == round_one else chosen(sizes, vths, jobs, {})
     point["derated_ns"] = {c: front.derated(final["figures"][c]["tran"], first_layout.load(), c,
                                             front_record["points"][front_record["chosen"]]["knobs"]["latch"])
                            for c in spice.CORNERS}

@@ -226,3 +226,29 @@ def test_derating_gives_the_first_layouts_extracted_delay_within_5_percent(corne
     derated = front.derated(split["schematic"], calibration, corner, 1)
     print(f"{corner}: derated {derated:.3f} ns, extracted {split['extracted']['delay_ns']:.3f} ns")
     assert derated == pytest.approx(split["extracted"]["delay_ns"], rel=0.05)
+
+
+# the library's latch budget
+
+BUDGET = {"delay_limit_ns": 3.0, "rounding_ps": 10.0, "ss": {"tau_ps": 150.0, "log": 1.5}}
+
+
+@pytest.mark.parametrize("delay,missed", [(2.9099, False), (2.9101, True)])
+def test_latch_budget_just_inside_and_just_past(delay, missed):
+    # allowed 150 + (3 - 2.91) / 1.5 = 210 ps, less the extracted 200 and 10 of rounding
+    point = candidate()
+    point["corners"] = {"ss": dict(point["corners"]["ss"], delay_ns=delay)}
+    misses = front.verdict(point, SIGMAS, ("ss",), BUDGET, CALIBRATION)
+    assert any(m.startswith("latch budget") for m in misses) == missed
+
+
+def test_latch_budget_takes_the_wider_latch_at_its_own_taus():
+    calibration = json.loads(json.dumps(CALIBRATION))
+    calibration["latch"]["lat_2x"]["ss"] = {"schematic_ps": 50.0, "extracted_ps": 90.0}
+    slack = front.latch_slack({"delay_ns": 2.91}, "ss", 2, BUDGET, calibration)
+    assert slack == pytest.approx(75.0 + 60.0 - 90.0 - 10.0)
+
+
+def test_no_budget_sets_no_rule():
+    assert front.latch_slack({"delay_ns": 2.99}, "ss", 1, None, CALIBRATION) is None
+    assert front.latch_slack({"delay_ns": 2.99}, "tt", 1, BUDGET, CALIBRATION) is None

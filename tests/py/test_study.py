@@ -265,3 +265,12 @@ def test_a_pair_carries_by_the_ratio_of_the_pairs_own_sigmas(tried, candidate, l
 def test_a_pair_without_its_run_fails():
     with pytest.raises(KeyError):
         study.carried_sigma((tried_point(), TRIED_SIGMAS), tried_point(area=0.64), PAIR_SIGMAS, LATCH_MODEL)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_least_missing_try_is_picked_in_either_order(reverse):
+    tries = [{"name": "near", "offset": {"tt": {"sigma_mv": 2.1}, "ss": {"sigma_mv": 2.205}}},
+             {"name": "far", "offset": {"tt": {"sigma_mv": 2.0}, "ss": {"sigma_mv": 2.3}}}]
+    if reverse:
+        tries.reverse()
+    assert study.least_missing(tries)["name"] == "near"
