@@ -772,23 +772,23 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 6a07e19 with changes in 723 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
+Made by `make sizing` on commit 123c56b in 539 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
 | device | flavour | W, um | L, um |
 |---|---|---|---|
 | M3, M4 input pair | pfet_01v8_lvt | 16 x 7.04 | 0.35 |
-| M5 clocked tail | pfet_01v8_lvt | 10 (conventional: 5) | 0.35 |
-| M14, M15 limiters | pfet_01v8_lvt | 5 each | 0.35 |
+| M5 clocked tail | pfet_01v8_lvt | 14 (conventional: 7) | 0.35 |
+| M14, M15 limiters | pfet_01v8_lvt | 7 each | 0.35 |
 | M6, M7 O1 resets | nfet_01v8 | 1.0 | 0.15 |
-| latch inputs | nfet_01v8_lvt | 8.0 | 0.5 |
+| latch inputs | nfet_01v8_lvt | 6.0 | 0.5 |
 | latch NMOS | nfet_01v8_lvt | 1.0 | 0.15 |
 | latch PMOS | pfet_01v8_lvt | 0.84 | 0.35 |
 | latch resets | pfet_01v8 | 0.42 | 0.15 |
 | output inverters | nfet_01v8 / pfet_01v8 | 0.42 / 0.84 | 0.15 |
 | clock inverter CK1 (CLK to CLKB) | nfet_01v8 / pfet_01v8 | 1.0 / 2.0 | 0.15 |
-| clock inverter CK2 (CLKB to CLKD) | nfet_01v8 / pfet_01v8 | 0.42 / 0.84 | 0.15 |
+| clock inverter CK2 (CLKB to CLKD) | nfet_01v8 / pfet_01v8 | 1.0 / 2.0 | 0.15 |
 
 ### Offset to W/L
 
@@ -804,10 +804,10 @@ Made by `make sizing` on commit 6a07e19 with changes in 723 s; the ngspice runs 
 | least pre-amp gain at the latch, first tail (run `gain_*`) | tt 6.65, ss 6.35, ff 7.42 |
 | latch inputs' limit (row `pair_n_sigma`) | 6.022 mV |
 | W L of one latch input | 2.81 um2, least W 5.62 um |
-| latch inputs | `nfet_01v8_lvt`, 8.0 x 0.5 um |
-| gain at the chosen size, measured (runs `gain_chosen_*`) | tt 6.32, ss 6.04, ff 7.25 |
-| gain at the chosen size, delay model | tt 8.95, ss 9.33, ff 9.79 |
-| predicted sigma: pair with the latch inputs over the measured gain | tt 2.655 mV, ss 2.664 mV, ff 2.631 mV |
+| latch inputs | `nfet_01v8_lvt`, 6.0 x 0.5 um |
+| gain at the chosen size, measured (runs `gain_chosen_*`) | tt 6.42, ss 6.18, ff 7.22 |
+| gain at the chosen size, delay model | tt 8.73, ss 9.20, ff 9.52 |
+| predicted sigma: pair with the latch inputs over the measured gain | tt 2.683 mV, ss 2.693 mV, ff 2.657 mV |
 
 ### Supply floor
 
@@ -835,7 +835,7 @@ Headroom at the chosen size and eq. 7's reduction, abs(Vthp) / VDD of the limite
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| headroom of the input pair, V | 0.106 | 0.043 | 0.153 | -0.064 | 0.137 |
+| headroom of the input pair, V | 0.123 | 0.058 | 0.171 | -0.058 | 0.157 |
 | eq. 7, limiter L = 0.35 um, % | 22.3 | 25.4 | 21.7 | 47.7 | 4.9 |
 
 ### Tail width
@@ -856,29 +856,29 @@ Limits of the specification: delay 3 ns, energy 200 fJ, saving 15 %, model_ratio
 
 | corner | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % | pre-amp, fJ | clock, fJ | latch, fJ | outputs, fJ | headroom, V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.542 | 1.161 | 245.9 | 398.0 | 38.2 | 170.6 | 30.1 | 28.9 | 15.7 | 0.106 |
-| ss | 2.815 | 2.104 | 194.2 | 285.4 | 32.0 | 133.8 | 24.2 | 22.8 | 12.8 | 0.043 |
-| ff | 0.915 | 0.694 | 295.7 | 530.3 | 44.2 | 204.3 | 37.3 | 34.5 | 18.9 | 0.153 |
+| tt | 1.363 | 1.020 | 263.5 | 391.7 | 32.7 | 178.8 | 42.1 | 26.3 | 15.7 | 0.123 |
+| ss | 2.482 | 1.834 | 209.6 | 285.2 | 26.5 | 141.8 | 33.5 | 21.1 | 12.8 | 0.058 |
+| ff | 0.815 | 0.617 | 315.9 | 518.8 | 39.1 | 212.5 | 52.1 | 31.7 | 18.9 | 0.171 |
 
 | corner | abs(Vthp), V | C at 0 V, fF | C removed, fF | eq. 5, fJ | eq. 6, fJ | eq. 7, % | pre-amp, fJ | conv. pre-amp, fJ | predicted saving, % | saving, % | model_ratio | with C at 0 V | VDD - O1 at the end, V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.268 | 49.0 | 284.8 | 136.5 | 319.6 | 22.3 | 170.6 | 316.3 | 45.6 | 38.2 | 0.831 | 4.82 | 0.318 |
-| ss | 0.275 | 52.1 | 216.4 | 99.6 | 227.9 | 25.4 | 133.8 | 221.5 | 44.0 | 32.0 | 0.711 | 2.95 | 0.331 |
-| ff | 0.286 | 46.1 | 350.7 | 168.7 | 433.5 | 21.7 | 204.3 | 429.6 | 49.6 | 44.2 | 0.886 | 6.73 | 0.342 |
+| tt | 0.268 | 51.1 | 286.5 | 124.9 | 309.0 | 22.3 | 178.8 | 303.9 | 46.4 | 32.7 | 0.696 | 3.91 | 0.294 |
+| ss | 0.275 | 54.0 | 216.5 | 91.2 | 219.6 | 25.4 | 141.8 | 216.2 | 44.5 | 26.5 | 0.588 | 2.36 | 0.285 |
+| ff | 0.286 | 48.3 | 352.3 | 154.6 | 420.6 | 21.7 | 212.5 | 410.4 | 50.3 | 39.1 | 0.763 | 5.57 | 0.325 |
 
 | corner | t_clock | t_charge | t_fall | t_latch | t_out | model, ns | bench, ns | model - bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.070 | 0.362 | 0.125 | 0.272 | 0.192 | 1.021 | 1.542 | -34 % |
-| ss | 0.107 | 0.735 | 0.286 | 0.593 | 0.270 | 1.989 | 2.815 | -29 % |
-| ff | 0.042 | 0.196 | 0.066 | 0.086 | 0.148 | 0.539 | 0.915 | -41 % |
+| tt | 0.103 | 0.267 | 0.106 | 0.269 | 0.192 | 0.937 | 1.363 | -31 % |
+| ss | 0.156 | 0.548 | 0.241 | 0.587 | 0.270 | 1.802 | 2.482 | -27 % |
+| ff | 0.061 | 0.144 | 0.058 | 0.088 | 0.148 | 0.499 | 0.815 | -39 % |
 
 ### Models against the bench
 
 | corner | delay model, ns | bench, ns | gap | energy model, fJ | bench, fJ | gap | conv. model, fJ | conv. bench, fJ | gap | saving model, % | saving bench, % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.021 | 1.542 | -34 % | 218.1 | 245.9 | -11 % | 401.2 | 398.0 | +1 % | 45.6 | 38.2 |
-| ss | 1.989 | 2.815 | -29 % | 163.5 | 194.2 | -16 % | 291.8 | 285.4 | +2 % | 44.0 | 32.0 |
-| ff | 0.539 | 0.915 | -41 % | 269.4 | 295.7 | -9 % | 534.2 | 530.3 | +1 % | 49.6 | 44.2 |
+| tt | 0.937 | 1.363 | -31 % | 212.6 | 263.5 | -19 % | 396.8 | 391.7 | +1 % | 46.4 | 32.7 |
+| ss | 1.802 | 2.482 | -27 % | 160.2 | 209.6 | -24 % | 288.6 | 285.2 | +1 % | 44.5 | 26.5 |
+| ff | 0.499 | 0.815 | -39 % | 263.0 | 315.9 | -17 % | 529.0 | 518.8 | +2 % | 50.3 | 39.1 |
 
 ### Attempts on the unmet rows
 
@@ -926,12 +926,12 @@ From `sizing/first_layout.json` (python3 -m sizing.first_layout on commit 14f5e4
 | 0.64 | 0.35 | X 10, lim. L 0.35, latch x2, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 2.088 | 3.834 | 349.1 | 13.4 | 8.1 | 19.5 | 563.9 | sigma 2.45 mV; delay 3.83 ns; saving 13.4 % at tt; saving 8.1 % at ss |
 | 0.64 | 0.35 | X 7, lim. L 0.35, latch x2, lat. in. 8, rst. 2, CK1 2/4, CK2 1/2 | 2.311 | 4.251 | 324.0 | 23.3 | 18.7 | 28.4 | 560.4 | sigma 2.45 mV; delay 4.25 ns |
 | 0.64 | 0.35 | X 5, lim. L 0.35, latch x1, lat. in. 8, rst. 2, CK1 2/4, CK2 1/2 | 2.486 | 4.811 | 282.5 | 29.8 | 25.0 | 34.7 | 540.2 | sigma 2.45 mV; delay 4.81 ns |
-| 0.64 | 0.35 | X 6, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 1/2, CK2 0.42/0.84 | 2.870 | 5.562 | 246.4 | 34.4 | 29.5 | 40.0 | 602.9 | sigma 2.45 mV; delay 5.56 ns; box 602.9 um2 |
-| 0.64 | 0.35 | X 5, lim. L 0.5, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 1/2 | 3.034 | 5.878 | 246.4 | 33.4 | 27.8 | 39.0 | 615.2 | sigma 2.45 mV; delay 5.88 ns; box 615.2 um2 |
-| 0.64 | 0.5 | X 8, lim. L 0.35, latch x2, lat. in. 6, rst. 0.42, CK1 2/4, CK2 1/2 | 2.873 | 5.308 | 304.3 | 10.4 | 5.5 | 15.7 | 598.0 | sigma 2.42 mV; delay 5.31 ns; saving 10.4 % at tt; saving 5.5 % at ss |
-| 0.64 | 0.5 | X 8, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.894 | 5.344 | 297.0 | 9.0 | 3.7 | 14.4 | 598.0 | sigma 2.42 mV; delay 5.34 ns; saving 9.0 % at tt; saving 3.7 % at ss; saving 14.4 % at ff |
-| 0.64 | 0.5 | X 6, lim. L 0.35, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 2.961 | 5.709 | 259.6 | 16.4 | 10.9 | 21.7 | 574.8 | sigma 2.42 mV; delay 5.71 ns; saving 10.9 % at ss |
-| 0.64 | 0.5 | X 5, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 3.291 | 6.079 | 242.4 | 20.9 | 15.0 | 26.0 | 569.4 | sigma 2.42 mV; delay 6.08 ns |
+| 0.64 | 0.35 | X 6, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 1/2, CK2 0.42/0.84 | 2.870 | 5.562 | 246.4 | 34.4 | 29.5 | 40.0 | 602.9 | sigma 2.45 mV; delay 5.56 ns; latch budget -110 ps at ss; box 602.9 um2 |
+| 0.64 | 0.35 | X 5, lim. L 0.5, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 1/2 | 3.034 | 5.878 | 246.4 | 33.4 | 27.8 | 39.0 | 615.2 | sigma 2.45 mV; delay 5.88 ns; latch budget -158 ps at ss; box 615.2 um2 |
+| 0.64 | 0.5 | X 8, lim. L 0.35, latch x2, lat. in. 6, rst. 0.42, CK1 2/4, CK2 1/2 | 2.873 | 5.308 | 304.3 | 10.4 | 5.5 | 15.7 | 598.0 | sigma 2.42 mV; delay 5.31 ns; saving 10.4 % at tt; saving 5.5 % at ss; latch budget -38 ps at ss |
+| 0.64 | 0.5 | X 8, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.894 | 5.344 | 297.0 | 9.0 | 3.7 | 14.4 | 598.0 | sigma 2.42 mV; delay 5.34 ns; saving 9.0 % at tt; saving 3.7 % at ss; saving 14.4 % at ff; latch budget -44 ps at ss |
+| 0.64 | 0.5 | X 6, lim. L 0.35, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 2.961 | 5.709 | 259.6 | 16.4 | 10.9 | 21.7 | 574.8 | sigma 2.42 mV; delay 5.71 ns; saving 10.9 % at ss; latch budget -137 ps at ss |
+| 0.64 | 0.5 | X 5, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 3.291 | 6.079 | 242.4 | 20.9 | 15.0 | 26.0 | 569.4 | sigma 2.42 mV; delay 6.08 ns; latch budget -161 ps at ss |
 | 0.8 | 0.35 | X 10, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.119 | 3.896 | 356.6 | 19.1 | 13.2 | 25.8 | 595.6 | sigma 2.22 mV; delay 3.90 ns; saving 13.2 % at ss |
 | 0.8 | 0.35 | X 9, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.166 | 3.985 | 339.8 | 22.1 | 16.2 | 28.5 | 592.1 | sigma 2.22 mV; delay 3.98 ns |
 | 0.8 | 0.35 | X 9, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.048 | 3.987 | 334.3 | 24.3 | 18.8 | 30.7 | 579.1 | sigma 2.22 mV; delay 3.99 ns |
@@ -939,14 +939,14 @@ From `sizing/first_layout.json` (python3 -m sizing.first_layout on commit 14f5e4
 | 0.8 | 0.35 | X 8, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.230 | 4.103 | 323.0 | 25.0 | 19.3 | 31.3 | 588.6 | sigma 2.22 mV; delay 4.10 ns |
 | 0.8 | 0.35 | X 6, lim. L 0.35, latch x2, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 2.474 | 4.560 | 295.9 | 29.8 | 24.1 | 35.8 | 581.5 | sigma 2.22 mV; delay 4.56 ns |
 | 0.8 | 0.35 | X 5, lim. L 0.35, latch x2, lat. in. 8, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.652 | 4.894 | 294.0 | 35.9 | 30.7 | 41.2 | 585.0 | sigma 2.22 mV; delay 4.89 ns |
-| 0.8 | 0.35 | X 5, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 2.604 | 5.044 | 260.9 | 34.8 | 28.9 | 40.8 | 550.7 | sigma 2.22 mV; delay 5.04 ns |
-| 0.8 | 0.5 | X 9, lim. L 0.35, latch x4, lat. in. 10, rst. 1, CK1 2/4, CK2 0.42/0.84 | 3.194 | 5.728 | 379.3 | 12.3 | 7.4 | 17.5 | 674.4 | delay 5.73 ns; saving 12.3 % at tt; saving 7.4 % at ss; box 674.4 um2 |
-| 0.8 | 0.5 | X 7, lim. L 0.35, latch x4, lat. in. 6, rst. 2, CK1 1/2, CK2 1/2 | 3.394 | 6.076 | 314.1 | 14.9 | 9.1 | 20.7 | 633.5 | delay 6.08 ns; saving 14.9 % at tt; saving 9.1 % at ss; box 633.5 um2 |
-| 0.8 | 0.5 | X 8, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 3.342 | 6.442 | 286.9 | 18.2 | 12.8 | 24.6 | 608.8 | delay 6.44 ns; saving 12.8 % at ss; box 608.8 um2 |
-| 0.8 | 0.5 | X 5, lim. L 0.35, latch x4, lat. in. 6, rst. 2, CK1 1/2, CK2 1/2 | 3.657 | 6.556 | 280.6 | 21.8 | 15.4 | 27.4 | 625.3 | delay 6.56 ns; box 625.3 um2 |
-| 0.8 | 0.5 | X 5, lim. L 0.35, latch x2, lat. in. 8, rst. 2, CK1 1/2, CK2 0.42/0.84 | 3.550 | 6.562 | 276.2 | 23.9 | 17.2 | 29.3 | 603.4 | delay 6.56 ns; box 603.4 um2 |
-| 0.8 | 0.5 | X 6, lim. L 0.5, latch x2, lat. in. 6, rst. 0.42, CK1 1/2, CK2 1/2 | 3.872 | 7.165 | 262.0 | 25.2 | 20.0 | 31.0 | 599.3 | delay 7.16 ns |
-| 0.8 | 0.5 | X 5, lim. L 0.5, latch x4, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 4.383 | 7.876 | 257.5 | 26.1 | 20.1 | 31.8 | 625.3 | delay 7.88 ns; box 625.3 um2 |
+| 0.8 | 0.35 | X 5, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 2.604 | 5.044 | 260.9 | 34.8 | 28.9 | 40.8 | 550.7 | sigma 2.22 mV; delay 5.04 ns; latch budget -32 ps at ss |
+| 0.8 | 0.5 | X 9, lim. L 0.35, latch x4, lat. in. 10, rst. 1, CK1 2/4, CK2 0.42/0.84 | 3.194 | 5.728 | 379.3 | 12.3 | 7.4 | 17.5 | 674.4 | delay 5.73 ns; saving 12.3 % at tt; saving 7.4 % at ss; latch budget -99 ps at ss; box 674.4 um2 |
+| 0.8 | 0.5 | X 7, lim. L 0.35, latch x4, lat. in. 6, rst. 2, CK1 1/2, CK2 1/2 | 3.394 | 6.076 | 314.1 | 14.9 | 9.1 | 20.7 | 633.5 | delay 6.08 ns; saving 14.9 % at tt; saving 9.1 % at ss; latch budget -158 ps at ss; box 633.5 um2 |
+| 0.8 | 0.5 | X 8, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 3.342 | 6.442 | 286.9 | 18.2 | 12.8 | 24.6 | 608.8 | delay 6.44 ns; saving 12.8 % at ss; latch budget -249 ps at ss; box 608.8 um2 |
+| 0.8 | 0.5 | X 5, lim. L 0.35, latch x4, lat. in. 6, rst. 2, CK1 1/2, CK2 1/2 | 3.657 | 6.556 | 280.6 | 21.8 | 15.4 | 27.4 | 625.3 | delay 6.56 ns; latch budget -236 ps at ss; box 625.3 um2 |
+| 0.8 | 0.5 | X 5, lim. L 0.35, latch x2, lat. in. 8, rst. 2, CK1 1/2, CK2 0.42/0.84 | 3.550 | 6.562 | 276.2 | 23.9 | 17.2 | 29.3 | 603.4 | delay 6.56 ns; latch budget -237 ps at ss; box 603.4 um2 |
+| 0.8 | 0.5 | X 6, lim. L 0.5, latch x2, lat. in. 6, rst. 0.42, CK1 1/2, CK2 1/2 | 3.872 | 7.165 | 262.0 | 25.2 | 20.0 | 31.0 | 599.3 | delay 7.16 ns; latch budget -332 ps at ss |
+| 0.8 | 0.5 | X 5, lim. L 0.5, latch x4, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 4.383 | 7.876 | 257.5 | 26.1 | 20.1 | 31.8 | 625.3 | delay 7.88 ns; latch budget -449 ps at ss; box 625.3 um2 |
 | 1 | 0.35 | X 10, lim. L 0.35, latch x2, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.176 | 4.010 | 377.8 | 26.3 | 19.8 | 32.9 | 635.6 | delay 4.01 ns; box 635.6 um2 |
 | 1 | 0.35 | X 10, lim. L 0.35, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 2.117 | 4.111 | 369.2 | 23.8 | 17.5 | 30.7 | 622.6 | delay 4.11 ns; box 622.6 um2 |
 | 1 | 0.35 | X 9, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.128 | 4.142 | 351.5 | 29.4 | 23.0 | 35.9 | 619.0 | delay 4.14 ns; box 619.0 um2 |
@@ -956,32 +956,32 @@ From `sizing/first_layout.json` (python3 -m sizing.first_layout on commit 14f5e4
 | 1 | 0.35 | X 7, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 1/2 | 2.299 | 4.471 | 321.7 | 34.6 | 28.3 | 40.8 | 611.9 | delay 4.47 ns; box 611.9 um2 |
 | 1 | 0.35 | X 7, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 1/2, CK2 1/2 | 2.455 | 4.762 | 318.9 | 34.6 | 28.0 | 40.8 | 597.8 | delay 4.76 ns |
 | 1 | 0.35 | X 7, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 1/2 | 2.482 | 4.806 | 315.8 | 32.7 | 26.5 | 39.1 | 597.8 | delay 4.81 ns |
-| 1 | 0.35 | X 8, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.744 | 5.333 | 308.2 | 36.8 | 30.4 | 43.3 | 710.2 | delay 5.33 ns; box 710.2 um2 |
-| 1 | 0.35 | X 5, lim. L 0.35, latch x1, lat. in. 8, rst. 1, CK1 1/2, CK2 0.42/0.84 | 2.815 | 5.436 | 295.7 | 38.2 | 32.0 | 44.2 | 597.8 | delay 5.44 ns |
-| 1 | 0.35 | X 6, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 3.796 | 7.304 | 293.0 | 39.7 | 33.7 | 45.8 | 693.8 | delay 7.30 ns; box 693.8 um2 |
-| 1 | 0.35 | X 5, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 3.995 | 7.686 | 276.5 | 42.1 | 35.9 | 48.2 | 689.7 | delay 7.69 ns; box 689.7 um2 |
-| 1 | 0.5 | X 9, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.891 | 5.344 | 333.8 | 14.1 | 7.5 | 21.3 | 660.3 | delay 5.34 ns; saving 14.1 % at tt; saving 7.5 % at ss; box 660.3 um2 |
-| 1 | 0.5 | X 9, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.776 | 5.359 | 324.9 | 14.4 | 7.6 | 21.7 | 645.3 | delay 5.36 ns; saving 14.4 % at tt; saving 7.6 % at ss; box 645.3 um2 |
-| 1 | 0.5 | X 8, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.803 | 5.417 | 309.9 | 19.7 | 13.4 | 26.7 | 641.2 | delay 5.42 ns; saving 13.4 % at ss; box 641.2 um2 |
-| 1 | 0.5 | X 6, lim. L 0.35, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 3.075 | 5.930 | 279.0 | 23.7 | 16.7 | 30.5 | 633.0 | delay 5.93 ns; box 633.0 um2 |
+| 1 | 0.35 | X 8, lim. L 0.5, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.744 | 5.333 | 308.2 | 36.8 | 30.4 | 43.3 | 710.2 | delay 5.33 ns; latch budget -73 ps at ss; box 710.2 um2 |
+| 1 | 0.35 | X 5, lim. L 0.35, latch x1, lat. in. 8, rst. 1, CK1 1/2, CK2 0.42/0.84 | 2.815 | 5.436 | 295.7 | 38.2 | 32.0 | 44.2 | 597.8 | delay 5.44 ns; latch budget -94 ps at ss |
+| 1 | 0.35 | X 6, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 3.796 | 7.304 | 293.0 | 39.7 | 33.7 | 45.8 | 693.8 | delay 7.30 ns; latch budget -383 ps at ss; box 693.8 um2 |
+| 1 | 0.35 | X 5, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 3.995 | 7.686 | 276.5 | 42.1 | 35.9 | 48.2 | 689.7 | delay 7.69 ns; latch budget -441 ps at ss; box 689.7 um2 |
+| 1 | 0.5 | X 9, lim. L 0.35, latch x2, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.891 | 5.344 | 333.8 | 14.1 | 7.5 | 21.3 | 660.3 | delay 5.34 ns; saving 14.1 % at tt; saving 7.5 % at ss; latch budget -43 ps at ss; box 660.3 um2 |
+| 1 | 0.5 | X 9, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 2/4, CK2 0.42/0.84 | 2.776 | 5.359 | 324.9 | 14.4 | 7.6 | 21.7 | 645.3 | delay 5.36 ns; saving 14.4 % at tt; saving 7.6 % at ss; latch budget -83 ps at ss; box 645.3 um2 |
+| 1 | 0.5 | X 8, lim. L 0.35, latch x1, lat. in. 6, rst. 0.42, CK1 2/4, CK2 0.42/0.84 | 2.803 | 5.417 | 309.9 | 19.7 | 13.4 | 26.7 | 641.2 | delay 5.42 ns; saving 13.4 % at ss; latch budget -90 ps at ss; box 641.2 um2 |
+| 1 | 0.5 | X 6, lim. L 0.35, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 0.42/0.84 | 3.075 | 5.930 | 279.0 | 23.7 | 16.7 | 30.5 | 633.0 | delay 5.93 ns; latch budget -170 ps at ss; box 633.0 um2 |
 
 ### Round 2: the chosen point
 
-The chosen point: pair area x1 at L = 0.35 um, X 5, lim. L 0.35, latch x1, lat. in. 8, rst. 1, CK1 1/2, CK2 0.42/0.84; predicted box 597.8 um2. No point of the front meets the delay aim, so this is the fastest at ss of those that meet the other rules.
+The chosen point: pair area x1 at L = 0.35 um, X 7, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 1/2; predicted box 597.8 um2. No point of the front meets the delay aim, so this is the fastest at ss of those that meet the other rules.
 
 | corner | delay, ns | derated, ns | energy, fJ | saving, % | samples | mean, mV | sigma, mV | worst agreement, mV | over 0.5 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.542 | 2.918 | 245.9 | 38.2 | 500 | -0.093 | 2.141 | 0.20 | 0 |
-| ss | 2.815 | 5.436 | 194.2 | 32.0 | 500 | -0.099 | 2.182 | 0.20 | 0 |
-| ff | 0.915 | 1.729 | 295.7 | 44.2 | 500 | -0.092 | 2.097 | 0.20 | 0 |
+| tt | 1.363 | 2.585 | 263.5 | 32.7 | 500 | -0.096 | 2.159 | 0.20 | 0 |
+| ss | 2.482 | 4.806 | 209.6 | 26.5 | 500 | -0.100 | 2.205 | 0.20 | 0 |
+| ff | 0.815 | 1.544 | 315.9 | 39.1 | 500 | -0.098 | 2.115 | 0.20 | 0 |
 
 ### Round 2: combined attempts on the energy row
 
 | attempt | what moved together | energy tt, fJ | ss, fJ | ff, fJ | derated ss delay, ns | rules missed |
 |---|---|---|---|---|---|---|
-| lightest_x0.64 | pair area x0.64: X 5, lim. L 0.5, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 1/2 | 206.9 | 165.5 | 246.4 | 5.878 | sigma 2.45 mV; delay 5.88 ns; box 615.2 um2 |
-| lightest_x0.8 | pair area x0.8: X 5, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 217.0 | 171.8 | 260.9 | 5.044 | sigma 2.22 mV; delay 5.04 ns |
-| lightest_x1 | pair area x1: X 5, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 231.7 | 182.8 | 276.5 | 7.686 | delay 7.69 ns; box 689.7 um2 |
+| lightest_x0.64 | pair area x0.64: X 5, lim. L 0.5, latch x1, lat. in. 6, rst. 2, CK1 2/4, CK2 1/2 | 206.9 | 165.5 | 246.4 | 5.878 | sigma 2.45 mV; delay 5.88 ns; latch budget -158 ps at ss; box 615.2 um2 |
+| lightest_x0.8 | pair area x0.8: X 5, lim. L 0.35, latch x1, lat. in. 6, rst. 1, CK1 1/2, CK2 0.42/0.84 | 217.0 | 171.8 | 260.9 | 5.044 | sigma 2.22 mV; delay 5.04 ns; latch budget -32 ps at ss |
+| lightest_x1 | pair area x1: X 5, lim. L 0.5, latch x1, lat. in. 8, rst. 1, CK1 0.42/0.84, CK2 1/2 | 231.7 | 182.8 | 276.5 | 7.686 | delay 7.69 ns; latch budget -441 ps at ss; box 689.7 um2 |
 
 The least energy at ff of each pair area falls by 8.3 fJ for each tenth of the present gate area taken off; 200 fJ at ff would need a pair area of x0.08, where the pair's sigma scales to about 6.76 mV at tt.
 
