@@ -48,10 +48,16 @@ Runs named here:
   ``lat``, ``lat_2x``, ``lat_4x`` and ``lat_8x``, in ``sizing/first_layout.json``.
 - **BX1**: ``python3 -m sizing.box`` at 17 points of round 2's knobs, the predicted box
   against the block drawn at each.
-- **S5**: ``make sizing`` on commit 6a07e19, round 2 of the study: the front, the chosen
-  point and its 500 samples at each corner (*Sizing study*, Round 2).
+- **S5**: ``make sizing`` on commit 6a07e19, round 2 of the study before the library's latch
+  budget was one of its rules: it chose X = 5 um, latch inputs of 8 um and the least CK2.
 - **L10**: ``signoff run signoff/dtcomp.toml`` on the same commit with the block redrawn at
-  S5's point, 2 cores shared with S5.
+  S5's point, 2 cores shared with the sizing study.
+- **FL2**: ``python3 -m sizing.first_layout`` on a built tree of the same commit, S5's point
+  drawn: its delay split schematic against extracted.
+- **S6**: ``make sizing`` on commit 123c56b, round 2 with the latch budget: the front, the
+  point it keeps (round 1's) and its 500 samples at each corner (*Sizing study*, Round 2).
+- **L11**: ``signoff run signoff/dtcomp.toml`` on commit a1ee5aa, the block at S6's point.
+- **T5**: the Tcl tests (``make test-tcl``) on the working tree of commit a1ee5aa: 166 passed.
 
 Design review of the plan
 -------------------------
@@ -281,10 +287,13 @@ Round 2: the study's second round, the block floorplan and the CI budget
      - The pair is held at a 500-sample sigma of at most 2.2 mV at the worst corner, about a
        2 % chance of a miss on 40 samples. The present pair is kept, and energy and area are
        taken from the other knobs
-     - S5: 500 samples at each corner at the chosen point read 2.141, 2.182 and 2.097 mV at
-       tt, ss and ff, where round 1's point read 2.205 mV at ss and was passed over; L10: 40
-       extracted samples read 1.86, 1.99 and 1.82 mV
-     - done: S5, L10
+     - S6: 500 samples at each corner at the kept point, round 1's, read 2.159, 2.205 and
+       2.115 mV at tt, ss and ff, 0.005 mV over the rule at ss. The point of S5 that holds the
+       rule (2.141, 2.182, 2.097 mV; L10: 1.86, 1.99 and 1.82 mV on 40 extracted samples)
+       takes the schematic past the library's latch budget, and within that budget and the
+       area row no point holds it. L11: 40 extracted samples of the kept point read 2.41, 2.45
+       and 2.37 mV, under the row's 3 mV
+     - open: the rule is missed by 0.005 mV at ss (S6)
    * - R2-3: a column with every primitive on the axis does not fit 600 um2. The budget's own
        boxes with one ring a well stack to 747 um2 with the ABBAABBA pair and 659 um2 with
        ABBA, before M5, the clock inverters and routing
@@ -304,12 +313,12 @@ Round 2: the study's second round, the block floorplan and the CI budget
      - The regeneration is derated by the extracted-to-schematic ratio of the chosen latch,
        taken from at least three latch sizes drawn and extracted. The chosen point must reach
        2.7 ns at ss once derated, the block's delay aim after layout
-     - FL1 gives the tau ratios of ``lat``, ``lat_2x``, ``lat_4x`` and ``lat_8x``, and S5's
+     - FL1 gives the tau ratios of ``lat``, ``lat_2x``, ``lat_4x`` and ``lat_8x``, and S6's
        front derates each point by its own latch's. No point of the front reaches 2.7 ns at ss
-       derated: the fastest that holds the offset and area rows reads 4.76 ns and the chosen
-       point 5.44 ns, and L10's extracted block leaves 5 of 9 periods at ss undecided
+       derated: the fastest within the area row and the latch budget reads 4.76 ns and the kept
+       point 4.81 ns, whose extracted block leaves its first period at ss undecided (L11)
      - open: the delay row stays on ``signoff/pending``, out of reach within the offset and
-       area rows (S5, L10)
+       area rows (S6, L11)
    * - R2-5: ``make sizing`` leaves CI before its output is committed. A clean clone then has
        no sizes, so ``make sizing-check`` has nothing to reproduce, ``pair_p`` is drawn at
        typed sizes and the area budget fails
@@ -367,10 +376,10 @@ Round 3: the new order of work
      - high
      - The chosen point must also have a predicted box of at most 600 um2, the first layout's
        box plus the change in its parts' boxes at the new sizes, and the redraw confirms it
-     - S5: the chosen point's predicted box is 597.76 um2; BX1: the prediction equals the
+     - S6: the kept point's predicted box is 597.76 um2; BX1: the prediction equals the
        drawn box at 16 of 17 points and found the limiters drawn through the ring at the 17th,
-       now mended; L10: the area row reads 597.76 um2 on the redraw
-     - done: S5, BX1, L10
+       now mended; L10 and L11: the area row reads 597.76 um2 on both redraws
+     - done: S6, BX1, L10, L11
    * - R3-4: derating the regeneration by the latch's ratio and the rest by the whole block's
        ratio counts the latch twice, and gives 3.51 ns at ss for a layout whose extracted delay
        is about 3.05 ns
@@ -537,4 +546,4 @@ Repairs of the block's floorplan
        drawn legal and its predicted box is that of a legal block
      - BX1 found it; ``tests/tcl/block.test`` (``block-long-limiters``) draws the block at
        ``lim_l`` 0.5 um and holds the limiters inside the n-tap ring
-     - done: BX1, L10
+     - done: BX1, T5

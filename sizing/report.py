@@ -270,11 +270,12 @@ def point_tables(result):
         o = point["offset"][c]
         rows.append([c, f(t["delay_ns"]), f(point["derated_ns"][c]), f(t["energy_fj"], 1), f(t["saving_pct"], 1),
                      o["samples"], f(o["mean_mv"]), f(o["sigma_mv"]), f(o["agree_worst_mv"], 2), o["agree_over"]])
+    tried = next(t for t in point["tries"] if t["name"] == record["chosen"])
+    missed = chosen["misses"] + tried["misses"]
     text = (f"The chosen point: pair area x{chosen['knobs']['area']:g} at L = {chosen['knobs']['in_l']:g} um, "
             f"{knob_text(chosen['knobs'])}; predicted box {f(chosen['area_um2'], 1)} um2. "
-            + ("It meets every rule of the point." if record["aim_met"] else
-               "No point of the front meets the delay aim, so this is the fastest at ss of those that meet the "
-               "other rules."))
+            + ("It meets every rule of the point." if not missed else
+               f"Rules of the point that it misses: {'; '.join(missed)}."))
     return [text, table(["corner", "delay, ns", "derated, ns", "energy, fJ", "saving, %", "samples", "mean, mV",
                          "sigma, mV", "worst agreement, mV", "over 0.5 mV"], rows)]
 

@@ -161,7 +161,8 @@ def test_every_typed_size_is_the_studys(sizes):
      "OMP has mult=2"),
 ])
 def test_a_size_typed_wrong_is_caught(sizes, tmp_path, schematic, old, new, match):
-    old, new = old.format(**sizes), new.format(**sizes)
+    for key, value in sizes.items():
+        old, new = (text.replace("{" + key + ":g}", f"{value:g}") for text in (old, new))
     for path in SCHEMATICS.glob("*.sch"):
         shutil.copy(path, tmp_path)
     planted(SCHEMATICS / f"{schematic}.sch", tmp_path / f"{schematic}.sch", old, new,

@@ -27,43 +27,13 @@ the top cell, so that a testbench can probe them.
 
 ## Schematic against extracted
 
-The block is drawn at round 2's point of the sizing study (*Sizing study*, Round 2, run S5):
-round 1's sizes with a tail of X = 5 um, latch inputs of 8 um and CK2 at its least width. The
-schematic figures are run FL2 (`python3 -m sizing.first_layout` on a built tree of commit
-6a07e19, which runs `signoff sim signoff/dtcomp.toml tran` on the schematic and on the
-extracted block at each corner), and the offset's are S5's 500 samples. The extracted figures
-are run L10 (`signoff run signoff/dtcomp.toml` on commit 6a07e19, 2 cores); FL2's extracted
-tran figures at tt and ff are L10's to the last digit.
-
-| figure | tt, sch. | tt, ext. | ratio | ss, sch. | ss, ext. | ratio | ff, sch. | ff, ext. | ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| delay, ns | 1.542 | 2.830 | 1.84 | 2.815 | none | | 0.916 | 1.622 | 1.77 |
-| energy, fJ | 245.9 | 424.2 | 1.72 | 194.2 | none | | 295.7 | 521.8 | 1.76 |
-| saving, % | 38.2 | 27.5 | 0.72 | 32.0 | none | | 44.2 | 32.3 | 0.73 |
-| energy model ratio | 0.831 | 0.677 | 0.81 | 0.711 | none | | 0.885 | 0.763 | 0.86 |
-| offset sigma, mV (500 sch., 40 ext. samples) | 2.141 | 1.859 | | 2.182 | 1.985 | | 2.097 | 1.822 | |
-| offset mean, mV | -0.09 | -0.26 | | -0.10 | -0.04 | | -0.09 | -0.24 | |
-| offset agreement, worst sample, mV | 0.2 | 0.2 | | 0.2 | 1.8 | | 0.2 | 0.2 | |
-
-At ss the extracted block leaves 5 of its 9 periods wrong or undecided when the testbench
-samples them, so the tran testbench prints nothing there. Rerun with the testbench's check of
-wrong periods left out (FL2, ngspice on a copy of the ss deck), the ss figures read a delay of
-5.48 ns, an energy of 324.5 fJ, a saving of 19.4 % and an energy model ratio of 0.440. Round 2
-predicted this: its derating of the schematic's split by the first layout's ratios gives 2.92,
-5.44 and 1.73 ns at tt, ss and ff, within +3.1, -0.9 and +6.6 % of FL2's extracted delays.
-No point of round 2's front that holds the offset and area rows comes under 4.76 ns at ss once
-derated, so the ss corner cannot decide within its 5 ns of evaluation at any of them.
-
-Against the first layout, the point takes 28.6 fJ less at tt and 29.4 fJ less at ff after
-extraction, meets the energy model row at ff, and reads a lower extracted offset sigma. At ss it
-leaves four more periods undecided, and 27 of its 40 offset samples disagree there against 21.
-
-### The first layout
-
-The first layout, at round 1's sizes, is the one that round 2 is calibrated on. Run K1 is
-`signoff sim signoff/dtcomp.toml tran --schematic` and `offset --schematic
---samples 40` on commit 9d46698, after the sizing study's run S4, and run L8 is `signoff run
-signoff/dtcomp.toml` on commit 0e1c76c, 8 cores.
+The block is drawn at the point that round 2 of the sizing study keeps, round 1's sizes
+(*Sizing study*, Round 2, run S6), so it is the first layout, on which round 2 is calibrated.
+The schematic figures are run K1 (`signoff sim signoff/dtcomp.toml tran --schematic` and
+`offset --schematic --samples 40` on commit 9d46698, after the sizing study's run S4). The
+extracted figures are run L8 (`signoff run signoff/dtcomp.toml` on commit 0e1c76c, 8 cores),
+and run L11, the same on commit a1ee5aa after the clock inverters were drawn as cells of their
+own, reads every one of them again.
 
 | figure | tt, sch. | tt, ext. | ratio | ss, sch. | ss, ext. | ratio | ff, sch. | ff, ext. | ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,6 +58,42 @@ resets also fall behind: O1 still stands at 0.83 V a nanosecond into reset, so t
 starts each evaluation 15 to 29 mV apart (run D3 of the tran testbench's split, below). This
 memory is what the ramp and the bisection of the offset testbench disagree on at ss.
 
+### Round 2's attempt at X = 5 um
+
+Run S5 of the sizing study, before the library's latch budget was one of its rules, chose
+round 1's sizes with a tail of X = 5 um, latch inputs of 8 um and CK2 at its least width
+(*Sizing study*, Round 2, The point). The block was drawn at that point and judged. The
+schematic figures are run FL2 (`python3 -m sizing.first_layout` on a built tree of commit
+6a07e19, which runs `signoff sim signoff/dtcomp.toml tran` on the schematic and on the
+extracted block at each corner), and the offset's are S5's 500 samples. The extracted figures
+are run L10 (`signoff run signoff/dtcomp.toml` on commit 6a07e19, 2 cores); FL2's extracted
+tran figures at tt and ff are L10's to the last digit.
+
+| figure | tt, sch. | tt, ext. | ratio | ss, sch. | ss, ext. | ratio | ff, sch. | ff, ext. | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| delay, ns | 1.542 | 2.830 | 1.84 | 2.815 | none | | 0.916 | 1.622 | 1.77 |
+| energy, fJ | 245.9 | 424.2 | 1.72 | 194.2 | none | | 295.7 | 521.8 | 1.76 |
+| saving, % | 38.2 | 27.5 | 0.72 | 32.0 | none | | 44.2 | 32.3 | 0.73 |
+| energy model ratio | 0.831 | 0.677 | 0.81 | 0.711 | none | | 0.885 | 0.763 | 0.86 |
+| offset sigma, mV (500 sch., 40 ext. samples) | 2.141 | 1.859 | | 2.182 | 1.985 | | 2.097 | 1.822 | |
+| offset mean, mV | -0.09 | -0.26 | | -0.10 | -0.04 | | -0.09 | -0.24 | |
+| offset agreement, worst sample, mV | 0.2 | 0.2 | | 0.2 | 1.8 | | 0.2 | 0.2 | |
+
+At ss the extracted block leaves 5 of its 9 periods wrong or undecided when the testbench
+samples them, so the tran testbench prints nothing there. Rerun with the testbench's check of
+wrong periods left out (FL2, ngspice on a copy of the ss deck), the ss figures read a delay of
+5.48 ns, an energy of 324.5 fJ, a saving of 19.4 % and an energy model ratio of 0.440. Round 2
+predicted this: its derating of the schematic's split by the first layout's ratios gives 2.92,
+5.44 and 1.73 ns at tt, ss and ff, within +3.1, -0.9 and +6.6 % of FL2's extracted delays.
+No point of round 2's front within the area row and its pair's offset comes under 4.76 ns at ss
+once derated, so the ss corner cannot decide within its 5 ns of evaluation at any of them.
+
+Against the first layout, the point takes 28.6 fJ less at tt and 29.4 fJ less at ff after
+extraction, meets the energy model row at ff, and reads a lower extracted offset sigma. At ss it
+leaves four more periods undecided, and 27 of its 40 offset samples disagree there against 21.
+Its schematic delay at ss, 2.815 ns, leaves the library's latch `lat` a time constant of about
+220 ps, under the 311 ps that the extracted `lat` reads, so the study does not keep it.
+
 ## The split delay
 
 The tran testbench splits each period's delay where |V(LP) - V(LM)| last rises through
@@ -106,8 +112,8 @@ dV0 = 20 mV, the study's dV0 at tt. `t_dv0_ns` runs from CLK's edge to that inst
 | ff | L8, extracted | 1.030 | 0.489 | 1.506 |
 | ff | ratio | 1.82 | 1.91 | 1.85 |
 
-At round 2's point (FL2, schematic and extracted on commit 6a07e19; at ss the extracted split
-is the rerun's with the testbench's check left out, slowest periods included):
+At round 2's attempt at X = 5 um (FL2, schematic and extracted on commit 6a07e19; at ss the
+extracted split is the rerun's with the testbench's check left out, slowest periods included):
 
 | corner | t_dv0 sch., ns | t_dv0 ext., ns | ratio | t_regen sch., ns | t_regen ext., ns | ratio |
 |---|---|---|---|---|---|---|
@@ -160,19 +166,19 @@ The rest lies at the rules' least spacing, and wider channels made the tau worse
 | ss | L9, extracted | 0.767 | 0.805 | -38.5 |
 | ff | K1, schematic | 0.995 | 1.034 | -38.7 |
 | ff | L8, extracted | 1.018 | 1.034 | -15.8 |
-| tt | FL2, schematic, round 2's point | 0.884 | 0.932 | -48.0 |
-| tt | L10, extracted, round 2's point | 0.894 | 0.932 | -38.2 |
-| ss | FL2, schematic, round 2's point | 0.754 | 0.805 | -51.2 |
-| ss | FL2, extracted, check left out | 0.689 | 0.805 | -116.9 |
-| ff | FL2, schematic, round 2's point | 0.979 | 1.034 | -55.3 |
-| ff | L10, extracted, round 2's point | 1.004 | 1.034 | -30.3 |
+| tt | FL2, schematic, X = 5 um | 0.884 | 0.932 | -48.0 |
+| tt | L10, extracted, X = 5 um | 0.894 | 0.932 | -38.2 |
+| ss | FL2, schematic, X = 5 um | 0.754 | 0.805 | -51.2 |
+| ss | FL2, extracted, X = 5 um, check left out | 0.689 | 0.805 | -116.9 |
+| ff | FL2, schematic, X = 5 um | 0.979 | 1.034 | -55.3 |
+| ff | L10, extracted, X = 5 um | 1.004 | 1.034 | -30.3 |
 
 O1 stops below VDD - abs(Vthp) at every corner, because the limiters are in subthreshold by
 then and CLK falls before O1 gets there. On its own that would raise the energy model's ratio.
-What held the ratio under 0.7 on the first layout is the limiters' own charge, which
-`dtcomp_conv` never pays (*Sizing study*, Attempts on the energy model row). Round 2's
-narrower tail stops O1 lower still and takes the limiters' charge down with its width, so the
-extracted ratio reads 0.677 at tt and 0.763 at ff.
+What holds the ratio under 0.7 is the limiters' own charge, which `dtcomp_conv` never pays
+(*Sizing study*, Attempts on the energy model row). Round 2's attempt at X = 5 um stops O1
+lower still and takes the limiters' charge down with their width, so its extracted ratio reads
+0.677 at tt and 0.763 at ff.
 
 ## Capacitance balance
 
@@ -192,8 +198,8 @@ the -0.055 fF that the AC source reads at tt.
 ## Floorplan
 
 The block's bounding box is 597.76 um2 (signoff's figure `dtcomp.area_um2`, runs L3 and L8
-on the first layout, L10 on round 2's point, whose narrower tail gives back the height that its
-wider latch inputs take). The p devices stand
+on the first layout, L11 on the present one, and L10 on round 2's attempt at X = 5 um, whose
+narrower tail gives back the height that its wider latch inputs take). The p devices stand
 in one n-well with one n-tap ring, above the n devices in one p-tap ring. From the top:
 
 | part | cell | placed |
@@ -258,12 +264,14 @@ period. The mirrored routes of P4 bring the mean to 0.28 mV.
 
 ## Faults
 
-| fault | patch | entry fails | run L3 | run L10 |
+| fault | patch | entry fails | run L3 | run L11 |
 |---|---|---|---|---|
 | `halve_input_w` | `tests/faults/halve_input_w.patch`: M4 at half width in the layout and the schematic | `spec:offset_ss` | caught | caught |
 | `open_limiter_gate` | `tests/faults/open_limiter_gate.patch`: M15's gate cut where its route leaves O1P | `lvs` | caught | caught |
 | `open_limiter_gate_saving` | the same patch | `spec:saving` | listed miss | listed miss |
 | `ring_gap` | `tests/faults/ring_gap.patch`: a 0.2 um gap in the p-tap ring | `drc` | caught | caught |
+
+Run L10, on round 2's attempt at X = 5 um, caught the same three and listed the same miss.
 
 The saving entry can catch nothing while the saving row has no figure at ss without the fault,
 so it stands in `signoff/pending` as `dtcomp:faults:open_limiter_gate_saving`. On a copy with
@@ -279,9 +287,10 @@ read no figure at tt, where the block reads 23.6 %.
 | L5: `signoff run signoff/dtcomp.toml` with its four fault entries, commit dc15a1f, under `taskset -c 0,1` | 2 | 496 s |
 | L3: the same on 8 cores shared with other runs | 8 | 215 s |
 | L8: the same on commit 0e1c76c, with the tran testbench's split, 8 cores shared with other runs | 8 | 269 s |
-| L10: the same on commit 6a07e19, round 2's point, `-j 2` while the sizing study ran on six cores | 2 | 599 s |
+| L10: the same on commit 6a07e19, round 2's attempt at X = 5 um, `-j 2` while the sizing study ran on six cores | 2 | 599 s |
 | of which the spec group | 2 | 343 s |
 | of which its four fault entries | 2 | 256 s |
+| L11: the same on commit a1ee5aa, the kept point, `-j 4` while the library's sign-off ran with `-j 3` | 4 | 447 s |
 | C5: `.ci/run` on a clean clone of commit 442e792, empty HOME, under `taskset -c 0,1`, while a sizing study ran on the other six cores | 2 | 1265 s |
 | of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 357 s |
 | of which its four fault entries | 2 | 170 s |

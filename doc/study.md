@@ -24,9 +24,9 @@ and source perimeters written with the gate edge, as Magic extracts a megro fing
 0.29 um in place of 0.29 um). S4 gave every size of S3, and moved the tran figures by at most
 0.6 % (the delay at ss from 2.469 to 2.482 ns, the energy at ff from 314.5 to 315.9 fJ). A
 first run of the same code on commit 2ffc660, with files that the study does not read changed
-in its tree, gave the same figures to the last digit. Run S5 added round 2 and wrote the
-tables at the end of this page, whose first line gives its commit and time. Round 1's sizes and
-figures in S5 are S4's. Figures in the text below that name an earlier run are that run's.
+in its tree, gave the same figures to the last digit. Runs S5 and S6 added round 2, and S6
+wrote the tables at the end of this page, whose first line gives its commit and time. Round 1's
+sizes and figures in both are S4's. Figures in the text below that name an earlier run are that run's.
 
 CI does not run the whole study. `make sizing-check` runs its short form on the same stages
 (the threshold voltages at tt of the devices the core uses, Avt of the input device from 40
@@ -53,10 +53,9 @@ at tt and ss (below): delay 1.36 to 2.47 ns against 3 ns, saving 26.4 to 39.1 % 
 and a predicted offset sigma of 2.66 to 2.69 mV against 3 mV (S2).
 
 Round 2, on the first layout's ratios, finds no point whose delay at ss reaches the layout's
-aim of 2.7 ns once derated: the fastest points that hold the offset and the area rows read
-4.8 ns. It keeps the pair and the latch, and takes a narrower tail, wider latch inputs and the
-least CK2, which saves 20 fJ at ff and holds the offset's 500-sample sigma under 2.2 mV at
-every corner (S5).
+aim of 2.7 ns once derated: the fastest points that hold the area row and the library's latch
+budget read 4.8 ns. Within those rules no point holds a 500-sample sigma of 2.2 mV at ss, and
+round 1's point misses it by the least, 0.005 mV, so the study keeps round 1's point (S6).
 
 ## Round 2: the point on the first layout
 
@@ -64,8 +63,8 @@ Round 1 sized the core on its schematic. The first layout of `dtcomp` then showe
 layout costs (*dtcomp datasheet*, runs L3 and L8): the extracted block is about 1.9 times as slow
 as its schematic and takes 1.7 times its energy. Round 2 moves the knobs together over a front
 of energy at ff against the delay at ss, with that delay derated to what the layout would
-read, and chooses the point that `megro::block` redraws. The figures below are run S5
-(`make sizing` on commit 6a07e19), whose tables close this page.
+read, and chooses the point that `megro::block` redraws. The figures below are run S6
+(`make sizing` on commit 123c56b), whose tables close this page, and run S5 where named.
 
 ### Derating the delay
 
@@ -111,8 +110,9 @@ that their offset share allows), the O1 resets' width (0.42, 1 and 2 um), and CK
 at 0.42/0.84, 1/2 or 2/4 um (CK2 not at 2/4). The front starts from round 1's point and 180
 points drawn from the grid by a fixed seed. Twice, 12 neighbours of each of the four best points
 (two or three knobs moved one step together) are added. Each point runs at ss and ff with
-five periods, and the points that hold their pair's sigma and save 15 % at ss and ff also run
-at tt and have their box predicted. That makes 268 points, 140 of them at all three corners.
+five periods, and the points that hold their pair's sigma, save 15 % at ss and ff and keep the
+library's latch budget (below) also run at tt and have their box predicted. That makes 268
+points, 86 of them at all three corners.
 
 ![energy at ff against derated delay at ss](study_front.png)
 
@@ -138,28 +138,39 @@ the block as it is now drawn.
 
 ### The point
 
-No point meets every rule, so the rule falls back on the delay aim: among the points that
-meet every other rule, those within 5 % of the fastest (the derating's own test tolerance)
-rank first, lightest at ff first, and the rest follow fastest first. Nine points meet every
-rule but the delay aim, from 4.76 to 7.47 ns. The lightest within 5 % is round 1's own point
-(4.81 ns, 315.8 fJ at ff), and its 500 samples read 2.159, 2.205 and 2.115 mV at tt, ss and
-ff, 0.005 mV over the rule at ss. Its neighbour with 0.42 um O1 resets (4.76 ns) was skipped,
-since the same samples predict it at 2.205 mV too. The next point, with X = 5 um, latch inputs
-of 8 um and CK2 at its least width, reads 2.141, 2.182 and 2.097 mV over 500 samples, and
-0.2 mV at most between ramp and bisection in every sample. It is the chosen point:
+No point meets every rule. The delay aim is out of reach, so the rule falls back on it: among
+the points that meet every other rule, those within 5 % of the fastest (the derating's own test
+tolerance) rank first, lightest at ff first, and the rest follow fastest first.
 
-| size | round 1 | round 2 |
-|---|---|---|
-| tail X, um | 7 | 5 |
-| latch inputs, um | 6 | 8 |
-| CK2, n / p, um | 1 / 2 | 0.42 / 0.84 |
+Two more rules bind before that. The library signs off its latch `lat` against a time constant
+that the delay row's margin at ss leaves it (the row `lat_tau`, 320 ps, from round 1's 326.8 ps,
+*Latch limits*), and the extracted `lat` reads 311.3 ps there. A point whose schematic is slower
+at ss leaves the latch less: the row would have to be tightened below what the extracted latch
+reads, and a limit is never eased. The front therefore holds every point to that budget, with
+10 ps for the row's rounding, and a point at ss slower than about 2.49 ns on the schematic
+misses it. The offset rule then leaves almost nothing: with the present pair and within 600 um2,
+the latch inputs can only grow where a narrower tail gives back their height, and that tail
+slows the schematic past the budget.
 
-Every other size is round 1's. Its derated delay is 2.92, 5.44 and 1.73 ns at tt, ss and ff,
-against 2.58, 4.81 and 1.54 ns for round 1's point, and it takes 295.7 fJ at ff on the
-schematic against 315.8 fJ, with a saving of 32.0 % at ss. The box is the first layout's,
-597.76 um2, because the narrower tail gives back the height that the wider latch inputs take.
-The point trades 0.6 ns of derated delay at ss, which no point within the offset and area
-rules could have brought under 4.7 ns, for 20 fJ at ff and 0.02 mV of offset at ss.
+Run S5 (`make sizing` on commit 6a07e19, before the latch budget was a rule of the front) shows
+the trade. It chose X = 5 um, latch inputs of 8 um and CK2 at its least width, whose 500 samples
+read 2.141, 2.182 and 2.097 mV at tt, ss and ff. Its schematic delay at ss is 2.815 ns, which
+leaves `lat` about 220 ps. Drawn, extracted and judged (runs FL2 and L10, *dtcomp datasheet*,
+Round 2's attempt), it took 29 fJ less at tt and ff than round 1's point and read a lower
+extracted offset, but left 5 of its 9 periods at ss undecided against 1.
+
+Within the latch budget and the box, the points that meet every rule but the delay aim are
+round 1's (4.81 ns derated, 315.8 fJ at ff) and its neighbour with 0.42 um O1 resets (4.76 ns).
+Round 1's point was run for 500 samples at each corner and read 2.159, 2.205 and 2.115 mV, 0.005
+mV over the rule at ss, and its neighbour was skipped because the same samples predict it at
+2.205 mV too. No point held the rule, so the study keeps the one that misses it by the least:
+round 1's. Its 0.005 mV is 0.2 % of the sigma, against the 3.2 % standard error of a 500-sample
+sigma, and after extraction its 40 samples read 2.41, 2.45 and 2.37 mV against the row's 3 mV
+(*dtcomp datasheet*, runs L8 and L11).
+
+The sizes are round 1's, with CK1 and CK2 now sized apart in `sizing/sizes.json` at the same
+1 / 2 um. The predicted box is the first layout's, 597.76 um2, and the derated delay is 2.58,
+4.81 and 1.54 ns at tt, ss and ff.
 
 ### The energy row
 
@@ -167,7 +178,8 @@ The energy row stays out of reach. The three combined attempts of *Round 2: comb
 attempts on the energy row* are the lightest points at ff of each pair area, each with its
 knobs moved together. The lightest, 0.64 of the pair's area with X = 5 um, limiters of L =
 0.5 um and CK1 at 2/4 um, takes 206.9, 165.5 and 246.4 fJ at tt, ss and ff on the schematic,
-and misses the offset rule (2.45 mV), the delay aim (5.88 ns) and the box (615.2 um2). The
+and misses the offset rule (2.45 mV), the delay aim (5.88 ns), the latch budget and the box
+(615.2 um2). The
 least energy at ff of each area falls by only 8.3 fJ for each tenth of the gate area taken off,
 so a straight line through them reaches 200 fJ at about 0.08 of the present area, where the
 pair's sigma would be about 6.8 mV. That is far past the front and past the offset row, and
