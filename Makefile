@@ -133,9 +133,9 @@ mc: venv netlist
 	$(PYTHON) -m sizing.mc_report build/mc --samples $(N) --run "M1: make mc N=$(N) on commit $$(git rev-parse --short HEAD)"
 
 # The study's ngspice runs go JOBS at a time, one thread each. The whole study rewrites
-# sizing/sizes.json, the tables of doc/study.md and doc/study_front.png, which are committed;
-# CI runs the short form. Round 2 reads sizing/first_layout.json, which python3 -m
-# sizing.first_layout wrote from the first layout's tree.
+# sizing/sizes.json, sizing/front.json, the tables of doc/study.md and doc/study_front.png,
+# which are committed; CI runs the short form. Round 2 reads sizing/first_layout.json, which
+# python3 -m sizing.first_layout wrote from the first layout's tree.
 sizing: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) -m sizing.study --jobs $(JOBS)

@@ -10,6 +10,7 @@ from sizing import core, spice
 
 RUNS = spice.RUNS / "front"
 CACHE = RUNS / "cache"
+RECORD = spice.ROOT / "sizing" / "front.json"
 SEED = 20261226
 VID_MV = 1.0
 
@@ -369,3 +370,37 @@ def plot(result, path):
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
     pyplot.close(figure)
+
+
+# the committed record
+
+def write_record(record, generated_by, path=RECORD):
+    """The front with its generator, a point a line, so that the file stays readable."""
+    head = {key: value for key, value in record.items() if key != "points"}
+    lines = ["{", f' "generated_by": {json.dumps(generated_by)},']
+    lines += [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
+    points = list(record["points"].items())
+    lines.append(' "points": {')
+    lines += [f"  {json.dumps(name)}: {json.dumps(entry)}{',' if k < len(points) - 1 else ''}"
+              for k, (name, entry) in enumerate(points)]
+    lines += [" }", "}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def load_record(path=RECORD):
+    """The committed front; a missing or garbled file, or one without its points, fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FrontError(f"no front record {path} (make sizing writes it)") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FrontError(f"{path} cannot be read as JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise FrontError(f"{path} does not hold an object")
+    for key in ("generated_by", "points", "fronts", "chosen", "start"):
+        if key not in data:
+            raise FrontError(f"{path} has no {key}")
+    for name in [data["chosen"], data["start"]] + [n for names in data["fronts"].values() for n in names]:
+        if name not in data["points"]:
+            raise FrontError(f"{path} names the point {name}, which it does not hold")
+    return data

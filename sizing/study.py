@@ -632,8 +632,15 @@ def study(jobs=2, reuse_devices=False):
                     round(time.time() - started))
     result["front"], result["point"] = front_record, point
     front.plot(front_record, FIGURE)
-    sizing_sizes.write(committed(result, vths, avts), SIZES)
-    say(f"wrote {SIZES.relative_to(ROOT)} and {FIGURE.relative_to(ROOT)} in {result['seconds']} s")
+    generated_by = f"{result['made_by']} on commit {result['commit']}"
+    front.write_record(front_record, generated_by)
+
+    # sizes.json keeps the front without its points, which sizing/front.json holds
+    kept = dict(result, front=dict({k: v for k, v in front_record.items() if k != "points"},
+                                   record=str(front.RECORD.relative_to(ROOT))))
+    sizing_sizes.write(committed(kept, vths, avts), SIZES)
+    say(f"wrote {SIZES.relative_to(ROOT)}, {front.RECORD.relative_to(ROOT)} and {FIGURE.relative_to(ROOT)} "
+        f"in {result['seconds']} s")
     return result
 
 

@@ -252,3 +252,33 @@ def test_latch_budget_takes_the_wider_latch_at_its_own_taus():
 def test_no_budget_sets_no_rule():
     assert front.latch_slack({"delay_ns": 2.99}, "ss", 1, None, CALIBRATION) is None
     assert front.latch_slack({"delay_ns": 2.99}, "tt", 1, BUDGET, CALIBRATION) is None
+
+
+# the committed record
+
+RECORD = {"seed": 1, "start": "a", "chosen": "b", "fronts": {"1 0.35": ["a", "b"]},
+          "points": {"a": {"knobs": {"tail_x": 7.0}, "misses": []}, "b": {"knobs": {"tail_x": 5.0}, "misses": ["x"]}}}
+
+
+def test_the_record_reads_back_a_point_a_line(tmp_path):
+    path = tmp_path / "front.json"
+    front.write_record(RECORD, "test run", path)
+    assert len(path.read_text().splitlines()) == 4 + len(RECORD) + len(RECORD["points"])
+    assert front.load_record(path) == dict(RECORD, generated_by="test run")
+
+
+@pytest.mark.parametrize("text,match", [(None, "no front record"), ("{", "cannot be read"), ("[]", "object"),
+                                        ('{"generated_by": "x"}', "has no points")])
+def test_a_missing_or_garbled_record_fails(tmp_path, text, match):
+    path = tmp_path / "front.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(front.FrontError, match=match):
+        front.load_record(path)
+
+
+def test_a_record_naming_a_point_it_lacks_fails(tmp_path):
+    path = tmp_path / "front.json"
+    front.write_record(dict(RECORD, chosen="c"), "test run", path)
+    with pytest.raises(front.FrontError, match="point c"):
+        front.load_record(path)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sizing import models, report, spice, study  # noqa: E402
+from sizing import front, models, report, spice, study  # noqa: E402
 from sizing import sizes as sizing_sizes  # noqa: E402
 
 SPEC_ROWS = """
@@ -185,7 +185,15 @@ def test_tail_pick_follows_the_margins(result):
     margins = {float(x): m for x, m in result["tail"]["margins"].items()}
     picked, rows, _ = models.pick_tail(margins, result["choices"]["margin_aim"])
     assert picked == result["tail"]["picked"]
-    assert result["tail"]["picked"] == result["front"]["points"][result["front"]["start"]]["knobs"]["tail_x"]
+    points = front.load_record()["points"]
+    assert result["tail"]["picked"] == points[result["front"]["start"]]["knobs"]["tail_x"]
+
+
+def test_the_front_record_comes_from_the_same_run(result):
+    record = front.load_record()
+    assert record["generated_by"] == f"{result['made_by']} on commit {result['commit']}"
+    assert record["chosen"] == result["front"]["chosen"]
+    assert record["fronts"] == result["front"]["fronts"]
     assert rows == result["tail"]["picked_for"]
 
 

@@ -374,7 +374,7 @@ in its top cell for the bench to reach them (`megro::block` does). The measures 
 | `make signoff BLOCK=megro` | the whole sign-off of `signoff/BLOCK.toml` |
 | `make energy` | the energy by node of the study's core at tt, ss and ff (*Sizing study*, Energy by node): prints its tables and writes `build/sizing/energy/energy.json` |
 | `make picture BLOCK=dtcomp` | draws `doc/BLOCK_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE` must have the klayout module) |
-| `make sizing` | the whole sizing study, rounds 1 and 2: rewrites `sizing/sizes.json`, the tables of `doc/study.md` and `doc/study_front.png`, `JOBS` ngspice runs at a time (default: the cores). It takes 539 s on 8 cores when round 2's runs are kept in `build/sizing/` from an earlier run (run S6 of *Sizing study*); without them round 2 makes about 620 tran runs of the core and 2,700 offset samples more |
+| `make sizing` | the whole sizing study, rounds 1 and 2: rewrites `sizing/sizes.json`, `sizing/front.json` (round 2's points), the tables of `doc/study.md` and `doc/study_front.png`, `JOBS` ngspice runs at a time (default: the cores). It takes 539 s on 8 cores when round 2's runs are kept in `build/sizing/` from an earlier run (run S6 of *Sizing study*); without them round 2 makes about 620 tran runs of the core and 2,700 offset samples more |
 | `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
 | `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |

@@ -9,8 +9,9 @@ inverters and the clock inverter pair. Each part draws from its own supply pin, 
 energy splits into pre-amp, clock, latch and outputs.
 
 You run the study with `make sizing`. It writes the sizes and the study's record into
-`sizing/sizes.json`, rewrites the tables at the end of this page and the plot of round 2's
-front, `doc/study_front.png`, and you commit all three. Round 2 also reads
+`sizing/sizes.json`, round 2's front, a point a line, into `sizing/front.json`, and rewrites the
+tables at the end of this page and the plot of the front, `doc/study_front.png`. You commit all
+four. Round 2 also reads
 `sizing/first_layout.json`, the first layout's ratios. Its runs are kept under `build/sizing/`
 by the digest of their decks (the front) or of their sizes and the schematics' generators (the
 offsets), so that a second run of the same study makes none of them again.
