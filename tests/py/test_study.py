@@ -83,10 +83,15 @@ def test_no_latch_length_with_the_margin_fails():
 
 # the report's markers
 
+def with_points(result):
+    """The study's result as the run holds it, the front's points read back from their record."""
+    return dict(result, front=dict(result["front"], points=front.load_record()["points"]))
+
+
 def test_tables_go_between_the_markers(tmp_path, result):
     path = tmp_path / "study.md"
     path.write_text(f"# Study\n\nabove\n\n{report.BEGIN}\nstale table text\n{report.END}\n\nbelow\n")
-    report.write(result, path)
+    report.write(with_points(result), path)
     text = path.read_text()
     assert "stale table text" not in text and "above" in text and "below" in text and "### Tail width" in text
 
@@ -185,6 +190,7 @@ def test_tail_pick_follows_the_margins(result):
     margins = {float(x): m for x, m in result["tail"]["margins"].items()}
     picked, rows, _ = models.pick_tail(margins, result["choices"]["margin_aim"])
     assert picked == result["tail"]["picked"]
+    assert rows == result["tail"]["picked_for"]
     points = front.load_record()["points"]
     assert result["tail"]["picked"] == points[result["front"]["start"]]["knobs"]["tail_x"]
 
@@ -194,7 +200,6 @@ def test_the_front_record_comes_from_the_same_run(result):
     assert record["generated_by"] == f"{result['made_by']} on commit {result['commit']}"
     assert record["chosen"] == result["front"]["chosen"]
     assert record["fronts"] == result["front"]["fronts"]
-    assert rows == result["tail"]["picked_for"]
 
 
 # attempts
