@@ -325,10 +325,16 @@ def choose(points):
     return best, not best["misses"]
 
 
+def relative(text):
+    """TEXT with the project's folder taken out of its paths, as a committed record keeps them."""
+    return text.replace(f"{spice.ROOT}/", "")
+
+
 def record(points, fronts, chosen, aim_met, calibration, sigmas):
     """The front as sizes.json keeps it."""
     def slim(p):
-        return {"knobs": p["knobs"], "corners": p["corners"], "derated_ss_ns": p.get("derated_ss_ns"),
+        corners = {c: {"missed": relative(f["missed"])} if "missed" in f else f for c, f in p["corners"].items()}
+        return {"knobs": p["knobs"], "corners": corners, "derated_ss_ns": p.get("derated_ss_ns"),
                 "area_um2": p.get("area_um2"), "misses": p["misses"]}
     return {
         "seed": SEED, "periods": PERIODS, "samples": SAMPLES, "knobs": KNOBS,

@@ -282,3 +282,11 @@ def test_a_record_naming_a_point_it_lacks_fails(tmp_path):
     front.write_record(dict(RECORD, chosen="c"), "test run", path)
     with pytest.raises(front.FrontError, match="point c"):
         front.load_record(path)
+
+
+def test_the_record_keeps_a_missed_run_without_the_projects_folder():
+    point = candidate("undecided")
+    point["corners"]["ss"] = {"missed": f"{front.spice.ROOT}/build/sizing/front/p/ss: period 2 decided +0.1 V"}
+    point["misses"] = []
+    kept = front.record([point], {}, point, False, {"generated_by": "test"}, {})
+    assert kept["points"]["undecided"]["corners"]["ss"]["missed"] == "build/sizing/front/p/ss: period 2 decided +0.1 V"
