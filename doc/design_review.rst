@@ -56,7 +56,7 @@ Runs named here:
   drawn: its delay split schematic against extracted.
 - **S6**: ``make sizing`` on commit 123c56b, round 2 with the latch budget: the front, the
   point it keeps (round 1's) and its 500 samples at each corner (*Sizing study*, Round 2).
-- **S7**: ``make sizing`` on commit 9c26f47, every figure of S6 again, with the front's points
+- **S8**: ``make sizing`` on commit a953dd8, every figure of S6 again, with the front's points
   written to ``sizing/front.json``.
 - **L11**: ``signoff run signoff/dtcomp.toml`` on commit a1ee5aa, the block at S6's point.
 - **T5**: the Tcl tests (``make test-tcl``) on the working tree of commit a1ee5aa: 166 passed.

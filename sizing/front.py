@@ -235,7 +235,7 @@ def pareto(points):
 
 # the sweep
 
-def evaluate(points, corners, base, calibration, pool_map, jobs, folder=RUNS):
+def evaluate(points, corners, calibration, pool_map, jobs, folder=RUNS):
     """Run CORNERS of every point that lacks them, and derate its delay at ss."""
     arguments = [(p, c) for p in points for c in corners if c not in p["corners"]]
     results = pool_map(lambda p, c: run(p["sizes"], c, Path(folder) / p["name"] / c), arguments, jobs)
@@ -261,7 +261,7 @@ def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print, budget=No
             seen.add(name_of(knobs))
             points.append(point(knobs, base))
     say(f"front: {len(points)} points at ss and ff")
-    evaluate(points, ("ss", "ff"), base, calibration, pool_map, jobs)
+    evaluate(points, ("ss", "ff"), calibration, pool_map, jobs)
 
     # refine around the best points at ss and ff, twice
     for round_ in range(REFINE_ROUNDS):
@@ -273,7 +273,7 @@ def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print, budget=No
                     seen.add(name_of(knobs))
                     added.append(point(knobs, base))
         say(f"front: {len(added)} points around the {len(best)} best, round {round_ + 1}")
-        evaluate(added, ("ss", "ff"), base, calibration, pool_map, jobs)
+        evaluate(added, ("ss", "ff"), calibration, pool_map, jobs)
         points += added
 
     # tt and the box of every point that holds its sigma and saves at ss and ff, and of the front
@@ -281,7 +281,7 @@ def sweep(base, calibration, sigmas, boxes, pool_map, jobs, say=print, budget=No
     wanted = {p["name"]: p for p in promising(points, sigmas, budget, calibration)
               + [p for front in fronts.values() for p in front]}
     say(f"front: tt and box of {len(wanted)} points")
-    evaluate(list(wanted.values()), ("tt",), base, calibration, pool_map, jobs)
+    evaluate(list(wanted.values()), ("tt",), calibration, pool_map, jobs)
     for p, area in zip(wanted.values(), boxes([p["sizes"] for p in wanted.values()])):
         p["area_um2"] = area
     for p in points:

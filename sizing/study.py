@@ -437,7 +437,7 @@ def energy_attempts(points, calibration, jobs):
             found[f"lightest_x{area:g}"] = front.least_energy(own)
     missing = [p for p in found.values() if "tt" not in p["corners"]]
     if missing:
-        front.evaluate(missing, ("tt",), None, calibration, pool_map, jobs)
+        front.evaluate(missing, ("tt",), calibration, pool_map, jobs)
     return {name: {"about": f"pair area x{p['knobs']['area']:g}: " + report.knob_text(p["knobs"]),
                    "knobs": p["knobs"], "corners": p["corners"], "derated_ss_ns": p.get("derated_ss_ns"),
                    "misses": p["misses"]}

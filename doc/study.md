@@ -25,7 +25,7 @@ and source perimeters written with the gate edge, as Magic extracts a megro fing
 0.29 um in place of 0.29 um). S4 gave every size of S3, and moved the tran figures by at most
 0.6 % (the delay at ss from 2.469 to 2.482 ns, the energy at ff from 314.5 to 315.9 fJ). A
 first run of the same code on commit 2ffc660, with files that the study does not read changed
-in its tree, gave the same figures to the last digit. Runs S5 to S7 added round 2, and S7
+in its tree, gave the same figures to the last digit. Runs S5 to S8 added round 2, and S8
 wrote the tables at the end of this page, whose first line gives its commit and time. Round 1's
 sizes and figures in both are S4's. Figures in the text below that name an earlier run are that run's.
 
@@ -65,8 +65,8 @@ layout costs (*dtcomp datasheet*, runs L3 and L8): the extracted block is about 
 as its schematic and takes 1.7 times its energy. Round 2 moves the knobs together over a front
 of energy at ff against the delay at ss, with that delay derated to what the layout would
 read, and chooses the point that `megro::block` redraws. The figures below are run S6
-(`make sizing` on commit 123c56b), and run S5 where named. Run S7 (`make sizing` on commit
-9c26f47) gave every figure of S6 again and wrote the tables that close this page, the plot and
+(`make sizing` on commit 123c56b), and run S5 where named. Run S8 (`make sizing` on commit
+a953dd8) gave every figure of S6 again and wrote the tables that close this page, the plot and
 `sizing/front.json`.
 
 ### Derating the delay
@@ -787,7 +787,7 @@ are those of the two-row layout (*megro library cells: figures*, run R6).
 
 <!-- tables written by make sizing (sizing/study.py): begin -->
 
-Made by `make sizing` on commit 9c26f47 in 442 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
+Made by `make sizing` on commit a953dd8 in 333 s; the ngspice runs are under `build/sizing/`, the sizes and figures in `sizing/sizes.json`.
 
 ### Sizes
 
