@@ -60,6 +60,8 @@ Runs named here:
   written to ``sizing/front.json``.
 - **L11**: ``signoff run signoff/dtcomp.toml`` on commit a1ee5aa, the block at S6's point.
 - **T5**: the Tcl tests (``make test-tcl``) on the working tree of commit a1ee5aa: 166 passed.
+- **C7**: ``.ci/run`` on a clean clone of commit a530e69 with an empty HOME, under
+  ``taskset -c 0,1``, green in 1316 s: 166 Tcl and 1036 Python tests passed.
 
 Design review of the plan
 -------------------------

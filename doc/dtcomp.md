@@ -302,5 +302,10 @@ read no figure at tt, where the block reads 23.6 %.
 | of which its four fault entries | 2 | 188 s |
 | of which `make sizing-check` | 2 | 108 s |
 | of which the Python tests (777), two files at a time | 2 | 286 s |
+| C7: `.ci/run` on a clean clone of commit a530e69, empty HOME, under `taskset -c 0,1`, with round 2 of the study, its tests and the block at the kept point | 2 | 1316 s |
+| of which `signoff run signoff/megro.toml`, spec group | 2 | 404 s |
+| of which `signoff run signoff/dtcomp.toml`, spec group | 2 | 327 s |
+| of which its four fault entries | 2 | 173 s |
+| of which the Python tests (1036), two files at a time | 2 | 286 s |
 
-One extracted offset sample takes 5.1 s on one core, within its 10 s, and CI takes 23 minutes on 2 cores (C6), within its 45.
+One extracted offset sample takes 5.1 s on one core, within its 10 s, and CI takes 22 minutes on 2 cores (C7), within its 45.

@@ -79,7 +79,7 @@ the time constant of the latch that the point uses. Both come from run FL1 (`pyt
 sizing.first_layout` on a tree of commit 14f5e4f, which holds the first layout), which
 `sizing/first_layout.json` records:
 
-| corner | t_dv0 ratio | `lat` | `lat_2x` | `lat_4x` | `lat_8x` |
+| corner | t_dv0 ratio | tau ratio, `lat` | `lat_2x` | `lat_4x` | `lat_8x` |
 |---|---|---|---|---|---|
 | tt | 1.83 | 2.01 | 1.68 | 1.49 | 1.41 |
 | ss | 1.86 | 2.09 | 1.74 | 1.50 | 1.40 |
@@ -150,7 +150,7 @@ that the delay row's margin at ss leaves it (the row `lat_tau`, 320 ps, from rou
 *Latch limits*), and the extracted `lat` reads 311.3 ps there. A point whose schematic is slower
 at ss leaves the latch less: the row would have to be tightened below what the extracted latch
 reads, and a limit is never eased. The front therefore holds every point to that budget, with
-10 ps for the row's rounding, and a point at ss slower than about 2.49 ns on the schematic
+10 ps for the row's rounding, and a point at ss slower than about 2.50 ns on the schematic
 misses it. The offset rule then leaves almost nothing: with the present pair and within 600 um2,
 the latch inputs can only grow where a narrower tail gives back their height, and that tail
 slows the schematic past the budget.
