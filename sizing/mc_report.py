@@ -35,16 +35,20 @@ def offsets(folder, samples, corner="tt"):
             raise ReportError(f"{log}: {error}") from None
     if not found:
         raise ReportError(f"no sample runs under {runs}")
+    return in_order(found, samples, runs)
 
-    # check the runs against the count asked for
+
+def in_order(found, samples, runs, error=ReportError):
+    """FOUND's values by sample number, which must be exactly 1 to SAMPLES; ERROR names what
+    is missing or past the count under RUNS."""
     asked = set(range(1, samples + 1))
     missing = sorted(asked - set(found))
     if missing:
-        raise ReportError(f"{len(missing)} of the {samples} samples asked for have no run under {runs}: "
-                          f"samples {missing[:10]}")
+        raise error(f"{len(missing)} of the {samples} samples asked for have no run under {runs}: "
+                    f"samples {missing[:10]}")
     extra = sorted(set(found) - asked)
     if extra:
-        raise ReportError(f"samples {extra[:10]} under {runs} are past the {samples} asked for")
+        raise error(f"samples {extra[:10]} under {runs} are past the {samples} asked for")
     return [found[k] for k in sorted(found)]
 
 

@@ -88,17 +88,7 @@ def readings(runs, corner, samples):
         found[number] = (vos, agree)
     if not found:
         raise OffsetError(f"no sample runs at {corner} under {folder}")
-
-    # check the runs against the count asked for
-    asked = set(range(1, samples + 1))
-    missing = sorted(asked - set(found))
-    if missing:
-        raise OffsetError(f"{len(missing)} of the {samples} samples asked for have no run under {folder}: "
-                          f"samples {missing[:10]}")
-    extra = sorted(set(found) - asked)
-    if extra:
-        raise OffsetError(f"samples {extra[:10]} under {folder} are past the {samples} asked for")
-    return [found[number] for number in sorted(found)]
+    return mc_report.in_order(found, samples, folder, OffsetError)
 
 
 def summary(pairs, samples, limit_mv=AGREE_LIMIT_MV):
