@@ -1,5 +1,6 @@
 """The sizing study's output and its use."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -287,3 +288,54 @@ def test_the_least_missing_try_is_picked_in_either_order(reverse):
     if reverse:
         tries.reverse()
     assert study.least_missing(tries)["name"] == "near"
+
+
+# round 2: what the energy row would cost in offset, by hand
+
+def energy_point(area, energy, length=0.35):
+    return {"knobs": {"area": area, "in_l": length}, "corners": {"ff": {"energy_fj": energy}}}
+
+
+COST_SIGMAS = {f"{area:g} 0.35": {"sigma_mv": (2 / area + 0.5) ** 0.5} for area in (0.6, 0.8, 1.0)}
+
+
+def test_offset_cost_by_hand():
+    # 100 fJ a unit of area through 220, 240 and 260 fJ; 200 fJ at 0.4, where sigma^2 = 2 / 0.4 + 0.5
+    points = [energy_point(0.6, 220.0), energy_point(0.8, 240.0), energy_point(1.0, 260.0),
+              energy_point(1.0, 300.0), energy_point(0.6, 100.0, length=0.5)]
+    cost = study.offset_cost(points, COST_SIGMAS, 200.0)
+    assert cost["slope_fj"] == pytest.approx(10.0)
+    assert cost["area_at_limit"] == pytest.approx(0.4)
+    assert cost["sigma_at_limit_mv"] == pytest.approx(5.5 ** 0.5)
+
+
+def test_offset_cost_of_an_energy_that_does_not_fall_with_area_is_unbounded():
+    points = [energy_point(0.6, 260.0), energy_point(1.0, 240.0)]
+    cost = study.offset_cost(points, COST_SIGMAS, 200.0)
+    assert cost["area_at_limit"] == float("inf")
+
+
+def test_offset_cost_from_one_area_fails():
+    with pytest.raises(study.front.FrontError, match="fewer than two"):
+        study.offset_cost([energy_point(1.0, 260.0)], COST_SIGMAS, 200.0)
+
+
+def test_the_first_layouts_shared_clock_sizes_go_to_both_inverters():
+    sizes = study.with_clock_pair({"clk_n_w": 1.0, "clk_p_w": 2.0, "tail_x": 7.0})
+    assert sizes == {"clk1_n_w": 1.0, "clk1_p_w": 2.0, "clk2_n_w": 1.0, "clk2_p_w": 2.0, "tail_x": 7.0}
+    assert study.with_clock_pair(sizes) == sizes
+
+
+def test_latch_budget_by_hand():
+    # 5 fF over 50 uS is 100 ps; VDD/2 over dV0 at ss is 0.54 / 0.054, ln 10
+    figures = {c: {"bias": {"c_latch_ff": 5.0, "gm_latch_s": 50e-6}} for c in ("tt", "ss", "ff")}
+    delays = {c: {"dv0": study.spice.corner(c)[1] / 20} for c in ("tt", "ss", "ff")}
+    budget = study.latch_budget({"delay_ns": 3}, {"figures": figures, "delays": delays})
+    assert budget["ss"]["tau_ps"] == pytest.approx(100.0)
+    assert budget["ss"]["log"] == pytest.approx(math.log(10))
+    assert budget["typed_ps"] == study.library_limit("lat_tau")
+
+
+def test_a_library_row_that_is_not_there_fails():
+    with pytest.raises(study.spice.SpiceError, match="no_such_row_tau"):
+        study.library_limit("no_such_row_tau")
