@@ -43,7 +43,7 @@ CELLS_dtcomp := dtcomp dtcomp_conv dtcomp_input dtcomp_tail dtcomp_conv_tail dtc
                 dtcomp_latch_inputs dtcomp_latch dtcomp_reset_n dtcomp_reset_p dtcomp_clock1_n \
                 dtcomp_clock1_p dtcomp_clock2_n dtcomp_clock2_p dtcomp_output_n dtcomp_output_p
 
-.PHONY: gds lvs pex signoff sizing sizing-check sizes-check budget netlist picture test test-tcl test-py venv clean mc
+.PHONY: gds lvs pex signoff sizing crossings sizing-check sizes-check budget netlist picture test test-tcl test-py venv clean mc
 
 # Delete the block's cells before Magic runs, so a failed build leaves nothing old to judge.
 gds:
@@ -139,6 +139,12 @@ mc: venv netlist
 sizing: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) -m sizing.study --jobs $(JOBS)
+
+# The extracted dtcomp at the crossings of the specification's supply and temperature ranges,
+# and the attempts at the late case, outside CI. Rewrites sizing/crossings.json and the
+# crossings' tables of doc/study.md; needs make gds BLOCK=dtcomp first.
+crossings: venv
+	$(PYTHON) -m sizing.crossings --jobs $(JOBS)
 
 sizing-check: venv
 	$(PYTHON) -m sizing.check --jobs $(JOBS)

@@ -210,9 +210,12 @@ def latch_widths(tree, sizes):
 
 # Run the benches
 
-def signoff_sim(tree, config, bench, corner, netlist, out):
-    """One signoff sim of BENCH at CORNER into OUT, and the run folder of its one deck."""
+def signoff_sim(tree, config, bench, corner, netlist, out, at=()):
+    """One signoff sim of BENCH at CORNER into OUT, with AT's parameters ("temp=-40"), and the
+    run folder of its one deck."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for value in at:
+        command += ["--at", value]
     if netlist == "schematic":
         command.append("--schematic")
     try:
@@ -239,9 +242,9 @@ def run_folder(out, bench, corner):
     return folders[0]
 
 
-def rerun_without_check(folder, spiceinit, destination):
+def rerun_without_check(folder, spiceinit, destination, prepare=None):
     """Runs a copy of signoff's tran run FOLDER with the check of wrong periods left out, on
-    signoff's own .spiceinit; returns ngspice's output."""
+    signoff's own .spiceinit, after PREPARE has had the copy's folder; returns ngspice's output."""
     destination = Path(destination)
     if destination.exists():
         shutil.rmtree(destination)
@@ -249,6 +252,8 @@ def rerun_without_check(folder, spiceinit, destination):
     shutil.copy(spiceinit, destination / ".spiceinit")
     deck = destination / "run.sp"
     deck.write_text(without_check(deck.read_text()))
+    if prepare is not None:
+        prepare(destination)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=destination, capture_output=True,
                               text=True, timeout=RUN_TIMEOUT_S)

@@ -592,6 +592,9 @@ supply. The case is listed here and not made a row, and `dtcomp` must not be use
 slow process at -40 C and 1.08 V. Other supplies in the cold were not simulated. Runs X1 and X2: `signoff sim signoff/dtcomp.toml tran --schematic --corner ss
 --at temp=-40 --at vdd=1.08`, and the same with `--corner ff --at temp=85`, on the tree of B1.
 
+<!-- tables written by python3 -m sizing.crossings: begin -->
+<!-- tables written by python3 -m sizing.crossings: end -->
+
 ## Latch limits
 
 `lat` is the latch of `dtcomp` at the study's sizes, drawn by `megro::xlatch`. The generator
