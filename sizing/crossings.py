@@ -414,19 +414,21 @@ def lvt_generator(text):
     return text
 
 
-def drawn_a1():
-    """dtcomp.area_um2 of A1 as the generator draws it."""
-    tree = RUNS / "a1_tree"
+def draw(label, script, generator=None):
+    """Run megro on SCRIPT in a copy of megro and the study's sizes under RUNS, with
+    GENERATOR's edit of megro/block.tcl; the copy's build folder."""
+    tree = RUNS / f"{label}_tree"
     if tree.exists():
         shutil.rmtree(tree)
     shutil.copytree(ROOT / "megro", tree / "megro")
     shutil.copytree(ROOT / "sizing", tree / "sizing", ignore=shutil.ignore_patterns("__pycache__"))
-    block = tree / "megro" / "block.tcl"
-    block.write_text(lvt_generator(block.read_text()))
-    (tree / "draw.tcl").write_text(box.DRAW_SCRIPT)
+    if generator is not None:
+        block = tree / "megro" / "block.tcl"
+        block.write_text(generator(block.read_text()))
+    (tree / "draw.tcl").write_text(script)
     env = {"TCLLIBPATH": str(tree / "megro"), "MEGRO_BUILD": str(tree / "build"),
            "MEGRO_SIZES": str(tree / "sizing" / "sizes.json"), "MEGRO_SCRIPT": str(tree / "draw.tcl")}
-    say(f"A1 drawn in {tree}")
+    say(f"{label} drawn in {tree}")
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                                f"{spice.pdk_root()}/sky130A/libs.tech/magic/sky130A.magicrc",
@@ -434,15 +436,69 @@ def drawn_a1():
                               cwd=tree, env={**os.environ, **env}, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, timeout=box.TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise CrossingError(f"A1 could not be drawn: {error}") from None
+        raise CrossingError(f"{label} could not be drawn: {error}") from None
     (tree / "magic.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise CrossingError(f"A1 could not be drawn; see {tree}/magic.log")
+        raise CrossingError(f"{label} could not be drawn; see {tree}/magic.log")
+    return tree / "build"
+
+
+def drawn_a1():
+    """dtcomp.area_um2 of A1 as the generator draws it."""
+    build = draw("a1", box.DRAW_SCRIPT, lvt_generator)
     try:
-        width, height = box.measure(tree / "build" / "gds" / "dtcomp.gds")
+        width, height = box.measure(build / "gds" / "dtcomp.gds")
     except box.BoxError as error:
         raise CrossingError(str(error)) from None
     return round(width * height, 2)
+
+
+# A3's input pair: 16 fingers a row, as today's one row, in as many rows as its width takes.
+# megro bounds a cell's file, which stops the pair at four rows of such fingers, so the pair
+# is drawn in one to three rows and its box carried on by the rows' pitch.
+A3_FINGER_UM = 2.815
+A3_PAIR_ROWS = 5
+ROW_PATTERNS = ("ABBAABBA", "ABBAABBA/BAABBAAB", "ABBAABBA/BAABBAAB/ABBAABBA")
+
+
+def pair_script(finger_um):
+    return "".join(f"megro::pair a3_pair_{rows} -dev pfet_01v8_lvt -w {finger_um:g} -l 0.35 "
+                   f"-pattern {pattern} -dummies 1\n"
+                   for rows, pattern in enumerate(ROW_PATTERNS, 1))
+
+
+def carried_on(boxes, rows):
+    """Width and height of a pair of ROWS rows from the boxes of one, two and three rows: the
+    width of two and three rows, which must agree, and the height carried on by the pitch of
+    the last two, which must equal the pitch of the first two."""
+    (_, h1), (w2, h2), (w3, h3) = boxes
+    pitch = h3 - h2
+    if abs(w2 - w3) > 1e-6:
+        raise CrossingError(f"pairs of two and three rows are {w2} and {w3} um wide")
+    if abs((h2 - h1) - pitch) > 1e-6 or pitch <= 0:
+        raise CrossingError(f"rows stand {h2 - h1:g} and {pitch:g} um apart")
+    return round(w3, 4), round(h3 + (rows - 3) * pitch, 4)
+
+
+def drawn_a3_pair():
+    """Width and height of A3's input pair in um, and those of today's."""
+    build = draw("a3_pair", pair_script(A3_FINGER_UM))
+    boxes = []
+    for rows in range(1, len(ROW_PATTERNS) + 1):
+        file = build / "mag" / f"a3_pair_{rows}.json"
+        try:
+            x0, y0, x1, y1 = json.loads(file.read_text())["box"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CrossingError(f"{file}: no box ({error})") from None
+        boxes.append((x1 - x0, y1 - y0))
+    width, height = carried_on(boxes, A3_PAIR_ROWS)
+    file = ROOT / "build" / "mag" / "dtcomp_input.json"
+    try:
+        x0, y0, x1, y1 = json.loads(file.read_text())["box"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CrossingError(f"{file}: no box ({error}); run make gds BLOCK=dtcomp") from None
+    return {"rows": A3_PAIR_ROWS, "finger_um": A3_FINGER_UM, "width_um": width, "height_um": height,
+            "today_width_um": round(x1 - x0, 4), "today_height_um": round(y1 - y0, 4)}
 
 
 # The whole run
@@ -456,6 +512,7 @@ def measure(jobs):
         floors = [pool.submit(thresholds, name, devices) for name in list(CASES) + list(NOMINAL)]
         runs = [pool.submit(point, name, vid) for name, vid in points]
         area = pool.submit(drawn_a1)
+        pair = pool.submit(drawn_a3_pair)
         floors = dict(future.result() for future in floors)
         runs = [future.result() for future in runs]
         bases = {(name, vid): (folder, spiceinit) for name, vid, _, folder, spiceinit in runs}
@@ -463,6 +520,7 @@ def measure(jobs):
                  for label, spec in ATTEMPTS.items() for name, vid in ATTEMPT_POINTS]
         tried = [future.result() for future in tried]
         a1_area = area.result()
+        a3_pair = pair.result()
 
     cases = {}
     for name, vid, found, _, _ in runs:
@@ -473,6 +531,7 @@ def measure(jobs):
     for label, name, vid, found in tried:
         attempts[label]["points"][f"{name}@{vid:g}"] = found
     attempts["A1"]["area_um2"] = a1_area
+    attempts["A3"]["input_pair"] = a3_pair
     return {"devices": {role: dict(zip(("model", "w", "l"), device)) for role, device in devices.items()},
             "cases": cases, "attempts": attempts}
 
@@ -501,6 +560,16 @@ def conditions_text(name):
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return "\n".join(lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows])
+
+
+def area_text(spec):
+    if "area_um2" in spec:
+        return f"{spec['area_um2']:.2f}"
+    if "input_pair" in spec:
+        pair = spec["input_pair"]
+        return (f"more than A1's; the input pair alone {pair['width_um']:.2f} x {pair['height_um']:.2f} um "
+                f"in {pair['rows']} rows, against {pair['today_width_um']:.2f} x {pair['today_height_um']:.2f} um")
+    return "more than A1's"
 
 
 def tables(data):
@@ -532,7 +601,7 @@ def tables(data):
                      f"{cold5['dtcomp']['in_time']} of {PERIODS}, {delays(cold5['dtcomp'])}",
                      delays(points["tt@1"]["dtcomp"]), percent(points["tt@1"]),
                      percent(points["ss_hot_1v08@1"]), percent(points["ff_cold_1v32@1"]),
-                     f"{spec['area_um2']:.2f}" if "area_um2" in spec else "over A1's"])
+                     area_text(spec)])
     parts.append("Attempts, each an edit of the extracted netlists of both blocks, rerun:\n\n"
                  + table(["attempt", "change", f"{conditions_text(LATE_CASE)}, 1 mV: in time, ns",
                           "the same, 5 mV", "tt delay, ns", "tt saving, %", "ss saving, %", "ff saving, %",

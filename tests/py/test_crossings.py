@@ -294,6 +294,38 @@ def test_a_generator_without_the_lines_fails():
         crossings.lvt_generator("proc megro::blockgeom::parts {} {}")
 
 
+# A3's input pair
+
+def test_rows_carried_on_by_hand():
+    boxes = [(12.17, 5.65), (17.22, 10.97), (17.22, 16.29)]
+    assert crossings.carried_on(boxes, 5) == (17.22, 26.93)
+
+
+def test_rows_of_unequal_width_fail():
+    with pytest.raises(CrossingError, match="wide"):
+        crossings.carried_on([(12.17, 5.65), (17.22, 10.97), (17.3, 16.29)], 5)
+
+
+@pytest.mark.parametrize("third", [16.30, 16.28])
+def test_rows_at_uneven_pitch_fail(third):
+    with pytest.raises(CrossingError, match="apart"):
+        crossings.carried_on([(12.17, 5.65), (17.22, 10.97), (17.22, third)], 5)
+
+
+def test_the_pair_script_draws_one_to_three_rows():
+    script = crossings.pair_script(2.815)
+    assert script.count("megro::pair") == 3
+    assert "-w 2.815 -l 0.35 -pattern ABBAABBA/BAABBAAB/ABBAABBA -dummies 1" in script
+
+
+def test_the_a3_pair_keeps_each_device_width_to_the_grid():
+    sizes = json.loads((ROOT / "sizing" / "sizes.json").read_text())["sizes"]
+    device_um = sizes["in_w"] * sizes["in_fingers"]
+    drawn_um = 8 * crossings.A3_PAIR_ROWS * crossings.A3_FINGER_UM
+    assert abs(drawn_um - device_um) <= 8 * crossings.A3_PAIR_ROWS * 0.005
+    assert crossings.A3_FINGER_UM <= 3.0
+
+
 # Tables
 
 def test_tables_need_their_markers(tmp_path):
