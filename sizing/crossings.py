@@ -56,7 +56,7 @@ CARRIED_NS = 0.1
 
 PERIOD_LINE = {"edge": "edge", "crossed": "crossed_lim", "decided": "decided_lim",
                "crossed_conv": "crossed_conv", "decided_conv": "decided_conv"}
-FIGURES = ("energy_fj", "energy_conv_fj", "saving_pct")
+FIGURES = ("energy_fj", "energy_conv_fj", "saving_pct", "o1_end_v", "o1_end_conv_v")
 
 
 class CrossingError(RuntimeError):
@@ -579,11 +579,14 @@ def tables(data):
         rows.append([conditions_text(name), f"{found['dtcomp']['in_time']} of {PERIODS}", delays(found["dtcomp"]),
                      f"{found['dtcomp_conv']['in_time']} of {PERIODS}", delays(found["dtcomp_conv"]),
                      f"{found['energy_fj']:.1f}" if "energy_fj" in found else "", percent(found),
+                     f"{found['o1_end_v']:.3f}" if "o1_end_v" in found else "",
+                     f"{conditions(name)[1] - entry['vth_v']['limiter']:.3f}",
                      f"{entry['floor_v']:.3f} ({entry['floor_margin_v']:+.3f})", f"{entry['headroom_v']:+.3f}"])
     parts = [f"The extracted blocks at Vid = {VID_MV:g} mV. A period is in time when its outputs stand VDD/2 apart "
              "the right way round 0.1 ns before CLK falls:\n\n"
              + table(["case", "dtcomp in time", "dtcomp delay, ns", "dtcomp_conv in time", "dtcomp_conv delay, ns",
-                      "energy, fJ", "saving, %", "floor, V (margin)", "headroom, V"], rows)]
+                      "energy, fJ", "saving, %", "O1 at the end, V", "VDD - abs(Vthp), V", "floor, V (margin)",
+                      "headroom, V"], rows)]
 
     late = data["cases"][LATE_CASE]
     rows = [[f"{float(vid):g}", f"{found['dtcomp']['in_time']} of {PERIODS}", delays(found["dtcomp"]),
