@@ -62,6 +62,9 @@ Runs named here:
 - **T5**: the Tcl tests (``make test-tcl``) on the working tree of commit a1ee5aa: 166 passed.
 - **C7**: ``.ci/run`` on a clean clone of commit a530e69 with an empty HOME, under
   ``taskset -c 0,1``, green in 1316 s: 166 Tcl and 1036 Python tests passed.
+- **CR1**: ``python3 -m sizing.crossings --jobs 7`` on commit 3181542, the extracted blocks at
+  the twelve crossings of the specification's ranges and three attempts at the late case
+  (*Sizing study*, The crossings).
 
 Design review of the plan
 -------------------------
@@ -551,3 +554,22 @@ Repairs of the block's floorplan
      - BX1 found it; ``tests/tcl/block.test`` (``block-long-limiters``) draws the block at
        ``lim_l`` 0.5 um and holds the limiters inside the n-tap ring
      - done: BX1, T5
+
+Repairs at the crossings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - Extracted ``dtcomp`` at tt, -40 C, 1.08 V decides after CLK falls; crossings ran on
+       the schematic only
+     - high
+     - None within the area row: three attempts
+     - CR1; listed miss in ``tests/py/test_crossings.py``
+     - open, listed

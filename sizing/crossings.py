@@ -583,7 +583,9 @@ def tables(data):
                      f"{conditions(name)[1] - entry['vth_v']['limiter']:.3f}",
                      f"{entry['floor_v']:.3f} ({entry['floor_margin_v']:+.3f})", f"{entry['headroom_v']:+.3f}"])
     parts = [f"The extracted blocks at Vid = {VID_MV:g} mV. A period is in time when its outputs stand VDD/2 apart "
-             "the right way round 0.1 ns before CLK falls:\n\n"
+             "the right way round 0.1 ns before CLK falls. A delay range counts apart the periods whose outputs "
+             "never stand VDD/2 apart before the run ends, and those whose last decision still stands at CLK's "
+             "edge (carried over):\n\n"
              + table(["case", "dtcomp in time", "dtcomp delay, ns", "dtcomp_conv in time", "dtcomp_conv delay, ns",
                       "energy, fJ", "saving, %", "O1 at the end, V", "VDD - abs(Vthp), V", "floor, V (margin)",
                       "headroom, V"], rows)]
@@ -636,8 +638,18 @@ def commit():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.crossings", description=__doc__.strip())
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one ngspice thread each")
+    parser.add_argument("--tables", action="store_true",
+                        help="rewrite the study's tables from the committed record, and run nothing")
     args = parser.parse_args(argv)
     try:
+        if args.tables:
+            try:
+                data = json.loads(RECORD.read_text())
+            except (OSError, ValueError) as error:
+                raise CrossingError(f"{RECORD}: {error}") from None
+            write_tables(data)
+            say(f"rewrote the tables of {DOC.relative_to(ROOT)} from {RECORD.relative_to(ROOT)}")
+            return 0
         if args.jobs < 1:
             raise CrossingError(f"--jobs {args.jobs} is below 1")
         started = time.monotonic()

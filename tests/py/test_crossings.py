@@ -335,6 +335,19 @@ def test_tables_need_their_markers(tmp_path):
         crossings.write_tables({}, file)
 
 
+def test_tables_from_a_garbled_record_fail(tmp_path, monkeypatch, capsys):
+    record = tmp_path / "crossings.json"
+    record.write_text('{"cases": ')
+    monkeypatch.setattr(crossings, "RECORD", record)
+    assert crossings.main(["--tables"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_tables_from_a_missing_record_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.json")
+    assert crossings.main(["--tables"]) == 1
+
+
 def test_the_committed_record_fills_the_study():
     data = json.loads(crossings.RECORD.read_text())
     text = (ROOT / "doc" / "study.md").read_text()

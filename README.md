@@ -19,6 +19,7 @@ failing item stands on `signoff/pending`, the one list of what is not built or n
 | the first layout's ratios | `sizing/first_layout.json`, written by `python3 -m sizing.first_layout TREE` from a built tree of the first layout | its extracted-to-schematic delay split at tt, ss and ff and the latch cells' tau ratios, from which round 2 derates |
 | the study's sizes | `sizing/sizes.json`, written by `make sizing` and committed | every size of `dtcomp`, `dtcomp_conv`, `pair_p` and `lat`; CI reproduces its figures with `make sizing-check` |
 | `dtcomp`, `dtcomp_conv` | `blocks/dtcomp.tcl` (layout), `signoff/dtcomp.toml`, `signoff/dtcomp.limits.toml` (the locked specification) | laid out by `make gds BLOCK=dtcomp` into `build/mag/` and judged after extraction by `signoff run signoff/dtcomp.toml`, with the open rows in `signoff/pending` |
+| the crossings of the supply and temperature ranges | `sizing/crossings.json`, written by `make crossings` with the tables of the study's section The crossings | the extracted blocks on the tran testbench at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C. `dtcomp` does not decide in time at tt, -40 C, 1.08 V, nor at ss, -40 C, 1.08 V |
 | schematics of `dtcomp` and `dtcomp_conv`, tran and offset testbenches | `xschem/`, netlisted by `make netlist` into `build/xschem/` | drawn at the sizing study's sizes; on the schematic the delay, saving and offset rows are met, the energy row is out of reach and the energy model is missed at tt and ss |
 | review table | `doc/design_review.rst` | each finding of the design reviews, its severity, fix and the test that covers it |
 | figures of the library cells | `doc/megro.md` | each with the run that made it |
@@ -375,6 +376,7 @@ in its top cell for the bench to reach them (`megro::block` does). The measures 
 | `make energy` | the energy by node of the study's core at tt, ss and ff (*Sizing study*, Energy by node): prints its tables and writes `build/sizing/energy/energy.json` |
 | `make picture BLOCK=dtcomp` | draws `doc/BLOCK_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE` must have the klayout module) |
 | `make sizing` | the whole sizing study, rounds 1 and 2: rewrites `sizing/sizes.json`, `sizing/front.json` (round 2's points), the tables of `doc/study.md` and `doc/study_front.png`, `JOBS` ngspice runs at a time (default: the cores). It takes 539 s on 8 cores when round 2's runs are kept in `build/sizing/` from an earlier run (run S6 of *Sizing study*); without them round 2 makes about 620 tran runs of the core and 2,700 offset samples more |
+| `make crossings` | the tran testbench once on the extracted blocks at each crossing of the specification's processes, supplies and temperatures, and the attempts at the case that decides late; rewrites `sizing/crossings.json` and the crossings' tables of `doc/study.md`. Needs `make gds BLOCK=dtcomp` first, and took 449 s with `JOBS=7` (run CR1 of *Sizing study*, The crossings) |
 | `make sizing-check` | the study's short form, 102 s on 2 cores (run C2 of *megro library cells*, Times): reproduces the figures recorded in `sizing/sizes.json` within their tolerances |
 | `make netlist` | checks the schematics against `sizing/sizes.json`, then deletes and rewrites `dtcomp.spice`, `dtcomp_conv.spice`, `tb_tran.spice` and `tb_offset.spice` in `build/xschem/` (`NETLISTS=DIR` moves them) with xschem, and checks each |
 | `make mc N=500` | the offset of N mismatch samples at tt on the offset testbench, and its report `doc/mc.md` with a histogram (matplotlib, installed into `build/venv`) |

@@ -577,22 +577,92 @@ signoff/dtcomp.toml offset --schematic --corner tt --samples 3 -j 1` pinned to o
 
 ### The crossings
 
-As information beyond the specification, the bench ran once at the two crossings.
+The specification's supply range (1.08 to 1.32 V) and temperature range (-40 to 85 C) cross
+with its three processes in twelve cases, the ss and ff corners among them. `make crossings`
+runs the tran testbench once at each on the extracted blocks at Vid = 1 mV, and at tt, -40 C,
+1.08 V also at 5, 20 and 50 mV. A run with a late period is repeated with the testbench's check
+of wrong periods left out, so that each period's delay can be read. The same command reads the
+thresholds of one drawn finger of the limiter, the latch inputs and the input pair at each case.
+From them come the supply floor abs(Vthp) + 1.5 Vthn of *A low-power dynamic comparator for
+low-offset applications* (The Proposed Circuit) and the input pair's headroom VDD - Vcm -
+abs(Vthp,in) as evaluation starts. The tables below are run CR1, `python3 -m sizing.crossings
+--jobs 7` on commit 3181542.
 
-| case | delay, ns | conv., ns | energy, fJ | conv., fJ | saving, % |
-|---|---|---|---|---|---|
-| ff, 85 C, 1.08 V (run X2) | 1.233 | 0.975 | 316.7 | 414.4 | 23.6 |
-| ss, -40 C, 1.08 V (run X1) | no decision | no decision | | | |
+Every period of `dtcomp` decides in time at nine of the twelve cases. It does not decide in
+time at tt, -40 C, 1.08 V, nor at ss, -40 C, 1.08 V, and you must not use it there. At tt,
+-40 C, 1.08 V every period is still undecided when CLK falls at Vid of 1, 5 and 20 mV, and
+every period decides in time from 50 mV. At ss, -40 C, 1.08 V neither block decides at all. At
+the ss corner (85 C, 1.08 V) the first period is late, as the delay row on `signoff/pending`
+says.
 
-At ss, -40 C, 1.08 V neither block decides in any of the nine periods: the outputs of `dtcomp`
-stay within 1 uV of each other and those of `dtcomp_conv` within 13 mV. The supply floor
-predicted this, since |Vthp| + 1.5 Vthn exceeds 1.08 V there by 19 to 37 % for every L in the
-table. No size mends it, because the thresholds themselves are too high in the cold for that
-supply. The case is listed here and not made a row, and `dtcomp` must not be used with the
-slow process at -40 C and 1.08 V. Other supplies in the cold were not simulated. Runs X1 and X2: `signoff sim signoff/dtcomp.toml tran --schematic --corner ss
---at temp=-40 --at vdd=1.08`, and the same with `--corner ff --at temp=85`, on the tree of B1.
+Both cold cases at 1.08 V stand below the paper's floor. In the cold the lvt thresholds rise, so
+the limiters stop O1 near VDD - abs(Vthp), only about 0.15 V above the latch inputs' threshold
+at tt, and the input pair starts with 0.04 V of headroom at tt and none at ss. O1 creeps towards
+that level, and the latch inputs get little gate drive. `dtcomp_conv`, whose O1 is not stopped,
+decides 5 mV in time there, and at 1 mV still leaves four periods late.
+
+#### Attempts at tt, -40 C, 1.08 V
+
+Each attempt is an edit of the extracted netlists of both blocks in CR1's own run folders,
+rerun by ngspice with the check of wrong periods left out, so that the wiring stays as drawn.
+A change that is common to both tails is made in both, so that the saving compares like with
+like.
+
+- A1 puts the clock and output inverters, which are slow in the cold on the regular flavours,
+  on `nfet_01v8_lvt` and `pfet_01v8_lvt`. The latter needs L = 0.35 um, and the block that the
+  generator draws with them (a copy of `megro/block.tcl` edited by the same command) is
+  665.68 um2.
+- A2 adds limiters 1.5 times as wide, so that they starve the tail later.
+- A3 adds, to A1, an input pair in fingers of 2.816 um, where the models' bin of 1 to 3 um
+  gives the pair a lower abs(Vthp) than today's 14.08 um fingers, latch inputs in fingers of
+  0.5 um, and a tail 1.5 times as wide in both blocks. The input pair's box is drawn by
+  `megro::pair` in one to three rows of such fingers and carried on to the five rows that its
+  width takes.
+
+A1 and A2 leave every period late at 1 mV. A3 decides in time, with savings of 15 % or more at
+the three corners, but its input pair alone is more than twice today's, far past the area row,
+whose margin is 2.24 um2. The case is therefore out of reach within the area row and stays on
+`signoff/pending` as `brief:crossing:tt_cold` with these figures.
 
 <!-- tables written by python3 -m sizing.crossings: begin -->
+
+The extracted blocks at Vid = 1 mV. A period is in time when its outputs stand VDD/2 apart the right way round 0.1 ns before CLK falls. A delay range counts apart the periods whose outputs never stand VDD/2 apart before the run ends, and those whose last decision still stands at CLK's edge (carried over):
+
+| case | dtcomp in time | dtcomp delay, ns | dtcomp_conv in time | dtcomp_conv delay, ns | energy, fJ | saving, % | O1 at the end, V | VDD - abs(Vthp), V | floor, V (margin) | headroom, V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.08 V | 0 of 9 | 6.41 to 6.76, 1 never | 5 of 9 | 4.42 to 5.24, 1 never | 296.5 | 9.4 | 0.620 | 0.676 | 1.194 (-0.114) | +0.039 |
+| tt, 85 C, 1.08 V | 9 of 9 | 2.90 to 3.18 | 9 of 9 | 2.28 to 2.60 | 406.5 | 19.2 | 0.851 | 0.925 | 0.802 (+0.278) | +0.284 |
+| tt, -40 C, 1.32 V | 9 of 9 | 1.98 to 2.18 | 9 of 9 | 1.46 to 1.67 | 497.1 | 25.2 | 0.967 | 0.924 | 1.183 (+0.137) | +0.287 |
+| tt, 85 C, 1.32 V | 9 of 9 | 1.60 to 1.79 | 9 of 9 | 1.33 to 1.54 | 693.9 | 27.2 | 1.034 | 1.174 | 0.791 (+0.529) | +0.533 |
+| ss, -40 C, 1.08 V | 0 of 9 | no decision | 0 of 9 | no decision | 178.4 | -11.5 | 0.293 | 0.558 | 1.355 (-0.275) | -0.066 |
+| ss, 85 C, 1.08 V | 8 of 9 | 4.35 to 4.92 | 9 of 9 | 3.24 to 3.89 | 355.4 | 17.0 | 0.767 | 0.806 | 0.964 (+0.116) | +0.179 |
+| ss, -40 C, 1.32 V | 9 of 9 | 3.20 to 3.52 | 9 of 9 | 2.16 to 2.45 | 451.5 | 22.3 | 0.834 | 0.806 | 1.344 (-0.024) | +0.183 |
+| ss, 85 C, 1.32 V | 9 of 9 | 2.15 to 2.43 | 9 of 9 | 1.76 to 2.07 | 578.1 | 30.9 | 0.995 | 1.055 | 0.953 (+0.367) | +0.428 |
+| ff, -40 C, 1.08 V | 9 of 9 | 3.28 to 3.53 | 9 of 9 | 2.27 to 2.51 | 342.8 | 10.6 | 0.796 | 0.795 | 1.033 (+0.047) | +0.144 |
+| ff, 85 C, 1.08 V | 9 of 9 | 2.06 to 2.25 | 9 of 9 | 1.68 to 1.88 | 501.4 | 15.4 | 0.887 | 1.045 | 0.640 (+0.440) | +0.389 |
+| ff, -40 C, 1.32 V | 9 of 9 | 1.37 to 1.51 | 9 of 9 | 1.06 to 1.20 | 551.2 | 28.2 | 1.018 | 1.043 | 1.022 (+0.298) | +0.393 |
+| ff, 85 C, 1.32 V | 9 of 9 | 1.25 to 1.39 | 9 of 9 | 1.05 to 1.22 | 876.7 | 19.0 | 1.079 | 1.294 | 0.628 (+0.692) | +0.639 |
+| tt, 27 C, 1.2 V | 9 of 9 | 2.35 to 2.60 | 9 of 9 | 1.81 to 2.07 | 452.8 | 23.6 | 0.925 | 0.938 | 0.973 (+0.227) | +0.299 |
+
+At tt, -40 C, 1.08 V, by Vid:
+
+| Vid, mV | dtcomp in time | dtcomp delay, ns | dtcomp_conv in time | dtcomp_conv delay, ns |
+|---|---|---|---|---|
+| 1 | 0 of 9 | 6.41 to 6.76, 1 never | 5 of 9 | 4.42 to 5.24, 1 never |
+| 5 | 0 of 9 | 6.14 to 6.58, 1 never | 9 of 9 | 4.26 to 4.37 |
+| 20 | 0 of 9 | 5.37 to 5.84, 1 never | 9 of 9 | 3.99 to 4.08 |
+| 50 | 9 of 9 | 4.65 to 4.81 | 9 of 9 | 3.64 to 3.71 |
+
+Attempts, each an edit of the extracted netlists of both blocks, rerun:
+
+| attempt | change | tt, -40 C, 1.08 V, 1 mV: in time, ns | the same, 5 mV | tt delay, ns | tt saving, % | ss saving, % | ff saving, % | area, um2 |
+|---|---|---|---|---|---|---|---|---|
+| A1 | clock and output inverters on the lvt flavours, pfet_01v8_lvt at L = 0.35 um | 0 of 9, 5.51 to 5.95, 1 never | 0 of 9, 5.22 to 5.73, 1 never | 2.13 to 2.42 | 23.4 | 16.9 | 28.0 | 665.68 |
+| A2 | A1, and the limiters 1.5 times as wide | 0 of 9, 5.11 to 5.72, 1 never | 4 of 9, 4.87 to 5.39, 3 carried over | 2.01 to 2.27 | 18.6 | 11.5 | 23.7 | more than A1's |
+| A3 | A1, the input pair in fingers of 2.816 um (the models' bin of 1 to 3 um), the latch inputs in fingers of 0.5 um and the whole tail 1.5 times as wide | 9 of 9, 4.05 to 4.58 | 9 of 9, 3.88 to 4.22 | 1.85 to 2.15 | 21.1 | 15.5 | 25.2 | more than A1's; the input pair alone 17.22 x 26.00 um in 5 rows, against 12.17 x 16.73 um |
+
+Thresholds of one drawn finger each: limiter `pfet_01v8_lvt` 0.875 x 0.35 um, latch input `nfet_01v8_lvt` 1.5 x 0.5 um, input `pfet_01v8_lvt` 14.08 x 0.35 um.
+
 <!-- tables written by python3 -m sizing.crossings: end -->
 
 ## Latch limits
