@@ -573,3 +573,9 @@ Repairs at the crossings
      - None within the area row: three attempts
      - CR1; listed miss in ``tests/py/test_crossings.py``
      - open, listed
+   * - Documents called OUTP and OUTN low in reset, gave the ss delay of an alternating input
+       only, and gave energy and saving without their ideal input sources
+     - low
+     - The pin tables and rows say what the extracted block does
+     - none, documents only
+     - done

@@ -273,7 +273,7 @@ Each part has a symbol of its own name. For a testbench, place `xschem/dtcomp.sy
 | VDD, VSS | supply | every PMOS body is on VDD, every NMOS body on VSS |
 | CLK | in | high evaluates, low resets |
 | INP, INN | in | differential input |
-| OUTP, OUTN | out | low in reset; the winning side rises |
+| OUTP, OUTN | out | the winning side rises in evaluation and falls again during reset, at ss only near the end of the reset phase |
 
 Open a schematic with the project's rcfile, which puts xschem's own devices, the kit's symbols
 under `$PDK_ROOT` and `xschem/` on the search path:
@@ -352,6 +352,10 @@ supplies vdd, vcm, fclk, cload and vid. It prints:
 | `model_ratio` | the saving energy_conv_fj - energy_fj over eq. 6 minus eq. 5, 2 C VDD abs(Vthp) |
 | `c_removed_ff`, `c_single_ff` | C on O1+ of a third `dtcomp` held in evaluation: its mean over VDD - abs(Vthp) .. VDD, and its value at O1 = 0 |
 | `vthp_v` | abs(Vthp) of a copy of the limiter, 2 um wide, at 100 nA W / L and abs(Vds) = VDD/2 |
+
+INP and INN come from ideal sources, and the energy and saving figures hold for inputs driven
+from a low-impedance source. With 5 kOhm in series with each input, the saving misses 15 % at
+ff, 85 C, 1.08 V and sits at its limit at ss.
 
 A period whose decision is wrong, or less than VDD/2 at the end of evaluation, leaves every
 figure unprinted, so the sign-off reads a miss and never a number. The C(v) sweep drives the

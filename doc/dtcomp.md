@@ -20,7 +20,7 @@ The picture is drawn by `make picture BLOCK=dtcomp` (`views/picture.py`) from th
 | VSS | left, on the p-tap ring | metal 1 | ground |
 | CLK | bottom | metal 4 | high evaluates, low resets |
 | INP, INN | top | metal 4 | inputs at Vcm = 0.6 V |
-| OUTP, OUTN | bottom | metal 4 | low in reset, the winning side rises |
+| OUTP, OUTN | bottom | metal 4 | the winning side rises in evaluation and falls again during reset, at ss only near the end of the reset phase |
 
 The inner nets O1P, O1M, CS, CLKB, CLKD, LP, LM, SP, SM and (in `dtcomp`) T are labelled in
 the top cell, so that a testbench can probe them.
@@ -50,7 +50,12 @@ first period is still undecided when the testbench samples it (0.47 V of the 0.5
 the tran testbench prints nothing there. Rerun with the testbench's check of wrong periods
 left out (run L9, ngspice on a copy of L8's ss deck), the ss figures read a delay of 4.93 ns
 (the first period, which crosses VDD/2 after the sample), an energy of 355.3 fJ, a saving of
-17.0 % and an energy model ratio of 0.412.
+17.0 % and an energy model ratio of 0.412. With the input held at +1 mV, every second period at
+ss decides only after CLK falls.
+
+The energy and saving figures hold for inputs driven from a low-impedance source, as in the
+tran testbench. With 5 kOhm in series with each input, the saving misses 15 % at ff, 85 C,
+1.08 V and sits at its limit at ss.
 
 The extracted block is about 1.9 times as slow as its schematic and takes 1.7 times its
 energy. Run L7 below traces both to the wiring on O1, CS and the latch's nodes. At ss the O1
