@@ -573,6 +573,19 @@ Repairs at the crossings
      - None within the area row: three attempts
      - CR1; listed miss in ``tests/py/test_crossings.py``
      - open, listed
+
+Repairs of the documents
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
    * - Documents called OUTP and OUTN low in reset, gave the ss delay of an alternating input
        only, and gave energy and saving without their ideal input sources
      - low
