@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sizing import box, first_layout, spice
+from sizing import box, core, first_layout, spice
 
 ROOT = spice.ROOT
 RUNS = spice.RUNS / "crossings"
@@ -22,12 +22,11 @@ BEGIN = "<!-- tables written by python3 -m sizing.crossings: begin -->"
 END = "<!-- tables written by python3 -m sizing.crossings: end -->"
 CONFIG = "signoff/dtcomp.toml"
 PERIODS = 9
-VCM = 0.6
 
-# The specification's ranges, crossed with its three processes
-PROCESSES = ("tt", "ss", "ff")
-SUPPLIES = (1.08, 1.32)
-TEMPERATURES = (-40.0, 85.0)
+# The specification's ranges, whose ends its ss and ff corners take, crossed with its processes
+PROCESSES = tuple(spice.CORNERS)
+SUPPLIES = tuple(sorted({spice.CORNERS[name][1] for name in ("ss", "ff")}))
+TEMPERATURES = tuple(sorted({spice.CORNERS[name][2] for name in ("ss", "ff")}))
 
 
 def case_name(process, vdd, temp):
@@ -35,7 +34,7 @@ def case_name(process, vdd, temp):
 
 
 CASES = {case_name(p, v, t): (p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPERATURES}
-NOMINAL = {"tt": ("tt", 1.2, 27.0)}
+NOMINAL = {"tt": spice.CORNERS["tt"]}
 
 # The tran testbench's own Vid, and the larger inputs that the late case is also run at
 VID_MV = 1.0
@@ -245,7 +244,7 @@ def floor(thresholds, vdd):
     input pair's headroom VDD - Vcm - abs(Vthp,in) as evaluation starts, in V."""
     return {"floor_v": round(thresholds["limiter"] + 1.5 * thresholds["latch_input"], 4),
             "floor_margin_v": round(vdd - thresholds["limiter"] - 1.5 * thresholds["latch_input"], 4),
-            "headroom_v": round(vdd - VCM - thresholds["input"], 4)}
+            "headroom_v": round(vdd - core.VCM - thresholds["input"], 4)}
 
 
 def thresholds(name, devices):
