@@ -122,7 +122,7 @@ def read_periods(text, vdd, where="the log"):
 
 
 def read_figures(text, where="the log"):
-    """Energy and saving, where the log prints them."""
+    """Energy, saving and the end level of O1, where the log prints them."""
     figures = {}
     for name in FIGURES:
         if re.search(rf"^\s*{name}\s*=", text, re.MULTILINE):
