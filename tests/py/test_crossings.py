@@ -154,6 +154,16 @@ def test_a_printed_delay_unlike_the_slowest_period_fails(tmp_path, monkeypatch):
         crossings.point("tt_hot_1v32", 1.0)
 
 
+@pytest.mark.parametrize("slowest, agrees", [(3.0029, True), (3.0031, False)])
+def test_the_printed_delay_just_either_side_of_its_tolerance(tmp_path, monkeypatch, slowest, agrees):
+    fake_run(tmp_path, monkeypatch, tran_log(delays=(slowest,) + (2.9,) * 8) + "delay_ns = 3.0\n")
+    if agrees:
+        assert crossings.point("tt_hot_1v32", 1.0)[2]["dtcomp"]["greatest_ns"] == slowest
+    else:
+        with pytest.raises(CrossingError, match="slowest period"):
+            crossings.point("tt_hot_1v32", 1.0)
+
+
 def test_a_decided_run_is_read_without_a_rerun(tmp_path, monkeypatch):
     fake_run(tmp_path, monkeypatch, tran_log() + "delay_ns = 3.0\nenergy_fj = 400\n")
     name, vid, found, _, _ = crossings.point("tt_hot_1v32", 1.0)
@@ -182,6 +192,25 @@ def test_floor_and_headroom_by_hand():
 def test_floor_margin_either_side(vdd, sign):
     found = crossings.floor({"limiter": 0.403, "latch_input": 0.527, "input": 0.441}, vdd)
     assert found["floor_margin_v"] * sign > 0
+
+
+@pytest.mark.parametrize("value, good", [(1.799, True), (1.801, False), (0.001, True), (-0.001, False)])
+def test_a_threshold_just_inside_or_outside_the_sweep(monkeypatch, value, good):
+    devices = {"limiter": ("pfet_01v8_lvt", 0.875, 0.35), "latch_input": ("nfet_01v8_lvt", 1.5, 0.5),
+               "input": ("pfet_01v8_lvt", 14.08, 0.35)}
+    log = f"vth_limiter = {value}\nvth_latch_input = 0.527\nvth_input = 0.441\n"
+    monkeypatch.setattr(crossings.spice, "run", lambda folder, deck: log)
+    if good:
+        assert crossings.thresholds("tt_cold_1v08", devices)[1]["vth_v"]["limiter"] == round(value, 4)
+    else:
+        with pytest.raises(CrossingError, match="outside"):
+            crossings.thresholds("tt_cold_1v08", devices)
+
+
+def test_a_threshold_never_printed_fails(monkeypatch):
+    monkeypatch.setattr(crossings.spice, "run", lambda folder, deck: "done = 1\n")
+    with pytest.raises(spice.SpiceError, match="vth_limiter"):
+        crossings.thresholds("tt_cold_1v08", {"limiter": ("pfet_01v8_lvt", 0.875, 0.35)})
 
 
 def test_thresholds_agree_with_the_study_at_tt():
